@@ -1,0 +1,46 @@
+PYTHON ?= python3
+AMP ?= 2u
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables size rebuild sequencer wake test pytest signoff clean
+
+all: rebuild sequencer
+
+# DESIGN TABLES AND SIZES
+tables:
+	$(PYTHON) scripts/tables.py --out build/tables --work build/tables/runs
+	cp build/tables/*.csv tables/
+
+size:
+	$(PYTHON) scripts/size.py --tables tables --out build/sizes.spice
+	cp build/sizes.spice netlist/sizes.spice
+
+# Fresh copies under build/ only, which signoff compares with the committed ones.
+rebuild:
+	$(PYTHON) scripts/tables.py --out build/tables --work build/tables/runs
+	$(PYTHON) scripts/size.py --tables build/tables --out build/sizes.spice
+
+# SEQUENCER FOR D_COSIM
+sequencer: build/sequencer
+
+build/sequencer: rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# WHOLE RECEIVER
+wake: sequencer
+	$(PYTHON) scripts/wake.py --amp $(AMP) --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rebuild sequencer
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build
