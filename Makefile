@@ -1,6 +1,7 @@
 PYTHON ?= python3
 AMP ?= 2u
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables size rebuild sequencer wake test pytest signoff clean
@@ -29,8 +30,11 @@ build/sequencer: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # WHOLE RECEIVER
-wake: sequencer
-	$(PYTHON) scripts/wake.py --amp $(AMP) --corner $(CORNER)
+wake:
+	@case "$(AMP)" in 2u|0u5) ;; *) echo "make wake: AMP=$(AMP) is not accepted; use AMP=2u or AMP=0u5" >&2; exit 2;; esac
+	@case "$(CORNER)" in tt|slow|fast) ;; *) echo "make wake: CORNER=$(CORNER) is not accepted; use CORNER=tt, slow or fast" >&2; exit 2;; esac
+	$(MAKE) --no-print-directory sequencer
+	$(PYTHON) benches/wake.py --amp $(AMP) --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
@@ -40,7 +44,7 @@ pytest:
 
 signoff: rebuild sequencer
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

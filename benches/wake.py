@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+"""Whole-receiver tone-burst transients: wake time, false wakes and active current."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAF_BLOCKS = ["bias", "ota", "cmfb_ct", "cmfb_sc", "rectifier", "threshold", "comparator"]
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ", "hbt": "typ"},
+    "slow": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "fast": {"process": "ff", "vdd": 1.32, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+}
+AMPLITUDES = {"2u": 2e-6, "0u5": 0.5e-6}
+
+# TIMING
+# duty rises at 20 ns, so pd falls on the clock edge at 73.5 ns and settle 300 ns later.
+DUTY_NS = 20.0
+PD_RELEASE_NS = 73.5
+SETTLE_FALL_NS = PD_RELEASE_NS + 300.0
+FIRST_STROBE_NS = PD_RELEASE_NS + 460.0
+LATE_BURST_NS = FIRST_STROBE_NS + 200.0
+WATCH_NS = 2000.0
+TONE_PERIOD_NS = 100.0
+THRESHOLD = 0.5          # fraction of vddd taken as a logic edge
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    amp: float
+    t0_ns: float
+
+    @property
+    def stop_ns(self):
+        return max(self.t0_ns, PD_RELEASE_NS) + WATCH_NS
+
+
+def settle_crest_start():
+    """Burst start that puts a tone crest (the tone starts at its trough) on the fall of settle."""
+    offset = (SETTLE_FALL_NS - TONE_PERIOD_NS / 2) % TONE_PERIOD_NS
+    return offset if offset < PD_RELEASE_NS else offset - TONE_PERIOD_NS
+
+
+RUNS = [
+    Run("early_2u", 2e-6, 0.0),
+    Run("late_2u", 2e-6, LATE_BURST_NS),
+    Run("crest_0u5", 0.5e-6, settle_crest_start()),
+    Run("late_0u5", 0.5e-6, LATE_BURST_NS),
+]
+
+SAVED = ["v(wake)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.env)", "v(xrx.env_ref)", "v(xrx.strobe_a)", "v(xrx.pd_a)", "i(vsupply)"]
+
+
+def deck(run, header, netlist, sequencer, data):
+    start = max(run.t0_ns, 0.0)
+    return f"""* cumulus-wake receiver, {run.name}
+.include {header}
+.include {netlist}
+.include netlist/receiver.spice
+.include benches/photodiode.spice
+.include benches/clocks.spice
+.include benches/vref.spice
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["{sequencer}"]
+.options method=gear reltol=1e-4
+
+* SUPPLIES AND BENCH SOURCES
+vsupply vdda 0 {{vdd}}
+vdigital vddd 0 {{vddd}}
+xclocks phi1 phi1b phi2 phi2b clk vddd 0 bench_clocks
+xref vref 0 vref_source
+xlight inp inn 0 photodiode amp={run.amp:g} t0={start * 1e-9:g}
+
+* CONTROL PINS THROUGH KIT CELLS
+* d_cosim passes no edge for an input that starts low, so the reset pulse starts from high.
+vrst_src rst_src 0 pwl(0 {{vddd}} 0.2n {{vddd}} 0.4n 0 5n 0 5.2n {{vddd}})
+vduty_src duty_src 0 pwl(0 0 {DUTY_NS:g}n 0 {DUTY_NS + 0.2:g}n {{vddd}})
+xrst rst_n rst_src vddd 0 sg13g2_buf_1
+xduty duty duty_src vddd 0 sg13g2_buf_1
+xthr0 thr0 vddd 0 sg13g2_tielo
+xthr1 thr1 vddd 0 sg13g2_tielo
+xthr2 thr2 vddd 0 sg13g2_tiehi
+
+xrx vdda 0 vddd inp inn vref phi1 phi1b phi2 phi2b clk rst_n duty thr0 thr1 thr2 wake receiver
+
+.control
+set num_threads=1
+save {" ".join(SAVED)}
+tran 0.1n {run.stop_ns:g}n 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {" ".join(SAVED)}
+.endc
+.end
+"""
+
+
+def read_data(path):
+    """Columns of an ngspice wrdata file with a header row, as a dict of lists."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise ValueError(f"{path}: no header row")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        for name, field in zip(names, fields):
+            columns[name].append(float(field))
+    if len(columns["time"]) < 2:
+        raise ValueError(f"{path}: fewer than two samples")
+    return columns
+
+
+def first_rise(times, values, level, after=0.0):
+    """Time of the first upward crossing of level after a given time, interpolated, or None."""
+    for k in range(1, len(times)):
+        if times[k] <= after:
+            continue
+        if values[k - 1] < level <= values[k]:
+            return times[k - 1] + (level - values[k - 1]) * (times[k] - times[k - 1]) / (values[k] - values[k - 1])
+    return None
+
+
+def first_fall(times, values, level, after=0.0):
+    negated = [-v for v in values]
+    return first_rise(times, negated, -level, after)
+
+
+def mean_between(times, values, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    if not start < stop or start < times[0] or stop > times[-1] * (1 + 1e-9):
+        raise ValueError(f"window {start:g} to {stop:g} lies outside the run")
+    area = 0.0
+    for k in range(1, len(times)):
+        left, right = max(times[k - 1], start), min(times[k], stop)
+        if right <= left:
+            continue
+        slope = (values[k] - values[k - 1]) / (times[k] - times[k - 1])
+        v_left = values[k - 1] + slope * (left - times[k - 1])
+        v_right = values[k - 1] + slope * (right - times[k - 1])
+        area += (v_left + v_right) / 2 * (right - left)
+    return area / (stop - start)
+
+
+def measure(columns, run, vddd):
+    """Wake time from burst start (ns, or None), and the mean supply current while powered (mA)."""
+    times = columns["time"]
+    level = THRESHOLD * vddd
+    release = first_fall(times, columns["v(xrx.pd_a)"], level)
+    if release is None:
+        raise ValueError(f"{run.name}: pd never released")
+    woke = first_rise(times, columns["v(wake)"], level, after=release)
+    t_wake = None if woke is None else woke * 1e9 - run.t0_ns
+    current = -mean_between(times, columns["i(vsupply)"], release, times[-1]) * 1e3
+    return {"t_wake_ns": t_wake, "i_active_ma": current, "pd_release_ns": release * 1e9}
+
+
+def combine(results):
+    """Figures of the four runs: the worse 2 uA wake time, any 0.5 uA wake, the current of the early 2 uA run."""
+    missing = {run.name for run in RUNS} - set(results)
+    if missing:
+        raise ValueError(f"runs missing: {', '.join(sorted(missing))}")
+    figures = {}
+    wake_2u = [results[name]["t_wake_ns"] for name in ("early_2u", "late_2u")]
+    if all(t is not None for t in wake_2u):
+        figures["t_wake_2u_ns"] = max(wake_2u)
+    figures["woke_2u"] = int(all(t is not None and t <= WATCH_NS for t in wake_2u))
+    figures["woke_0u5"] = int(any(results[name]["t_wake_ns"] is not None and results[name]["t_wake_ns"] <= WATCH_NS
+                                  for name in ("crest_0u5", "late_0u5")))
+    figures["i_active_ma"] = results["early_2u"]["i_active_ma"]
+    for name, result in results.items():
+        if result["t_wake_ns"] is not None:
+            figures[f"t_wake_{name}_ns"] = result["t_wake_ns"]
+    return figures
+
+
+# HEADER FOR RUNS OUTSIDE SIGNOFF
+def standalone_files(corner, folder):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    c = CORNERS[corner]
+    process = c["process"]
+    sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{c['res']}"),
+                ("CAP", f"cap_{c['cap']}"), ("HBT", f"hbt_{c['hbt']}"), ("DIO", f"dio_{process if process != 'tt' else 'tt'}")]
+    header = [f".lib {models}/corner{name}.lib {section}" for name, section in sections]
+    header += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1", f".temp {c['temp']}",
+               f".param vdd={c['vdd']}", f".param vddd={c['vdd']}",
+               f".include {models.parent.parent.parent}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    cells = [(ROOT / "netlist/sizes.spice").read_text()] + [(ROOT / f"netlist/{block}.spice").read_text() for block in LEAF_BLOCKS]
+    (folder / "cells.spice").write_text("\n".join(cells))
+    osdi = models.parent / "osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    init.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    return folder / "header.spice", folder / "cells.spice", c["vdd"]
+
+
+def simulate(run, folder, header, netlist, vddd):
+    sequencer = ROOT / "build/sequencer"
+    if not sequencer.exists():
+        raise FileNotFoundError(f"{sequencer} is missing: run make sequencer")
+    data = folder / f"{run.name}.dat"
+    deck_path = folder / f"{run.name}.sp"
+    deck_path.write_text(deck(run, header, netlist, sequencer, data))
+    environment = dict(os.environ)
+    environment.setdefault("SPICE_USERINIT_DIR", str(folder))
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    (folder / f"{run.name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small", done.stdout + done.stderr):
+        raise RuntimeError(f"{run.name}: ngspice failed, see {folder / (run.name + '.log')}")
+    return measure(read_data(data), run, vddd), data
+
+
+def plot(data, run, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    columns = read_data(data)
+    time = [t * 1e6 for t in columns["time"]]
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 6))
+    axes[0].plot(time, [p - n for p, n in zip(columns["v(xrx.outp)"], columns["v(xrx.outn)"])], linewidth=0.6)
+    axes[0].set_ylabel("TIA out (V)")
+    axes[1].plot(time, columns["v(xrx.env)"], label="env")
+    axes[1].plot(time, columns["v(xrx.env_ref)"], label="env_ref")
+    axes[1].set_ylabel("envelope (V)")
+    axes[1].legend(loc="upper right", fontsize=7)
+    axes[2].plot(time, columns["v(xrx.strobe_a)"], linewidth=0.4)
+    axes[2].set_ylabel("strobe (V)")
+    axes[3].plot(time, columns["v(wake)"])
+    axes[3].set_ylabel("wake (V)")
+    axes[3].set_xlabel("time (us)")
+    axes[0].set_title(f"{run.name}, {run.amp * 1e6:g} uA p-p")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--amp", help="burst amplitude for a single run: 2u or 0u5")
+    parser.add_argument("--corner", help="corner for a single run: tt, slow or fast")
+    args = parser.parse_args()
+
+    if args.amp is not None or args.corner is not None:
+        if args.amp not in AMPLITUDES:
+            sys.exit(f"wake: AMP={args.amp} is not accepted; use one of: {', '.join(AMPLITUDES)}")
+        if args.corner not in CORNERS:
+            sys.exit(f"wake: CORNER={args.corner} is not accepted; use one of: {', '.join(CORNERS)}")
+        folder = ROOT / "build/wake" / f"{args.corner}_{args.amp}"
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist, vddd = standalone_files(args.corner, folder)
+        run = Run(f"early_{args.amp}", AMPLITUDES[args.amp], 0.0)
+        result, data = simulate(run, folder, header, netlist, vddd)
+        picture = ROOT / "build" / f"wake_{args.corner}_{args.amp}.png"
+        plot(data, run, picture)
+        woke = result["t_wake_ns"] is not None and result["t_wake_ns"] <= WATCH_NS
+        print(f"corner {args.corner}, burst {args.amp} A p-p from power-up")
+        print(f"woke = {int(woke)}")
+        if result["t_wake_ns"] is not None:
+            print(f"t_wake_ns = {result['t_wake_ns']:.1f}")
+        print(f"i_active_ma = {result['i_active_ma']:.4f}")
+        print(f"plot: {picture}")
+        return
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
+    results = {}
+    for run in RUNS:
+        results[run.name], _ = simulate(run, folder, header, netlist, vddd)
+    for name, value in combine(results).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
