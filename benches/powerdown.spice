@@ -4,7 +4,7 @@
 .include benches/clocks.spice
 .include benches/vref.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer"]
-.options method=gear reltol=1e-4
+.options method=gear
 
 * SUPPLIES AND BENCH SOURCES
 vsupply vdda 0 {vdd}

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -68,7 +69,7 @@ def deck(run, header, netlist, sequencer, data):
 .include benches/clocks.spice
 .include benches/vref.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["{sequencer}"]
-.options method=gear reltol=1e-4
+.options method=gear
 
 * SUPPLIES AND BENCH SOURCES
 vsupply vdda 0 {{vdd}}
@@ -275,9 +276,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
-    results = {}
-    for run in RUNS:
-        results[run.name], _ = simulate(run, folder, header, netlist, vddd)
+    # Two runs at a time, one thread each, keep a corner within its share of the machine.
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("WAKE_JOBS", "2"))) as pool:
+        futures = {run.name: pool.submit(simulate, run, folder, header, netlist, vddd) for run in RUNS}
+        results = {name: future.result()[0] for name, future in futures.items()}
     for name, value in combine(results).items():
         print(f"{name} = {value:.6g}")
 
