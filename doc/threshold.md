@@ -6,7 +6,7 @@ The threshold block drives a fixed current I_thr through a gated rppd string bet
 
 - Reference: five PMOS units (L 4 um, gm/ID 12) form the diode on `ib`, which the bias sinks at 5 uA. One unit sources I_thr into `vthp` and one more feeds the NMOS sink reference. With L 4 um the PMOS gm/gds is above 250, and the source loses 1.5% of its current as vthp goes from 0.32 to 0.81 V at typical. At slow its Vsd falls to 0.26 V at the top of that range.
 - Sink: an NMOS cascode (bottom L 4 um, cascode L 2 um) sinks I_thr out of `vthn`. The cascode gate vc sits I_thr times 100 kohm (rppd) above the mirror gate vg, which holds the bottom devices at about 0.17 V of Vds. NMOS gm/gds is only about 35 in this kit, so both devices must stay saturated over the whole common-mode range.
-- String: eleven equal rppd units of 4.64 kohm. R0 is four units, and R1, 2 R1 and 4 R1 are one, two and four units, each shorted by a transmission gate while its pin is low (`thr0` for R1, `thr1` for 2 R1, `thr2` for 4 R1). R(code) = R0 + code R1.
+- String: eleven equal rppd units of 3.79 kohm. R0 is four units, and R1, 2 R1 and 4 R1 are one, two and four units, each shorted by a transmission gate while its pin is low (`thr0` for R1, `thr1` for 2 R1, `thr2` for 4 R1). R(code) = R0 + code R1.
 - Switches: NMOS 60/0.5 um in 24 fingers and PMOS 120/0.5 um in 48 fingers. L 0.5 um has a lower threshold than minimum length, which matters because at 1.08 V a gate at mid-rail leaves both halves of a minimum-length gate nearly off. Each PMOS well is tied to the gate's upper terminal to remove the body effect. The worst on-resistance of one gate is 140 ohm (slow, 0.55 V common mode), against 46 and 101 ohm at 0.3 and 0.8 V. Each pin has its own sg13g2_inv_1 for the NMOS gate.
 - Power down: pdb from an sg13g2_inv_1, ib pulled to vdda, vg and vc pulled to vssa. No current flows whatever the state of the switches.
 
@@ -27,12 +27,12 @@ The string's common mode is set outside the block. The rectifier ties `vthp` and
 
 | Parameter (sizing/threshold.toml) | Value |
 |---|---|
-| thr_vt_code4 | 32 mV at code 4, typical |
+| thr_vt_code4 | 27 mV at code 4, typical |
 | thr_current | 1 uA (ib / 5) |
 | thr_tie | 100 kohm each side |
 | thr_r0_units, thr_r1_units | 4 and 1 (R0 = R(4) / 2, R1 = R(4) / 8) |
 
-Without the tie load codes 0 to 7 would span 16 to 44 mV. The ties compress this to 17.5 to 41.6 mV at typical, because their load is relatively larger on the longer string.
+The rectifier needs 27 mV at the nominal code for a threshold of 1 uA p-p, because its pair and preamp give a tone less than the ideal (2/pi) of its amplitude (see the rectifier note). Without the tie load codes 0 to 7 would span 13.5 to 37.1 mV. The ties compress this to 14.6 to 35.3 mV at typical, because their load is relatively larger on the longer string.
 
 ## Testbench
 
@@ -46,11 +46,11 @@ Commands: `signoff sim signoff/receiver.toml threshold --corner tt` (and `--corn
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| vt_code4_mv | 32.14 | 30.78 | 34.87 |
-| vt_code0_mv | 17.53 | 16.90 | 18.87 |
-| vt_code7_mv | 41.62 | 39.75 | 45.17 |
-| vt_cm_spread_pct (target 2) | 0.16 | 0.78 | 0.31 |
-| vt_switch_error_pct (target 3) | 0.55 | 1.50 | 0.32 |
+| vt_code4_mv | 27.06 | 25.93 | 29.36 |
+| vt_code0_mv | 14.59 | 14.09 | 15.69 |
+| vt_code7_mv | 35.33 | 33.73 | 38.35 |
+| vt_cm_spread_pct (target 2) | 0.12 | 0.81 | 0.30 |
+| vt_switch_error_pct (target 3) | 0.78 | 1.95 | 0.11 |
 | i_active_ua | 7.12 | 6.28 | 8.48 |
 | i_pd_na | 0.66 | 0.004 | 32.3 |
 

@@ -1,0 +1,102 @@
+# Rectifier (envelope detector)
+
+The rectifier turns the TIA's differential 10 MHz tone into a slow envelope `env` and compares it, through an identical replica chain, with the threshold voltage `V_T = vthp - vthn`. The comparator after it only has to decide the sign of `env - env_ref`.
+
+Each chain has a resistively loaded NMOS preamp, an NMOS source-coupled pair used as a maximum detector, and an RC averaging filter. The signal chain is AC-coupled through 0.5 pF cap_cmim into an rppd bias network. The replica chain has no coupling: its gates sit on `vthp` and `vthn`, which are tied through 100 kohm each to the mean of the signal chain's coupled nodes, so both preamps see the same input common mode. A tone of amplitude `a` at the input raises `env` by about `G a / pi` above the zero-signal level, and the replica's DC input raises `env_ref` by about `G V_T / 2`, so the sign of `env - env_ref` compares `(2/pi) a` with `V_T` through the same gain `G`.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| `vdda`, `vssa` | supply | 1.08 to 1.32 V | |
+| `pd` | in | logic on vdda | high: no current, `env` and `env_ref` pulled to vdda |
+| `inp`, `inn` | in | TIA outputs, CM 0.45 V | 0.5 pF coupling cap plus about 25 fF of wiring and gate per side |
+| `vthp`, `vthn` | in | mean node +/- V_T/2 | threshold current enters `vthp` and leaves `vthn`; this block sets their common mode |
+| `settle` | in | logic on vdda | high: coupled nodes shorted to `vb`, averaging resistors bypassed |
+| `env`, `env_ref` | out | 0.29 to 0.72 V | 0.8 pF hold capacitor on each, drives the comparator gates |
+| `ib` | in | PMOS diode, about 0.72 V at tt | 5 uA sunk by the bias block |
+
+## Design
+
+- Coupling: 0.5 pF into 150 kohm to `vb` in parallel with 360 kohm to the mean node. The differential resistance is 106 kohm, so the corner is 3.0 MHz (53 ns).
+- Mean node: two 360 kohm resistors across the coupled nodes. Nothing else loads it except the two 100 kohm ties from `vthp` and `vthn`, whose currents cancel.
+- `vb`: 10 uA into 25 kohm over two diode-connected pair devices, so the preamp tails keep 0.25 V at every corner. It has no decoupling capacitor because it must charge the coupling capacitors through the settle switches within 300 ns.
+- Preamp: NMOS pair, L 0.5 um, W 8.84 um, 5 uA a side (gm/ID target 24), 80 kohm rppd loads. The tail is two 5 uA units at L 1 um.
+- Maximum detector: NMOS followers, L 0.5 um, W 4.02 um, on a 5 uA tail. At the threshold the preamp output swings about 10 nUT, so the pair follows the larger gate.
+- Filter: 250 kohm rppd into 0.8 pF (200 ns, 3.8 times the coupling time constant). Transmission gates bypass the 250 kohm while `settle` is high, so both filters start from their zero-signal levels when `settle` falls.
+- Bias: PMOS diode on `ib` (L 1 um) mirrored 1:1 into the NMOS tail reference and 2:1 into `vb`. The active current is 50.7 uA at tt, including the 5 uA of the diode itself.
+- Power down: the mirror gates are pulled to their off rails. `env` and `env_ref` are pulled up to vdda rather than down, because a pull-down would draw current through the followers.
+
+The gain is `(gm/ID) x I RL`, so it is a ratio of resistors only when the bias current is PTAT in the way a weak-inversion beta multiplier makes it (gm = I / (n UT)). The benches use a flat 5 uA bench current, so the gain falls with temperature (18.1 dB at slow, 15.6 dB at fast). The threshold does not depend on the gain because both chains share it, but the comparator's offset does, through the envelope slope.
+
+## Operating point
+
+From a 3 us transient with no tone (`build/dev` bench, not part of signoff), averaged over 1.2 to 1.4 us.
+
+| Quantity | tt | slow | fast |
+|---|---|---|---|
+| `vb` = coupled nodes = mean node (V) | 0.532 | 0.642 | 0.424 |
+| preamp output CM (V) | 0.815 | 0.688 | 0.951 |
+| preamp tail Vds / Vdsat (V) | 0.240 / 0.145 | 0.246 / 0.116 | 0.231 / 0.170 |
+| pair Vds / Vdsat (V) | 0.576 / 0.115 | 0.442 / 0.091 | 0.720 / 0.135 |
+| detector tail Vds / Vdsat (V) | 0.490 / 0.145 | 0.292 / 0.116 | 0.690 / 0.170 |
+| pair gm/ID reported by the model (1/V) | 24.5 | 30.5 | 20.9 |
+| preamp gain at V_T, DC (dB) | 16.7 | 18.1 | 15.6 |
+| `env` / `env_ref` (V) | 0.490 / 0.541 | 0.292 / 0.372 | 0.690 / 0.722 |
+| `env - env_ref`, no tone (mV) | -51.7 | -80.0 | -31.8 |
+| vdda current, active (uA) | 50.7 | 47.5 | 53.3 |
+| vdda current, pd (uA) | 0.003 | 0.001 | 0.131 |
+
+## Threshold
+
+The law is not exactly `(2/pi) a = V_T`. Near the tone's zero crossings the detector pair shares its tail (a soft maximum), and the preamp compresses the tone's peaks more than the replica's DC input. With `V_T` = 32 mV the detection threshold came out at 1.195 uA p-p at tt, so we need:
+
+- `V_T` = 27.0 mV (measured `vthp - vthn`) for 1.0 uA p-p at tt.
+- The two 100 kohm ties are 200 kohm across `vthp` and `vthn` and take 2.7% of the threshold current. At 5 uA the threshold string must be 5.55 kohm for 27 mV. The threshold stand-in uses exactly that.
+
+The bench converts photocurrent with an ideal 100 kohm while the stand-in's `V_T` follows the rppd corner (29.4 mV at slow, 24.6 mV at fast). The receiver's Rf is rppd as well, which removes most of the spread seen below (scaled by the rppd corner the threshold is 1.02 uA at slow and 0.99 uA at fast).
+
+## Results
+
+Commands: `signoff sim signoff/receiver.toml detector --corner tt` (and `mean_step`, `rectifier_cm`, each with `--corner tt`, `slow`, `fast`). The benches were run through the same decks and cells in a private configuration.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| `detector.threshold_ua_pp` | 0.994 | 1.106 | 0.900 | 0.71 to 1.41 |
+| `detector.threshold_offset_ua_pp` | 0.956 | 1.067 | 0.844 | |
+| `detector.threshold_shift_pct` | 3.9 | 3.5 | 6.2 | below 10 |
+| `detector.env_slope_mv_per_ua` | 68.9 | 83.2 | 54.7 | information |
+| `detector.vt_mv` | 27.0 | 29.4 | 24.6 | information |
+| `detector.preamp_gain_db` | 16.7 | 18.1 | 15.6 | at least 15 |
+| `mean_step.margin_step_mv` | -33.5 | -51.1 | -20.1 | below 0 |
+| `mean_step.margin_steady_mv` | -34.4 | -52.5 | -20.8 | information |
+| `mean_step.detections_0u5` | 0 | 0 | 0 | 0 |
+| `mean_step.detections_2u` | 74 | 69 | 76 | above 0 |
+| `mean_step.t_detect_2u_ns` | 114 | 215 | 74 | |
+| `rectifier_cm.cm_gain_step` | 0.025 | 0.034 | 0.034 | |
+| `rectifier_cm.cm_gain_ripple` | 0.043 | 0.040 | 0.064 | |
+| `rectifier_cm.cm_gain` | 0.043 | 0.040 | 0.064 | at most 0.1 |
+
+The detector bench ramps the tone amplitude from 0 to 2 uA p-p over 3.6 us and back. The threshold is the mean of the first detection going up and the last going down, which cancels the filter's lag (0.10 to 0.14 uA each way). The slope is taken from 100 ns averages 250 ns either side of the rising detection. A second comparator on the same envelope has 3 mV in series with its `inp`.
+
+The mean step of the 0.5 uA burst raises `env - env_ref` by at most 0.7 to 1.3 mV above its settled value, about 3% of the threshold margin (the aim is below 20%). The averaging filter alone carries this, as the bench counts every strobe after `settle` falls.
+
+Most of the common-mode figure is not common mode. With no common-mode input at all, the comparator's kickback moves `env - env_ref` by 0.8 mV, which reads as 0.039 on the ripple figure.
+
+A private run with a 0.5 uA tone present from power-up and `settle` falling at a crest gave a worst `env - env_ref` after settle of -33.5, -51.1 and -20.1 mV (tt, slow, fast), no higher than the settled value. This is the frozen-tone case, and the wake bench still has to show it in the whole receiver.
+
+CPU time on one core, at each corner: detector 95 s, mean_step 34 s, rectifier_cm 19 s.
+
+## Open points
+
+- The preamp gain at fast is 15.6 dB with the flat bench current, 0.6 dB over its floor. With the bias block's PTAT current it should hold better. That has not been run.
+- The settle bypass is not perfect. The tone current through the coupling capacitors leaves a residue across the 1 um switches, and at slow a 2 uA tone is detected while `settle` is still high. The sequencer ignores those strobes. Wider switches would reduce the residue at the cost of more charge injection.
+- No mismatch run has been made on the two chains or on the comparator, and no noise run with the rectifier as the TIA's load.
+- The threshold block's capacitance on `vthp` and `vthn` is unknown. It sets the lag between the mean node and the replica's gates, which matters for the 50 MHz ripple.
+
+## Failures
+
+- Preamp gain short. Symptom: the first cut (gm/ID target 20, W 4.02 um) gave 15.3 dB at tt instead of the 18 dB expected from the table. Cause: the effective gm/ID was 14.6 because the table holds the source at the bulk, while the pair's sources sit 0.2 V above the substrate. Fix: gm/ID target 24 (W 8.84 um), which gives 16.7 dB at tt and 15.6 dB at fast.
+- Threshold high. Symptom: 1.195 uA p-p at tt with `V_T` = 32 mV. Cause: the soft maximum and the preamp's compression make the tone's envelope smaller than the ideal `(2/pi) a`. Fix: `V_T` = 27 mV.
+- Envelope still settling after `settle`. Symptom: `env - env_ref` moved from -89 to -52 mV with a 300 ns time constant after `settle` fell, and read as a common-mode gain of 0.06 with no common mode applied. Cause: `env_ref` starts at vdda after power down, and the minimum NMOS bypass had too little gate drive at 0.55 V to discharge it. A 0.5 pF decoupling capacitor on `vb` also slowed `vb` to about 100 ns. Fix: transmission-gate bypass, no capacitor on `vb`, and 10 uA into `vb` instead of 5 uA.
+- Testbench held in power down. Symptom: every measure on `q` failed in the first detector run. Cause: the pd source was inverted once too often, so pd stayed high. The explicit checks in the deck printed no figure. Fix: the source polarity.
