@@ -1,0 +1,147 @@
+* ota_gain: DC loop gain of the TIA differential loop, clocks running, photodiode model attached
+.include benches/photodiode.spice
+.include benches/vref.spice
+.include benches/clocks.spice
+.include benches/core_load.spice
+.include netlist/tia_core.spice
+.options method=gear reltol=1e-4
+.param imean=1u vstep=2m
+
+* OPEN CORE
+* tia_core wired exactly as in netlist/tia_core.spice, except that the OTA inputs and
+* outputs have pins of their own (ota_inp ota_inn ota_outp ota_outn), so that the bench
+* can break the differential loop at the OTA inputs and the common-mode loop at its outputs.
+.subckt core_open vdda vssa pd inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm
+x1 vdda vssa pd ota_inp ota_inn ota_outp ota_outn cmc_sc cmc_ct vbn ib_ota ota
+x2 vdda vssa pd outp outn vref cmc_ct ib_cm cmfb_ct
+x3 vdda vssa pd outp outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst cmfb_sc
+xr1 inp fp1 vssa rppd w={tia_rf_w} l={tia_rf_l}
+xr2 fp1 fp2 vssa rppd w={tia_rf_w} l={tia_rf_l}
+xr3 fp2 fp3 vssa rppd w={tia_rf_w} l={tia_rf_l}
+xr4 fp3 outn vssa rppd w={tia_rf_w} l={tia_rf_l}
+xc1 inp outn cap_cmim w={tia_cf_w} l={tia_cf_l}
+xr5 inn fn1 vssa rppd w={tia_rf_w} l={tia_rf_l}
+xr6 fn1 fn2 vssa rppd w={tia_rf_w} l={tia_rf_l}
+xr7 fn2 fn3 vssa rppd w={tia_rf_w} l={tia_rf_l}
+xr8 fn3 outp vssa rppd w={tia_rf_w} l={tia_rf_l}
+xc2 inn outp cap_cmim w={tia_cf_w} l={tia_cf_l}
+xg1 rstb cmrst pd vdda vssa sg13g2_nor2_1
+xg2 rst rstb vdda vssa sg13g2_inv_1
+xs1n inp rst vref vssa sg13_lv_nmos w={tia_rstn_w} l={tia_rstn_l} ng={tia_rstn_ng} as={tia_rstn_a} ad={tia_rstn_a} ps={tia_rstn_p} pd={tia_rstn_p}
+xs1p inp rstb vref vdda sg13_lv_pmos w={tia_rstp_w} l={tia_rstp_l} ng={tia_rstp_ng} as={tia_rstp_a} ad={tia_rstp_a} ps={tia_rstp_p} pd={tia_rstp_p}
+xs2n inn rst vref vssa sg13_lv_nmos w={tia_rstn_w} l={tia_rstn_l} ng={tia_rstn_ng} as={tia_rstn_a} ad={tia_rstn_a} ps={tia_rstn_p} pd={tia_rstn_p}
+xs2p inn rstb vref vdda sg13_lv_pmos w={tia_rstp_w} l={tia_rstp_l} ng={tia_rstp_ng} as={tia_rstp_a} ad={tia_rstp_a} ps={tia_rstp_p} pd={tia_rstp_p}
+xw1 inp vssa cparasitic c=10f
+xw2 inn vssa cparasitic c=10f
+xw3 outp vssa cparasitic c=10f
+xw4 outn vssa cparasitic c=10f
+xw5 cmc_sc vssa cparasitic c=5f
+xw6 cmc_ct vssa cparasitic c=5f
+.ends core_open
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vb vb 0 0.6
+xref vref 0 vref_source
+xclk phi1 phi1b phi2 phi2b clk vddd 0 bench_clocks
+
+* CONTROL
+* cmrst starts high so that both cores begin from their reset state, then falls at 20 ns.
+vpd pdsrc 0 0
+xbpd pd pdsrc vddd 0 sg13g2_buf_1
+vrst rstsrc 0 pwl(0 {vddd} 20n {vddd} 20.1n 0)
+xbrst cmrst rstsrc vddd 0 sg13g2_buf_1
+iota1 ib_ota1 0 5u
+icm1 ib_cm1 0 5u
+iota2 ib_ota2 0 5u
+icm2 ib_cm2 0 5u
+
+* LOOP GAIN
+* A differential voltage of +2 mV, then -2 mV, in series with the OTA inputs. The gates draw
+* no DC current, so minus the ratio of the returned difference at inp/inn to the difference
+* at the gates is the DC loop gain itself, Rf ending on the photodiode's current source.
+* Taking the difference of two runs removes the slow common-mode drift from the reading.
+xpd inp inn 0 photodiode amp=0
+imean inp 0 {imean}
+vzp ota_inp inp {vstep/2}
+vzn ota_inn inn {-vstep/2}
+vop outp ota_outp 0
+von outn ota_outn 0
+xdut vdda 0 pd inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota1 ib_cm1 core_open
+xload outp outn 0 vb core_load
+
+* VOLTAGE-DRIVEN COPY
+* Inputs from a 0.45 V source with +0.2 mV, then -0.2 mV, differential; Rf loads each output.
+vcm2 cm2 0 0.45
+vdp2 inp2 cm2 {vstep/20}
+vdn2 cm2 inn2 {vstep/20}
+xdut2 vdda 0 pd inp2 inn2 outp2 outn2 vref vbn2 phi1 phi1b phi2 phi2b cmrst ib_ota2 ib_cm2 tia_core
+xload2 outp2 outn2 0 vb core_load
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(ota_inp) v(ota_inn) v(outp2) v(outn2) v(inp2) v(inn2)
+let failed = 0
+
+* TAIL HEADROOM AT 0, 1 AND 2 UA
+foreach level 0 1u 2u
+  alterparam imean = $level
+  reset
+  save @n.xdut.x1.xm5.nsg13_lv_pmos[vds] @n.xdut.x1.xm5.nsg13_lv_pmos[vdss]
+  tran 0.1n 400n
+  let tvds = abs(@n.xdut.x1.xm5.nsg13_lv_pmos[vds]) * 1000
+  let tvdss = abs(@n.xdut.x1.xm5.nsg13_lv_pmos[vdss]) * 1000
+  meas tran vds avg tvds from=300n to=400n
+  meas tran vdss avg tvdss from=300n to=400n
+  if length(vds) = 0
+    let failed = 1
+  end
+  set vds_$level = "$&vds"
+  set vdss_$level = "$&vdss"
+end
+
+* LOOP GAIN AT 1 UA, WINDOW OF TEN CLOCK PERIODS
+alterparam imean = 1u
+foreach sign 1 -1
+  alterparam vstep = {$sign * 2m}
+  reset
+  save v(inp) v(inn) v(ota_inp) v(ota_inn) v(outp2) v(outn2) v(inp2) v(inn2)
+  tran 0.1n 600n
+  let va = v(inp) - v(inn)
+  let vg = v(ota_inp) - v(ota_inn)
+  let vod2 = v(outp2) - v(outn2)
+  let vid2 = v(inp2) - v(inn2)
+  meas tran a avg va from=400n to=600n
+  meas tran g avg vg from=400n to=600n
+  meas tran vo avg vod2 from=400n to=600n
+  meas tran vi avg vid2 from=400n to=600n
+  if length(a) = 0
+    let failed = 1
+  end
+  set a_$sign = "$&a"
+  set g_$sign = "$&g"
+  set vo_$sign = "$&vo"
+  set vi_$sign = "$&vi"
+end
+let gain = -($a_1 - $a_-1) / ($g_1 - $g_-1)
+let gain_v = ($vo_1 - $vo_-1) / ($vi_1 - $vi_-1)
+
+if failed = 0
+  if gain > 0
+    let gain_db = 20 * log10(gain)
+    echo "dc_gain_db = $&gain_db"
+  end
+  if gain_v > 0
+    let gain_v_db = 20 * log10(gain_v)
+    echo "dc_gain_voltage_driven_db = $&gain_v_db"
+  end
+  echo "tail_vds_0u_mv = $vds_0"
+  echo "tail_vdsat_0u_mv = $vdss_0"
+  echo "tail_vds_1u_mv = $vds_1u"
+  echo "tail_vdsat_1u_mv = $vdss_1u"
+  echo "tail_vds_2u_mv = $vds_2u"
+  echo "tail_vdsat_2u_mv = $vdss_2u"
+end
+.endc
+.end

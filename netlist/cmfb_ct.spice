@@ -1,0 +1,44 @@
+.subckt cmfb_ct vdda vssa pd outp outn vref cmc_ct ib
+
+* SENSE
+* The sense node settles to the true average only with the time constant of half a leg
+* and the total sense capacitance (about 0.5 us). The shunt capacitors carry every faster
+* change, so whatever parasitic sits on the sense node becomes a slowly decaying error
+* after a common-mode step; keep the gate load of xm1 small for this reason.
+xr1 outp sp1 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}   ; 2.2 Mohm a leg keeps 1.4 Mohm at fast, 85 C
+xr2 sp1 sp2 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr3 sp2 sp3 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr4 sp3 sense vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr5 outn sn1 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr6 sn1 sn2 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr7 sn2 sn3 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr8 sn3 sense vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xc1 outp sense cap_cmim w={cmct_shunt_w} l={cmct_shunt_l}   ; 200 fF, ten times the parasitic load of the sense node
+xc2 outn sense cap_cmim w={cmct_shunt_w} l={cmct_shunt_l}
+
+* GM CELL
+xm10 ib ib vdda vdda sg13_lv_pmos w={cmct_pdio_w} l={cmct_pdio_l} ng={cmct_pdio_ng} as={cmct_pdio_a} ad={cmct_pdio_a} ps={cmct_pdio_p} pd={cmct_pdio_p}   ; reference diode, gm/ID 14
+xm5 tail ib vdda vdda sg13_lv_pmos w={cmct_tail_w} l={cmct_tail_l} ng={cmct_tail_ng} as={cmct_tail_a} ad={cmct_tail_a} ps={cmct_tail_p} pd={cmct_tail_p}   ; 5x, 25 uA
+xm1 dio sense tail tail sg13_lv_pmos w={cmct_in_w} l={cmct_in_l} ng={cmct_in_ng} as={cmct_in_a} ad={cmct_in_a} ps={cmct_in_p} pd={cmct_in_p}   ; gm/ID 16 at 12.5 uA gives the 200 uS, L 0.25 um for a small gate load on the sense node
+xm2 cmc_ct vref tail tail sg13_lv_pmos w={cmct_in_w} l={cmct_in_l} ng={cmct_in_ng} as={cmct_in_a} ad={cmct_in_a} ps={cmct_in_p} pd={cmct_in_p}
+xm3 dio dio vssa vssa sg13_lv_nmos w={cmct_load_w} l={cmct_load_l} ng={cmct_load_ng} as={cmct_load_a} ad={cmct_load_a} ps={cmct_load_p} pd={cmct_load_p}   ; same density as the 30% sinks, so cmc_ct balances at their gate voltage
+xm4 cmc_ct dio vssa vssa sg13_lv_nmos w={cmct_load_w} l={cmct_load_l} ng={cmct_load_ng} as={cmct_load_a} ad={cmct_load_a} ps={cmct_load_p} pd={cmct_load_p}
+
+* DAMPING
+xr20 cmc_ct damp vssa rppd w={cmct_damp_w} l={cmct_damp_l}   ; 10 kohm
+xc3 damp vssa cap_cmim w={cmct_zero_w} l={cmct_zero_l}   ; 0.5 pF, zero near 30 MHz
+* The rising pdb edge charges the zero capacitor close to the gate level of the 30% sinks,
+* so they come up with the rest of the bias at release.
+xc4 damp pdb cap_cmim w={cmct_kick_w} l={cmct_kick_l}
+
+* POWER DOWN
+xinv pdb pd vdda vssa sg13g2_inv_1
+xk1 ib pdb vdda vdda sg13_lv_pmos w={cmct_swp_w} l={cmct_swp_l} ng={cmct_swp_ng} as={cmct_swp_a} ad={cmct_swp_a} ps={cmct_swp_p} pd={cmct_swp_p}
+xk2 cmc_ct pd vssa vssa sg13_lv_nmos w={cmct_swn_w} l={cmct_swn_l} ng={cmct_swn_ng} as={cmct_swn_a} ad={cmct_swn_a} ps={cmct_swn_p} pd={cmct_swn_p}
+xk3 dio pd vssa vssa sg13_lv_nmos w={cmct_swn_w} l={cmct_swn_l} ng={cmct_swn_ng} as={cmct_swn_a} ad={cmct_swn_a} ps={cmct_swn_p} pd={cmct_swn_p}
+
+* WIRE LOADS
+xw1 sense vssa cparasitic c=5f
+xw2 cmc_ct vssa cparasitic c=5f
+xw3 dio vssa cparasitic c=2f
+.ends cmfb_ct

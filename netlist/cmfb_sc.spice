@@ -1,0 +1,53 @@
+.subckt cmfb_sc vdda vssa pd outp outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst
+
+* SAMPLING, OUTP SIDE
+xs1pn ap phi1 vref vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}   ; complementary pair, equal channel charge to cancel injection
+xs1pp ap phi1b vref vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xs2pn bp phi1 vbn vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xs2pp bp phi1b vbn vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xs3pn ap phi2 outp vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xs3pp ap phi2b outp vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xs4pn bp phi2 cmc_sc vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xs4pp bp phi2b cmc_sc vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xcsp ap bp cap_cmim w={cmsc_cs_w} l={cmsc_cs_l}   ; 5 fF, 4 Mohm at 50 MHz on each output
+xchp outp cmc_sc cap_cmim w={cmsc_ch_w} l={cmsc_ch_l}   ; 25 fF, five clock periods of averaging
+
+* SAMPLING, OUTN SIDE
+xs1nn an phi1 vref vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xs1np an phi1b vref vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xs2nn bn phi1 vbn vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xs2np bn phi1b vbn vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xs3nn an phi2 outn vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xs3np an phi2b outn vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xs4nn bn phi2 cmc_sc vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xs4np bn phi2b cmc_sc vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xcsn an bn cap_cmim w={cmsc_cs_w} l={cmsc_cs_l}
+xchn outn cmc_sc cap_cmim w={cmsc_ch_w} l={cmsc_ch_l}
+
+* RESET
+* While rst is high both plates of every capacitor sit at the nominal level shift: the output
+* side at vref and the cmc side at vbn. The outputs themselves are held at vref meanwhile.
+xg1 rstb cmrst pd vdda vssa sg13g2_nor2_1
+xg2 rst rstb vdda vssa sg13g2_inv_1
+xr1pn ap rst vref vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xr1pp ap rstb vref vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xr2pn bp rst vbn vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xr2pp bp rstb vbn vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xr3pn outp rst vref vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xr3pp outp rstb vref vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xr1nn an rst vref vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xr1np an rstb vref vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xr2nn bn rst vbn vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xr2np bn rstb vbn vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xr3nn outn rst vref vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xr3np outn rstb vref vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+xr4n cmc_sc rst vbn vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
+xr4p cmc_sc rstb vbn vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
+
+* WIRE LOADS
+xw1 cmc_sc vssa cparasitic c=5f
+xw2 ap vssa cparasitic c=1f
+xw3 bp vssa cparasitic c=1f
+xw4 an vssa cparasitic c=1f
+xw5 bn vssa cparasitic c=1f
+.ends cmfb_sc
