@@ -30,7 +30,7 @@ xrx vdda 0 vddd inp inn vref phi1 phi1b phi2 phi2b clk rst_n duty thr0 thr1 thr2
 set num_threads=1
 save v(xrx.pd_a) i(vsupply)
 tran 0.1n 1.8u 0 1n
-meas tran t_pd when v(xrx.pd_a)=0.5 rise=1
+meas tran t_pd when v(xrx.pd_a)=0.5 rise=1 td=300n
 let t_from = t_pd + 0.9u
 let t_to = t_pd + 1.0u
 meas tran i_sleep avg i(vsupply) from=$&t_from to=$&t_to

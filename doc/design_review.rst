@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed. The reviewers worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported the faults they could show. The findings R1 to R9 came from the first round; C1 to C4 from a second round on the revised plan. Each row names the run that covers it and what that run gave. Figures come from the schematic with estimated wire loads unless a row says otherwise, and each names its command (``signoff sim signoff/receiver.toml BENCH --corner CORNER``, shortened here to the bench and corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - R1
+     - Read as the voltage-driven gain, with Rf, a 500 kohm rhigh sense and 500 fF sampling capacitors loading each output, the OTA gain falls to 30 to 49 dB.
+     - high
+     - The row's figure is the DC loop gain of the TIA with both CMFB paths running and the photodiode model attached. Rsense 2.2 Mohm, Cs 5 fF, gm 1.4 mS per input device.
+     - ota_gain with clocks running: |R1_RESULT|
+   * - R2
+     - With photocurrent pushed into ``inp`` the input common mode rises to about 0.56 V and the tail leaves saturation at slow.
+     - high
+     - The photodiode model draws its current out of ``inp``, so the inputs sit between 0.34 and 0.45 V.
+     - ota_gain prints the tail's Vds and Vdsat at 0, 1 and 2 uA: |R2_RESULT|
+   * - R3
+     - A PTAT threshold current through an rppd string gives 0.71 uA at -40 C and 1.31 uA at 85 C.
+     - high
+     - ``ib_thr`` is the sum of a PTAT and a CTAT current, and the threshold is a DC offset at the replica chain's input, so R(code)/Rf tracks.
+     - startup with ``--at temp``: ``ib_thr`` within 1.2% over -40 to 85 C at each corner. The model's ``threshold_ua_pp`` row and the transistor bisection at slow and fast are not built yet (pending). detector gives 0.994, 1.106 and 0.900 uA p-p at tt, slow and fast with the threshold stand-in.
+   * - R4
+     - The full-wave pair driven by tens of millivolts acts as a soft maximum, so a 3 mV comparator offset moves the threshold by more than the window.
+     - high
+     - A resistively loaded preamp of at least 15 dB before each pair.
+     - detector (rectifier, threshold stand-in, comparator, amplitude ramp, then a 3 mV offset at the comparator): threshold moves by 3.9%, 3.5% and 6.2% at tt, slow and fast, against the project row of 10%. Preamp gain 16.7, 18.1 and 15.6 dB.
+   * - R5
+     - A 0.5 uA burst arriving after settling brings its 0.25 uA mean step, which the AC coupling passes as a decaying offset.
+     - high
+     - AC coupling corner 3 MHz and a 200 ns averaging filter, 3.8 times the coupling time constant.
+     - wake, run ``late_0u5`` (burst 200 ns after the first counted strobe): |R5_RESULT|. mean_step (no blanking): no detection at any corner, worst margin -33.5, -51.1 and -20.1 mV at tt, slow and fast.
+   * - R6
+     - A tone present at power-up is frozen on the coupling capacitors when ``settle`` falls, an offset of up to 1.72 times the amplitude.
+     - high
+     - Averaging filter and 8 cycles of blanking after ``settle``.
+     - wake, run ``crest_0u5`` (0.5 uA present from power-up, a crest on the fall of ``settle``): |R6_RESULT|. The burst-phase sweep is not built yet.
+   * - R7
+     - A full-wave pair follows the larger input, so a common-mode step or a 50 MHz kick appears on ``env``.
+     - medium
+     - The replica chain's input common mode is tied to the mean of the coupled signal nodes.
+     - rectifier_cm: common mode to ``env - env_ref`` 0.043, 0.040 and 0.064 at tt, slow and fast, against the project row of 0.1.
+   * - R8
+     - A 10 kohm resistor in series with the gm cell's output adds no zero, and the common-mode margin is 30 to 48 deg.
+     - high
+     - The 10 kohm resistor is in series with a capacitor from ``cmc_ct`` to vssa.
+     - cm_loop at every corner, and with the SC path disconnected: |R8_RESULT|
+   * - R9
+     - Timed from an early supply edge a working bias can fail the 100 ns row, and a dead bias can print a small time and pass. The first bench list needed about 180 CPU-minutes.
+     - medium
+     - ``t_start`` is timed from vdda at 95% and from pd release, printed only inside an absolute current window, and a planted fault removes the start-up branch. Four wake runs a corner, mismatch from the settled state, CPU table in doc/cpu.md.
+     - startup: 21.7, 41.9 and 21.8 ns at tt, slow and fast. With the fault patch no figure is printed at tt and slow, and 126 ns at fast, so the row fails. CPU times in doc/cpu.md.
+   * - C1
+     - ``vbn`` had no source. From the bias, it is 0 V in power-down, so hold capacitors reset to it during sleep are 0.3 V off at release and the 30% sinks must carry the error.
+     - high
+     - ``vbn`` is generated in the ota by a diode replica of the 70% sink. The sequencer holds the new ``cmrst`` for 6 cycles after ``pd`` falls, by which time the bias and ``vbn`` are valid, and the reset drives both plates of each capacitor to its nominal level.
+     - cm_settle: |C1_RESULT|. In the receiver (wake, real bias released by the same ``pd``) the early 2 uA run wakes at the first possible cycle.
+   * - C2
+     - Late bursts that start inside the blanking time hide the mean-step transient they are meant to test, and the filter may depend on blanking.
+     - high
+     - Both late bursts start 200 ns after the first counted strobe and are watched for 2 us. The filter alone must reject the mean step.
+     - wake runs ``late_2u`` and ``late_0u5`` start at 733.5 ns. mean_step counts detections with no blanking: 0 at every corner (project row).
+   * - C3
+     - No row holds the detection threshold under mismatch, and comparator, preamp and pair offsets together can lower it to about 0.42 uA p-p at 3 sigma.
+     - high
+     - A project row on the threshold under mismatch of both rectifier chains, the string and the comparator, 3 sigma inside 0.5 to 2 uA p-p at every corner.
+     - Not built yet, listed in signoff/pending (``threshold-mismatch``).
+   * - C4
+     - ``threshold_error_pct`` has a maximum and no minimum, so a model 40% below the transistors passes.
+     - medium
+     - The figure is 100 |model - transistor| / transistor, and its script is tested with the model above and below.
+     - Not built yet: the agreement bench and the model are pending, and the rule is in the pending row's reason.
