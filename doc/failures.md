@@ -10,3 +10,34 @@ Each entry gives the symptom, its cause and the fix.
 ## Bench parts
 
 - **Photocurrent before the burst.** The photodiode model pushed amp/2 into `inp` before its burst started, so the late-burst runs saw a mean step of twice the intended size. The tone source's -90 degree phase holds its value at -amp/2 before the delay, and the mean source was 0 then. One SIN source with an offset of amp/2 now carries both, and it is exactly 0 before the burst.
+
+## Bias
+
+- **Start-up held on.** The first cut gave 9 uA outputs that fell with temperature. The start-up sense device (2/2 um) could not outweigh the pull-up, so the start-up node stayed at 0.2 to 0.37 V and the injection device kept pulling on vp. A wider sense device brings that node to about 20 mV.
+- **No CTAT slope.** vz stayed at 0.35 V from -40 to 85 C, because two diodes and a follower at the same moderate-inversion density cancelled each other's slope. Three deep weak-inversion diodes and a moderate-inversion follower give the slope.
+- **Start-up too slow.** 100 ns at typical after pd release, with a 19 uA overshoot. L 2 um core and mirror devices put about 0.6 pF on vn. The core NMOS is now L 1 um, the PMOS mirrors L 0.5 um, and a kick capacitor on the start-up node acts on the pd edge.
+- **CTAT stack out of headroom.** vx reached 1.04 V at slow, so the stack's PMOS source was in triode. Wider diodes bring vx to 0.95 V.
+- **Power-down leakage.** 207 nA at fast 85 C with pd high, because the xm2 units see the full supply at Vgs = 0. A foot switch in series with the core resistor brings it to 73 nA.
+
+## Threshold
+
+- **Switch error of 25% at code 0.** Minimum-length gates had about 0.9 kohm on-resistance at a 0.55 V common mode. The switches are now L 0.5 um and wide, and I_thr was lowered to 1 uA so the string resistance is large against them.
+- **Single-finger switches.** A 40 um single-finger PMOS gave 790 ohm where about 130 ohm was expected, from the model's per-finger resistance. The switches use 2.5 um fingers.
+- **Common-mode spread of 2.2%.** The sink's self-biased cascode left its bottom device near triode. A cascode gate set by a resistor above the mirror gate brings the spread to 0.16%.
+
+## Rectifier
+
+- **Preamp gain short.** 15.3 dB at tt instead of 18 dB, because the pair's sources sit 0.2 V above the substrate while the table holds the source at the bulk. A gm/ID target of 24 gives 16.7 dB at tt and 15.6 dB at fast.
+- **Threshold high.** 1.195 uA p-p at tt with V_T = 32 mV, because the soft maximum and the preamp's compression make the tone's envelope smaller than the ideal (2/pi) a. V_T is now 27 mV.
+- **Envelope still settling after settle.** `env - env_ref` drifted with a 300 ns time constant after `settle` fell. `env_ref` starts at vdda after power down, and a minimum NMOS bypass had too little gate drive at 0.55 V. A decoupling capacitor on `vb` also slowed it. The bypass is now a transmission gate, `vb` has no capacitor and takes 10 uA.
+
+## TIA core
+
+- **Output CM 150 to 180 mV low 300 ns after release.** A 5 uA reference slewed 1 to 2 pF PMOS gate lines for over 100 ns. L 0.5 um mirrors, a 10 uA vbn replica and kick capacitors from pd and pdb on the gate lines fix it.
+- **cmc_ct at its rail after release.** Large cmfb_ct input devices put 0.5 pF on the sense node, which then followed the outputs with a 1 us time constant. The gm cell now has L 0.25 um devices and 200 fF shunt capacitors across the 2.2 Mohm legs.
+- **Both TIA inputs at 0.85 V after release.** The tail node rising at release coupled through the input pair's gate capacitance into inputs held only by Rf. The inputs are now held at vref during reset.
+- **ota_gain equal to the voltage-driven gain.** A photocurrent step loads the output through Rf just as a resistor would. The loop is now opened at the OTA gates with a series voltage.
+
+## Testbenches
+
+- **Power-down current measured while awake.** The powerdown bench timed its window from the first rise of `pd`, which is the power-on reset at 2.5 ns, so it averaged 250 to 350 ns after the real power-down edge. The measure now looks for the rise after 300 ns.
