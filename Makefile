@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size rebuild sequencer wake test pytest signoff clean
+.PHONY: all tables size rebuild sequencer wake test pytest signoff cpu clean
 
 all: rebuild sequencer
 
@@ -45,6 +45,16 @@ pytest:
 signoff: rebuild sequencer
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+
+# CPU TIME OF EACH BENCH AT TYPICAL
+BENCHES ?= wake powerdown cm_settle cm_loop ota_gain tia_loop noise startup threshold detector rectifier_cm mean_step
+cpu: rebuild sequencer
+	@for bench in $(BENCHES); do \
+	    /usr/bin/time -f "$$bench %U %S" -o build/cpu_$$bench.txt signoff sim signoff/receiver.toml $$bench --corner tt >/dev/null || exit 1; \
+	    awk '{printf "%-14s %8.1f s\n", $$1, $$2 + $$3}' build/cpu_$$bench.txt; \
+	done
+	@/usr/bin/time -f "cm_mismatch %U %S" -o build/cpu_cm_mismatch.txt signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 1 >/dev/null
+	@awk '{printf "%-14s %8.1f s a sample\n", $$1, $$2 + $$3}' build/cpu_cm_mismatch.txt
 
 clean:
 	rm -rf build

@@ -83,9 +83,10 @@ def size_resistor(name, target, rows):
     width = float(curve[0]["w_um"])
     resistance = float(target["r"])
     segments = int(target.get("segments", 1))
-    l_um = snap((resistance / segments - r_end) / rho)
+    l_um = (resistance / segments - r_end) / rho
     if l_um <= 0:
         raise ValueError(f"{name}: {resistance:g} ohm is below one {kind} contact pair")
+    l_um = snap(l_um)
     params = {f"{name}_w": f"{width:g}u", f"{name}_l": f"{l_um:.2f}u"}
     return params, f"{kind} W {width:g} um, L {l_um:.2f} um x {segments}: {resistance / 1e3:.4g} kohm"
 
