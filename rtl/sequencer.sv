@@ -34,6 +34,7 @@ module sequencer #(
     logic det_sample;
     logic det_valid;
     logic [1:0] hits;
+    logic pd_q, cmrst_q, settle_q, strobe_en_q, wake_q;
 
     // DUTY SYNCHRONISER
     always_ff @(posedge clk or negedge rst_n) begin
@@ -67,9 +68,9 @@ module sequencer #(
             state <= SLEEP;
             count <= '0;
             hits <= '0;
-            wake <= 1'b0;
+            wake_q <= 1'b0;
         end else begin
-            if (duty_rise) wake <= 1'b0;
+            if (duty_rise) wake_q <= 1'b0;
 
             case (state)
                 SLEEP: begin
@@ -98,7 +99,7 @@ module sequencer #(
                     if (det_valid) begin
                         if (!det_sample) hits <= '0;
                         else if (hits < 2'(WAKE_HITS)) hits <= hits + 1'b1;
-                        if (det_sample && hits == 2'(WAKE_HITS - 1)) wake <= 1'b1;
+                        if (det_sample && hits == 2'(WAKE_HITS - 1)) wake_q <= 1'b1;
                     end
                 end
 
@@ -112,20 +113,28 @@ module sequencer #(
     // OUTPUTS
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pd <= 1'b1;
-            cmrst <= 1'b1;
-            settle <= 1'b1;
+            pd_q <= 1'b1;
+            cmrst_q <= 1'b1;
+            settle_q <= 1'b1;
         end else begin
-            pd <= !duty_on;
-            cmrst <= !duty_on || state == SLEEP || (state == SETTLE && count < COUNT_BITS'(CM_RESET_CYCLES - 1));
-            settle <= !duty_on || state == SLEEP || (state == SETTLE && count < COUNT_BITS'(SETTLE_CYCLES - 1));
+            pd_q <= !duty_on;
+            cmrst_q <= !duty_on || state == SLEEP || (state == SETTLE && count < COUNT_BITS'(CM_RESET_CYCLES - 1));
+            settle_q <= !duty_on || state == SLEEP || (state == SETTLE && count < COUNT_BITS'(SETTLE_CYCLES - 1));
         end
     end
 
+    // Icarus and d_cosim give no reset edge to an rst_n that is low from time zero, so every
+    // output also follows the level of rst_n, as the silicon's asynchronous clears do.
+    assign pd = pd_q | ~rst_n;
+    assign cmrst = cmrst_q | ~rst_n;
+    assign settle = settle_q | ~rst_n;
+    assign strobe_en = strobe_en_q & rst_n;
+    assign wake = wake_q & rst_n;
+
     // The strobe is clk gated by strobe_en, so the enable moves only while clk is low.
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) strobe_en <= 1'b0;
-        else strobe_en <= duty_on && (state == BLANK || state == ARMED);
+        if (!rst_n) strobe_en_q <= 1'b0;
+        else strobe_en_q <= duty_on && (state == BLANK || state == ARMED);
     end
 
 endmodule

@@ -36,4 +36,6 @@ Times are counted from the clock edge that releases `pd`.
 - `cmrst` is a new output. The bias forces every gate to its off rail in power-down, so `vbn` is 0 V during sleep and the hold capacitors can't be reset to `vref - vbn` then. The reset is therefore held for 6 cycles after release, by which time the bias and `vbn` are valid.
 - `strobe_en` changes on the falling edge of `clk`, so the AND gate that makes the strobe never cuts a clock pulse short.
 
-The self-checking Verilator bench, the Icarus reset test and the flow run are not built yet and are listed in signoff/pending.
+- Every output also follows the level of `rst_n` (`pd`, `cmrst` and `settle` are forced high and `strobe_en` and `wake` low while it is asserted). Icarus and d_cosim give no edge to an `rst_n` that is low from time zero, so the asynchronous clears alone left the outputs unknown until the first clock. The reset test found this.
+
+The self-checking bench and the reset test are described in doc/sequencer_bench.md. The run through the stock flow is not built yet and is listed in signoff/pending.
