@@ -4,6 +4,7 @@
 .include benches/clocks.spice
 .include benches/core_load.spice
 .include netlist/tia_core.spice
+.include benches/bias_feed.spice
 .options method=gear reltol=1e-4
 
 * SUPPLIES AND REFERENCES
@@ -20,8 +21,7 @@ vpd pdsrc 0 0
 xbpd pd pdsrc vddd 0 sg13g2_buf_1
 vrst rstsrc 0 pwl(0 {vddd} 20n {vddd} 20.1n 0)
 xbrst cmrst rstsrc vddd 0 sg13g2_buf_1
-iota ib_ota 0 5u
-icm ib_cm 0 5u
+xfeed vdda 0 pd ib_ota ib_cm bias_feed
 
 * CORE
 xpd inp inn 0 photodiode amp=0

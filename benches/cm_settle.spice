@@ -4,6 +4,7 @@
 .include benches/clocks.spice
 .include benches/core_load.spice
 .include netlist/tia_core.spice
+.include benches/bias_feed.spice
 .options method=gear reltol=1e-4
 .param ipd=2u
 
@@ -15,13 +16,12 @@ xref vref 0 vref_source
 xclk phi1 phi1b phi2 phi2b clk vddd 0 bench_clocks
 
 * SEQUENCE
-* pd falls at 100 ns, cmrst 120 ns later; the bias stand-ins follow pd with 5 ns edges.
+* pd falls at 100 ns and releases the bias block, cmrst 120 ns later.
 vpd pdsrc 0 pwl(0 {vddd} 100n {vddd} 100.1n 0)
 xbpd pd pdsrc vddd 0 sg13g2_buf_1
 vrst rstsrc 0 pwl(0 {vddd} 220n {vddd} 220.1n 0)
 xbrst cmrst rstsrc vddd 0 sg13g2_buf_1
-iota ib_ota 0 pwl(0 0 100n 0 105n 5u)
-icm ib_cm 0 pwl(0 0 100n 0 105n 5u)
+xfeed vdda 0 pd ib_ota ib_cm bias_feed
 
 * CORE
 xpd inp inn 0 photodiode amp={ipd}

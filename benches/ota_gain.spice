@@ -4,40 +4,9 @@
 .include benches/clocks.spice
 .include benches/core_load.spice
 .include netlist/tia_core.spice
+.include benches/bias_feed.spice
 .options method=gear reltol=1e-4
 .param imean=1u vstep=2m
-
-* OPEN CORE
-* tia_core wired exactly as in netlist/tia_core.spice, except that the OTA inputs and
-* outputs have pins of their own (ota_inp ota_inn ota_outp ota_outn), so that the bench
-* can break the differential loop at the OTA inputs and the common-mode loop at its outputs.
-.subckt core_open vdda vssa pd inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm
-x1 vdda vssa pd ota_inp ota_inn ota_outp ota_outn cmc_sc cmc_ct vbn ib_ota ota
-x2 vdda vssa pd outp outn vref cmc_ct ib_cm cmfb_ct
-x3 vdda vssa pd outp outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst cmfb_sc
-xr1 inp fp1 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr2 fp1 fp2 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr3 fp2 fp3 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr4 fp3 outn vssa rppd w={tia_rf_w} l={tia_rf_l}
-xc1 inp outn cap_cmim w={tia_cf_w} l={tia_cf_l}
-xr5 inn fn1 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr6 fn1 fn2 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr7 fn2 fn3 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr8 fn3 outp vssa rppd w={tia_rf_w} l={tia_rf_l}
-xc2 inn outp cap_cmim w={tia_cf_w} l={tia_cf_l}
-xg1 rstb cmrst pd vdda vssa sg13g2_nor2_1
-xg2 rst rstb vdda vssa sg13g2_inv_1
-xs1n inp rst vref vssa sg13_lv_nmos w={tia_rstn_w} l={tia_rstn_l} ng={tia_rstn_ng} as={tia_rstn_a} ad={tia_rstn_a} ps={tia_rstn_p} pd={tia_rstn_p}
-xs1p inp rstb vref vdda sg13_lv_pmos w={tia_rstp_w} l={tia_rstp_l} ng={tia_rstp_ng} as={tia_rstp_a} ad={tia_rstp_a} ps={tia_rstp_p} pd={tia_rstp_p}
-xs2n inn rst vref vssa sg13_lv_nmos w={tia_rstn_w} l={tia_rstn_l} ng={tia_rstn_ng} as={tia_rstn_a} ad={tia_rstn_a} ps={tia_rstn_p} pd={tia_rstn_p}
-xs2p inn rstb vref vdda sg13_lv_pmos w={tia_rstp_w} l={tia_rstp_l} ng={tia_rstp_ng} as={tia_rstp_a} ad={tia_rstp_a} ps={tia_rstp_p} pd={tia_rstp_p}
-xw1 inp vssa cparasitic c=10f
-xw2 inn vssa cparasitic c=10f
-xw3 outp vssa cparasitic c=10f
-xw4 outn vssa cparasitic c=10f
-xw5 cmc_sc vssa cparasitic c=5f
-xw6 cmc_ct vssa cparasitic c=5f
-.ends core_open
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -52,10 +21,8 @@ vpd pdsrc 0 0
 xbpd pd pdsrc vddd 0 sg13g2_buf_1
 vrst rstsrc 0 pwl(0 {vddd} 20n {vddd} 20.1n 0)
 xbrst cmrst rstsrc vddd 0 sg13g2_buf_1
-iota1 ib_ota1 0 5u
-icm1 ib_cm1 0 5u
-iota2 ib_ota2 0 5u
-icm2 ib_cm2 0 5u
+xfeed1 vdda 0 pd ib_ota1 ib_cm1 bias_feed
+xfeed2 vdda 0 pd ib_ota2 ib_cm2 bias_feed
 
 * LOOP GAIN
 * A differential voltage of +2 mV, then -2 mV, in series with the OTA inputs. The gates draw
@@ -68,7 +35,7 @@ vzp ota_inp inp {vstep/2}
 vzn ota_inn inn {-vstep/2}
 vop outp ota_outp 0
 von outn ota_outn 0
-xdut vdda 0 pd inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota1 ib_cm1 core_open
+xdut vdda 0 pd inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota1 ib_cm1 tia_core_open
 xload outp outn 0 vb core_load
 
 * VOLTAGE-DRIVEN COPY

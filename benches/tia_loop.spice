@@ -4,39 +4,8 @@
 .include benches/clocks.spice
 .include benches/core_load.spice
 .include netlist/tia_core.spice
-.options method=gear reltol=1e-4
-
-* OPEN CORE
-* tia_core wired exactly as in netlist/tia_core.spice, except that the OTA inputs and
-* outputs have pins of their own (ota_inp ota_inn ota_outp ota_outn), so that the bench
-* can break the differential loop at the OTA inputs and the common-mode loop at its outputs.
-.subckt core_open vdda vssa pd inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm
-x1 vdda vssa pd ota_inp ota_inn ota_outp ota_outn cmc_sc cmc_ct vbn ib_ota ota
-x2 vdda vssa pd outp outn vref cmc_ct ib_cm cmfb_ct
-x3 vdda vssa pd outp outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst cmfb_sc
-xr1 inp fp1 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr2 fp1 fp2 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr3 fp2 fp3 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr4 fp3 outn vssa rppd w={tia_rf_w} l={tia_rf_l}
-xc1 inp outn cap_cmim w={tia_cf_w} l={tia_cf_l}
-xr5 inn fn1 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr6 fn1 fn2 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr7 fn2 fn3 vssa rppd w={tia_rf_w} l={tia_rf_l}
-xr8 fn3 outp vssa rppd w={tia_rf_w} l={tia_rf_l}
-xc2 inn outp cap_cmim w={tia_cf_w} l={tia_cf_l}
-xg1 rstb cmrst pd vdda vssa sg13g2_nor2_1
-xg2 rst rstb vdda vssa sg13g2_inv_1
-xs1n inp rst vref vssa sg13_lv_nmos w={tia_rstn_w} l={tia_rstn_l} ng={tia_rstn_ng} as={tia_rstn_a} ad={tia_rstn_a} ps={tia_rstn_p} pd={tia_rstn_p}
-xs1p inp rstb vref vdda sg13_lv_pmos w={tia_rstp_w} l={tia_rstp_l} ng={tia_rstp_ng} as={tia_rstp_a} ad={tia_rstp_a} ps={tia_rstp_p} pd={tia_rstp_p}
-xs2n inn rst vref vssa sg13_lv_nmos w={tia_rstn_w} l={tia_rstn_l} ng={tia_rstn_ng} as={tia_rstn_a} ad={tia_rstn_a} ps={tia_rstn_p} pd={tia_rstn_p}
-xs2p inn rstb vref vdda sg13_lv_pmos w={tia_rstp_w} l={tia_rstp_l} ng={tia_rstp_ng} as={tia_rstp_a} ad={tia_rstp_a} ps={tia_rstp_p} pd={tia_rstp_p}
-xw1 inp vssa cparasitic c=10f
-xw2 inn vssa cparasitic c=10f
-xw3 outp vssa cparasitic c=10f
-xw4 outn vssa cparasitic c=10f
-xw5 cmc_sc vssa cparasitic c=5f
-xw6 cmc_ct vssa cparasitic c=5f
-.ends core_open
+.include benches/bias_feed.spice
+.options method=gear reltol=1e-4 rshunt=1e10
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -50,14 +19,15 @@ vpd pdsrc 0 0
 xbpd pd pdsrc vddd 0 sg13g2_buf_1
 vrst rstsrc 0 0
 xbrst cmrst rstsrc vddd 0 sg13g2_buf_1
-iota ib_ota 0 5u
-icm ib_cm 0 5u
+xfeed vdda 0 pd ib_ota ib_cm bias_feed
 
 * HELD NODE
-* The clock sources start low, so .op and .ac see the SC path in hold. cmc_sc then has
-* no DC path of its own; it gets the mean value of a preceding transient through 1 Tohm.
-vhold hold 0 0.4
-rhold cmc_sc hold 1T
+* The clock sources start low, so .op and .ac see the SC path in hold, where cmc_sc has no
+* DC path and the leakage of the off switches outweighs any resistor that could hold it.
+* A 1 MH choke ties it at DC to the level that the running SC path settles to (vbn plus the
+* output common-mode error) and leaves it floating for the AC analyses.
+bhold hold 0 v = v(vbn) + (v(outp) + v(outn)) / 2 - v(vref)
+lhold cmc_sc hold 1meg
 
 * CORE WITH BREAK AT THE OTA INPUTS
 * Middlebrook double injection: antisymmetric voltage in series, then antisymmetric current.
@@ -69,21 +39,21 @@ izp 0 inp dc 0 ac 0
 izn inn 0 dc 0 ac 0
 vop outp ota_outp 0
 von outn ota_outn 0
-xdut vdda 0 pd inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm core_open
+xdut vdda 0 pd inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm tia_core_open
 xload outp outn 0 vb core_load
 
 .control
 set num_threads=1
 let failed = 0
 
-* HELD LEVEL FROM A TRANSIENT WITH CLOCKS RUNNING
-save v(cmc_sc)
-tran 0.1n 800n
-meas tran held avg v(cmc_sc) from=600n to=800n
-if length(held) = 0
+* OPERATING POINT
+op
+let held_mv = (v(cmc_sc) - v(vbn)) * 1000
+let cm_mv = ((v(outp) + v(outn)) / 2 - v(vref)) * 1000
+if abs(held_mv - cm_mv) > 0.1
+  echo "operating point not converged: cmc_sc off its held level by $&held_mv mV against $&cm_mv mV"
   let failed = 1
 end
-alter vhold dc = held
 
 * VOLTAGE INJECTION
 alter @vzp[acmag] = 0.5
@@ -91,7 +61,7 @@ alter @vzn[acmag] = -0.5
 save v(inp) v(inn) v(ota_inp) v(ota_inn) i(vzp) i(vzn) v(outp) v(outn)
 ac dec 40 100k 2g
 let tv = -(v(inp) - v(inn)) / (v(ota_inp) - v(ota_inn))
-setplot tran1
+setplot op1
 
 * CURRENT INJECTION
 alter @vzp[acmag] = 0

@@ -21,15 +21,15 @@ xm10 ib ib vdda vdda sg13_lv_pmos w={cmct_pdio_w} l={cmct_pdio_l} ng={cmct_pdio_
 xm5 tail ib vdda vdda sg13_lv_pmos w={cmct_tail_w} l={cmct_tail_l} ng={cmct_tail_ng} as={cmct_tail_a} ad={cmct_tail_a} ps={cmct_tail_p} pd={cmct_tail_p}   ; 5x, 25 uA
 xm1 dio sense tail tail sg13_lv_pmos w={cmct_in_w} l={cmct_in_l} ng={cmct_in_ng} as={cmct_in_a} ad={cmct_in_a} ps={cmct_in_p} pd={cmct_in_p}   ; gm/ID 16 at 12.5 uA gives the 200 uS, L 0.25 um for a small gate load on the sense node
 xm2 cmc_ct vref tail tail sg13_lv_pmos w={cmct_in_w} l={cmct_in_l} ng={cmct_in_ng} as={cmct_in_a} ad={cmct_in_a} ps={cmct_in_p} pd={cmct_in_p}
-xm3 dio dio vssa vssa sg13_lv_nmos w={cmct_load_w} l={cmct_load_l} ng={cmct_load_ng} as={cmct_load_a} ad={cmct_load_a} ps={cmct_load_p} pd={cmct_load_p}   ; same density as the 30% sinks, so cmc_ct balances at their gate voltage
+xm3 dio dio vssa vssa sg13_lv_nmos w={cmct_load_w} l={cmct_load_l} ng={cmct_load_ng} as={cmct_load_a} ad={cmct_load_a} ps={cmct_load_p} pd={cmct_load_p}   ; same density as the CT sinks, so cmc_ct balances at their gate voltage
 xm4 cmc_ct dio vssa vssa sg13_lv_nmos w={cmct_load_w} l={cmct_load_l} ng={cmct_load_ng} as={cmct_load_a} ad={cmct_load_a} ps={cmct_load_p} pd={cmct_load_p}
 
 * DAMPING
 xr20 cmc_ct damp vssa rppd w={cmct_damp_w} l={cmct_damp_l}   ; 10 kohm
-xc3 damp vssa cap_cmim w={cmct_zero_w} l={cmct_zero_l}   ; 0.5 pF, zero near 30 MHz
-* The rising pdb edge charges the zero capacitor close to the gate level of the 30% sinks,
+xc3 damp vssa cap_cmim w={cmct_zero_w} l={cmct_zero_l}   ; 2 pF with the kick capacitor in parallel puts the zero near 5 MHz, a decade below the loop crossover
+* The rising pdb edge charges the zero capacitor close to the gate level of the CT sinks,
 * so they come up with the rest of the bias at release.
-xc4 damp pdb cap_cmim w={cmct_kick_w} l={cmct_kick_l}
+xc4 damp pdb cap_cmim w={cmct_kick_w} l={cmct_kick_l}   ; 1 pF, a third of the node, for a 0.4 V kick
 
 * POWER DOWN
 xinv pdb pd vdda vssa sg13g2_inv_1

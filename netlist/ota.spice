@@ -4,30 +4,31 @@
 xm10 ib ib vdda vdda sg13_lv_pmos w={ota_pdio_w} l={ota_pdio_l} ng={ota_pdio_ng} as={ota_pdio_a} ad={ota_pdio_a} ps={ota_pdio_p} pd={ota_pdio_p}   ; gm/ID 14, L 0.5 um keeps the gate line small for start-up
 xm11a vbn ib vdda vdda sg13_lv_pmos w={ota_pdio_w} l={ota_pdio_l} ng={ota_pdio_ng} as={ota_pdio_a} ad={ota_pdio_a} ps={ota_pdio_p} pd={ota_pdio_p}   ; 2:1, 10 uA so vbn and cmc_sc come up within the reset time
 xm11b vbn ib vdda vdda sg13_lv_pmos w={ota_pdio_w} l={ota_pdio_l} ng={ota_pdio_ng} as={ota_pdio_a} ad={ota_pdio_a} ps={ota_pdio_p} pd={ota_pdio_p}
-xm12 vbn vbn vssa vssa sg13_lv_nmos w={ota_rep_w} l={ota_rep_l} ng={ota_rep_ng} as={ota_rep_a} ad={ota_rep_a} ps={ota_rep_p} pd={ota_rep_p}   ; replica of the 70% sink at its current density
+xm12 rep vbn vssa vssa sg13_lv_nmos w={ota_rep_w} l={ota_rep_l} ng={ota_rep_ng} as={ota_rep_a} ad={ota_rep_a} ps={ota_rep_p} pd={ota_rep_p}   ; replica of the SC sinks at their current density
+xm17 vbn vcn rep vssa sg13_lv_nmos w={ota_rcas_w} l={ota_rcas_l} ng={ota_rcas_ng} as={ota_rcas_a} ad={ota_rcas_a} ps={ota_rcas_p} pd={ota_rcas_p}   ; cascode at the main cascode density, puts the replica drain at the folding-node level
 xm13 vcn ib vdda vdda sg13_lv_pmos w={ota_pdio_w} l={ota_pdio_l} ng={ota_pdio_ng} as={ota_pdio_a} ad={ota_pdio_a} ps={ota_pdio_p} pd={ota_pdio_p}   ; 1:1, feeds the NMOS cascode line
 xm14 vcn vcn vssa vssa sg13_lv_nmos w={ota_ncb_w} l={ota_ncb_l} ng={ota_ncb_ng} as={ota_ncb_a} ad={ota_ncb_a} ps={ota_ncb_p} pd={ota_ncb_p}   ; gm/ID 6, Vgs 0.56 V puts the folding nodes near 0.2 V
 xm15 vcp vbn vssa vssa sg13_lv_nmos w={ota_rep_w} l={ota_rep_l} ng={ota_rep_ng} as={ota_rep_a} ad={ota_rep_a} ps={ota_rep_p} pd={ota_rep_p}   ; copy of the replica, 10 uA
 xm16 vcp vcp vdda vdda sg13_lv_pmos w={ota_pcb_w} l={ota_pcb_l} ng={ota_pcb_ng} as={ota_pcb_a} ad={ota_pcb_a} ps={ota_pcb_p} pd={ota_pcb_p}   ; gm/ID 6, Vsg 0.67 V leaves the top sources 0.23 V
 
 * INPUT PAIR
-xm5 src ib vdda vdda sg13_lv_pmos w={ota_tail_w} l={ota_tail_l} ng={ota_tail_ng} as={ota_tail_a} ad={ota_tail_a} ps={ota_tail_p} pd={ota_tail_p}   ; 24x reference, 120 uA, gm/ID 14 for a small Vdsat at slow
-xm1 foldn inp src src sg13_lv_pmos w={ota_in_w} l={ota_in_l} ng={ota_in_ng} as={ota_in_a} ad={ota_in_a} ps={ota_in_p} pd={ota_in_p}   ; gm/ID 24, gm 1.44 mS, L 0.5 um keeps |Vgs| below 0.45 V at slow
+xm5 src ib vdda vdda sg13_lv_pmos w={ota_tail_w} l={ota_tail_l} ng={ota_tail_ng} as={ota_tail_a} ad={ota_tail_a} ps={ota_tail_p} pd={ota_tail_p}   ; 26x reference, 130 uA, gm/ID 14 for a small Vdsat at slow
+xm1 foldn inp src src sg13_lv_pmos w={ota_in_w} l={ota_in_l} ng={ota_in_ng} as={ota_in_a} ad={ota_in_a} ps={ota_in_p} pd={ota_in_p}   ; gm/ID 24, gm 1.56 mS, L 0.5 um keeps |Vgs| below 0.45 V at slow
 xm2 foldp inn src src sg13_lv_pmos w={ota_in_w} l={ota_in_l} ng={ota_in_ng} as={ota_in_a} ad={ota_in_a} ps={ota_in_p} pd={ota_in_p}   ; matched to xm1, bulk on its source
 
 * FOLDED CASCODE, OUTP SIDE
-xm20 topp ib vdda vdda sg13_lv_pmos w={ota_ptop_w} l={ota_ptop_l} ng={ota_ptop_ng} as={ota_ptop_a} ad={ota_ptop_a} ps={ota_ptop_p} pd={ota_ptop_p}   ; 5x reference, 25 uA
+xm20 topp ib vdda vdda sg13_lv_pmos w={ota_ptop_w} l={ota_ptop_l} ng={ota_ptop_ng} as={ota_ptop_a} ad={ota_ptop_a} ps={ota_ptop_p} pd={ota_ptop_p}   ; 4x reference, 20 uA, so more of the budget goes to the input pair
 xm21 outp vcp topp vdda sg13_lv_pmos w={ota_pcas_w} l={ota_pcas_l} ng={ota_pcas_ng} as={ota_pcas_a} ad={ota_pcas_a} ps={ota_pcas_p} pd={ota_pcas_p}   ; gm/ID 16, L 0.5 um
 xm22 outp vcn foldp vssa sg13_lv_nmos w={ota_ncas_w} l={ota_ncas_l} ng={ota_ncas_ng} as={ota_ncas_a} ad={ota_ncas_a} ps={ota_ncas_p} pd={ota_ncas_p}   ; gm/ID 16, L 1 um for output resistance, sets the folding pole
-xm23 foldp cmc_sc vssa vssa sg13_lv_nmos w={ota_s70_w} l={ota_s70_l} ng={ota_s70_ng} as={ota_s70_a} ad={ota_s70_a} ps={ota_s70_p} pd={ota_s70_p}   ; 70% sink, gm/ID 12, L 1 um for output resistance
-xm24 foldp cmc_ct vssa vssa sg13_lv_nmos w={ota_s30_w} l={ota_s30_l} ng={ota_s30_ng} as={ota_s30_a} ad={ota_s30_a} ps={ota_s30_p} pd={ota_s30_p}   ; 30% sink, same density
+xm23 foldp cmc_sc vssa vssa sg13_lv_nmos w={ota_sink_sc_w} l={ota_sink_sc_l} ng={ota_sink_sc_ng} as={ota_sink_sc_a} ad={ota_sink_sc_a} ps={ota_sink_sc_p} pd={ota_sink_sc_p}   ; SC sink, 90% of the current, gm/ID 12, L 2 um for output resistance
+xm24 foldp cmc_ct vssa vssa sg13_lv_nmos w={ota_sink_ct_w} l={ota_sink_ct_l} ng={ota_sink_ct_ng} as={ota_sink_ct_a} ad={ota_sink_ct_a} ps={ota_sink_ct_p} pd={ota_sink_ct_p}   ; CT sink, 10%, gm/ID 12, L 1 um keeps the cmc_ct node fast
 
 * FOLDED CASCODE, OUTN SIDE
 xm30 topn ib vdda vdda sg13_lv_pmos w={ota_ptop_w} l={ota_ptop_l} ng={ota_ptop_ng} as={ota_ptop_a} ad={ota_ptop_a} ps={ota_ptop_p} pd={ota_ptop_p}
 xm31 outn vcp topn vdda sg13_lv_pmos w={ota_pcas_w} l={ota_pcas_l} ng={ota_pcas_ng} as={ota_pcas_a} ad={ota_pcas_a} ps={ota_pcas_p} pd={ota_pcas_p}
 xm32 outn vcn foldn vssa sg13_lv_nmos w={ota_ncas_w} l={ota_ncas_l} ng={ota_ncas_ng} as={ota_ncas_a} ad={ota_ncas_a} ps={ota_ncas_p} pd={ota_ncas_p}
-xm33 foldn cmc_sc vssa vssa sg13_lv_nmos w={ota_s70_w} l={ota_s70_l} ng={ota_s70_ng} as={ota_s70_a} ad={ota_s70_a} ps={ota_s70_p} pd={ota_s70_p}
-xm34 foldn cmc_ct vssa vssa sg13_lv_nmos w={ota_s30_w} l={ota_s30_l} ng={ota_s30_ng} as={ota_s30_a} ad={ota_s30_a} ps={ota_s30_p} pd={ota_s30_p}
+xm33 foldn cmc_sc vssa vssa sg13_lv_nmos w={ota_sink_sc_w} l={ota_sink_sc_l} ng={ota_sink_sc_ng} as={ota_sink_sc_a} ad={ota_sink_sc_a} ps={ota_sink_sc_p} pd={ota_sink_sc_p}
+xm34 foldn cmc_ct vssa vssa sg13_lv_nmos w={ota_sink_ct_w} l={ota_sink_ct_l} ng={ota_sink_ct_ng} as={ota_sink_ct_a} ad={ota_sink_ct_a} ps={ota_sink_ct_p} pd={ota_sink_ct_p}
 
 * POWER DOWN
 * The gate lines go to their off rails; cmc_sc and cmc_ct are pulled down by the CMFB blocks.

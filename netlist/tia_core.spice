@@ -1,7 +1,14 @@
 .subckt tia_core vdda vssa pd inp inn outp outn vref vbn phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm
+x1 vdda vssa pd inp inn outp outn inp inn outp outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm tia_core_open
+.ends tia_core
+
+* OPEN CORE
+* The testbenches break the TIA loop at the OTA inputs and the common-mode loop at the OTA
+* outputs, so the OTA pins and cmc_sc are brought out here; tia_core ties them back.
+.subckt tia_core_open vdda vssa pd inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm
 
 * AMPLIFIER AND CMFB
-x1 vdda vssa pd inp inn outp outn cmc_sc cmc_ct vbn ib_ota ota
+x1 vdda vssa pd ota_inp ota_inn ota_outp ota_outn cmc_sc cmc_ct vbn ib_ota ota
 x2 vdda vssa pd outp outn vref cmc_ct ib_cm cmfb_ct
 x3 vdda vssa pd outp outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst cmfb_sc
 
@@ -37,4 +44,4 @@ xw3 outp vssa cparasitic c=10f
 xw4 outn vssa cparasitic c=10f
 xw5 cmc_sc vssa cparasitic c=5f
 xw6 cmc_ct vssa cparasitic c=5f
-.ends tia_core
+.ends tia_core_open

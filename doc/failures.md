@@ -4,7 +4,7 @@ Each entry gives the symptom, its cause and the fix.
 
 ## Sequencer in d_cosim
 
-- **Outputs unknown until the first clock.** In the first receiver transient `pd` stayed low for 36 ns and the sequencer then counted from an unknown state, so `wake` rose before the first counted strobe. d_cosim passes no edge for an input that starts low, so the asynchronous reset never fired. The benches now start `rst_n` high and pull it low at 0.2 ns, which is the power-on reset that the chip gives.
+- **Outputs unknown until the first clock.** In the first receiver transient `pd` stayed low for 36 ns and the sequencer then counted from an unknown state, so `wake` rose before the first counted strobe. d_cosim passes no edge for an input that starts low, so the asynchronous reset never fired. The benches now start `rst_n` high and pull it low at 0.2 ns. The reset test then showed the same fault in the RTL itself (9 unknown output bits with `rst_n` low from time 0), so every output now also follows the level of `rst_n`.
 - **Every count one cycle short.** `settle` fell 280 ns after `pd` instead of 300 ns, and `wake` came one cycle early. The input bridge had an unknown band between 0.45 V and 0.65 V, and Icarus took each clock edge through it as two rising edges (0 to x, x to 1). The bridge now has a single 0.6 V threshold.
 
 ## Bench parts

@@ -34,17 +34,17 @@ A chip's power-on reset holds `rst_n` low from power-up, so the test starts `rst
 
 ## Results
 
-| Figure | Limit | Clean RTL | With one_detection_wake |
+Figures from `signoff sim signoff/receiver.toml sequencer`, with the RTL as committed:
+
+| Figure | Limit | RTL | With one_detection_wake |
 |---|---|---|---|
 | `sequencer.checks` | at least 200 | 249290 | 249290 |
 | `sequencer.failures` | at most 0 | 0 | 4312 |
-| `sequencer.unknown_outputs` | at most 0 | 9 | 9 |
+| `sequencer.unknown_outputs` | at most 0 | 0 | 0 |
 
 The run covers 24822 cycles and takes about 30 s, most of it the Verilator build.
 
-The reset row is not met. With `rst_n` low from time 0, Icarus starts every flip-flop at x and sees no falling edge on `rst_n`, so the asynchronous clear never fires. All five outputs are unknown at 1 ns, and `pd`, `cmrst`, `settle` and `wake` stay unknown until the first rising edge of `clk` takes the reset branch. The silicon's clears act on the level, so this is a difference between the RTL and the chip, and the co-simulation sees it too. The receiver transient avoids it by starting its reset pulse from high.
-
-The change proposed for the RTL renames the five output flip-flops (`pd_q`, `cmrst_q`, `settle_q`, `strobe_en_q`, `wake_q`) and drives the ports from them with the level of `rst_n`:
+The first version of the RTL failed the reset test with 9 unknown output bits. With `rst_n` low from time 0, Icarus starts every flip-flop at x and sees no falling edge on `rst_n`, so the asynchronous clear never fired, and `pd`, `cmrst`, `settle` and `wake` stayed unknown until the first rising edge of `clk`. The silicon's clears act on the level, so the RTL now drives each port from its flip-flop and the level of `rst_n`:
 
 | Output | Driven as |
 |---|---|
@@ -54,7 +54,7 @@ The change proposed for the RTL renames the five output flip-flops (`pd_q`, `cmr
 | `strobe_en` | `strobe_en_q & rst_n` |
 | `wake` | `wake_q & rst_n` |
 
-This matches what the asynchronous clears already do in silicon, and it adds no new edge to `strobe_en`, because `strobe_en_q` is low when `rst_n` rises. On a copy of the RTL with this change, the reset test gave `unknown_outputs = 0` and the testbench gave 249290 checks with 0 failures. The planted fault's patch touches the line that sets `wake`, so it must be regenerated against the changed RTL.
+This adds no new edge to `strobe_en`, because `strobe_en_q` is low when `rst_n` rises.
 
 ## Planted fault
 
@@ -65,6 +65,6 @@ The one_detection_wake fault changes the wake comparison from `WAKE_HITS - 1` to
 - Metastability in the `duty` synchroniser. Inputs never move near a clock edge, so the synchroniser is simulated as ideal.
 - Recovery and removal of `rst_n` near a clock edge, and `det` moving close to the falling edge. These belong to the timing flow.
 - X propagation in the testbench, because Verilator has two states. The Icarus test covers unknowns only around reset.
-- A reset with `clk` stopped. Even with the proposed change, flip-flops that never saw a clock edge during reset stay unknown after release in Icarus.
+- A reset with `clk` stopped. Flip-flops that never saw a clock edge during reset stay unknown after release in Icarus, although the outputs are known while `rst_n` is low.
 - Parameter values other than the defaults, and the synthesised netlist.
 - The constrained-random part runs one seed. Its coverage was not measured.
