@@ -2,7 +2,7 @@
 
 The core is a resistive-feedback TIA on a fully differential folded-cascode OTA with a PMOS input pair and hybrid common-mode feedback. Rf is 100 kohm of rppd on each side (inp to outn, inn to outp) with Cf = 60 fF of cap_cmim across it. The NMOS sinks of the folded cascode are split 9:1. The switched-capacitor path (cmfb_sc) drives the 90% sinks through cmc_sc and holds the output common mode to the 0.45 V reference. The continuous-time path (cmfb_ct) senses the outputs through two rhigh legs and drives the 10% sinks through cmc_ct with a 200 uS gm cell, with the 10 kohm damping resistor in series with 2 pF from cmc_ct to vssa. The technique follows "Overview of fully differential op-amp circuit design", sections 2.1 (PMOS-input folded cascode) and 2.2 (dual-mode switched-capacitor and continuous-time CMFB), carried to 1.2 V. That section starts from a 70/30 weighting. We moved to 90/10 for the reason given under the common-mode loop.
 
-With the bench 5 uA references the core meets every row at tt, slow and fast: cm_settle, cm_loop, ota_gain, tia_loop, noise, and cm_mismatch over 30 samples at tt. With the bias block's PTAT currents the OTA gain at fast falls to 44.4 dB, below the 50 dB row (see Open issues).
+The core benches take their references from the bias block (ib_ota and ib_cm, PTAT, 5.27 uA at tt, 3.21 uA at slow and 7.81 uA at fast). With these currents the core meets every row at tt, slow and fast: cm_settle, cm_loop, ota_gain, tia_loop, noise, and cm_mismatch at tt. The OTA gain at fast meets its row by only 0.5 dB and stays below the 56 dB budget (see Open issues).
 
 ## Blocks and ports
 
@@ -20,7 +20,7 @@ In power down every PMOS gate line goes to vdda and every NMOS gate line to vssa
 
 ## Operating point
 
-Operating point at tt with the outputs settled, from `.op` of the closed core with the SC path in hold at its settled level (bench 5 uA references):
+Operating point at tt with the outputs settled, from `.op` of the closed core with the SC path in hold at its settled level. The table was taken with bench 5 uA references and the gm/ID 16 cascodes. Only the folding nodes and the cascode lines were taken again after the cascode change. The currents did not change because only widths changed, and the vdda current has not been measured again with the bias block's references.
 
 | Quantity | tt |
 |---|---|
@@ -29,9 +29,9 @@ Operating point at tt with the outputs settled, from `.op` of the closed core wi
 | Top sources (xm20, xm30), each | 20 uA |
 | SC and CT sinks, each side | 76.5 and 8.5 uA nominal |
 | Tail drain (src) | 0.835 V |
-| Folding nodes | 0.244 V |
+| Folding nodes | 0.244 V (0.226 V with the bias block's 5.27 uA and the gm/ID 20 cascodes) |
 | vbn, cmc_sc, cmc_ct | 0.356, 0.355, 0.359 V |
-| vcn, vcp | 0.580, 0.518 V |
+| vcn, vcp | 0.580, 0.518 V (0.501, 0.508 V with the bias block and the gm/ID 20 cascodes) |
 | Output common mode | 0.4494 V |
 | vdda current, ota + cmfb_ct (references included) | 226.7 uA |
 
@@ -60,8 +60,8 @@ The dark case is the tightest because the photocurrent is drawn out of inp and l
 - SC sinks: gm/ID 12, L 2 um, 76.5 uA per side. L 2 um lowers the sink conductance at the folding node by about a fifth.
 - CT sinks: gm/ID 12, L 1 um, 8.5 uA per side. They stay at L 1 um because the cmc_ct node then carries little gate capacitance against the 10 kohm damping resistor.
 - vbn replica: 10 uA at the SC sink density (L 2 um) under a cascode at the main cascode density (xm17), so the replica drain sits at the folding-node level. Without the cascode the replica runs at Vds = Vgs (0.45 V at slow) while the sinks see 0.24 V, and the sinks then carry about 10% less than the replica predicts.
-- NMOS cascode: gm/ID 16, L 1 um, 20 uA.
-- Cascode gate lines: diodes at gm/ID 6 (xm14, xm16) put the folding nodes near 0.24 V.
+- NMOS cascode and replica cascode: gm/ID 20, L 1 um, 20 and 10 uA. At 7.81 uA and 85 C the cascode keeps 172 mV of Vds against a Vdsat of 157 mV.
+- Cascode gate lines: the NMOS diode xm14 at gm/ID 8 puts the folding nodes at 0.226 V (tt), 0.182 V (slow) and 0.277 V (fast) with the bias block's currents. The PMOS diode xm16 stays at gm/ID 6.
 - cmfb_ct: 2.2 Mohm rhigh legs (1.4 Mohm at fast, 85 C), 200 fF shunt capacitor across each leg, gm cell xm1/xm2 at gm/ID 16 and 12.5 uA (0.2 mS), L 0.25 um, NMOS mirror load at the CT sink density (L 1 um). The damping network is 10 kohm in series with 2 pF, and the 1 pF kick capacitor from pdb adds to it, so the zero lies near 5 MHz.
 - cmfb_sc: Cs = 5 fF and Ch = 25 fF, transmission gates of 0.3/0.13 um NMOS with 0.6/0.13 um PMOS.
 - Cf = 60 fF.
@@ -102,39 +102,33 @@ In the first cut the CT path above the zero gave 2 x 0.31 mS per output, the zer
 
 Because gm cell and damping resistor are fixed, the flat CT gain can only come down through the CT sinks. With 10% of the current they give a third of the gm and a third of the gate load on cmc_ct. The SC path holds the DC level with gain 1 into 90% of the sinks, so the CT sinks only need to cover the systematic imbalance between the PMOS and NMOS mirrors, and cmc_ct stays within 60 mV of vbn at every corner and bias level we ran. The replica cascode removes most of that imbalance at slow. The 2 pF zero capacitor moves the zero a decade below the crossover.
 
+Figures with the bias block's references and the gm/ID 20 cascodes:
+
 | Corner | pm_deg | crossover | pm_no_sc_deg | crossover, no SC | loop gain at 10 kHz |
 |---|---|---|---|---|---|
-| tt | 61.5 | 66.7 MHz | 59.0 | 60.4 MHz | 55.0 dB |
-| slow | 63.7 | 63.8 MHz | 63.2 | 53.0 MHz | 53.1 dB |
-| fast | 73.1 | 53.2 MHz | 70.7 | 47.5 MHz | 52.8 dB |
-
-With the bias block's PTAT currents as bench references, the margin is 72.7 deg at 43.9 MHz at slow (3.21 uA) and 72.4 deg at 78.8 MHz at fast (7.81 uA).
+| tt | 64.9 | 68.6 MHz | 61.9 | 61.8 MHz | 55.1 dB |
+| slow | 76.9 | 42.3 MHz | 76.8 | 31.5 MHz | 54.3 dB |
+| fast | 63.5 | 84.6 MHz | 59.1 | 79.9 MHz | 52.2 dB |
 
 ## Results
 
-Schematic with estimated wire loads, each output loaded by the rectifier stand-in (benches/core_load.spice), bias references from bench 5 uA sources.
+Schematic with estimated wire loads, each output loaded by the rectifier stand-in (benches/core_load.spice), references from the bias block through benches/bias_feed.spice.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| cm_settle.cm_error_mv (worse of 1 uA mean and dark) | -9.9 | -8.9 | -6.9 | -20 to 20 |
-| cm_settle.cm_error_dark_mv | -7.9 | -8.0 | -4.1 | |
-| ota_gain.dc_gain_db | 53.7 | 56.1 | 50.6 | >= 50 |
-| ota_gain.dc_gain_voltage_driven_db | 40.5 | 42.5 | 38.5 | |
-| tia_loop.pm_deg | 58.3 | 61.6 | 56.1 | >= 50 |
-| tia_loop.bw_mhz | 24.6 | 23.1 | 26.0 | >= 20 |
-| tia_loop.crossover_mhz | 22.2 | 23.8 | 21.2 | |
-| cm_loop.pm_deg | 61.5 | 63.7 | 73.1 | >= 55 |
-| cm_loop.crossover_mhz | 66.7 | 63.8 | 53.2 | |
-| noise.in_rms_na | 4.05 | 3.34 | 4.70 | <= 20 (stretch) |
-| cm_mismatch.cm_error_mv, 30 samples at tt | -4.66 to 1.60 (sigma 1.76, 3 sigma band -6.48 to 4.05) | | | -15 to 15 at 3 sigma |
+| cm_settle.cm_error_mv (worse of 1 uA mean and dark) | -10.0 | -10.9 | -8.1 | -20 to 20 |
+| cm_settle.cm_error_dark_mv | -8.0 | -9.7 | -5.9 | |
+| ota_gain.dc_gain_db | 54.5 | 55.8 | 50.5 | >= 50 |
+| ota_gain.dc_gain_voltage_driven_db | 41.0 | 40.1 | 41.1 | |
+| tia_loop.pm_deg | 58.2 | 57.9 | 58.6 | >= 50 |
+| tia_loop.bw_mhz | 25.7 | 21.9 | 29.6 | >= 20 |
+| tia_loop.crossover_mhz | 23.6 | 20.3 | 26.5 | |
+| cm_loop.pm_deg | 64.9 | 76.9 | 63.5 | >= 55 |
+| cm_loop.crossover_mhz | 68.6 | 42.3 | 84.6 | |
+| noise.in_rms_na | 3.94 | 3.54 | 4.30 | <= 20 (stretch) |
+| cm_mismatch.cm_error_mv, 30 samples at tt | -5.88 to 5.93 (sigma 2.71, 3 sigma band -8.87 to 7.38) | | | -15 to 15 at 3 sigma |
 
-With the bias block's currents as bench references (3.21 uA at slow, 7.81 uA at fast):
-
-| Figure | slow | fast | Limit |
-|---|---|---|---|
-| cm_settle.cm_error_mv | -9.6 | -9.9 | -20 to 20 |
-| ota_gain.dc_gain_db | 55.4 | 44.4 | >= 50 |
-| cm_loop.pm_deg | 72.7 | 72.4 | >= 55 |
+Before the cascode change, with the same bias block references, ota_gain read 53.7, 55.4 and 44.2 dB at tt, slow and fast. With bench 5 uA references and the gm/ID 16 cascodes it read 53.7, 56.1 and 50.6 dB.
 
 Commands:
 
@@ -144,9 +138,7 @@ signoff sim signoff/receiver.toml ota_gain --corner tt
 signoff sim signoff/receiver.toml tia_loop --corner tt
 signoff sim signoff/receiver.toml cm_loop --corner tt
 signoff sim signoff/receiver.toml noise --corner tt
-signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 -j 2
-signoff sim signoff/receiver.toml cm_loop --corner slow --at iref=3.21u   # bias block level, also cm_settle and ota_gain
-signoff sim signoff/receiver.toml cm_loop --corner fast --at iref=7.81u
+signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 -j 1
 ```
 
 ## Testbenches
@@ -164,11 +156,13 @@ signoff sim signoff/receiver.toml cm_loop --corner fast --at iref=7.81u
 - Cascoded vbn replica, SC sinks and replica at L 2 um.
 - Top sources 20 uA and tail 130 uA instead of 25 and 120 uA.
 - tia_core is built on tia_core_open, which the loop testbenches use in place of their own copies.
-- cm_loop, tia_loop and noise hold cmc_sc with a choke at the settled SC level, with rshunt and an operating-point check. cm_settle and ota_gain take the reference current as the parameter iref.
+- cm_loop, tia_loop and noise hold cmc_sc with a choke at the settled SC level, with rshunt and an operating-point check.
+- The core testbenches take their references from the bias block.
+- NMOS cascodes and the replica cascode at gm/ID 20 instead of 16, and the vcn diode at gm/ID 8 instead of 6. At fast the cascode sat at 142 mV of Vds against a Vdsat of 182 mV with the bias block's 7.81 uA, and ota_gain read 44.2 dB. The change lowers the folding nodes by about 25 mV and the cascode Vdsat by about 25 mV, which brings the cascode back into saturation. The sinks keep 50 to 60 mV above their Vdsat at every corner.
 
 ## Open issues
 
-- With the bias block's 7.81 uA at fast every OTA current rises by 56%. The sinks and NMOS cascodes then run near the edge of saturation at the 0.24 V folding node, and ota_gain reads 44.4 dB, below the 50 dB row. With the bench 5 uA it reads 50.6 dB, which meets the row but not the 56 dB gain budget at fast. Raising it needs a lower current density in the NMOS stack (wider sinks and cascodes at a higher gm/ID) or a bias that does not rise 56% at fast. We have not tried either.
+- ota_gain at fast is 50.5 dB, so it meets the 50 dB row by 0.5 dB and misses the 56 dB budget. The NMOS side still sets the output resistance at fast (sink gds 46 uS at 124 uA, cascode gm/gds about 16). Cascodes at gm/ID 22 give 51.8 dB at fast but leave cm_settle at -17.5 mV at slow, 2.5 mV inside its row (see Failures). Feeding the OTA from the flat ib_thr stack instead of the PTAT one gave no gain at fast in an AC check (54.3 dB of loop gain at 1 kHz, the same as with PTAT), because the input pair loses gm in step with the output resistance it gains, so the bias block was left as it is.
 - The SC refresh of cmc_sc has a time constant near 1 us, set by Cs against the sink gate capacitance. cm_settle and cm_mismatch pass because the reset starts cmc_sc at vbn, but cm_mismatch averages at 800 to 1000 ns, before the SC path has fully settled.
 
 ## Failures
@@ -187,3 +181,5 @@ signoff sim signoff/receiver.toml cm_loop --corner fast --at iref=7.81u
 | cmc_ct 100 mV above vbn at slow with 5% and 10% CT share | Replica diode at Vds 0.45 V against sinks at 0.24 V | Cascoded replica |
 | cm_loop 47 deg at tt with the CT sinks and the cmfb_ct mirror at L 2 um | Mirror node of the gm cell (0.3 pF of gates) adds a pole near 80 MHz | CT side kept at L 1 um |
 | tia_loop transient aborted at slow (timestep too small at cmc_sc), 11 dB loop gain at fast | Held level from a transient, as in cm_loop | Same hold as cm_loop |
+| ota_gain 44.2 dB at fast with the bias block's 7.81 uA | NMOS cascode at 142 mV of Vds against 182 mV of Vdsat, gm/gds near 6 | Cascodes at gm/ID 20 and the vcn diode at gm/ID 8, 50.5 dB |
+| cm_settle at slow -17.5 mV (against -10.9 mV at gm/ID 20) with cascodes at gm/ID 22 | Cascodes of 42 um put about three times the gate load of the first cut on vcn, fed by 3.21 uA at slow, so the outputs have not settled at 400 ns | gm/ID 20 (28.8 um), which gives 1.3 dB less gain at fast |
