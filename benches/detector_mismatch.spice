@@ -1,6 +1,6 @@
 * detector_mismatch: detection threshold of rectifier, threshold string, bias and comparator under mismatch
 .include benches/detector_parts.spice
-.options method=gear
+.options method=gear reltol=1e-4
 .param t0=500n amax=2u ramp=2u
 
 * SUPPLIES AND CONTROL

@@ -15,13 +15,13 @@ The plan was reviewed before any circuit existed. The reviewers worked concrete 
    * - R1
      - Read as the voltage-driven gain, with Rf, a 500 kohm rhigh sense and 500 fF sampling capacitors loading each output, the OTA gain falls to 30 to 49 dB.
      - high
-     - The row's figure is the DC loop gain of the TIA with both CMFB paths running and the photodiode model attached. Rsense 2.2 Mohm, Cs 5 fF, gm 1.4 mS per input device.
-     - ota_gain with clocks running: |R1_RESULT|
+     - The row's figure is the DC loop gain of the TIA with both CMFB paths running and the photodiode model attached. Rsense 2.2 Mohm, Cs 5 fF, gm about 1.4 mS per input device.
+     - ota_gain with clocks running: DC loop gain 54.5, 55.8 and 50.5 dB at tt, slow and fast, with the bias block's currents. The row (50 dB) is met, the 56 dB budget at fast is not. Voltage-driven gain, for information: 41.0, 40.1 and 41.1 dB.
    * - R2
      - With photocurrent pushed into ``inp`` the input common mode rises to about 0.56 V and the tail leaves saturation at slow.
      - high
      - The photodiode model draws its current out of ``inp``, so the inputs sit between 0.34 and 0.45 V.
-     - ota_gain prints the tail's Vds and Vdsat at 0, 1 and 2 uA: |R2_RESULT|
+     - ota_gain prints the tail's Vds and Vdsat at 0, 1 and 2 uA: tail Vds against Vdsat at 0, 1 and 2 uA is 363, 412, 461 against 151 mV at tt, 177, 229, 281 against 111 mV at slow and 553, 598, 643 against 187 mV at fast. The dark case is the tightest, because the photocurrent lowers the input common mode.
    * - R3
      - A PTAT threshold current through an rppd string gives 0.71 uA at -40 C and 1.31 uA at 85 C.
      - high
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit existed. The reviewers worked concrete 
      - A 0.5 uA burst arriving after settling brings its 0.25 uA mean step, which the AC coupling passes as a decaying offset.
      - high
      - AC coupling corner 3 MHz and a 200 ns averaging filter, 3.8 times the coupling time constant.
-     - wake, run ``late_0u5`` (burst 200 ns after the first counted strobe): |R5_RESULT|. mean_step (no blanking): no detection at any corner, worst margin -33.5, -51.1 and -20.1 mV at tt, slow and fast.
+     - wake, run ``late_0u5`` (burst 200 ns after the first counted strobe): no wake at tt, slow or fast. mean_step (no blanking): no detection at any corner, worst margin -33.5, -51.1 and -20.1 mV at tt, slow and fast.
    * - R6
      - A tone present at power-up is frozen on the coupling capacitors when ``settle`` falls, an offset of up to 1.72 times the amplitude.
      - high
      - Averaging filter and 8 cycles of blanking after ``settle``.
-     - wake, run ``crest_0u5`` (0.5 uA present from power-up, a crest on the fall of ``settle``): |R6_RESULT|. The burst-phase sweep is not built yet.
+     - wake, run ``crest_0u5`` (0.5 uA present from power-up, a crest on the fall of ``settle``): no wake at tt, slow or fast. The burst-phase sweep is not built yet.
    * - R7
      - A full-wave pair follows the larger input, so a common-mode step or a 50 MHz kick appears on ``env``.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed. The reviewers worked concrete 
      - A 10 kohm resistor in series with the gm cell's output adds no zero, and the common-mode margin is 30 to 48 deg.
      - high
      - The 10 kohm resistor is in series with a capacitor from ``cmc_ct`` to vssa.
-     - cm_loop at every corner, and with the SC path disconnected: |R8_RESULT|
+     - cm_loop at every corner, and with the SC path disconnected: 64.9, 76.9 and 63.5 deg at tt, slow and fast, crossing at 69, 42 and 85 MHz. Without the SC path 61.9, 76.8 and 59.1 deg (information). The first cut had 23.6 deg at tt and led to the 90/10 split and a 2 pF zero capacitor (doc/failures.md).
    * - R9
      - Timed from an early supply edge a working bias can fail the 100 ns row, and a dead bias can print a small time and pass. The first bench list needed about 180 CPU-minutes.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed. The reviewers worked concrete 
      - ``vbn`` had no source. From the bias, it is 0 V in power-down, so hold capacitors reset to it during sleep are 0.3 V off at release and the 30% sinks must carry the error.
      - high
      - ``vbn`` is generated in the ota by a diode replica of the 70% sink. The sequencer holds the new ``cmrst`` for 6 cycles after ``pd`` falls, by which time the bias and ``vbn`` are valid, and the reset drives both plates of each capacitor to its nominal level.
-     - cm_settle: |C1_RESULT|. In the receiver (wake, real bias released by the same ``pd``) the early 2 uA run wakes at the first possible cycle.
+     - cm_settle: with the bias block released by the same ``pd``, -10.0, -10.9 and -8.1 mV at tt, slow and fast (row 20 mV). In the receiver (wake, real bias released by the same ``pd``) the early 2 uA run wakes at the first possible cycle.
    * - C2
      - Late bursts that start inside the blanking time hide the mean-step transient they are meant to test, and the filter may depend on blanking.
      - high
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit existed. The reviewers worked concrete 
      - No row holds the detection threshold under mismatch, and comparator, preamp and pair offsets together can lower it to about 0.42 uA p-p at 3 sigma.
      - high
      - A project row on the threshold under mismatch of both rectifier chains, the string and the comparator, 3 sigma inside 0.5 to 2 uA p-p at every corner.
-     - Not built yet, listed in signoff/pending (``threshold-mismatch``).
+     - detector_mismatch (the receiver's own bias, threshold string, rectifier and comparator, 10 mismatch samples a corner): 3 sigma band DM_BAND. The comparator, preamp and string offsets are not yet budgeted separately.
    * - C4
      - ``threshold_error_pct`` has a maximum and no minimum, so a model 40% below the transistors passes.
      - medium

@@ -20,9 +20,24 @@ Every figure below comes from the schematic, with junction areas and estimated w
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-RESULTS_TABLE
+| Wake of a 2 uA p-p burst, worse of two timings, from burst start (wake.t_wake_2u_ns) | at most 2000 ns | 575.8 | 575.8 | 575.7 |
+| Wake by a 0.5 uA p-p burst in either of two runs (wake.woke_0u5) | 0 | 0 | 0 | 0 |
+| Active vdda current of the analog blocks (wake.i_active_ma) | at most 0.46 mA at tt | 0.320 | 0.188 | 0.482 |
+| vdda current 1 us into power-down (powerdown.i_pd_ua) | at most 2 uA at fast | - | - | 0.63 |
+| Output common-mode error 300 ns after release (cm_settle.cm_error_mv) | -20 to 20 mV | -10.0 | -10.9 | -8.1 |
+| Common-mode loop phase margin, SC path in hold (cm_loop.pm_deg) | at least 55 deg | 64.9 | 76.9 | 63.5 |
+| Output common-mode error under mismatch, 3 sigma band of 30 samples (cm_mismatch.cm_error_mv) | -15 to 15 mV | -8.9 to 7.4 | - | - |
+| OTA DC loop gain with clocks and photodiode (ota_gain.dc_gain_db) | at least 50 dB | 54.5 | 55.8 | 50.5 |
+| Differential TIA loop phase margin (tia_loop.pm_deg) | at least 50 deg | 58.2 | 57.9 | 58.6 |
+| Bias start-up, worst of four cases (startup.t_start_ns) | at most 100 ns | 21.7 | 41.9 | 21.8 |
+| Input noise over 1 to 20 MHz, a .noise estimate with the SC path held (noise.in_rms_na) | at most 20 nA, stretch | 3.94 | 3.54 | 4.30 |
+| Sequencer bench: checks, failures, unknown outputs after reset (sequencer) | at least 200, 0, 0 | 249290, 0, 0 | - | - |
+| Threshold shift for a 3 mV comparator offset (detector.threshold_shift_pct) | at most 10% (project row) | 3.9 | 3.5 | 6.2 |
+| Common mode into env - env_ref (rectifier_cm.cm_gain) | at most 0.1 (project row) | 0.043 | 0.040 | 0.064 |
+| Detections of a 0.5 uA p-p burst after settling, no blanking (mean_step.detections_0u5) | 0 (project row) | 0 | 0 | 0 |
+| Detection threshold under mismatch, 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | DM_TT | DM_SLOW | DM_FAST |
 
-Rows still open, with their best figure and reason, are listed in signoff/pending, which CI prints.
+A dash marks a corner at which the row is not judged and the bench is not run. The model rows, the stock-flow rows and the drawn core are not built yet. They are listed in signoff/pending with their reasons, and CI prints that list.
 
 ## Set-up
 

@@ -37,7 +37,13 @@ Each entry gives the symptom, its cause and the fix.
 - **cmc_ct at its rail after release.** Large cmfb_ct input devices put 0.5 pF on the sense node, which then followed the outputs with a 1 us time constant. The gm cell now has L 0.25 um devices and 200 fF shunt capacitors across the 2.2 Mohm legs.
 - **Both TIA inputs at 0.85 V after release.** The tail node rising at release coupled through the input pair's gate capacitance into inputs held only by Rf. The inputs are now held at vref during reset.
 - **ota_gain equal to the voltage-driven gain.** A photocurrent step loads the output through Rf just as a resistor would. The loop is now opened at the OTA gates with a series voltage.
+- **Common-mode margin of -9.5 deg while a clocks-stopped transient settled.** The loop bench held `cmc_sc` through 1 Tohm, which is no stronger than the junction leakage of the off switches, so the AC operating point had `cmc_sc` at 0.21 V and the 30% sinks carried nearly all the current at three times their gm. A choke now ties `cmc_sc` at DC to the level the running SC path settles to, and the bench fails when the operating point is off that level. The corrected bench gave 23.6 deg at tt for the first cut.
+- **Common-mode crossover near 170 MHz.** The CT path above its zero (200 uS times 10 kohm into the 30% sinks) crossed far above the excess-phase poles of the folding nodes and `cmc_ct`, and the kick capacitor in parallel with the zero capacitor put the zero at 21 MHz. The sinks are now split 90/10, the zero capacitor is 2 pF, the vbn replica is cascoded and the SC-side sinks are L 2 um. The margin is 64.9, 76.9 and 63.5 deg at tt, slow and fast.
+- **A sense capacitor traded margin for settling.** 4 pF on the sense node brought the margin to 50 deg but slowed the sense to about 5 us, and cm_settle failed at -71 mV. It was taken out.
+- **ota_gain 44.2 dB at fast with the real bias.** The bias block gives 7.81 uA at fast, and the NMOS cascode sat at 142 mV of Vds against 182 mV of Vdsat. The cascodes are now at gm/ID 20 and the vcn diode at gm/ID 8, which gives 50.5 dB. Cascodes at gm/ID 22 gave 51.8 dB but loaded the vcn line so much that cm_settle at slow fell to -17.5 mV.
 
 ## Testbenches
+
+- **Mismatch sample aborted.** One detector_mismatch sample stopped with a time step too small on `pd` at the default tolerance. The bench now runs at `reltol=1e-4` like the other detector benches.
 
 - **Power-down current measured while awake.** The powerdown bench timed its window from the first rise of `pd`, which is the power-on reset at 2.5 ns, so it averaged 250 to 350 ns after the real power-down edge. The measure now looks for the rise after 300 ns.

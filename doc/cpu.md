@@ -1,0 +1,28 @@
+# CPU time
+
+Each bench was timed at the typical corner with `/usr/bin/time` around `signoff sim signoff/receiver.toml BENCH --corner tt`, one ngspice thread a run (`make cpu` repeats this for the plain benches). The figures are user plus system seconds of the whole command, so they include signoff's own start-up of about a second. The wake bench runs its four transients two at a time, and its figure is the sum of the four.
+
+| Bench | CPU at tt (s) | Runs in a full sign-off | CPU in a full sign-off (s) |
+|---|---|---|---|
+| wake (four receiver transients) | 464 | 3 corners | about 1390 |
+| powerdown | 65 | 3 | 195 |
+| detector | 107 | 3 | 320 |
+| detector_mismatch, a sample | 39 | 10 samples at 3 corners | about 1170 |
+| mean_step | 38 | 3 | 115 |
+| rectifier_cm | 21 | 3 | 63 |
+| cm_settle | 24 | 3 | 72 |
+| cm_loop | 3 | 3 | 9 |
+| ota_gain | 137 | 3 | 410 |
+| tia_loop | 2 | 3 | 6 |
+| noise | 2 | 3 | 6 |
+| cm_mismatch, a sample | 26 | 30 samples at tt | 790 |
+| startup | 5 | 3, and 3 more for the bias_startup fault | 30 |
+| threshold | 4 | 3 | 12 |
+| sequencer (Verilator build and Icarus) | 53 | 1, and 1 more for the one_detection_wake fault | 105 |
+| Total | | | about 4690 (78 CPU-minutes) |
+
+One receiver transient takes 100 to 130 s: the runs that start at power-up simulate 2.07 us, and the late-burst runs 2.73 us, because their bursts start 200 ns after the first counted strobe and are watched for 2 us. Scaled to 2.4 us this is about 115 s, inside the 3 CPU-minute budget, and the wake bench takes about 8 CPU-minutes a corner against the budget of 12.
+
+## Whole runs
+
+WHOLE_RUNS
