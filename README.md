@@ -35,7 +35,7 @@ Every figure below comes from the schematic, with junction areas and estimated w
 | Threshold shift for a 3 mV comparator offset (detector.threshold_shift_pct) | at most 10% (project row) | 3.9 | 3.5 | 6.2 |
 | Common mode into env - env_ref (rectifier_cm.cm_gain) | at most 0.1 (project row) | 0.043 | 0.040 | 0.064 |
 | Detections of a 0.5 uA p-p burst after settling, no blanking (mean_step.detections_0u5) | 0 (project row) | 0 | 0 | 0 |
-| Detection threshold under mismatch, 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | DM_TT | DM_SLOW | DM_FAST |
+| Detection threshold under mismatch, 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | 0.70 to 1.51 | 0.62 to 1.50 | 0.77 to 1.61 |
 
 A dash marks a corner at which the row is not judged and the bench is not run. The model rows, the stock-flow rows and the drawn core are not built yet. They are listed in signoff/pending with their reasons, and CI prints that list.
 

@@ -7,7 +7,7 @@ Each bench was timed at the typical corner with `/usr/bin/time` around `signoff 
 | wake (four receiver transients) | 464 | 3 corners | about 1390 |
 | powerdown | 65 | 3 | 195 |
 | detector | 107 | 3 | 320 |
-| detector_mismatch, a sample | 39 | 10 samples at 3 corners | about 1170 |
+| detector_mismatch, a sample | 65 | 10 samples at 3 corners | about 1950 |
 | mean_step | 38 | 3 | 115 |
 | rectifier_cm | 21 | 3 | 63 |
 | cm_settle | 24 | 3 | 72 |
@@ -19,7 +19,7 @@ Each bench was timed at the typical corner with `/usr/bin/time` around `signoff 
 | startup | 5 | 3, and 3 more for the bias_startup fault | 30 |
 | threshold | 4 | 3 | 12 |
 | sequencer (Verilator build and Icarus) | 53 | 1, and 1 more for the one_detection_wake fault | 105 |
-| Total | | | about 4690 (78 CPU-minutes) |
+| Total | | | about 5470 (91 CPU-minutes) |
 
 One receiver transient takes 100 to 130 s: the runs that start at power-up simulate 2.07 us, and the late-burst runs 2.73 us, because their bursts start 200 ns after the first counted strobe and are watched for 2 us. Scaled to 2.4 us this is about 115 s, inside the 3 CPU-minute budget, and the wake bench takes about 8 CPU-minutes a corner against the budget of 12.
 
