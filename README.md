@@ -37,7 +37,21 @@ Every figure below comes from the schematic, with junction areas and estimated w
 | Detections of a 0.5 uA p-p burst after settling, no blanking (mean_step.detections_0u5) | 0 (project row) | 0 | 0 | 0 |
 | Detection threshold under mismatch, 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | 0.70 to 1.51 | 0.62 to 1.50 | 0.77 to 1.61 |
 
-A dash marks a corner at which the row is not judged and the bench is not run. The model rows, the stock-flow rows and the drawn core are not built yet. They are listed in signoff/pending with their reasons, and CI prints that list.
+A dash marks a corner at which the row is not judged and the bench is not run.
+
+![Early 2 uA p-p burst at tt: TIA output, envelopes, strobe and wake](doc/wake_tt_2u.png)
+
+The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt`. The TIA output stays at zero while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. The model rows, the stock-flow rows and the drawn core are not built yet. They are listed in signoff/pending with their reasons, and CI prints that list.
+
+## Changes from the plan
+
+- The sinks of the folded cascode are split 90/10 between the switched-capacitor and continuous-time paths, not 70/30. With 70/30 the CT path (200 uS into 10 kohm) crossed near 170 MHz, beyond the folding-node and `cmc_ct` poles.
+- The switched-capacitor path samples on 5 fF, not 500 fF, because a 500 fF capacitor refreshed at 50 MHz loads each output with 40 kohm.
+- `vbn` comes from a cascoded replica of the SC-side sink inside the OTA, and the sequencer has a new output `cmrst` that keeps the hold capacitors reset for 6 cycles after `pd` falls, while the bias comes up.
+- The threshold is 27 mV at the nominal code, not the ideal 32 mV, because the soft maximum of the detector pair and the preamp's compression make a tone's envelope smaller than (2/pi) of its amplitude.
+- Every sequencer output also follows the level of `rst_n`, so the outputs are known while reset is asserted even before the first clock.
+
+Block notes in doc/ give the operating points and the figures behind each size, doc/failures.md the failures met on the way, doc/design_review.rst the review findings and the runs that cover them, and doc/cpu.md the CPU time of each bench.
 
 ## Set-up
 

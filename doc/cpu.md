@@ -25,4 +25,4 @@ One receiver transient takes 100 to 130 s: the runs that start at power-up simul
 
 ## Whole runs
 
-WHOLE_RUNS
+`bash .ci/run` on a clean clone with an empty HOME took 12 min 12 s on 8 cores, of which `make test` took 728 s, with 92 CPU-minutes of user time in all. The longest single job is a wake corner (about 4.5 minutes with its runs two at a time), so more cores would gain little. On 2 cores we estimate about 50 minutes (the 92 CPU-minutes shared by two cores, plus the serial table build and the Verilator build), inside the 90-minute budget. That estimate was not run.
