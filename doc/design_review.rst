@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. The reviewers worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported the faults they could show. The findings R1 to R9 came from the first round; C1 to C4 from a second round on the revised plan. Each row names the run that covers it and what that run gave. Figures come from the schematic with estimated wire loads unless a row says otherwise, and each names its command (``signoff sim signoff/receiver.toml BENCH --corner CORNER``, shortened here to the bench and corner).
+The plan was reviewed before any circuit existed, by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run). Findings R1 to R9 came from that round. C1 to C4 came from a second reading of the revised plan, in which nothing was simulated, and each was then run here on the shortest bench that shows it. Each row names the run that covers it and what that run gave. Figures come from the schematic with estimated wire loads unless a row says otherwise, and each names its command (``signoff sim signoff/receiver.toml BENCH --corner CORNER``, shortened here to the bench and corner).
 
 .. list-table::
    :header-rows: 1

@@ -98,7 +98,7 @@ tia_loop and noise hold cmc_sc the same way.
 | CT, out CM to cmc_ct | gm times the gm cell output resistance, about 10 | gm times 10 kohm = 2, into 2 x 0.10 mS of CT sinks |
 | SC, out CM to cmc_sc | 1 with clocks running (Ch refreshed to vref - vbn) | Ch divider against the SC sink gates, into 2 x 0.92 mS |
 
-In the first cut the CT path above the zero gave 2 x 0.31 mS per output, the zero sat near 21 MHz (the 250 fF kick capacitor is in parallel with the 0.5 pF), and the cmc_ct node (10 kohm against the 30% sink gates) added a pole near 90 MHz. The loop crossed above 100 MHz, where the folding-node pole also costs phase. The lead estimate of a CT crossover near 160 MHz was close, but the measured margin was 24 deg at tt, not negative.
+In the first cut the CT path above the zero gave 2 x 0.31 mS per output, the zero sat near 21 MHz (the 250 fF kick capacitor is in parallel with the 0.5 pF), and the cmc_ct node (10 kohm against the 30% sink gates) added a pole near 90 MHz. The loop crossed above 100 MHz, where the folding-node pole also costs phase, and the margin was 24 deg at tt.
 
 Because gm cell and damping resistor are fixed, the flat CT gain can only come down through the CT sinks. With 10% of the current they give a third of the gm and a third of the gate load on cmc_ct. The SC path holds the DC level with gain 1 into 90% of the sinks, so the CT sinks only need to cover the systematic imbalance between the PMOS and NMOS mirrors, and cmc_ct stays within 60 mV of vbn at every corner and bias level we ran. The replica cascode removes most of that imbalance at slow. The 2 pF zero capacitor moves the zero a decade below the crossover.
 
