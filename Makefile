@@ -53,8 +53,8 @@ cpu: rebuild sequencer
 	    /usr/bin/time -f "$$bench %U %S" -o build/cpu_$$bench.txt signoff sim signoff/receiver.toml $$bench --corner tt >/dev/null || exit 1; \
 	    awk '{printf "%-14s %8.1f s\n", $$1, $$2 + $$3}' build/cpu_$$bench.txt; \
 	done
-	@/usr/bin/time -f "cm_mismatch %U %S" -o build/cpu_cm_mismatch.txt signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 1 >/dev/null
-	@awk '{printf "%-14s %8.1f s a sample\n", $$1, $$2 + $$3}' build/cpu_cm_mismatch.txt
+	@/usr/bin/time -f "cm_mismatch %U %S" -o build/cpu_cm_mismatch.txt signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 2 -j 1 >/dev/null
+	@awk '{printf "%-14s %8.1f s a sample\n", $$1, ($$2 + $$3) / 2}' build/cpu_cm_mismatch.txt
 
 clean:
 	rm -rf build

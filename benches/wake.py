@@ -2,7 +2,6 @@
 """Whole-receiver tone-burst transients: wake time, false wakes and active current."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -191,7 +190,7 @@ def standalone_files(corner, folder):
     c = CORNERS[corner]
     process = c["process"]
     sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{c['res']}"),
-                ("CAP", f"cap_{c['cap']}"), ("HBT", f"hbt_{c['hbt']}"), ("DIO", f"dio_{process if process != 'tt' else 'tt'}")]
+                ("CAP", f"cap_{c['cap']}"), ("HBT", f"hbt_{c['hbt']}"), ("DIO", f"dio_{process}")]
     header = [f".lib {models}/corner{name}.lib {section}" for name, section in sections]
     header += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1", f".temp {c['temp']}",
                f".param vdd={c['vdd']}", f".param vddd={c['vdd']}",
