@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_BLOCKS = ["bias", "ota", "cmfb_ct", "cmfb_sc", "rectifier", "threshold", "comparator"]
+LEAF_BLOCKS = ["bias", "ota", "cmfb_ct", "cmfb_sc", "tia_core_open", "rectifier", "threshold", "comparator"]
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ", "hbt": "typ"},
     "slow": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},

@@ -37,8 +37,4 @@ xk1 ib pdb vdda vdda sg13_lv_pmos w={cmct_swp_w} l={cmct_swp_l} ng={cmct_swp_ng}
 xk2 cmc_ct pd vssa vssa sg13_lv_nmos w={cmct_swn_w} l={cmct_swn_l} ng={cmct_swn_ng} as={cmct_swn_a} ad={cmct_swn_a} ps={cmct_swn_p} pd={cmct_swn_p}
 xk3 dio pd vssa vssa sg13_lv_nmos w={cmct_swn_w} l={cmct_swn_l} ng={cmct_swn_ng} as={cmct_swn_a} ad={cmct_swn_a} ps={cmct_swn_p} pd={cmct_swn_p}
 
-* WIRE LOADS
-xw1 sense vssa cparasitic c=5f
-xw2 cmc_ct vssa cparasitic c=5f
-xw3 dio vssa cparasitic c=2f
 .ends cmfb_ct

@@ -44,10 +44,4 @@ xr3np outn rstb vref vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tg
 xr4n cmc_sc rst vbn vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
 xr4p cmc_sc rstb vbn vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
 
-* WIRE LOADS
-xw1 cmc_sc vssa cparasitic c=5f
-xw2 ap vssa cparasitic c=1f
-xw3 bp vssa cparasitic c=1f
-xw4 an vssa cparasitic c=1f
-xw5 bn vssa cparasitic c=1f
 .ends cmfb_sc

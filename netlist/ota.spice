@@ -44,11 +44,4 @@ xc2 vcp pd cap_cmim w={ota_kick_w} l={ota_kick_l}
 xc3 vbn pdb cap_cmim w={ota_kick_w} l={ota_kick_l}
 xk4 vcn pd vssa vssa sg13_lv_nmos w={ota_swn_w} l={ota_swn_l} ng={ota_swn_ng} as={ota_swn_a} ad={ota_swn_a} ps={ota_swn_p} pd={ota_swn_p}
 
-* WIRE LOADS
-xw1 foldp vssa cparasitic c=5f
-xw2 foldn vssa cparasitic c=5f
-xw3 outp vssa cparasitic c=5f
-xw4 outn vssa cparasitic c=5f
-xw5 src vssa cparasitic c=5f
-xw6 ib vssa cparasitic c=5f
 .ends ota
