@@ -2,17 +2,25 @@
 
 * SENSE
 * The sense node settles to the true average only with the time constant of half a leg
-* and the total sense capacitance (about 0.5 us). The shunt capacitors carry every faster
+* and the total sense capacitance (about 1 us). The shunt capacitors carry every faster
 * change, so whatever parasitic sits on the sense node becomes a slowly decaying error
 * after a common-mode step; keep the gate load of xm1 small for this reason.
-xr1 outp sp1 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}   ; 2.2 Mohm a leg keeps 1.4 Mohm at fast, 85 C
+xr1 outp sp1 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}   ; 4.4 Mohm a leg in eight segments keeps 2.9 Mohm at fast, 85 C
 xr2 sp1 sp2 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
 xr3 sp2 sp3 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
-xr4 sp3 sense vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
-xr5 outn sn1 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
-xr6 sn1 sn2 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
-xr7 sn2 sn3 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
-xr8 sn3 sense vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr4 sp3 sp4 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr5 sp4 sp5 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr6 sp5 sp6 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr7 sp6 sp7 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr8 sp7 sense vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr9 outn sn1 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr10 sn1 sn2 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr11 sn2 sn3 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr12 sn3 sn4 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr13 sn4 sn5 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr14 sn5 sn6 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr15 sn6 sn7 vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
+xr16 sn7 sense vssa rhigh w={cmct_sense_w} l={cmct_sense_l}
 xc1 outp sense cap_cmim w={cmct_shunt_w} l={cmct_shunt_l}   ; 200 fF, ten times the parasitic load of the sense node
 xc2 outn sense cap_cmim w={cmct_shunt_w} l={cmct_shunt_l}
 
