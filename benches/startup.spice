@@ -38,7 +38,7 @@ xwthr thr 0 cparasitic c=20f
 set num_threads=1
 
 * WINDOWS
-* the PTAT outputs span 3.2 uA (slow, -40 C) to 7.9 uA (fast, 85 C), the flat ib_thr 4.4 to 6.1 uA
+* the PTAT ib_rect spans 3.2 uA (slow, -40 C) to 7.9 uA (fast, 85 C), the flat outputs 4.4 to 6.1 uA
 let ptat_lo = 2.5e-6
 let ptat_hi = 9e-6
 let flat_lo = 3.5e-6
@@ -96,7 +96,7 @@ foreach case 1 2 3 4
   meas tran i_cm avg i(vscm) from=$&t_final to=$&t_end
   meas tran i_rect avg i(vsrect) from=$&t_final to=$&t_end
   meas tran i_thr avg i(vsthr) from=$&t_final to=$&t_end
-  if i_ota < ptat_lo | i_ota > ptat_hi | i_cm < ptat_lo | i_cm > ptat_hi
+  if i_ota < flat_lo | i_ota > flat_hi | i_cm < flat_lo | i_cm > flat_hi
     let case_dead = 1
   end
   if i_rect < ptat_lo | i_rect > ptat_hi | i_thr < flat_lo | i_thr > flat_hi

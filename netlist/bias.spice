@@ -26,16 +26,12 @@ xs4 pdb st cap_cmim w={bias_kick_w} l={bias_kick_l}
 xs2 st vn vssa vssa sg13_lv_nmos w={bias_nsense_w} l={bias_nsense_l} ng={bias_nsense_ng} as={bias_nsense_a} ad={bias_nsense_a} ps={bias_nsense_p} pd={bias_nsense_p}   ; 1.4 times xm1, outweighs the pull-up once the core runs
 xs3 vp st vssa vssa sg13_lv_nmos w={bias_ninject_w} l={bias_ninject_l} ng={bias_ninject_ng} as={bias_ninject_a} ad={bias_ninject_a} ps={bias_ninject_p} pd={bias_ninject_p}   ; injection, several uA while st is high
 
-* PTAT OUTPUTS
+* PTAT OUTPUT
 * self-biased cascode: the wide top device holds the bottom's Vds at 90 to 160 mV, and every
 * output repeats the reference stack exactly
 xo1 vno vp vdda vdda sg13_lv_pmos w={bias_pref_w} l={bias_pref_l} ng={bias_pref_ng} as={bias_pref_a} ad={bias_pref_a} ps={bias_pref_p} pd={bias_pref_p}   ; 2.5x xp1, 5 uA reference
 xo2 vno vno xo vssa sg13_lv_nmos w={bias_ntop_w} l={bias_ntop_l} ng={bias_ntop_ng} as={bias_ntop_a} ad={bias_ntop_a} ps={bias_ntop_p} pd={bias_ntop_p}   ; gm/ID 22, L 1 um
 xo3 xo vno vssa vssa sg13_lv_nmos w={bias_nbot_w} l={bias_nbot_l} ng={bias_nbot_ng} as={bias_nbot_a} ad={bias_nbot_a} ps={bias_nbot_p} pd={bias_nbot_p}   ; gm/ID 12, L 2 um for matching
-xa1 ib_ota vno xa vssa sg13_lv_nmos w={bias_ntop_w} l={bias_ntop_l} ng={bias_ntop_ng} as={bias_ntop_a} ad={bias_ntop_a} ps={bias_ntop_p} pd={bias_ntop_p}
-xa2 xa vno vssa vssa sg13_lv_nmos w={bias_nbot_w} l={bias_nbot_l} ng={bias_nbot_ng} as={bias_nbot_a} ad={bias_nbot_a} ps={bias_nbot_p} pd={bias_nbot_p}
-xc1 ib_cm vno xc vssa sg13_lv_nmos w={bias_ntop_w} l={bias_ntop_l} ng={bias_ntop_ng} as={bias_ntop_a} ad={bias_ntop_a} ps={bias_ntop_p} pd={bias_ntop_p}
-xc2 xc vno vssa vssa sg13_lv_nmos w={bias_nbot_w} l={bias_nbot_l} ng={bias_nbot_ng} as={bias_nbot_a} ad={bias_nbot_a} ps={bias_nbot_p} pd={bias_nbot_p}
 xe1 ib_rect vno xe vssa sg13_lv_nmos w={bias_ntop_w} l={bias_ntop_l} ng={bias_ntop_ng} as={bias_ntop_a} ad={bias_ntop_a} ps={bias_ntop_p} pd={bias_ntop_p}
 xe2 xe vno vssa vssa sg13_lv_nmos w={bias_nbot_w} l={bias_nbot_l} ng={bias_nbot_ng} as={bias_nbot_a} ad={bias_nbot_a} ps={bias_nbot_p} pd={bias_nbot_p}
 
@@ -52,13 +48,20 @@ xr4 nc1 nc2 vssa rppd w={bias_rctat_w} l={bias_rctat_l}
 xr5 nc2 nc3 vssa rppd w={bias_rctat_w} l={bias_rctat_l}
 xr6 nc3 vssa vssa rppd w={bias_rctat_w} l={bias_rctat_l}
 
-* FLAT OUTPUT
+* FLAT OUTPUTS
 xt1 vnt vp vdda vdda sg13_lv_pmos w={bias_pptat_w} l={bias_pptat_l} ng={bias_pptat_ng} as={bias_pptat_a} ad={bias_pptat_a} ps={bias_pptat_p} pd={bias_pptat_p}   ; PTAT share
 xt2 vnt vpc vdda vdda sg13_lv_pmos w={bias_pctat_w} l={bias_pctat_l} ng={bias_pctat_ng} as={bias_pctat_a} ad={bias_pctat_a} ps={bias_pctat_p} pd={bias_pctat_p}   ; CTAT share, 1:1 with xd5
 xt3 vnt vnt xt vssa sg13_lv_nmos w={bias_ntop_w} l={bias_ntop_l} ng={bias_ntop_ng} as={bias_ntop_a} ad={bias_ntop_a} ps={bias_ntop_p} pd={bias_ntop_p}   ; same stack as the PTAT outputs
 xt4 xt vnt vssa vssa sg13_lv_nmos w={bias_nbot_w} l={bias_nbot_l} ng={bias_nbot_ng} as={bias_nbot_a} ad={bias_nbot_a} ps={bias_nbot_p} pd={bias_nbot_p}
 xt5 ib_thr vnt xu vssa sg13_lv_nmos w={bias_ntop_w} l={bias_ntop_l} ng={bias_ntop_ng} as={bias_ntop_a} ad={bias_ntop_a} ps={bias_ntop_p} pd={bias_ntop_p}
 xt6 xu vnt vssa vssa sg13_lv_nmos w={bias_nbot_w} l={bias_nbot_l} ng={bias_nbot_ng} as={bias_nbot_a} ad={bias_nbot_a} ps={bias_nbot_p} pd={bias_nbot_p}
+* The core takes its references from the flat stack too. With the PTAT current (7.8 uA at
+* fast, 85 C) the NMOS side of the folded cascode left its saturation region on the low
+* output at 1 uA mean photocurrent, and the OTA gain fell to 51 dB.
+xa1 ib_ota vnt xa vssa sg13_lv_nmos w={bias_ntop_w} l={bias_ntop_l} ng={bias_ntop_ng} as={bias_ntop_a} ad={bias_ntop_a} ps={bias_ntop_p} pd={bias_ntop_p}
+xa2 xa vnt vssa vssa sg13_lv_nmos w={bias_nbot_w} l={bias_nbot_l} ng={bias_nbot_ng} as={bias_nbot_a} ad={bias_nbot_a} ps={bias_nbot_p} pd={bias_nbot_p}
+xc1 ib_cm vnt xc vssa sg13_lv_nmos w={bias_ntop_w} l={bias_ntop_l} ng={bias_ntop_ng} as={bias_ntop_a} ad={bias_ntop_a} ps={bias_ntop_p} pd={bias_ntop_p}
+xc2 xc vnt vssa vssa sg13_lv_nmos w={bias_nbot_w} l={bias_nbot_l} ng={bias_nbot_ng} as={bias_nbot_a} ad={bias_nbot_a} ps={bias_nbot_p} pd={bias_nbot_p}
 
 * POWER DOWN
 xinv pdb pd vdda vssa sg13g2_inv_1

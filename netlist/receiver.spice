@@ -19,8 +19,9 @@ abridge_in [clk rst_n duty det] [clk_d rst_n_d duty_d det_d] receiver_to_logic
 aseq [clk_d rst_n_d duty_d det_d] [pd_d cmrst_d settle_d strobe_en_d wake_d] sequencer_rtl
 abridge_out [pd_d cmrst_d settle_d strobe_en_d wake_d] [pd_l cmrst_l settle_l strobe_en_l wake_l] logic_to_receiver
 * The input bridge has a single threshold: with an unknown band, Icarus sees 0-x-1 as two rising clock edges.
-.model receiver_to_logic adc_bridge in_low=0.6 in_high=0.6
-.model logic_to_receiver dac_bridge out_low=0 out_high=1.2 t_rise=200p t_fall=200p
+* Both bridges follow vddd, which runs from 1.08 to 1.32 V over the corners.
+.model receiver_to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}
+.model logic_to_receiver dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
 
 * INTERFACE CELLS ON VDDD
 * Each logic output reaches the analog blocks through a kit cell, so the blocks see real edges and drive.
