@@ -108,12 +108,15 @@ class Canvas:
         return cell
 
     # Wires
-    def riser(self, x, y_from, y_to, start="m1"):
+    def riser(self, x, y_from, y_to, start="m1", pad=True):
         """Metal2 from a terminal to a Metal3 track"""
         end = y_to + (0.15 if y_to > y_from else -0.15)
         if start == "m1":
             self.cut("via1", x, y_from)
-            self.rect("m2", x - 0.22, y_from - 0.11, x + 0.22, y_from + 0.11)
+            if pad:
+                self.rect("m2", x - 0.22, y_from - 0.11, x + 0.22, y_from + 0.11)
+            else:
+                self.rect("m2", x - 0.12, y_from - (0.15 if end > y_from else -0.15), x + 0.12, y_from)
             self.rect("m2", x - 0.12, y_from, x + 0.12, end)
         else:
             self.rect("m2", x - 0.12, y_from, x + 0.12, end)
@@ -410,7 +413,7 @@ def ota(canvas, sizes, trunks, xc, y0):
             row.hook(i, "d", "top", 3, "x1_foldp")
     well = (row_qa.rail_x[0] - 0.3, row_qb.gy(finger + 0.5), row_qa.rail_x[1] + 0.3, row_qa.gy(finger + 0.5))
     canvas.rect("nwell", *well)
-    guard(canvas, well, ring_gap, ring_w)
+    ring = guard(canvas, well, ring_gap, ring_w)
     src_x = (row_qa.rail_x[0] + 0.6, row_qa.rail_x[1] - 0.6)
     for x in src_x:
         row_qa.rail_stack(x)
@@ -449,16 +452,16 @@ def ota(canvas, sizes, trunks, xc, y0):
     rows = (row_nc, row_nb, row_na, row_qa, row_qb, row_pa)
     x_left = min(r.rail_x[0] for r in rows) - 0.6
     x_right = max(r.rail_x[1] for r in rows) + 0.6
-    left = ["vssa", "vdda", "ota_outp", "x1_foldp", "ota_inn", "vbn", "x1_vcn", "pd", "cmc_sc"]
-    right = ["vssa", "vdda", "ota_outn", "x1_foldn", "ota_inp", "ib_ota", "x1_vcp", "x1_pdb", "cmc_ct"]
+    left = ["vssa", "vdda", "ota_outp", "x1_foldp", "ota_inn", "x1_vcn", "cmc_sc", "cmc_ct"]
+    right = ["vssa", "vdda", "ota_outn", "x1_foldn", "ota_inp", "ib_ota", "x1_vcp", "x1_pdb", "vbn", "pd"]
     for k, net in enumerate(left):
         trunks.add("L:" + net, x_left - 0.6 * k, net)
     for k, net in enumerate(right):
         trunks.add("R:" + net, x_right + 0.6 * k, net)
     joins = [
-        (row_nc, "top", 0, "L:pd"), (row_nc, "top", 1, "L:x1_vcn"), (row_nc, "top", 2, "L:vbn"),
+        (row_nc, "top", 0, "R:pd"), (row_nc, "top", 1, "L:x1_vcn"), (row_nc, "top", 2, "R:vbn"),
         (row_nc, "top", 3, "R:x1_vcp"),
-        (row_nb, "top", 0, "L:cmc_sc"), (row_nb, "top", 1, "R:cmc_ct"), (row_nb, "top", 2, "L:x1_foldp"),
+        (row_nb, "top", 0, "L:cmc_sc"), (row_nb, "top", 1, "L:cmc_ct"), (row_nb, "top", 2, "L:x1_foldp"),
         (row_nb, "top", 3, "R:x1_foldn"),
         (row_na, "top", 0, "L:x1_vcn"), (row_na, "top", 1, "L:ota_outp"), (row_na, "top", 2, "R:ota_outn"),
         (row_na, "bottom", 0, "L:x1_foldp"), (row_na, "bottom", 1, "R:x1_foldn"),
@@ -468,11 +471,16 @@ def ota(canvas, sizes, trunks, xc, y0):
         (row_qb, "top", 3, "L:x1_foldp"),
         (row_pa, "top", 0, "R:ib_ota"), (row_pa, "top", 1, "R:x1_vcp"), (row_pa, "top", 2, "R:x1_pdb"),
         (row_pa, "bottom", 1, "L:ota_outp"), (row_pa, "bottom", 1, "R:ota_outn"),
-        (row_pa, "bottom", 3, "L:vbn"), (row_pa, "bottom", 4, "L:x1_vcn")]
+        (row_pa, "bottom", 3, "R:vbn"), (row_pa, "bottom", 4, "L:x1_vcn")]
     for row, side, k, name in joins:
         trunks.join(name, row.track(side, k))
 
     # SUPPLIES
+    y_ring = snap(pair_rows[0].rail_y() + 3.0)
+    for x, name in ((ring[0] + ring_w / 2, "L:vssa"), (ring[2] - ring_w / 2, "R:vssa")):
+        canvas.stack(x, y_ring, "m1", "m3")
+        canvas.tap(y_ring, "vssa", x)
+        trunks.join(name, y_ring)
     for row, net in ((row_nc, "vssa"), (row_nb, "vssa"), (row_na, "vssa"), (row_pa, "vdda")):
         for x, name in ((row.rail_x[0] + 0.5, "L:" + net), (row.rail_x[1] - 0.5, "R:" + net)):
             canvas.stack(x, row.rail_y(), "m1", "m3")
@@ -492,3 +500,605 @@ def guard(canvas, well, gap, width):
     canvas.place(side, x0, y0 + width)
     canvas.place(side, x1 - width, y0 + width)
     return x0, y0, x1, y1
+
+
+# RESISTOR ARRAYS
+def resistor_array(canvas, kind, w, l, legs, x0, y_top, pitch=1.4):
+    """horizontal segments, one leg per key of legs: (rows in series order, side of its first end)
+
+    Rows count down from y_top; a dummy row lies beyond each end of the array, shorted by a
+    Metal1 line on its outer side. Returns the Metal1 head of every leg's two ends."""
+    rows = max(r for leg in legs.values() for r in leg[0]) + 1
+    pcell = canvas.kit.pcell(kind, w="%.3fu" % w, l="%.3fu" % l)
+    head = {"left": snap(x0 - 0.28), "right": snap(x0 + l + 0.28)}
+
+    def y_of(row):
+        return snap(y_top - (row + 1) * pitch)
+
+    for row in range(-1, rows + 1):
+        y = y_of(row)
+        canvas.cell.add(gdstk.Reference(pcell, (snap(x0), y + 0.5), rotation=-math.pi / 2))
+    for row, outer in ((-1, 1), (rows, -1)):
+        y = y_of(row) + 0.25
+        line = y + outer * 1.0
+        canvas.rect("m1", head["left"] - 0.15, line - 0.15, head["right"] + 0.15, line + 0.15)
+        for x in head.values():
+            canvas.rect("m1", x - 0.15, min(y, line), x + 0.15, max(y, line))
+
+    links = {"left": [], "right": []}
+    ends = {}
+    for name, (order, side) in legs.items():
+        ends[name] = [(head[side], y_of(order[0]) + 0.25)]
+        for a, b in zip(order, order[1:]):
+            side = "right" if side == "left" else "left"
+            links[side].append((a, b))
+        side = "right" if side == "left" else "left"
+        ends[name].append((head[side], y_of(order[-1]) + 0.25))
+    for side, pairs in links.items():
+        lanes = []
+        outward = 1 if side == "right" else -1
+        for a, b in sorted(pairs, key=lambda p: min(p)):
+            ya, yb = y_of(a) + 0.25, y_of(b) + 0.25
+            if abs(a - b) == 1:
+                canvas.rect("m1", head[side] - 0.15, min(ya, yb), head[side] + 0.15, max(ya, yb))
+                continue
+            lo, hi = sorted((a, b))
+            lane = next((k for k, last in enumerate(lanes) if last < lo), len(lanes))
+            lanes[lane:lane + 1] = [hi]
+            x = head[side] + outward * (0.9 + 0.7 * lane)
+            for y in (ya, yb):
+                canvas.rect("m1", min(head[side], x) - 0.15, y - 0.15, max(head[side], x) + 0.15, y + 0.15)
+                canvas.cut("via1", x, y)
+            canvas.rect("m2", x - 0.12, min(ya, yb) - 0.15, x + 0.12, max(ya, yb) + 0.15)
+    return ends, y_of(rows) - 0.8
+
+
+def interleave(count):
+    """rows of two legs of count segments each, in ABBA order"""
+    return ([r for r in range(2 * count) if r % 4 in (0, 3)],
+            [r for r in range(2 * count) if r % 4 in (1, 2)])
+
+
+# CAPACITORS
+def capacitor(canvas, w, l, x0, y0, dummy=False):
+    """cap_cmim with its MIM corner at (x0, y0); Metal4 pads of the top plate (above) and bottom plate (below)
+
+    The top plate leaves upwards in TopMetal1, 1.64 um wide. On the smallest caps the PCell's own
+    TopMetal1 is narrower than TM1.a allows, and this strip covers it."""
+    canvas.place(canvas.kit.pcell("cmim", w="%.3fu" % w, l="%.3fu" % l), x0, y0)
+    xc = snap(x0 + w / 2)
+    canvas.rect("tm1", xc - 0.82, y0 + 0.065, xc + 0.82, y0 + l + 2.40)
+    canvas.rect("m5", xc - 0.5, y0 + l + 1.1, xc + 0.5, y0 + l + 2.1)
+    canvas.rect("topvia1", xc - 0.21, y0 + l + 1.54, xc + 0.21, y0 + l + 1.96)
+    top, bottom = (xc, snap(y0 + l + 1.3)), (xc, snap(y0 - 0.3))
+    if dummy:
+        canvas.rect("m5", xc - 0.5, y0 + l + 0.5, xc + 0.5, y0 + l + 1.2)
+    for x, y in (top, bottom):
+        canvas.cut("via4", x, y)
+        canvas.rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    return top, bottom
+
+
+def cap_row(canvas, w, l, x0, y0, count, gap=2.0):
+    """count caps side by side with a dummy at each end; the pads of the inner ones"""
+    pads = []
+    for k in range(count + 2):
+        dummy = k in (0, count + 1)
+        pads.append(capacitor(canvas, w, l, x0 + k * (w + gap), y0, dummy))
+    return pads[1:-1], pads[0][1], pads[-1][1]
+
+
+# STANDARD CELLS
+class Cells:
+    """kit standard cells, pins as Metal1 via points in cell coordinates"""
+    PINS = {"sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 2.70)},
+            "sg13g2_nor2_1": {"A": (0.515, 1.685), "B": (1.41, 1.685), "Y": (1.41, 2.70)}}
+    WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_nor2_1": 1.92}
+
+    def __init__(self, canvas):
+        source = gdstk.read_gds(PDK + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+        self.canvas, self.cells = canvas, {}
+        for name in self.PINS:
+            cell = next(c for c in source.cells if c.name == name)
+            for dependency in [cell] + cell.dependencies(True):
+                if dependency.name not in self.cells:
+                    canvas.library.add(dependency)
+                    self.cells[dependency.name] = dependency
+
+    def row(self, names, x0, y0):
+        """cells abutted from x0 on the rail line y0; pin points and the rails' heights"""
+        pins, x = [], x0
+        for name in names:
+            self.canvas.place(self.cells[name], x, y0)
+            pins.append({pin: (snap(x + px), snap(y0 + py)) for pin, (px, py) in self.PINS[name].items()})
+            x += self.WIDTH[name]
+        return pins, (x0, x), (snap(y0), snap(y0 + 3.78))
+
+
+# TRANSMISSION-GATE BANKS
+def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset):
+    """NMOS row under PMOS row, shared source and drain tracks between them, gates on the outer edges
+
+    gates lists (source, drain, gate index) for each pair; gate_nets names the NMOS and PMOS gate
+    tracks from the rows outwards. The reset gate pair (a nor2 and an inverter from cmrst and pd)
+    sits below the bank's left end and climbs to the first gate track of each row in Metal4."""
+    nmos = [device(canvas, sizes, "nmos", stems[0], source="bar")[0] for _ in gates]
+    pmos = [device(canvas, sizes, "pmos", stems[1], source="bar")[0] for _ in gates]
+    count = len(nets)
+    x_dev = x0 + 7.0
+    y_n = snap(y0 + 0.3 + 0.55 + PITCH * (len(gate_nets[0]) - 1) + 0.3 + max(t.finger for t in nmos) + 0.46)
+    row_n = Row(canvas, nmos, x_dev, y_n, "ptap", flip=True, extra=2.0)
+    y_p = snap(row_n.edge("bottom", count) + 0.3 - band(pmos, "ntap", 0, count)[0])
+    row_p = Row(canvas, pmos, x_dev, y_p, "ntap", extra=2.0)
+    canvas.rect("nwell", row_p.rail_x[0] - 0.3, row_p.gy(RAIL_TOP - 1.3), row_p.rail_x[1] + 0.3,
+                row_p.gy(max(t.finger for t in pmos) + 0.5))
+    for i, (source, drain, gate) in enumerate(gates):
+        row_n.hook(i, "g", "top", gate, gate_nets[0][gate])
+        row_p.hook(i, "g", "top", gate, gate_nets[1][gate])
+        for row in (row_n, row_p):
+            row.hook(i, "s", "bottom", nets.index(source), source)
+            row.hook(i, "d", "bottom", nets.index(drain), drain)
+
+    # JUMPERS BETWEEN THE TWO HALVES
+    x_jump = row_n.rail_x[1] + 1.0
+    for k, net in enumerate(nets):
+        x = x_jump + 0.6 * k
+        ys = [row_n.track("bottom", k), row_p.track("bottom", k)]
+        for y in ys:
+            canvas.tap(y, net, x)
+        canvas.trunk(x, ys)
+
+    # RESET LOGIC
+    y_logic = snap(y0 - 6.0)
+    pins, span, rails = cells.row(["sg13g2_nor2_1", "sg13g2_inv_1"], x0 + 0.5, y_logic)
+    (xy, yy), (xa, ya), (xo, yo) = pins[0]["Y"], pins[1]["A"], pins[1]["Y"]
+    for x, y in ((xy, yy), (xa, ya), (xo, yo)):
+        canvas.cut("via1", x, y)
+    canvas.rect("m2", xy - 0.12, yy - 0.12, xa + 0.12, yy + 0.12)
+    canvas.rect("m2", xa - 0.12, ya - 0.15, xa + 0.12, yy + 0.12)
+    for (x, y), y_end, track, net in (((xy, yy), y_logic + 4.4, row_p.track("top", 0), reset[1]),
+                                      ((xo, yo), y_logic + 5.0, row_n.track("top", 0), reset[0])):
+        canvas.rect("m2", x - 0.12, y - 0.15, x + 0.12, y_end)
+        canvas.stack(x, y_end, "m2", "m4")
+        canvas.trunk(x, [track], ends=[y_end])
+        canvas.tap(track, net, x)
+    inputs = {}
+    for pin, net, k in (("A", "cmrst", 0), ("B", "pd", 1)):
+        x, y = pins[0][pin]
+        y_track = y_logic - 0.9 - PITCH * k
+        canvas.riser(x, y, y_track)
+        canvas.tap(y_track, net, x)
+        inputs[net] = y_track
+    taps = {net: row_n.track("bottom", k) for k, net in enumerate(nets)}
+    taps.update({net: row_n.track("top", k) for k, net in enumerate(gate_nets[0])})
+    taps.update({net: row_p.track("top", k) for k, net in enumerate(gate_nets[1])})
+    taps.update({"vssa": row_n.rail_y(), "vdda": row_p.rail_y()})
+    box = (x0, y_logic - 0.9 - PITCH - 0.3, x_jump + 0.6 * count, row_p.edge("top", len(gate_nets[1])))
+    return taps, inputs, (span, rails), box, (row_n, row_p)
+
+
+# SWITCHED-CAPACITOR CMFB
+SC_NETS = ["x3_ap", "x3_bp", "x3_an", "x3_bn", "outp", "outn", "vref", "vbn", "cmc_sc"]
+
+
+def sc_block(canvas, sizes, cells, x0, y0):
+    """the switches of both sides mirrored about xr4, and the Ch and Cs pairs to their right"""
+    side = [("vref", "outp", 0), ("outp", "x3_ap", 2), ("x3_ap", "vref", 0), ("vref", "x3_ap", 1),
+            ("x3_bp", "vbn", 1), ("vbn", "x3_bp", 0), ("x3_bp", "cmc_sc", 2)]
+    mirror = {"outp": "outn", "x3_ap": "x3_an", "x3_bp": "x3_bn"}
+    gates = side + [("cmc_sc", "vbn", 0)] + [(mirror.get(s, s), mirror.get(d, d), g) for s, d, g in reversed(side)]
+    taps, inputs, rails, box, (row_n, row_p) = tg_bank(
+        canvas, sizes, cells, x0, y0, ("cmsc_tgn", "cmsc_tgp"), gates, SC_NETS,
+        (("x3_rst", "phi1", "phi2"), ("x3_rstb", "phi1b", "phi2b")), ("x3_rst", "x3_rstb"))
+
+    # HOLD AND SAMPLING CAPACITORS
+    # mirrored pairs with dummies: Ch above the track band, Cs below it
+    x_caps = box[2] + 1.5
+    w, l = sizes["cmsc_ch_w"], sizes["cmsc_ch_l"]
+    pads, _, _ = cap_row(canvas, w, l, x_caps, row_p.rail_y() + 1.5, 2)
+    for (top, bottom), net in zip(pads, ("outp", "outn")):
+        cap_link(canvas, top, bottom, w, row_p.track("bottom", SC_NETS.index(net)),
+                 row_p.track("bottom", SC_NETS.index("cmc_sc")), (net, "cmc_sc"), above=False)
+    w, l = sizes["cmsc_cs_w"], sizes["cmsc_cs_l"]
+    pads, _, _ = cap_row(canvas, w, l, x_caps, row_n.rail_y() - 1.5 - l - 2.4, 2)
+    for (top, bottom), (net_t, net_b) in zip(pads, (("x3_ap", "x3_bp"), ("x3_an", "x3_bn"))):
+        cap_link(canvas, top, bottom, w, row_n.track("bottom", SC_NETS.index(net_t)),
+                 row_n.track("bottom", SC_NETS.index(net_b)), (net_t, net_b), above=True)
+    box = (box[0], box[1], x_caps + 4 * (sizes["cmsc_ch_w"] + 2.0), box[3])
+    return taps, inputs, rails, box, (row_n, row_p)
+
+
+def cap_link(canvas, top, bottom, w, y_top, y_bottom, nets, above):
+    """Metal4 from a cap's plates to two tracks on one side; the far plate's line runs beside the cap"""
+    near, far = (top, bottom) if above else (bottom, top)
+    y_near, y_far = (y_top, y_bottom) if above else (y_bottom, y_top)
+    net_near, net_far = nets if above else nets[::-1]
+    x_side = snap(near[0] + w / 2 + 1.0)
+    canvas.rect("m4", far[0] - 0.15, far[1] - 0.15, x_side + 0.15, far[1] + 0.15)
+    canvas.trunk(x_side, [y_far], ends=[far[1]])
+    canvas.tap(y_far, net_far, x_side)
+    canvas.trunk(near[0], [y_near], ends=[near[1]])
+    canvas.tap(y_near, net_near, near[0])
+
+
+
+
+# CONTINUOUS-TIME CMFB
+def ct_block(canvas, sizes, cells, x0, y0):
+    """gm cell, its load and bias, the damping network and its kick; returns (taps, box)"""
+    n = lambda stem, **k: device(canvas, sizes, "nmos", "cmct_" + stem, **k)
+    p = lambda stem, **k: device(canvas, sizes, "pmos", "cmct_" + stem, **k)
+
+    # DAMPING RESISTOR
+    l_damp = sizes["cmct_damp_l"]
+    x_rows = x0 + 2.0
+    damp = canvas.kit.pcell("rppd", w="%.3fu" % sizes["cmct_damp_w"], l="%.3fu" % l_damp)
+    y_res = snap(y0 + 1.0)
+    canvas.cell.add(gdstk.Reference(damp, (snap(x_rows), y_res + 0.5), rotation=-math.pi / 2))
+    res_ends = [(snap(x_rows - 0.28), y_res + 0.25), (snap(x_rows + l_damp + 0.28), y_res + 0.25)]
+
+    # LOAD MIRROR AND SWITCHES
+    nmos = [n("swn")[0], n("load", diode=True)[0], n("load")[0], n("swn")[0]]
+    low, high = band(nmos, "ptap", 3, 0)
+    row_n = Row(canvas, nmos, x_rows, snap(y_res + 2.5 - low), "ptap")
+    for i, term, k, net in [(0, "g", 0, "pd"), (3, "g", 0, "pd"), (1, "g", 1, "x2_dio"), (2, "g", 1, "x2_dio"),
+                            (0, "d", 1, "x2_dio"), (2, "d", 2, "cmc_ct"), (3, "d", 2, "cmc_ct")]:
+        row_n.hook(i, term, "top", k, net)
+
+    # GM CELL
+    # xm1 and xm2 as ABBA with dummies, in a well of their own tied to the tail node
+    a, b = p("in", units=2), p("in", units=2)
+    dummy = lambda: mos(canvas, "pmos", a[0].finger, sizes["cmct_in_l"], 1, dummy=True)
+    gm = [dummy(), a[0], b[0], b[1], a[1], dummy()]
+    low, high = band(gm, "ntap", 4, 0)
+    y_gm = snap(row_n.gy(band(nmos, "ptap", 3, 0)[1]) + 0.3 + high)
+    row_gm = Row(canvas, gm, x_rows, y_gm, "ntap", flip=True)
+    for i in (1, 4):
+        row_gm.hook(i, "g", "top", 0, "x2_sense")
+        row_gm.hook(i, "d", "top", 2, "x2_dio")
+    for i in (2, 3):
+        row_gm.hook(i, "g", "top", 1, "vref")
+        row_gm.hook(i, "d", "top", 3, "cmc_ct")
+    well_gm = (row_gm.rail_x[0] - 0.3, row_gm.gy(a[0].finger + 0.5), row_gm.rail_x[1] + 0.3, row_gm.gy(RAIL_TOP - 1.3))
+    canvas.rect("nwell", *well_gm)
+
+    # TAIL AND REFERENCE
+    pmos = [p("swp")[0], p("pdio", diode=True)[0], p("tail")[0]]
+    low, high = band(pmos, "ntap", 2, 1)
+    row_p = Row(canvas, pmos, x_rows, snap(well_gm[3] + 3.0 - RAIL_TOP + 1.3), "ntap")
+    for i, term, side, k, net in [(0, "g", "top", 1, "x2_pdb"), (0, "d", "top", 0, "ib_cm"),
+                                  (1, "g", "top", 0, "ib_cm"), (2, "g", "top", 0, "ib_cm"),
+                                  (2, "d", "bottom", 0, "x2_tail")]:
+        row_p.hook(i, term, side, k, net)
+    canvas.rect("nwell", row_p.rail_x[0] - 0.3, row_p.gy(RAIL_TOP - 1.3), row_p.rail_x[1] + 0.3,
+                row_p.gy(max(t.finger for t in pmos) + 0.5))
+
+    # LOCAL JUMPERS
+    x_jump = max(r.rail_x[1] for r in (row_n, row_gm, row_p)) + 0.8
+    for k, (net, ys) in enumerate([
+            ("x2_dio", [row_n.track("top", 1), row_gm.track("top", 2)]),
+            ("cmc_ct", [row_n.track("top", 2), row_gm.track("top", 3)]),
+            ("x2_tail", [row_p.track("bottom", 0)])]):
+        x = x_jump + 0.6 * k
+        for y in ys:
+            canvas.tap(y, net, x)
+        if net == "x2_tail":
+            canvas.stack(row_gm.rail_x[1] - 0.5, row_gm.rail_y(), "m1", "m3")
+            canvas.tap(row_gm.rail_y(), net, row_gm.rail_x[1] - 0.5)
+            canvas.tap(row_gm.rail_y(), net, x)
+            ys = ys + [row_gm.rail_y()]
+        canvas.trunk(x, ys)
+    x_cmc = x_jump + 0.6
+    y_cmc = row_n.track("top", 2)
+    canvas.stack(res_ends[0][0], res_ends[0][1], "m1", "m4")
+    canvas.trunk(res_ends[0][0] - 0.0, [y_cmc], ends=[res_ends[0][1]])
+    canvas.tap(y_cmc, "cmc_ct", res_ends[0][0])
+
+    # INVERTER
+    y_inv = snap(row_p.edge("top", 2) + 1.0)
+    pins, span, rails = cells.row(["sg13g2_inv_1"], x_rows, y_inv)
+    x, y = pins[0]["Y"]
+    y_pdb = row_p.track("top", 1)
+    canvas.riser(x, y, y_pdb, pad=False)
+    canvas.tap(y_pdb, "x2_pdb", x)
+    x, y = pins[0]["A"]
+    y_pd = y_inv + 4.6
+    canvas.riser(x, y, y_pd, pad=False)
+    canvas.tap(y_pd, "pd", x)
+    top = y_pd + 0.5
+    return {"rows": (row_n, row_gm, row_p), "res_end": res_ends[1], "pdb": (y_pdb, x_jump + 1.8),
+            "x_jump": x_jump + 2.4, "inverter": (pins, rails, span), "top": top,
+            "sense": row_gm.track("top", 0), "vref": row_gm.track("top", 1), "ib_cm": row_p.track("top", 0),
+            "pd": [row_n.track("top", 0), y_pd], "cmc_ct": y_cmc}
+
+
+# FEEDBACK NETWORK AND INPUT RESET
+def feedback(canvas, sizes, cells, xc, y0):
+    """reset bank, the Cf pair over it and the Rf array on top, mirrored about xc: the inn and outp
+    ends on the left, inp and outn on the right; returns the Metal3 tracks of the four nodes"""
+    bank_w = 7.0 + 2 * (0.30 + sizes["tia_rstn_l"] + 0.38) + GAP + 3.4 + 0.6 * 3
+    taps, inputs, rails, box, rows = tg_bank(
+        canvas, sizes, cells, snap(xc - bank_w / 2), y0 + 6.9, ("tia_rstn", "tia_rstp"),
+        [("vref", "inn", 0), ("vref", "inp", 0)], ["inn", "inp", "vref"], (("rst",), ("rstb",)), ("rst", "rstb"))
+
+    # CF PAIR
+    w, l = sizes["tia_cf_w"], sizes["tia_cf_l"]
+    span = 4 * w + 3 * 2.0
+    x_caps = snap(xc - span / 2)
+    y_caps = snap(box[3] + 1.5)
+    pads, _, _ = cap_row(canvas, w, l, x_caps, y_caps, 2)
+    y_channel = snap(y_caps + l + 2.4 + 0.8)
+    track = {net: snap(y_channel + PITCH * k) for k, net in enumerate(["outp", "outn", "inn", "inp"])}
+    for (top, bottom), (net_t, net_b) in zip(pads, (("inn", "outp"), ("inp", "outn"))):
+        cap_link(canvas, top, bottom, w, track[net_t], track[net_b], (net_t, net_b), above=True)
+
+    # RF ARRAY
+    l_rf = sizes["tia_rf_l"]
+    a, b = interleave(4)
+    x_rf = snap(xc - l_rf / 2)
+    y_rf = snap(track["inp"] + 1.2 + 1.4 * 10)
+    ends, _ = resistor_array(canvas, "rppd", sizes["tia_rf_w"], l_rf, {"a": (a, "right"), "b": (b, "left")}, x_rf, y_rf)
+    (x_inp, y_inp), (_, y_outn) = ends["a"]
+    (x_inn, y_inn), (_, y_outp) = ends["b"]
+    lanes = 0.9 + 0.7 * 2
+    for (x, y), x_down, net in (((x_inn, y_inn), x_inn - lanes - 1.2, "inn"), ((x_inn, y_outp), x_inn - lanes - 0.6, "outp"),
+                                ((x_inp, y_inp), x_inp + 1.6, "inp"), ((x_inp, y_outn), x_inp + 1.0, "outn")):
+        canvas.stack(x, y, "m1", "m4")
+        canvas.rect("m4", min(x, x_down) - 0.15, y - 0.15, max(x, x_down) + 0.15, y + 0.15)
+        canvas.trunk(x_down, [track[net]], ends=[y])
+        canvas.tap(track[net], net, x_down)
+
+    # RESET BANK TO THE CHANNEL
+    for net, x in (("inn", x_inn - lanes - 1.8), ("inp", x_inp + 2.2)):
+        canvas.tap(taps[net], net, x)
+        canvas.tap(track[net], net, x)
+        canvas.trunk(x, [taps[net], track[net]])
+    return {"tracks": track, "bank": taps, "inputs": inputs, "rails": rails, "rows": rows,
+            "x": (x_inn - lanes - 1.8, x_inp + 2.2), "top": y_rf + 0.8, "bottom": box[1]}
+
+
+# TOP LEVEL
+PORTS = ["vdda", "vssa", "pd", "inp", "inn", "outp", "outn", "ota_inp", "ota_inn", "ota_outp", "ota_outn",
+         "vref", "vbn", "cmc_sc", "phi1", "phi1b", "phi2", "phi2b", "cmrst", "ib_ota", "ib_cm"]
+
+
+def m4_to_m5(canvas, x, y):
+    canvas.cut("via4", x, y)
+    canvas.rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    canvas.rect("m5", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def bridge(canvas, x0, x1, y):
+    """Metal5 between two Metal4 points at one height"""
+    m4_to_m5(canvas, x0, y)
+    m4_to_m5(canvas, x1, y)
+    canvas.rect("m5", min(x0, x1) - 0.2, y - 0.15, max(x0, x1) + 0.2, y + 0.15)
+
+
+def draw(sizes, work):
+    library = gdstk.Library("tia_core_open", unit=1e-6, precision=1e-9)
+    kit = Kit(library, work)
+    canvas = Canvas(library, kit, "tia_core_open")
+    cells = Cells(canvas)
+    trunks = Trunks(canvas)
+    l_sense = sizes["cmct_sense_l"]
+    x_sense = 8.0
+    xc = snap(x_sense + l_sense / 2)
+    width = snap(x_sense + l_sense + 0.28 + 0.9 + 0.7 + 3.0)
+
+    # FEEDBACK AND SHUNT CAPACITORS
+    fb = feedback(canvas, sizes, cells, xc, 6.0)
+    w, l = sizes["cmct_shunt_w"], sizes["cmct_shunt_l"]
+    shunt_p = capacitor(canvas, w, l, 4.0, 9.0)
+    shunt_n = capacitor(canvas, w, l, snap(width - 4.0 - w), 9.0)
+
+    # SENSE ARRAY
+    y_array = snap(max(fb["top"], 9.0 + l + 2.4) + 3.0 + 24.7)
+    a, b = interleave(8)
+    ends, _ = resistor_array(canvas, "rhigh", sizes["cmct_sense_w"], l_sense,
+                             {"p": (a, "left"), "n": (b, "right")}, x_sense, y_array)
+    (x_hl, y_outp), (_, y_sense_l) = ends["p"]
+    (x_hr, y_outn), (_, y_sense_r) = ends["n"]
+
+    # OTA, CT CMFB AND THE DAMPING CAPACITORS
+    y_band = snap(y_array + 1.6 + 3.0)
+    top_ota, (x_left, x_right), pair = ota(canvas, sizes, trunks, xc, y_band)
+    ct = ct_block(canvas, sizes, cells, 4.0, y_band)
+    w0, l0 = sizes["cmct_zero_w"], sizes["cmct_zero_l"]
+    w1, l1 = sizes["cmct_kick_w"], sizes["cmct_kick_l"]
+    x_caps = snap(width - 2.0 - max(w0, w1))
+    zero = capacitor(canvas, w0, l0, x_caps, y_band + 1.0)
+    kick = capacitor(canvas, w1, l1, x_caps, y_band + 1.0 + l0 + 4.5)
+
+    # SWITCHED-CAPACITOR CMFB AND THE OTA KICK CAPACITORS
+    y_straps = snap(max(top_ota, ct["top"]) + 1.2)
+    y_sc = snap(y_straps + 7.3)
+    taps, sc_inputs, sc_rails, sc_box, sc_rows = sc_block(canvas, sizes, cells, snap(xc - 36.0), y_sc)
+    wk, lk = sizes["ota_kick_w"], sizes["ota_kick_l"]
+    x_kick = snap(x_right + 3.0)
+    y_kick = snap(taps["cmc_sc"] + 3.0)
+    kicks = [capacitor(canvas, wk, lk, x_kick + k * (wk + 3.0), y_kick) for k in range(3)]
+    x_inv = snap(x_right + 4.0)
+    inv_pins, inv_span, inv_rails = cells.row(["sg13g2_inv_1"], x_inv, snap(y_straps + 6.0))
+
+    # BUSES LEFT OF THE OTA
+    x_bus = {net: snap(x_left - 1.2 - 0.6 * k) for k, net in enumerate(["outp", "pd", "cmrst", "vref"])}
+    x_outn = snap(x_right + 1.0)
+    bus, ends = defaultdict(list), defaultdict(list)
+
+    def join(net, y, x=None):
+        x = x_bus[net] if x is None else x
+        canvas.tap(y, net, x)
+        bus[(net, x)].append(snap(y))
+
+    # outp and outn: feedback channel, sense array heads, shunt caps, SC tracks
+    join("outp", fb["tracks"]["outp"])
+    join("outp", taps["outp"])
+    join("outn", fb["tracks"]["outn"], x_outn)
+    join("outn", taps["outn"], x_outn)
+    for (x, y), net, x_to in (((x_hl, y_outp), "outp", x_bus["outp"]), ((x_hr, y_outn), "outn", x_outn)):
+        canvas.stack(x, y, "m1", "m4")
+        bridge(canvas, x, x_to, y)
+        ends[(net, x_to)].append(y)
+    for pad, net, x_to in ((shunt_p[0], "outp", x_bus["outp"]), (shunt_n[0], "outn", x_outn)):
+        bridge(canvas, pad[0], x_to, pad[1])
+        ends[(net, x_to)].append(pad[1])
+
+    # vref: reset bank, gm cell, SC
+    for y in (fb["bank"]["vref"], ct["vref"], taps["vref"]):
+        join("vref", y)
+
+    # pd and cmrst: both reset gates, the CT block; pd also over to the OTA's own trunk
+    for y in (fb["inputs"]["pd"], sc_inputs["pd"], *ct["pd"]):
+        join("pd", y)
+    for y in (fb["inputs"]["cmrst"], sc_inputs["cmrst"]):
+        join("cmrst", y)
+    y_pd = snap(y_band - 4.2)
+    bridge(canvas, x_bus["pd"], trunks.x["R:pd"], y_pd)
+    ends[("pd", x_bus["pd"])].append(y_pd)
+    trunks.ends["R:pd"].append(y_pd)
+
+    # sense node: a Metal3 line along the bottom, risers at both ends of the array
+    y_wire = 3.2
+    x_sl, x_sr = 2.0, snap(width - 1.5)
+    for (x, y), x_to in (((x_hl, y_sense_l), x_sl), ((x_hr, y_sense_r), x_sr)):
+        canvas.stack(x, y, "m1", "m4")
+        canvas.rect("m4", min(x, x_to) - 0.15, y - 0.15, max(x, x_to) + 0.15, y + 0.15)
+    canvas.trunk(x_sl, [y_wire, ct["sense"]], ends=[y_sense_l])
+    canvas.trunk(x_sr, [y_wire], ends=[y_sense_r])
+    canvas.tap(ct["sense"], "x2_sense", x_sl)
+    canvas.tap(y_wire, "x2_sense", x_sl)
+    canvas.tap(y_wire, "x2_sense", x_sr)
+    for pad in (shunt_p[1], shunt_n[1]):
+        canvas.trunk(pad[0], [y_wire], ends=[pad[1]])
+        canvas.tap(y_wire, "x2_sense", pad[0])
+
+    # damping node and the CT block's pdb to the capacitors on the right
+    x_res, y_res = ct["res_end"]
+    canvas.stack(x_res, y_res, "m1", "m4")
+    y_damp = snap(zero[0][1] + 0.3)
+    canvas.trunk(x_res, [], ends=[y_res, y_damp])
+    m4_to_m5(canvas, x_res, y_damp)
+    x_turn = snap(x_caps + max(w0, w1) - 2.0)
+    canvas.rect("m5", x_res - 0.2, y_damp - 0.15, x_turn + 0.2, y_damp + 0.15)
+    canvas.rect("m5", x_turn - 0.15, y_damp, x_turn + 0.15, kick[0][1] + 0.45)
+    canvas.rect("m5", kick[0][0], kick[0][1] + 0.15, x_turn + 0.15, kick[0][1] + 0.45)
+    y_pdb, x_pdb = ct["pdb"]
+    y_run = snap(kick[1][1] - 1.2)
+    canvas.tap(y_pdb, "x2_pdb", x_pdb)
+    canvas.trunk(x_pdb, [y_pdb], ends=[y_run])
+    bridge(canvas, x_pdb, kick[1][0], y_run)
+    canvas.trunk(kick[1][0], [], ends=[y_run, kick[1][1]])
+    canvas.trunk(zero[1][0], [], ends=[zero[1][1], snap(y_band - 1.2)])
+    m4_to_m5(canvas, zero[1][0], snap(y_band - 1.2))
+
+    # gm output to the OTA's CT sinks
+    trunks.join("L:cmc_ct", ct["cmc_ct"])
+
+    # SC nets on the OTA's trunks
+    trunks.join("L:cmc_sc", taps["cmc_sc"])
+    trunks.join("R:vbn", taps["vbn"])
+
+    # OTA kick capacitors: ib-pd, vcp-pd, vbn-pdb
+    for k, ((top, bottom), nets) in enumerate(zip(kicks, (("ib_ota", "pd"), ("x1_vcp", "pd"), ("vbn", "x1_pdb")))):
+        y_top, y_bottom = snap(top[1] + 0.8 + 0.5 * k), snap(bottom[1] - 0.8 - 0.5 * k)
+        for (x, y), y_line, net in ((top, y_top, nets[0]), (bottom, y_bottom, nets[1])):
+            canvas.trunk(x, [y_line], ends=[y])
+            canvas.tap(y_line, net, x)
+            trunks.join("R:" + net, y_line)
+    x, y = inv_pins[0]["A"]
+    canvas.riser(x, y, y - 2.0, pad=False)
+    canvas.tap(y - 2.0, "pd", x)
+    trunks.join("R:pd", y - 2.0)
+    x, y = inv_pins[0]["Y"]
+    canvas.riser(x, y, y + 2.5, pad=False)
+    canvas.tap(y + 2.5, "x1_pdb", x)
+    trunks.join("R:x1_pdb", y + 2.5)
+
+    # loop-break pins beside their partners
+    for name, net in (("L:ota_outp", "outp"), ("L:ota_inn", "inn"), ("R:ota_inp", "inp"), ("R:ota_outn", "outn")):
+        y = fb["tracks"][net]
+        trunks.ends[name].append(y - 1.0)
+        canvas.tap(y, net, trunks.x[name] + (0.8 if name[0] == "L" else -0.8))
+
+    for key in set(bus) | set(ends):
+        canvas.trunk(key[1], bus[key], ends=ends[key])
+
+    # SUPPLIES
+    # Metal5 straps under the feedback network, under the OTA band and over it, joined at the chip's edges
+    y_top_band = max(top_ota, ct["top"])
+    straps = {"vssa": [0.6, snap(y_band - 1.2), y_straps], "vdda": [1.8, snap(y_band - 2.4), snap(y_straps + 1.2)]}
+    for net, ys in straps.items():
+        for y in ys:
+            canvas.rect("m5", 0.4, y - 0.4, width - 0.4, y + 0.4)
+        x_edge = 0.8 if net == "vssa" else snap(width - 0.8)
+        canvas.trunk(x_edge, [], ends=ys)
+        for y in ys:
+            m4_to_m5(canvas, x_edge, y)
+        canvas.label("m5", net, 3.0, ys[1])
+
+    def drop(x, y_rail, net, strap, low="m1"):
+        """rail up to Metal4 and down or up to one of the net's straps"""
+        canvas.stack(x, y_rail, low, "m4")
+        y = straps[net][strap]
+        canvas.trunk(x, [], ends=[y_rail, y])
+        m4_to_m5(canvas, x, y)
+
+    for name in ("L:vssa", "R:vssa", "L:vdda", "R:vdda"):
+        net = trunks.net[name]
+        for strap in (1, 2):
+            trunks.ends[name].append(straps[net][strap])
+            m4_to_m5(canvas, trunks.x[name], straps[net][strap])
+    row_n, _, row_p = ct["rows"]
+    drop(row_n.rail_x[1] - 0.9, row_n.rail_y(), "vssa", 1)
+    drop(row_p.rail_x[1] - 0.5, row_p.rail_y(), "vdda", 1)
+    for rows, strap in ((fb["rows"], 0), (sc_rows, 2)):
+        drop(rows[0].rail_x[0] + 0.5, rows[0].rail_y(), "vssa", strap)
+        drop(rows[1].rail_x[0] + 1.4, rows[1].rail_y(), "vdda", strap)
+    for (span, rails), strap in ((fb["rails"], 0), (sc_rails, 2), ((inv_span, inv_rails), 2),
+                                 (((ct["inverter"][2][0], ct["inverter"][2][1]), ct["inverter"][1]), 2)):
+        canvas.rect("m1", span[0] - 0.6, rails[1] - 0.22, span[0], rails[1] + 0.22)
+        canvas.rect("m1", span[1], rails[0] - 0.22, span[1] + 0.6, rails[0] + 0.22)
+        drop(span[1] + 0.4, rails[0], "vssa", strap)
+        drop(span[0] - 0.4, rails[1], "vdda", strap)
+
+    # PORT LABELS
+    canvas.label("m3", "inn", trunks.x["L:ota_inn"] + 0.8, fb["tracks"]["inn"])
+    canvas.label("m4", "ota_inn", trunks.x["L:ota_inn"], fb["tracks"]["inn"] - 0.8)
+    canvas.label("m3", "outp", trunks.x["L:ota_outp"] + 0.8, fb["tracks"]["outp"])
+    canvas.label("m4", "ota_outp", trunks.x["L:ota_outp"], fb["tracks"]["outp"] - 0.8)
+    canvas.label("m3", "inp", trunks.x["R:ota_inp"] - 0.8, fb["tracks"]["inp"])
+    canvas.label("m4", "ota_inp", trunks.x["R:ota_inp"], fb["tracks"]["inp"] - 0.8)
+    canvas.label("m3", "outn", trunks.x["R:ota_outn"] - 0.8, fb["tracks"]["outn"])
+    canvas.label("m4", "ota_outn", trunks.x["R:ota_outn"], fb["tracks"]["outn"] - 0.8)
+    x_sc = sc_rows[0].x0
+    for net in ("phi1", "phi2", "phi1b", "phi2b"):
+        canvas.tap(taps[net], net, x_sc + 0.4)
+        canvas.label("m3", net, x_sc + 0.4, taps[net])
+    for net in ("vref", "pd", "cmrst"):
+        canvas.label("m4", net, x_bus[net], bus[(net, x_bus[net])][0])
+    canvas.label("m4", "cmc_sc", trunks.x["L:cmc_sc"], taps["cmc_sc"])
+    canvas.label("m4", "vbn", trunks.x["R:vbn"], taps["vbn"])
+    canvas.label("m4", "ib_ota", trunks.x["R:ib_ota"], max(trunks.ys["R:ib_ota"]))
+    canvas.tap(ct["ib_cm"], "ib_cm", ct["rows"][2].x0 + 0.4)
+    canvas.label("m3", "ib_cm", ct["rows"][2].x0 + 0.4, ct["ib_cm"])
+    top = max(sc_box[3], y_kick + lk + 3.0)
+    return canvas, trunks, locals()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sizes", default="netlist/sizes.spice")
+    parser.add_argument("--out", default="build/gds/tia_core_open.gds")
+    args = parser.parse_args()
+    sizes = read_sizes(args.sizes)
+    os.makedirs(os.path.dirname(args.out), exist_ok=True)
+    with tempfile.TemporaryDirectory() as work:
+        canvas, trunks, _ = draw(sizes, work)
+        trunks.finish()
+        canvas.finish_tracks()
+        canvas.library.write_gds(args.out)
+
+
+if __name__ == "__main__":
+    main()
