@@ -228,7 +228,7 @@ def device(canvas, sizes, kind, stem, units=1, tallest=8.0, **options):
 class Row:
     """tiles left to right over one tap rail; flip mirrors the row about its base line"""
 
-    def __init__(self, canvas, tiles, x0, y0, well, flip=False, extra=1.0, rail=True):
+    def __init__(self, canvas, tiles, x0, y0, well, flip=False, extra=1.0, rail=True, tie=True):
         self.canvas, self.tiles, self.flip, self.y0 = canvas, tiles, flip, y0
         self.xs = []
         x = x0
@@ -246,9 +246,9 @@ class Row:
         else:
             self.rail, lift, self.bottom = (RAIL_TOP - 0.94, RAIL_TOP), RAIL_TOP - 0.97, RAIL_TOP - 1.21
             tap = ("ntap1", "1u")   # 1 um keeps the nBuLay that the PCell draws wide enough
+        if rail and tie:
+            self.put(canvas.kit.pcell(tap[0], w="%.3fu" % length, l=tap[1]), self.rail_x[0], lift)
         if rail:
-            self.tie = canvas.kit.pcell(tap[0], w="%.3fu" % length, l=tap[1])
-            self.put(self.tie, self.rail_x[0], lift)
             self.rect("m1", self.rail_x[0] + 0.21, self.rail[0], self.rail_x[1] - 0.21, self.rail[1])
 
     def gy(self, y):
