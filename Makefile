@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size rebuild sequencer wake test pytest signoff cpu clean
+.PHONY: all tables size rebuild sequencer wake gds core-gds core-png test pytest signoff cpu clean
 
 all: rebuild sequencer
 
@@ -36,13 +36,35 @@ wake:
 	$(MAKE) --no-print-directory sequencer
 	$(PYTHON) benches/wake.py --amp $(AMP) --corner $(CORNER)
 
+# DRAWN CORE
+GDS := build/gds/tia_core_open.gds
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+
+gds:
+	$(PYTHON) layout/draw_core.py --sizes netlist/sizes.spice --out $(GDS)
+
+# For the designer, not CI: the kit's DRC deck (main and maximal rules, one thread), its LVS deck and a
+# Magic extraction of capacitance only, reports under build/core/. Density is left out because the core
+# is a block, not a finished tile. The LVS deck runs in extraction mode because KLayout's SPICE reader
+# does not apply the global .param values of netlist/sizes.spice inside subcircuits.
+core-gds: gds
+	rm -rf build/core
+	mkdir -p build/core/pex
+	$(PYTHON) $(KIT_KLAYOUT)/drc/run_drc.py --path=$(GDS) --topcell=tia_core_open --mp=1 --no_density --run_dir=build/core/drc
+	$(PYTHON) $(KIT_KLAYOUT)/lvs/run_lvs.py --layout=$(GDS) --topcell=tia_core_open --net_only --run_dir=build/core/lvs
+	cd build/core/pex && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    ../../../layout/extract_core.tcl > magic.log
+
+core-png: gds
+	$(PYTHON) layout/plot_core.py --gds $(GDS) --out doc/core_layout.png
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rebuild sequencer
+signoff: rebuild sequencer gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 

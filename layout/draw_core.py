@@ -146,8 +146,8 @@ class Canvas:
 
 # TRANSISTOR TILES
 class Tile:
-    def __init__(self, cell, width, finger, terms):
-        self.cell, self.width, self.finger, self.terms = cell, width, finger, terms
+    def __init__(self, cell, width, finger, length, terms):
+        self.cell, self.width, self.finger, self.length, self.terms = cell, width, finger, length, terms
 
 
 def fingers(w, ng, units=1, tallest=8.0):
@@ -215,7 +215,12 @@ def mos(canvas, kind, w, l, ng, source="rail", dummy=False, diode=False):
             r("m2", xg - 0.12, yd - 0.12, xg + 0.12, finger + 0.46)
             r("via1", xg - 0.095, finger + 0.215, xg + 0.095, finger + 0.405)
         terms["d"] = (exit_x, yd)
-    return Tile(cell, width, finger, terms)
+    return Tile(cell, width, finger, l, terms)
+
+
+def dummy(canvas, kind, like):
+    """a one-finger dummy matching a tile's finger, every terminal on the rail"""
+    return mos(canvas, kind, like.finger, like.length, 1, dummy=True)
 
 
 def device(canvas, sizes, kind, stem, units=1, tallest=8.0, **options):
@@ -326,28 +331,47 @@ class Trunks:
 
 
 # OTA
-def ota(canvas, sizes, trunks, xc, y0):
+def ota_tiles(canvas, sizes):
+    """every tile of the OTA, row by row, before placement"""
+    n = lambda stem, units=1, tallest=8.0, **k: device(canvas, sizes, "nmos", "ota_" + stem, units, tallest, **k)
+    p = lambda stem, units=1, tallest=8.0, **k: device(canvas, sizes, "pmos", "ota_" + stem, units, tallest, **k)
+    rows = {}
+    rows["nc"] = [n("swn")[0], n("ncb", diode=True)[0], n("rcas", source="bar")[0], n("rep", tallest=12.0)[0],
+                  n("rep", tallest=12.0)[0], n("swn")[0]]
+    sc, sc_n = n("sink_sc", 2, 12.0), n("sink_sc", 2, 12.0)
+    ct, ct_n = n("sink_ct", 2), n("sink_ct", 2)
+    rows["nb"] = [dummy(canvas, "nmos", sc[0]), sc[0], sc_n[0], ct[0], ct_n[0], ct_n[1], ct[1], sc_n[1], sc[1],
+                  dummy(canvas, "nmos", sc[0])]
+    cp, cn = n("ncas", 2, source="bar"), n("ncas", 2, source="bar")
+    rows["na"] = [dummy(canvas, "nmos", cp[0]), cp[0], cn[0], cn[1], cp[1], dummy(canvas, "nmos", cp[0])]
+    a, b = p("in", 4, 10.0), p("in", 4, 10.0)
+    rows["qa"] = [dummy(canvas, "pmos", a[0]), a[0], b[0], b[1], a[1], dummy(canvas, "pmos", a[0])]
+    rows["qb"] = [dummy(canvas, "pmos", a[0]), b[2], a[2], a[3], b[3], dummy(canvas, "pmos", a[0])]
+    rows["pa"] = [p("swp")[0], p("swp")[0], p("pcas", source="bar")[0], p("ptop")[0], p("pdio")[0],
+                  p("pdio", diode=True)[0], p("tail")[0], p("pdio")[0], p("pdio")[0], p("ptop")[0],
+                  p("pcas", source="bar")[0], p("pcb", diode=True)[0]]
+    return rows
+
+
+LEFT = ["vssa", "vdda", "ota_outp", "x1_foldp", "ota_inn", "x1_vcn", "cmc_sc", "cmc_ct"]
+RIGHT = ["vssa", "vdda", "ota_outn", "x1_foldn", "ota_inp", "ib_ota", "x1_vcp", "x1_pdb", "vbn", "pd"]
+
+
+def ota_span(rows):
+    """how far the OTA with its corridors reaches left and right of its axis"""
+    half = [row_width(rows[k]) / 2 + (1.6 if k in ("qa", "qb") else 1.0) + 0.6 for k in ("nc", "nb", "na", "qa")]
+    pa = rows["pa"]
+    centre = sum(t.width + GAP for t in pa[:6]) + pa[6].width / 2
+    left = max(half + [centre + 1.6]) + 0.6 + 0.6 * len(LEFT)
+    right = max(half + [row_width(pa) - centre + 1.6 + 1.2]) + 0.6 + 0.6 * len(RIGHT)
+    return left, right
+
+
+def ota(canvas, sizes, trunks, rows, xc, y0):
     """folded cascode on the vertical axis xc from height y0 up; returns the band's top edge"""
-    n = lambda stem, **k: device(canvas, sizes, "nmos", "ota_" + stem, **k)
-    p = lambda stem, **k: device(canvas, sizes, "pmos", "ota_" + stem, **k)
-
-    def dummy(kind, like):
-        return mos(canvas, kind, like.finger, sizes_l[id(like)], 1, dummy=True)
-
-    sizes_l = {}
-
-    def unit_list(kind, stem, units, tallest):
-        tiles = device(canvas, sizes, kind, "ota_" + stem, units=units, tallest=tallest,
-                       source=source_of.get(stem, "rail"))
-        for t in tiles:
-            sizes_l[id(t)] = sizes["ota_%s_l" % stem]
-        return tiles
-
-    source_of = {"ncas": "bar", "pcas": "bar", "rcas": "bar", "in": "rail"}
 
     # NMOS BIAS ROW
-    k4, k3 = n("swn"), n("swn")
-    nc = [k4[0], n("ncb", diode=True)[0], n("rcas", source="bar")[0], n("rep")[0], n("rep")[0], k3[0]]
+    nc = rows["nc"]
     low, high = band(nc, "ptap", 4, 1)
     row_nc = Row(canvas, nc, snap(xc - row_width(nc) / 2), snap(y0 - low), "ptap")
     for i, term, side, k, net in [
@@ -360,11 +384,8 @@ def ota(canvas, sizes, trunks, xc, y0):
     top = row_nc.gy(high)
 
     # SINKS
-    sc = unit_list("nmos", "sink_sc", 2, 8.0)
-    ct = unit_list("nmos", "sink_ct", 2, 8.0)
-    sc_n = unit_list("nmos", "sink_sc", 2, 8.0)
-    ct_n = unit_list("nmos", "sink_ct", 2, 8.0)
-    nb = [dummy("nmos", sc[0]), sc[0], sc_n[0], ct[0], ct_n[0], ct_n[1], ct[1], sc_n[1], sc[1], dummy("nmos", sc[0])]
+    # SC and CT sinks of both sides in mirrored order, A B C D D C B A between dummies
+    nb = rows["nb"]
     low, high = band(nb, "ptap", 4, 0)
     row_nb = Row(canvas, nb, snap(xc - row_width(nb) / 2), snap(top + 0.6 - low), "ptap")
     for i in (1, 2, 7, 8):
@@ -378,9 +399,7 @@ def ota(canvas, sizes, trunks, xc, y0):
     top = row_nb.gy(high)
 
     # NMOS CASCODES
-    cp = unit_list("nmos", "ncas", 2, 8.0)
-    cn = unit_list("nmos", "ncas", 2, 8.0)
-    na = [dummy("nmos", cp[0]), cp[0], cn[0], cn[1], cp[1], dummy("nmos", cp[0])]
+    na = rows["na"]
     low, high = band(na, "ptap", 3, 2)
     row_na = Row(canvas, na, snap(xc - row_width(na) / 2), snap(top + 0.6 - low), "ptap")
     for i in (1, 2, 3, 4):
@@ -391,12 +410,9 @@ def ota(canvas, sizes, trunks, xc, y0):
     top = row_na.gy(high)
 
     # INPUT PAIR
-    # ABBA over BAAB, the two rows mirrored about one src rail, in a well of its own tied to src.
-    a = unit_list("pmos", "in", 4, 10.0)
-    b = unit_list("pmos", "in", 4, 10.0)
-    qa = [dummy("pmos", a[0]), a[0], b[0], b[1], a[1], dummy("pmos", a[0])]
-    qb = [dummy("pmos", a[0]), b[2], a[2], a[3], b[3], dummy("pmos", a[0])]
-    finger = a[0].finger
+    # ABBA over BAAB, the two rows mirrored about one src rail, in a well of its own tied to src
+    qa, qb = rows["qa"], rows["qb"]
+    finger = qa[1].finger
     ring_gap, ring_w = 0.8, 0.78
     reach = finger + 0.46 + 0.55 + PITCH * 3 + 0.3
     y_qb = snap(top + 0.6 + max(reach, finger + 0.5 + ring_gap + ring_w + 0.3))
@@ -421,8 +437,7 @@ def ota(canvas, sizes, trunks, xc, y0):
     pair_rows = (row_qa, row_qb, well)
 
     # PMOS MIRRORS AND CASCODES
-    pa = [p("swp")[0], p("swp")[0], p("pcas", source="bar")[0], p("ptop")[0], p("pdio")[0], p("pdio", diode=True)[0],
-          p("tail")[0], p("pdio")[0], p("pdio")[0], p("ptop")[0], p("pcas", source="bar")[0], p("pcb", diode=True)[0]]
+    pa = rows["pa"]
     low, high = band(pa, "ntap", 3, 5)
     centre = sum(t.width + GAP for t in pa[:6]) + pa[6].width / 2
     row_pa = Row(canvas, pa, snap(xc - centre), snap(top + 0.6 - low), "ntap")
@@ -449,14 +464,12 @@ def ota(canvas, sizes, trunks, xc, y0):
     top_edge = row_pa.gy(high)
 
     # CORRIDORS
-    rows = (row_nc, row_nb, row_na, row_qa, row_qb, row_pa)
-    x_left = min(r.rail_x[0] for r in rows) - 0.6
-    x_right = max(r.rail_x[1] for r in rows) + 0.6
-    left = ["vssa", "vdda", "ota_outp", "x1_foldp", "ota_inn", "x1_vcn", "cmc_sc", "cmc_ct"]
-    right = ["vssa", "vdda", "ota_outn", "x1_foldn", "ota_inp", "ib_ota", "x1_vcp", "x1_pdb", "vbn", "pd"]
-    for k, net in enumerate(left):
+    placed = (row_nc, row_nb, row_na, row_qa, row_qb, row_pa)
+    x_left = min(r.rail_x[0] for r in placed) - 0.6
+    x_right = max(r.rail_x[1] for r in placed) + 0.6
+    for k, net in enumerate(LEFT):
         trunks.add("L:" + net, x_left - 0.6 * k, net)
-    for k, net in enumerate(right):
+    for k, net in enumerate(RIGHT):
         trunks.add("R:" + net, x_right + 0.6 * k, net)
     joins = [
         (row_nc, "top", 0, "R:pd"), (row_nc, "top", 1, "L:x1_vcn"), (row_nc, "top", 2, "R:vbn"),
@@ -486,7 +499,7 @@ def ota(canvas, sizes, trunks, xc, y0):
             canvas.stack(x, row.rail_y(), "m1", "m3")
             canvas.tap(row.rail_y(), net, x)
             trunks.join(name, row.rail_y())
-    return top_edge, (x_left - 0.6 * len(left), x_right + 0.6 * len(right)), pair_rows
+    return top_edge, (x_left - 0.6 * len(LEFT), x_right + 0.6 * len(RIGHT)), pair_rows
 
 
 def guard(canvas, well, gap, width):
@@ -616,17 +629,19 @@ class Cells:
 
 
 # TRANSMISSION-GATE BANKS
-def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset):
+def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset, shield=False):
     """NMOS row under PMOS row, shared source and drain tracks between them, gates on the outer edges
 
     gates lists (source, drain, gate index) for each pair; gate_nets names the NMOS and PMOS gate
     tracks from the rows outwards. The reset gate pair (a nor2 and an inverter from cmrst and pd)
-    sits below the bank's left end and climbs to the first gate track of each row in Metal4."""
+    sits below the bank's left end and climbs to the first gate track of each row in Metal4. With
+    shield, a vssa line runs outside the NMOS gate tracks and a vdda line outside the PMOS ones."""
     nmos = [device(canvas, sizes, "nmos", stems[0], source="bar")[0] for _ in gates]
     pmos = [device(canvas, sizes, "pmos", stems[1], source="bar")[0] for _ in gates]
     count = len(nets)
     x_dev = x0 + 7.0
-    y_n = snap(y0 + 0.3 + 0.55 + PITCH * (len(gate_nets[0]) - 1) + 0.3 + max(t.finger for t in nmos) + 0.46)
+    outer = len(gate_nets[0]) + (1 if shield else 0)
+    y_n = snap(y0 + 0.3 + 0.55 + PITCH * (outer - 1) + 0.3 + max(t.finger for t in nmos) + 0.46)
     row_n = Row(canvas, nmos, x_dev, y_n, "ptap", flip=True, extra=2.0)
     y_p = snap(row_n.edge("bottom", count) + 0.3 - band(pmos, "ntap", 0, count)[0])
     row_p = Row(canvas, pmos, x_dev, y_p, "ntap", extra=2.0)
@@ -638,6 +653,19 @@ def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset):
         for row in (row_n, row_p):
             row.hook(i, "s", "bottom", nets.index(source), source)
             row.hook(i, "d", "bottom", nets.index(drain), drain)
+
+    # CLOCK SHIELDS
+    if shield:
+        ends = (row_n.x0 - 0.4, row_n.x1 + 0.6)
+        y_low, y_high = row_n.track("top", len(gate_nets[0])), row_p.track("top", len(gate_nets[1]))
+        for y, net in ((y_low, "vssa"), (y_high, "vdda")):
+            canvas.tap(y, net, ends[0])
+            canvas.tap(y, net, ends[1])
+        x_tie = row_p.rail_x[1] - 0.5
+        canvas.tap(y_high, "vdda", x_tie)
+        canvas.stack(x_tie, row_p.rail_y(), "m1", "m3")
+        canvas.trunk(x_tie, [y_high, row_p.rail_y()])
+        canvas.tap(y_low, "vssa", row_n.rail_x[1] - 0.5)
 
     # JUMPERS BETWEEN THE TWO HALVES
     x_jump = row_n.rail_x[1] + 1.0
@@ -673,7 +701,10 @@ def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset):
     taps.update({net: row_n.track("top", k) for k, net in enumerate(gate_nets[0])})
     taps.update({net: row_p.track("top", k) for k, net in enumerate(gate_nets[1])})
     taps.update({"vssa": row_n.rail_y(), "vdda": row_p.rail_y()})
-    box = (x0, y_logic - 0.9 - PITCH - 0.3, x_jump + 0.6 * count, row_p.edge("top", len(gate_nets[1])))
+    if shield:
+        taps["shield"] = row_n.track("top", len(gate_nets[0]))
+        taps["shield_x"] = row_n.rail_x[1] - 0.5
+    box = (x0, y_logic - 0.9 - PITCH - 0.3, x_jump + 0.6 * count, row_p.edge("top", outer))
     return taps, inputs, (span, rails), box, (row_n, row_p)
 
 
@@ -689,7 +720,7 @@ def sc_block(canvas, sizes, cells, x0, y0):
     gates = side + [("cmc_sc", "vbn", 0)] + [(mirror.get(s, s), mirror.get(d, d), g) for s, d, g in reversed(side)]
     taps, inputs, rails, box, (row_n, row_p) = tg_bank(
         canvas, sizes, cells, x0, y0, ("cmsc_tgn", "cmsc_tgp"), gates, SC_NETS,
-        (("x3_rst", "phi1", "phi2"), ("x3_rstb", "phi1b", "phi2b")), ("x3_rst", "x3_rstb"))
+        (("x3_rst", "phi1", "phi2"), ("x3_rstb", "phi1b", "phi2b")), ("x3_rst", "x3_rstb"), shield=True)
 
     # HOLD AND SAMPLING CAPACITORS
     # mirrored pairs with dummies: Ch above the track band, Cs below it
@@ -748,8 +779,7 @@ def ct_block(canvas, sizes, cells, x0, y0):
     # GM CELL
     # xm1 and xm2 as ABBA with dummies, in a well of their own tied to the tail node
     a, b = p("in", units=2), p("in", units=2)
-    dummy = lambda: mos(canvas, "pmos", a[0].finger, sizes["cmct_in_l"], 1, dummy=True)
-    gm = [dummy(), a[0], b[0], b[1], a[1], dummy()]
+    gm = [dummy(canvas, "pmos", a[0]), a[0], b[0], b[1], a[1], dummy(canvas, "pmos", a[0])]
     low, high = band(gm, "ntap", 4, 0)
     y_gm = snap(row_n.gy(band(nmos, "ptap", 3, 0)[1]) + 0.3 + high)
     row_gm = Row(canvas, gm, x_rows, y_gm, "ntap", flip=True)
@@ -883,8 +913,10 @@ def draw(sizes, work):
     trunks = Trunks(canvas)
     l_sense = sizes["cmct_sense_l"]
     x_sense = 8.0
-    xc = snap(x_sense + l_sense / 2)
-    width = snap(x_sense + l_sense + 0.28 + 0.9 + 0.7 + 3.0)
+    rows = ota_tiles(canvas, sizes)
+    left, right = ota_span(rows)
+    xc = snap(max(x_sense + l_sense / 2, 31.0 + left))   # room for the CT block and four buses on the left
+    width = snap(max(x_sense + l_sense + 0.28 + 0.9 + 0.7 + 3.0, xc + right + 47.0))
 
     # FEEDBACK AND SHUNT CAPACITORS
     fb = feedback(canvas, sizes, cells, xc, 6.0)
@@ -902,7 +934,7 @@ def draw(sizes, work):
 
     # OTA, CT CMFB AND THE DAMPING CAPACITORS
     y_band = snap(y_array + 1.6 + 3.0)
-    top_ota, (x_left, x_right), pair = ota(canvas, sizes, trunks, xc, y_band)
+    top_ota, (x_left, x_right), pair = ota(canvas, sizes, trunks, rows, xc, y_band)
     ct = ct_block(canvas, sizes, cells, 4.0, y_band)
     w0, l0 = sizes["cmct_zero_w"], sizes["cmct_zero_l"]
     w1, l1 = sizes["cmct_kick_w"], sizes["cmct_kick_l"]
@@ -911,7 +943,7 @@ def draw(sizes, work):
     kick = capacitor(canvas, w1, l1, x_caps, y_band + 1.0 + l0 + 4.5)
 
     # SWITCHED-CAPACITOR CMFB AND THE OTA KICK CAPACITORS
-    y_straps = snap(max(top_ota, ct["top"]) + 1.2)
+    y_straps = snap(max(top_ota, ct["top"], kick[0][1] + 1.5) + 1.2)
     y_sc = snap(y_straps + 7.3)
     taps, sc_inputs, sc_rails, sc_box, sc_rows = sc_block(canvas, sizes, cells, snap(xc - 36.0), y_sc)
     wk, lk = sizes["ota_kick_w"], sizes["ota_kick_l"]
@@ -1052,6 +1084,8 @@ def draw(sizes, work):
     row_n, _, row_p = ct["rows"]
     drop(row_n.rail_x[1] - 0.9, row_n.rail_y(), "vssa", 1)
     drop(row_p.rail_x[1] - 0.5, row_p.rail_y(), "vdda", 1)
+    canvas.trunk(taps["shield_x"], [taps["shield"]], ends=[straps["vssa"][2]])
+    m4_to_m5(canvas, taps["shield_x"], straps["vssa"][2])
     for rows, strap in ((fb["rows"], 0), (sc_rows, 2)):
         drop(rows[0].rail_x[0] + 0.5, rows[0].rail_y(), "vssa", strap)
         drop(rows[1].rail_x[0] + 1.4, rows[1].rail_y(), "vdda", strap)
