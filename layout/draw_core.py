@@ -386,16 +386,17 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
     # SINKS
     # SC and CT sinks of both sides in mirrored order, A B C D D C B A between dummies
     nb = rows["nb"]
-    low, high = band(nb, "ptap", 4, 0)
+    # a vssa line between the gate tracks and the folding nodes gives both folding nodes the same neighbours
+    low, high = band(nb, "ptap", 5, 0)
     row_nb = Row(canvas, nb, snap(xc - row_width(nb) / 2), snap(top + 0.6 - low), "ptap")
     for i in (1, 2, 7, 8):
         row_nb.hook(i, "g", "top", 0, "cmc_sc")
     for i in (3, 4, 5, 6):
         row_nb.hook(i, "g", "top", 1, "cmc_ct")
     for i in (1, 3, 6, 8):
-        row_nb.hook(i, "d", "top", 2, "x1_foldp")
+        row_nb.hook(i, "d", "top", 3, "x1_foldp")
     for i in (2, 4, 5, 7):
-        row_nb.hook(i, "d", "top", 3, "x1_foldn")
+        row_nb.hook(i, "d", "top", 4, "x1_foldn")
     top = row_nb.gy(high)
 
     # NMOS CASCODES
@@ -403,9 +404,9 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
     low, high = band(na, "ptap", 3, 2)
     row_na = Row(canvas, na, snap(xc - row_width(na) / 2), snap(top + 0.6 - low), "ptap")
     for i in (1, 2, 3, 4):
-        row_na.hook(i, "g", "top", 0, "x1_vcn")
+        row_na.hook(i, "g", "top", 1, "x1_vcn")
     for i, net in ((1, "ota_outp"), (4, "ota_outp"), (2, "ota_outn"), (3, "ota_outn")):
-        row_na.hook(i, "d", "top", 1 if net == "ota_outp" else 2, net)
+        row_na.hook(i, "d", "top", 0 if net == "ota_outp" else 2, net)
         row_na.hook(i, "s", "bottom", 0 if net == "ota_outp" else 1, "x1_foldp" if net == "ota_outp" else "x1_foldn")
     top = row_na.gy(high)
 
@@ -420,12 +421,13 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
     x_pair = snap(xc - row_width(qa) / 2)
     row_qa = Row(canvas, qa, x_pair, y_qa, "ntap", extra=1.6)
     row_qb = Row(canvas, qb, x_pair, y_qb, "ntap", flip=True, extra=1.6, rail=False)
+    # foldn, ota_inp, ota_inn, foldp from the devices out, so each side's gate and drain lines have equal neighbours
     for row, (ia, ib) in ((row_qa, ((1, 4), (2, 3))), (row_qb, ((2, 3), (1, 4)))):
         for i in ia:
-            row.hook(i, "g", "top", 0, "ota_inp")
-            row.hook(i, "d", "top", 2, "x1_foldn")
+            row.hook(i, "g", "top", 1, "ota_inp")
+            row.hook(i, "d", "top", 0, "x1_foldn")
         for i in ib:
-            row.hook(i, "g", "top", 1, "ota_inn")
+            row.hook(i, "g", "top", 2, "ota_inn")
             row.hook(i, "d", "top", 3, "x1_foldp")
     well = (row_qa.rail_x[0] - 0.3, row_qb.gy(finger + 0.5), row_qa.rail_x[1] + 0.3, row_qa.gy(finger + 0.5))
     canvas.rect("nwell", *well)
@@ -474,13 +476,13 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
     joins = [
         (row_nc, "top", 0, "R:pd"), (row_nc, "top", 1, "L:x1_vcn"), (row_nc, "top", 2, "R:vbn"),
         (row_nc, "top", 3, "R:x1_vcp"),
-        (row_nb, "top", 0, "L:cmc_sc"), (row_nb, "top", 1, "L:cmc_ct"), (row_nb, "top", 2, "L:x1_foldp"),
-        (row_nb, "top", 3, "R:x1_foldn"),
-        (row_na, "top", 0, "L:x1_vcn"), (row_na, "top", 1, "L:ota_outp"), (row_na, "top", 2, "R:ota_outn"),
+        (row_nb, "top", 0, "L:cmc_sc"), (row_nb, "top", 1, "L:cmc_ct"), (row_nb, "top", 2, "L:vssa"),
+        (row_nb, "top", 2, "R:vssa"), (row_nb, "top", 3, "L:x1_foldp"), (row_nb, "top", 4, "R:x1_foldn"),
+        (row_na, "top", 1, "L:x1_vcn"), (row_na, "top", 0, "L:ota_outp"), (row_na, "top", 2, "R:ota_outn"),
         (row_na, "bottom", 0, "L:x1_foldp"), (row_na, "bottom", 1, "R:x1_foldn"),
-        (row_qa, "top", 0, "R:ota_inp"), (row_qa, "top", 1, "L:ota_inn"), (row_qa, "top", 2, "R:x1_foldn"),
+        (row_qa, "top", 1, "R:ota_inp"), (row_qa, "top", 2, "L:ota_inn"), (row_qa, "top", 0, "R:x1_foldn"),
         (row_qa, "top", 3, "L:x1_foldp"),
-        (row_qb, "top", 0, "R:ota_inp"), (row_qb, "top", 1, "L:ota_inn"), (row_qb, "top", 2, "R:x1_foldn"),
+        (row_qb, "top", 1, "R:ota_inp"), (row_qb, "top", 2, "L:ota_inn"), (row_qb, "top", 0, "R:x1_foldn"),
         (row_qb, "top", 3, "L:x1_foldp"),
         (row_pa, "top", 0, "R:ib_ota"), (row_pa, "top", 1, "R:x1_vcp"), (row_pa, "top", 2, "R:x1_pdb"),
         (row_pa, "bottom", 1, "L:ota_outp"), (row_pa, "bottom", 1, "R:ota_outn"),
@@ -915,7 +917,7 @@ def draw(sizes, work):
     x_sense = 8.0
     rows = ota_tiles(canvas, sizes)
     left, right = ota_span(rows)
-    xc = snap(max(x_sense + l_sense / 2, 31.0 + left))   # room for the CT block and four buses on the left
+    xc = snap(max(x_sense + l_sense / 2, 33.5 + left))   # room for the CT block and four buses on the left
     width = snap(max(x_sense + l_sense + 0.28 + 0.9 + 0.7 + 3.0, xc + right + 47.0))
 
     # FEEDBACK AND SHUNT CAPACITORS
@@ -954,7 +956,7 @@ def draw(sizes, work):
     inv_pins, inv_span, inv_rails = cells.row(["sg13g2_inv_1"], x_inv, snap(y_straps + 6.0))
 
     # BUSES LEFT OF THE OTA
-    x_bus = {net: snap(x_left - 1.2 - 0.6 * k) for k, net in enumerate(["outp", "pd", "cmrst", "vref"])}
+    x_bus = {net: snap(x_left - 1.2 - 1.2 * k) for k, net in enumerate(["outp", "vref", "pd", "cmrst"])}
     x_outn = snap(x_right + 1.0)
     bus, ends = defaultdict(list), defaultdict(list)
 
