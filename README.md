@@ -16,7 +16,7 @@ The signal path is a resistive-feedback TIA on a fully differential PMOS-input f
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). Each was printed by `signoff run signoff/receiver.toml` (bench named in the first column). No block is drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from the schematic, with junction areas and estimated wire loads, on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). Each was printed by `signoff run signoff/receiver.toml` (bench named in the first column). The core is drawn and signed off alone in signoff/core.toml (doc/core.md, Layout), but the receiver's configuration does not simulate its extraction yet, so no figure below comes from an extracted layout.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ A dash marks a corner at which the row is not judged and the bench is not run.
 
 ![Early 2 uA p-p burst at tt: TIA output, envelopes, strobe and wake](doc/wake_tt_2u.png)
 
-The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt`. The TIA output stays at zero while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. The model rows, the stock-flow rows and the drawn core are not built yet. They are listed in signoff/pending with their reasons, and CI prints that list.
+The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt`. The TIA output stays at zero while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. The model rows and the stock-flow rows are not built yet, and the receiver's benches do not use the drawn core yet. They are listed in signoff/pending with their reasons, and CI prints that list.
 
 ## Changes from the plan
 
@@ -64,13 +64,14 @@ make test                       # the project's tests, then signoff run on every
 
 `make wake` prints the wake time, whether the receiver woke and the active current, and writes a plot of the TIA output, the envelope, the strobe and `wake` to build/wake_CORNER_AMP.png. `make test` rebuilds the design tables, the sizes and the sequencer first. Only a last line of SIGNOFF PASS from `signoff` signs the design off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Other targets: `make tables` sweeps the sg13_lv devices and the kit inverter and rewrites tables/, and `make size` turns each block's targets in sizing/ into netlist/sizes.spice. Both files are generated and committed, and signoff checks that they equal a fresh build.
+Other targets: `make tables` sweeps the sg13_lv devices and the kit inverter and rewrites tables/, and `make size` turns each block's targets in sizing/ into netlist/sizes.spice. Both files are generated and committed, and signoff checks that they equal a fresh build. `make gds` draws the core into build/gds/tia_core_open.gds from the current sizes, `make core-gds` adds the kit's DRC and LVS decks and a Magic extraction under build/core/, and `make core-png` redraws doc/core_layout.png.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block, and the generated sizes.spice |
+| layout/ | the core's layout script, its picture script and its Magic extraction script |
 | sizing/ | each block's sizing targets for `make size` |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, bench parts and the wake script |
