@@ -1,4 +1,5 @@
-"""Writes a picture of the drawn core from its GDS."""
+#!/usr/bin/env python3
+"""Write a picture of the drawn core from its GDS."""
 import argparse
 import os
 
