@@ -1,4 +1,5 @@
-"""Draws tia_core_open from the kit's PCells and the sizes in netlist/sizes.spice."""
+#!/usr/bin/env python3
+"""Draw tia_core_open from the kit's PCells and the device sizes in netlist/sizes.spice."""
 import argparse
 import math
 import os
@@ -92,7 +93,7 @@ class Canvas:
         self.rect(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095, cell)
 
     def stack(self, x, y, low, high, pad=0.40):
-        """cuts from metal low to metal high at one point, with pads on the metals between"""
+        """Cuts from metal low to metal high at one point, with pads on the metals between."""
         for level in range(METALS.index(low), METALS.index(high)):
             self.cut(CUTS[level], x, y)
             for metal in (METALS[level], METALS[level + 1]):
@@ -109,7 +110,7 @@ class Canvas:
 
     # Wires
     def riser(self, x, y_from, y_to, start="m1", pad=True):
-        """Metal2 from a terminal to a Metal3 track"""
+        """Metal2 from a terminal to a Metal3 track."""
         end = y_to + (0.15 if y_to > y_from else -0.15)
         if start == "m1":
             self.cut("via1", x, y_from)
@@ -126,7 +127,7 @@ class Canvas:
         self.tracks[(layer, snap(y), net)].append(snap(x))
 
     def trunk(self, x, ys, layer="m4", width=0.30, ends=()):
-        """vertical line with a cut to the metal below at each height in ys"""
+        """Vertical line with a cut to the metal below at each height in ys."""
         span = list(ys) + list(ends)
         self.rect(layer, x - width / 2, min(span) - 0.15, x + width / 2, max(span) + 0.15)
         below = METALS[METALS.index(layer) - 1]
@@ -151,13 +152,13 @@ class Tile:
 
 
 def fingers(w, ng, units=1, tallest=8.0):
-    """finger count for the layout: at least ng, fingers no taller than tallest, a multiple of units"""
+    """Finger count for the layout: at least ng, fingers no taller than tallest, a multiple of units."""
     count = max(ng, math.ceil(w / tallest - 1e-6))
     return units * math.ceil(count / units)
 
 
 def mos(canvas, kind, w, l, ng, source="rail", dummy=False, diode=False):
-    """one PCell with its gates joined above the Activ, sources below and drains on a Metal2 bar"""
+    """One PCell with its gates joined above the Activ, sources below and drains on a Metal2 bar."""
     finger = snap(w / ng)
     if finger < 0.3:
         finger = round(finger / 0.01) * 0.01   # the PCell drops contacts on narrower fingers off a 10 nm grid
@@ -219,19 +220,19 @@ def mos(canvas, kind, w, l, ng, source="rail", dummy=False, diode=False):
 
 
 def dummy(canvas, kind, like):
-    """a one-finger dummy matching a tile's finger, every terminal on the rail"""
+    """A one-finger dummy matching a tile's finger, every terminal on the rail."""
     return mos(canvas, kind, like.finger, like.length, 1, dummy=True)
 
 
 def device(canvas, sizes, kind, stem, units=1, tallest=8.0, **options):
-    """unit tiles of one schematic device, its total W and L kept"""
+    """Unit tiles of one schematic device, its total W and L kept."""
     w, l = sizes[stem + "_w"], sizes[stem + "_l"]
     count = fingers(w, int(sizes[stem + "_ng"]), units, tallest)
     return [mos(canvas, kind, w / units, l, count // units, **options) for _ in range(units)]
 
 
 class Row:
-    """tiles left to right over one tap rail; flip mirrors the row about its base line"""
+    """Tiles left to right over one tap rail; flip mirrors the row about its base line."""
 
     def __init__(self, canvas, tiles, x0, y0, well, flip=False, extra=1.0, rail=True, tie=True):
         self.canvas, self.tiles, self.flip, self.y0 = canvas, tiles, flip, y0
@@ -273,19 +274,19 @@ class Row:
         return self.gy(sum(self.rail) / 2)
 
     def track(self, side, k):
-        """global height of the k-th track above the gates ('top') or below the rail ('bottom')"""
+        """Global height of the k-th track above the gates ('top') or below the rail ('bottom')."""
         if side == "top":
             return self.gy(self.top + 0.55 + PITCH * k)
         return self.gy(self.bottom - 0.55 - PITCH * k)
 
     def edge(self, side, count):
-        """global height of the band's outer edge on one side, with count tracks"""
+        """Global height of the band's outer edge on one side, with count tracks."""
         if side == "top":
             return self.gy(self.top + 0.55 + PITCH * (count - 1) + 0.3 if count else self.top)
         return self.gy(self.bottom - 0.55 - PITCH * (count - 1) - 0.3 if count else self.bottom)
 
     def hook(self, index, name, side, k, net):
-        """riser from a terminal to the k-th track on one side"""
+        """Riser from a terminal to the k-th track on one side."""
         x, y = self.term(index, name)
         yt = self.track(side, k)
         self.canvas.riser(x, y, yt, "m2" if name == "d" else "m1")
@@ -293,7 +294,7 @@ class Row:
         return x, yt
 
     def rail_stack(self, x):
-        """rail up to Metal4 at x"""
+        """Rail up to Metal4 at x."""
         self.canvas.stack(x, self.rail_y(), "m1", "m4")
         return self.rail_y()
 
@@ -303,7 +304,7 @@ def row_width(tiles):
 
 
 def band(tiles, well, top_tracks, bottom_tracks):
-    """local low and high edge of a normal row with its tracks"""
+    """Local low and high edge of a normal row with its tracks."""
     bottom = RAIL_TOP - (0.72 if well == "ptap" else 1.21)
     top = max(t.finger for t in tiles) + 0.46
     low = bottom - 0.55 - PITCH * (bottom_tracks - 1) - 0.3 if bottom_tracks else bottom
@@ -312,7 +313,7 @@ def band(tiles, well, top_tracks, bottom_tracks):
 
 
 class Trunks:
-    """Metal4 verticals, each with a Metal3 tap at every height it joins"""
+    """Metal4 verticals, each with a Metal3 tap at every height it joins."""
 
     def __init__(self, canvas):
         self.canvas, self.x, self.net, self.ys, self.ends = canvas, {}, {}, defaultdict(list), defaultdict(list)
@@ -332,7 +333,7 @@ class Trunks:
 
 # OTA
 def ota_tiles(canvas, sizes):
-    """every tile of the OTA, row by row, before placement"""
+    """Every tile of the OTA, row by row, before placement."""
     n = lambda stem, units=1, tallest=8.0, **k: device(canvas, sizes, "nmos", "ota_" + stem, units, tallest, **k)
     p = lambda stem, units=1, tallest=8.0, **k: device(canvas, sizes, "pmos", "ota_" + stem, units, tallest, **k)
     rows = {}
@@ -358,7 +359,7 @@ RIGHT = ["vssa", "vdda", "ota_outn", "x1_foldn", "ota_inp", "ib_ota", "x1_vcp", 
 
 
 def ota_span(rows):
-    """how far the OTA with its corridors reaches left and right of its axis"""
+    """How far the OTA with its corridors reaches left and right of its axis."""
     half = [row_width(rows[k]) / 2 + (1.6 if k in ("qa", "qb") else 1.0) + 0.6 for k in ("nc", "nb", "na", "qa")]
     pa = rows["pa"]
     centre = sum(t.width + GAP for t in pa[:6]) + pa[6].width / 2
@@ -368,7 +369,7 @@ def ota_span(rows):
 
 
 def ota(canvas, sizes, trunks, rows, xc, y0):
-    """folded cascode on the vertical axis xc from height y0 up; returns the band's top edge"""
+    """Folded cascode on the vertical axis xc from height y0 up; returns the band's top edge."""
 
     # NMOS BIAS ROW
     nc = rows["nc"]
@@ -436,7 +437,6 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
     for x in src_x:
         row_qa.rail_stack(x)
     top = max(row_qa.edge("top", 4), well[3] + ring_gap + ring_w + 0.3)
-    pair_rows = (row_qa, row_qb, well)
 
     # PMOS MIRRORS AND CASCODES
     pa = rows["pa"]
@@ -491,7 +491,7 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
         trunks.join(name, row.track(side, k))
 
     # SUPPLIES
-    y_ring = snap(pair_rows[0].rail_y() + 3.0)
+    y_ring = snap(row_qa.rail_y() + 3.0)
     for x, name in ((ring[0] + ring_w / 2, "L:vssa"), (ring[2] - ring_w / 2, "R:vssa")):
         canvas.stack(x, y_ring, "m1", "m3")
         canvas.tap(y_ring, "vssa", x)
@@ -501,11 +501,11 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
             canvas.stack(x, row.rail_y(), "m1", "m3")
             canvas.tap(row.rail_y(), net, x)
             trunks.join(name, row.rail_y())
-    return top_edge, (x_left - 0.6 * len(LEFT), x_right + 0.6 * len(RIGHT)), pair_rows
+    return top_edge, (x_left - 0.6 * len(LEFT), x_right + 0.6 * len(RIGHT))
 
 
 def guard(canvas, well, gap, width):
-    """substrate ring of four ptap1 bars around a well"""
+    """Substrate ring of four ptap1 bars around a well."""
     x0, y0, x1, y1 = well[0] - gap - width, well[1] - gap - width, well[2] + gap + width, well[3] + gap + width
     length = snap(x1 - x0)
     bar = canvas.kit.pcell("ptap1", w="%.3fu" % length, l="%.3fu" % width)
@@ -519,7 +519,7 @@ def guard(canvas, well, gap, width):
 
 # RESISTOR ARRAYS
 def resistor_array(canvas, kind, w, l, legs, x0, y_top, pitch=1.4):
-    """horizontal segments, one leg per key of legs: (rows in series order, side of its first end)
+    """Horizontal segments, one leg per key of legs: (rows in series order, side of its first end).
 
     Rows count down from y_top; a dummy row lies beyond each end of the array, shorted by a
     Metal1 line on its outer side. Returns the Metal1 head of every leg's two ends."""
@@ -569,14 +569,14 @@ def resistor_array(canvas, kind, w, l, legs, x0, y_top, pitch=1.4):
 
 
 def interleave(count):
-    """rows of two legs of count segments each, in ABBA order"""
+    """Rows of two legs of count segments each, in ABBA order."""
     return ([r for r in range(2 * count) if r % 4 in (0, 3)],
             [r for r in range(2 * count) if r % 4 in (1, 2)])
 
 
 # CAPACITORS
 def capacitor(canvas, w, l, x0, y0, dummy=False):
-    """cap_cmim with its MIM corner at (x0, y0); Metal4 pads of the top plate (above) and bottom plate (below)
+    """A cap_cmim with its MIM corner at (x0, y0); Metal4 pads of the top plate (above) and bottom plate (below).
 
     The top plate leaves upwards in TopMetal1, 1.64 um wide. On the smallest caps the PCell's own
     TopMetal1 is narrower than TM1.a allows, and this strip covers it."""
@@ -595,7 +595,7 @@ def capacitor(canvas, w, l, x0, y0, dummy=False):
 
 
 def cap_row(canvas, w, l, x0, y0, count, gap=2.0):
-    """count caps side by side with a dummy at each end; the pads of the inner ones"""
+    """Count caps side by side with a dummy at each end; the pads of the inner ones."""
     pads = []
     for k in range(count + 2):
         dummy = k in (0, count + 1)
@@ -605,7 +605,7 @@ def cap_row(canvas, w, l, x0, y0, count, gap=2.0):
 
 # STANDARD CELLS
 class Cells:
-    """kit standard cells, pins as Metal1 via points in cell coordinates"""
+    """Kit standard cells, pins as Metal1 via points in cell coordinates."""
     PINS = {"sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 2.70)},
             "sg13g2_nor2_1": {"A": (0.515, 1.685), "B": (1.41, 1.685), "Y": (1.41, 2.70)}}
     WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_nor2_1": 1.92}
@@ -621,7 +621,7 @@ class Cells:
                     self.cells[dependency.name] = dependency
 
     def row(self, names, x0, y0):
-        """cells abutted from x0 on the rail line y0; pin points and the rails' heights"""
+        """Cells abutted from x0 on the rail line y0; pin points and the rails' heights."""
         pins, x = [], x0
         for name in names:
             self.canvas.place(self.cells[name], x, y0)
@@ -632,7 +632,7 @@ class Cells:
 
 # TRANSMISSION-GATE BANKS
 def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset, shield=False):
-    """NMOS row under PMOS row, shared source and drain tracks between them, gates on the outer edges
+    """NMOS row under PMOS row, shared source and drain tracks between them, gates on the outer edges.
 
     gates lists (source, drain, gate index) for each pair; gate_nets names the NMOS and PMOS gate
     tracks from the rows outwards. The reset gate pair (a nor2 and an inverter from cmrst and pd)
@@ -715,7 +715,7 @@ SC_NETS = ["x3_ap", "x3_bp", "x3_an", "x3_bn", "outp", "outn", "vref", "vbn", "c
 
 
 def sc_block(canvas, sizes, cells, x0, y0):
-    """the switches of both sides mirrored about xr4, and the Ch and Cs pairs to their right"""
+    """The switches of both sides mirrored about xr4, and the Ch and Cs pairs to their right."""
     side = [("vref", "outp", 0), ("outp", "x3_ap", 2), ("x3_ap", "vref", 0), ("vref", "x3_ap", 1),
             ("x3_bp", "vbn", 1), ("vbn", "x3_bp", 0), ("x3_bp", "cmc_sc", 2)]
     mirror = {"outp": "outn", "x3_ap": "x3_an", "x3_bp": "x3_bn"}
@@ -742,7 +742,7 @@ def sc_block(canvas, sizes, cells, x0, y0):
 
 
 def cap_link(canvas, top, bottom, w, y_top, y_bottom, nets, above):
-    """Metal4 from a cap's plates to two tracks on one side; the far plate's line runs beside the cap"""
+    """Metal4 from a cap's plates to two tracks on one side; the far plate's line runs beside the cap."""
     near, far = (top, bottom) if above else (bottom, top)
     y_near, y_far = (y_top, y_bottom) if above else (y_bottom, y_top)
     net_near, net_far = nets if above else nets[::-1]
@@ -758,7 +758,7 @@ def cap_link(canvas, top, bottom, w, y_top, y_bottom, nets, above):
 
 # CONTINUOUS-TIME CMFB
 def ct_block(canvas, sizes, cells, x0, y0):
-    """gm cell, its load and bias, the damping network and its kick; returns (taps, box)"""
+    """Gm cell, its load and bias, the damping resistor and the inverter; returns where each net can be joined."""
     n = lambda stem, **k: device(canvas, sizes, "nmos", "cmct_" + stem, **k)
     p = lambda stem, **k: device(canvas, sizes, "pmos", "cmct_" + stem, **k)
 
@@ -796,7 +796,6 @@ def ct_block(canvas, sizes, cells, x0, y0):
 
     # TAIL AND REFERENCE
     pmos = [p("swp")[0], p("pdio", diode=True)[0], p("tail")[0]]
-    low, high = band(pmos, "ntap", 2, 1)
     row_p = Row(canvas, pmos, x_rows, snap(well_gm[3] + 3.0 - RAIL_TOP + 1.3), "ntap")
     for i, term, side, k, net in [(0, "g", "top", 1, "x2_pdb"), (0, "d", "top", 0, "ib_cm"),
                                   (1, "g", "top", 0, "ib_cm"), (2, "g", "top", 0, "ib_cm"),
@@ -820,10 +819,9 @@ def ct_block(canvas, sizes, cells, x0, y0):
             canvas.tap(row_gm.rail_y(), net, x)
             ys = ys + [row_gm.rail_y()]
         canvas.trunk(x, ys)
-    x_cmc = x_jump + 0.6
     y_cmc = row_n.track("top", 2)
     canvas.stack(res_ends[0][0], res_ends[0][1], "m1", "m4")
-    canvas.trunk(res_ends[0][0] - 0.0, [y_cmc], ends=[res_ends[0][1]])
+    canvas.trunk(res_ends[0][0], [y_cmc], ends=[res_ends[0][1]])
     canvas.tap(y_cmc, "cmc_ct", res_ends[0][0])
 
     # INVERTER
@@ -839,15 +837,15 @@ def ct_block(canvas, sizes, cells, x0, y0):
     canvas.tap(y_pd, "pd", x)
     top = y_pd + 0.5
     return {"rows": (row_n, row_gm, row_p), "res_end": res_ends[1], "pdb": (y_pdb, x_jump + 1.8),
-            "x_jump": x_jump + 2.4, "inverter": (pins, rails, span), "top": top,
+            "inverter": (pins, rails, span), "top": top,
             "sense": row_gm.track("top", 0), "vref": row_gm.track("top", 1), "ib_cm": row_p.track("top", 0),
             "pd": [row_n.track("top", 0), y_pd], "cmc_ct": y_cmc}
 
 
 # FEEDBACK NETWORK AND INPUT RESET
 def feedback(canvas, sizes, cells, xc, y0):
-    """reset bank, the Cf pair over it and the Rf array on top, mirrored about xc: the inn and outp
-    ends on the left, inp and outn on the right; returns the Metal3 tracks of the four nodes"""
+    """Reset bank, the Cf pair over it and the Rf array on top, mirrored about xc: the inn and outp
+    ends on the left, inp and outn on the right. Returns the Metal3 tracks of the four nodes."""
     bank_w = 7.0 + 2 * (0.30 + sizes["tia_rstn_l"] + 0.38) + GAP + 3.4 + 0.6 * 3
     taps, inputs, rails, box, rows = tg_bank(
         canvas, sizes, cells, snap(xc - bank_w / 2), y0 + 6.9, ("tia_rstn", "tia_rstp"),
@@ -869,9 +867,10 @@ def feedback(canvas, sizes, cells, xc, y0):
     a, b = interleave(4)
     x_rf = snap(xc - l_rf / 2)
     y_rf = snap(track["inp"] + 1.2 + 1.4 * 10)
-    ends, _ = resistor_array(canvas, "rppd", sizes["tia_rf_w"], l_rf, {"a": (a, "right"), "b": (b, "left")}, x_rf, y_rf)
-    (x_inp, y_inp), (_, y_outn) = ends["a"]
-    (x_inn, y_inn), (_, y_outp) = ends["b"]
+    heads, _ = resistor_array(canvas, "rppd", sizes["tia_rf_w"], l_rf, {"a": (a, "right"), "b": (b, "left")},
+                              x_rf, y_rf)
+    (x_inp, y_inp), (_, y_outn) = heads["a"]
+    (x_inn, y_inn), (_, y_outp) = heads["b"]
     lanes = 0.9 + 0.7 * 2
     for (x, y), x_down, net in (((x_inn, y_inn), x_inn - lanes - 1.2, "inn"), ((x_inn, y_outp), x_inn - lanes - 0.6, "outp"),
                                 ((x_inp, y_inp), x_inp + 1.6, "inp"), ((x_inp, y_outn), x_inp + 1.0, "outn")):
@@ -885,14 +884,10 @@ def feedback(canvas, sizes, cells, xc, y0):
         canvas.tap(taps[net], net, x)
         canvas.tap(track[net], net, x)
         canvas.trunk(x, [taps[net], track[net]])
-    return {"tracks": track, "bank": taps, "inputs": inputs, "rails": rails, "rows": rows,
-            "x": (x_inn - lanes - 1.8, x_inp + 2.2), "top": y_rf + 0.8, "bottom": box[1]}
+    return {"tracks": track, "bank": taps, "inputs": inputs, "rails": rails, "rows": rows, "top": y_rf + 0.8}
 
 
 # TOP LEVEL
-PORTS = ["vdda", "vssa", "pd", "inp", "inn", "outp", "outn", "ota_inp", "ota_inn", "ota_outp", "ota_outn",
-         "vref", "vbn", "cmc_sc", "phi1", "phi1b", "phi2", "phi2b", "cmrst", "ib_ota", "ib_cm"]
-
 
 def m4_to_m5(canvas, x, y):
     canvas.cut("via4", x, y)
@@ -901,7 +896,7 @@ def m4_to_m5(canvas, x, y):
 
 
 def bridge(canvas, x0, x1, y):
-    """Metal5 between two Metal4 points at one height"""
+    """Metal5 between two Metal4 points at one height."""
     m4_to_m5(canvas, x0, y)
     m4_to_m5(canvas, x1, y)
     canvas.rect("m5", min(x0, x1) - 0.2, y - 0.15, max(x0, x1) + 0.2, y + 0.15)
@@ -929,14 +924,14 @@ def draw(sizes, work):
     # SENSE ARRAY
     y_array = snap(max(fb["top"], 9.0 + l + 2.4) + 3.0 + 24.7)
     a, b = interleave(8)
-    ends, _ = resistor_array(canvas, "rhigh", sizes["cmct_sense_w"], l_sense,
-                             {"p": (a, "left"), "n": (b, "right")}, x_sense, y_array)
-    (x_hl, y_outp), (_, y_sense_l) = ends["p"]
-    (x_hr, y_outn), (_, y_sense_r) = ends["n"]
+    heads, _ = resistor_array(canvas, "rhigh", sizes["cmct_sense_w"], l_sense,
+                              {"p": (a, "left"), "n": (b, "right")}, x_sense, y_array)
+    (x_hl, y_outp), (_, y_sense_l) = heads["p"]
+    (x_hr, y_outn), (_, y_sense_r) = heads["n"]
 
     # OTA, CT CMFB AND THE DAMPING CAPACITORS
     y_band = snap(y_array + 1.6 + 3.0)
-    top_ota, (x_left, x_right), pair = ota(canvas, sizes, trunks, rows, xc, y_band)
+    top_ota, (x_left, x_right) = ota(canvas, sizes, trunks, rows, xc, y_band)
     ct = ct_block(canvas, sizes, cells, 4.0, y_band)
     w0, l0 = sizes["cmct_zero_w"], sizes["cmct_zero_l"]
     w1, l1 = sizes["cmct_kick_w"], sizes["cmct_kick_l"]
@@ -1060,7 +1055,6 @@ def draw(sizes, work):
 
     # SUPPLIES
     # Metal5 straps under the feedback network, under the OTA band and over it, joined at the chip's edges
-    y_top_band = max(top_ota, ct["top"])
     straps = {"vssa": [0.6, snap(y_band - 1.2), y_straps], "vdda": [1.8, snap(y_band - 2.4), snap(y_straps + 1.2)]}
     for net, ys in straps.items():
         for y in ys:
@@ -1071,9 +1065,9 @@ def draw(sizes, work):
             m4_to_m5(canvas, x_edge, y)
         canvas.label("m5", net, 3.0, ys[1])
 
-    def drop(x, y_rail, net, strap, low="m1"):
-        """rail up to Metal4 and down or up to one of the net's straps"""
-        canvas.stack(x, y_rail, low, "m4")
+    def drop(x, y_rail, net, strap):
+        """Rail up to Metal4 and down or up to one of the net's straps."""
+        canvas.stack(x, y_rail, "m1", "m4")
         y = straps[net][strap]
         canvas.trunk(x, [], ends=[y_rail, y])
         m4_to_m5(canvas, x, y)
@@ -1118,8 +1112,7 @@ def draw(sizes, work):
     canvas.label("m4", "ib_ota", trunks.x["R:ib_ota"], max(trunks.ys["R:ib_ota"]))
     canvas.tap(ct["ib_cm"], "ib_cm", ct["rows"][2].x0 + 0.4)
     canvas.label("m3", "ib_cm", ct["rows"][2].x0 + 0.4, ct["ib_cm"])
-    top = max(sc_box[3], y_kick + lk + 3.0)
-    return canvas, trunks, locals()
+    return canvas, trunks
 
 
 def main():
@@ -1130,7 +1123,7 @@ def main():
     sizes = read_sizes(args.sizes)
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     with tempfile.TemporaryDirectory() as work:
-        canvas, trunks, _ = draw(sizes, work)
+        canvas, trunks = draw(sizes, work)
         trunks.finish()
         canvas.finish_tracks()
         canvas.library.write_gds(args.out)
