@@ -183,3 +183,94 @@ signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 -j 1
 | tia_loop transient aborted at slow (timestep too small at cmc_sc), 11 dB loop gain at fast | Held level from a transient, as in cm_loop | Same hold as cm_loop |
 | ota_gain 44.2 dB at fast with the bias block's 7.81 uA | NMOS cascode at 142 mV of Vds against 182 mV of Vdsat, gm/gds near 6 | Cascodes at gm/ID 20 and the vcn diode at gm/ID 8, 50.5 dB |
 | cm_settle at slow -17.5 mV (against -10.9 mV at gm/ID 20) with cascodes at gm/ID 22 | Cascodes of 42 um put about three times the gate load of the first cut on vcn, fed by 3.21 uA at slow, so the outputs have not settled at 400 ns | gm/ID 20 (28.8 um), which gives 1.3 dB less gain at fast |
+
+## Layout
+
+The drawn cell is tia_core_open, all of the core in one layout. layout/draw_core.py (`make gds`) places every device as the kit's own PCell from SG13_dev, generated headless through the klayout module one variant at a time, and places and wires the cell with gdstk. Every width, length and finger count is read from netlist/sizes.spice when the script runs, so `make size` followed by `make gds` redraws the core with new sizes and no edit. The pd inverters and the reset gates are the kit's sg13g2_inv_1 and sg13g2_nor2_1 from its standard-cell GDS.
+
+![Drawn core](core_layout.png)
+
+The picture is generated from the GDS by layout/plot_core.py (`make core-png`) and shows the wells, devices and metals only.
+
+### Floorplan
+
+From the bottom up:
+
+- The feedback network sits on the core's vertical axis, with the input reset switches and their gates at the bottom, the Cf pair over them and the Rf array on top. The two shunt capacitors of the sense legs sit at the left and right edges, and the sense node's line runs under everything.
+- The sense array spans the whole width, 16 rhigh segments of 169.75 um.
+- The OTA band holds the OTA on the axis (from the bottom: NMOS bias row, sinks, NMOS cascodes, the input pair in its ring, PMOS mirrors and cascodes), the CT block on the left (load mirror, gm pair, tail and reference, damping resistor, inverter) and the 2 pF and 1 pF damping capacitors on the right.
+- The top band holds the SC switch bank on the axis, its Ch and Cs pairs to its right and its reset gates below its left end, then the three OTA kick capacitors and the OTA's pd inverter.
+
+Metal4 trunks run in a corridor on each side of the OTA, and the outp, vref, pd and cmrst buses run left of the left corridor, outn right of the right one. Metal1 is used inside the devices and for the tap rails, Metal2 for risers, Metal3 for horizontal tracks, Metal4 for trunks and buses, Metal5 for the supply straps and long horizontal links, and TopMetal1 for the capacitor top plates. vssa and vdda each have three Metal5 straps (under the feedback band, between the sense array and the OTA band, over the OTA band), joined at the left edge for vssa and the right edge for vdda. vssa is the only substrate net.
+
+Every port is labelled on metal in the top cell. The loop-break pins are labelled beside their partners where the OTA's trunks cross the feedback network's tracks: ota_inn and ota_outp on the left next to inn and outp, ota_inp and ota_outn on the right next to inp and outn.
+
+### Matching
+
+- Input pair: ABBA over BAAB, each unit a quarter of xm1 or xm2 (10 fingers of 9.655 um), with a one-finger dummy at both ends of both rows. The two rows are mirrored about one src rail, which ties the pair's own NWell (bulk on source), and a ptap ring surrounds the well.
+- Sinks and cascodes: the SC and CT sinks of both sides in the mirrored order xm23, xm33, xm24, xm34, xm34, xm24, xm33, xm23, and the cascodes as xm22, xm32, xm32, xm22, each row between dummies.
+- CT gm pair: xm1 and xm2 of cmfb_ct as ABBA with dummies, in a well of their own tied to the tail node.
+- Rf: the four segments of both sides interleaved ABBA in one array with a dummy row at each end. inp and outn leave on the right, inn and outp on the left, so the two sides are mirror images.
+- Sense legs: the eight segments of both legs interleaved the same way. outp enters on the left and outn on the right, each next to its shunt capacitor.
+- Cf, Cs and Ch: each a mirrored pair with a dummy at both ends.
+- The B side of the OTA (ota_inn, foldp, ota_outp) has its trunks on the left and the A side the mirror positions on the right. Both folding nodes and both OTA outputs have the same track neighbours, with a vssa line between the sink gate tracks and the folding nodes and vcn between the outputs.
+- The clocks run only in the SC bank, phi1 and phi2 below its NMOS row and phi1b and phi2b above its PMOS row, each group between its row and a supply line (vssa below, vdda above). They cross no other routed net. The OTA's PMOS rows lie between them and the input pair's gate tracks, 25 um below, and inp and inn are more than 130 um away.
+
+MOS dummies have every terminal on their rail, capacitor dummies have their plates shorted and resistor dummies are shorted by a Metal1 line, so signoff's lvs drops them. Every rhigh and rppd is a straight PCell segment.
+
+The rows take their widths from the sizes. A device whose fingers would be longer than 8 um (12 um for the SC sinks and the replica, 10 um for the input pair) gets more fingers, and the axis and the right column move out with the OTA. With the SC sinks and the replica at W 100 um and L 4 um and the NMOS cascodes at W 45 um, the cell measured 208 by 207 um and passed drc and lvs (`signoff run signoff/core.toml --only drc,lvs` on a copy of the project with those sizes).
+
+### Results
+
+From `signoff run signoff/core.toml -j 2`, which ended in SIGNOFF PASS:
+
+| Check or figure | Result |
+|---|---|
+| drc (kit main and maximal decks) | no violation |
+| lvs | 123 devices and 21 ports match |
+| tia_core_open.area_um2 | 36260 (183 x 198 um), against 62500 |
+| tia_core_open.wiring_fF | 1663.8 |
+| cm_loop_pm, extracted, tt / slow / fast | 70.9 / 72.8 / 78.5 deg, at least 55 |
+| fault input_nwell_tie | caught by lvs (the well becomes a net of its own) |
+
+The cm_loop row uses benches/core_cm_loop.spice, which feeds ib_ota and ib_cm from bench sources of 5 uA (`iref_ota`, `iref_cm` at the top of the deck) and instantiates no other block. Per corner, `signoff sim signoff/core.toml cm_loop --corner tt` (and slow, fast) printed a crossover of 49.5, 48.5 and 39.0 MHz, and pm_no_sc_deg of 67.9, 71.9 and 74.6 deg. The same fault also trips LU.a in drc, because the pair's P+ diffusion is then more than 20 um from any NWell tie. The whole run took 30.8 s of wall time and 52.9 s of CPU on two cores, and `make gds` 1.3 s of wall time.
+
+Wiring capacitance of each port, to ground and to every other net, summed from the netlist that `signoff extract signoff/core.toml tia_core_open` writes to build/extracted/tia_core_open.spice with `awk '/^\.subckt/ {for (i = 3; i <= NF; i++) p[$i] = 1} /^Cw/ {t[$2] += $4; t[$3] += $4} END {for (n in p) printf "%s %.1f\n", n, t[n] * 1e15}' build/extracted/tia_core_open.spice`:
+
+| Port | fF | Port | fF | Port | fF |
+|---|---|---|---|---|---|
+| inp | 15.5 | ota_inp | 86.7 | vref | 65.3 |
+| inn | 16.4 | ota_inn | 94.0 | vbn | 98.9 |
+| outp | 59.6 | ota_outp | 43.0 | cmc_sc | 81.3 |
+| outn | 51.4 | ota_outn | 36.0 | ib_ota | 55.3 |
+| phi1 | 9.4 | phi1b | 9.3 | ib_cm | 6.4 |
+| phi2 | 10.6 | phi2b | 10.5 | pd | 91.1 |
+| cmrst | 27.9 | vdda | 244.1 | vssa | 888.5 |
+
+About 33 fF of each of ota_inp and ota_inn is the track of the same device's drain next to it, and 30 fF is to src. The internal sense node of the CT path carries 43.5 fF, most of it the line that joins the two legs' ends across the width.
+
+With `layout = "build/gds/tia_core_open.gds"` added to the tia_core_open cell of signoff/receiver.toml for one trial (not committed), the receiver's core benches simulated the extraction at tt with the bias block's references:
+
+| Bench (command) | Figure |
+|---|---|
+| `signoff sim signoff/receiver.toml cm_loop --corner tt` | pm_deg 69.4, crossover 52.7 MHz |
+| `signoff sim signoff/receiver.toml tia_loop --corner tt` | pm_deg 58.8, bw_mhz 23.4 |
+| `signoff sim signoff/receiver.toml cm_settle --corner tt` | cm_error_mv -9.4 (dark -6.8) |
+
+### Kit notes
+
+- The cmim PCell draws its TopMetal1 only 1.26 um wide on the 1.77 um Cs, which fails TM1.a. The script covers every top plate with a TopMetal1 strip 1.64 um wide that also carries it out of the capacitor.
+- The ntap1 PCell draws nBuLay around the tap, so every NWell tie is drawn 1 um wide and wells of different nets are kept more than 2.2 um apart.
+- KLayout's SPICE reader in the kit's LVS deck does not apply the global .param values of netlist/sizes.spice inside subcircuits, so `make core-gds` runs that deck in extraction mode only. The comparison of record is signoff's lvs.
+
+### Regenerating
+
+```
+make gds                                           # build/gds/tia_core_open.gds from netlist/sizes.spice
+make core-gds                                      # kit DRC (one thread), kit LVS extraction, Magic capacitance, in build/core/
+make core-png                                      # doc/core_layout.png
+signoff run signoff/core.toml -j 2                 # drc, lvs, pex, cm_loop_pm at three corners, the layout fault
+signoff extract signoff/core.toml tia_core_open    # build/extracted/tia_core_open.spice
+```
+
+`make core-gds` found no violation with the kit's DRC deck on one thread (139 s) and took 151 s in all. Density rules are left out there and in signoff, because the core is a block rather than a finished tile.
