@@ -108,7 +108,7 @@ class Canvas:
         self.library.add(cell)
         return cell
 
-    # Wires
+    # WIRES
     def riser(self, x, y_from, y_to, start="m1", pad=True):
         """Metal2 from a terminal to a Metal3 track."""
         end = y_to + (0.15 if y_to > y_from else -0.15)
