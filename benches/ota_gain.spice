@@ -6,7 +6,10 @@
 .include netlist/tia_core.spice
 .include benches/bias_feed.spice
 .options method=gear reltol=1e-4
-.param imean=1u vstep=2m
+.param imean=1u vstep=2m probe=0
+* The tail's Vdsat is a device figure, which an extracted core no longer carries under its
+* schematic name. Run with --schematic --at probe=1 to print it.
+.csparam probe={probe}
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -55,17 +58,22 @@ let failed = 0
 foreach level 0 1u 2u
   alterparam imean = $level
   reset
-  save @n.xdut.x1.xm5.nsg13_lv_pmos[vds] @n.xdut.x1.xm5.nsg13_lv_pmos[vdss]
+  save v(vdda) v(xdut.x1.src)
+  if probe > 0
+    save @n.xdut.x1.xm5.nsg13_lv_pmos[vdss]
+  end
   tran 0.1n 400n
-  let tvds = abs(@n.xdut.x1.xm5.nsg13_lv_pmos[vds]) * 1000
-  let tvdss = abs(@n.xdut.x1.xm5.nsg13_lv_pmos[vdss]) * 1000
+  let tvds = (v(vdda) - v(xdut.x1.src)) * 1000
   meas tran vds avg tvds from=300n to=400n
-  meas tran vdss avg tvdss from=300n to=400n
   if length(vds) = 0
     let failed = 1
   end
   set vds_$level = "$&vds"
-  set vdss_$level = "$&vdss"
+  if probe > 0
+    let tvdss = abs(@n.xdut.x1.xm5.nsg13_lv_pmos[vdss]) * 1000
+    meas tran vdss avg tvdss from=300n to=400n
+    set vdss_$level = "$&vdss"
+  end
 end
 
 * LOOP GAIN AT 1 UA, WINDOW OF TEN CLOCK PERIODS
@@ -104,11 +112,13 @@ if failed = 0
     echo "dc_gain_voltage_driven_db = $&gain_v_db"
   end
   echo "tail_vds_0u_mv = $vds_0"
-  echo "tail_vdsat_0u_mv = $vdss_0"
   echo "tail_vds_1u_mv = $vds_1u"
-  echo "tail_vdsat_1u_mv = $vdss_1u"
   echo "tail_vds_2u_mv = $vds_2u"
-  echo "tail_vdsat_2u_mv = $vdss_2u"
+  if probe > 0
+    echo "tail_vdsat_0u_mv = $vdss_0"
+    echo "tail_vdsat_1u_mv = $vdss_1u"
+    echo "tail_vdsat_2u_mv = $vdss_2u"
+  end
 end
 .endc
 .end
