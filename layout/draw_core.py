@@ -332,17 +332,52 @@ class Trunks:
 
 
 # OTA
+def sink_units(count):
+    """Finger counts (outer, inner, centre) of the units of one SC sink, 2 outer + 2 inner + centre = count."""
+    inner = int(count / 4 + 0.5)
+    centre = (count - 2 * inner) % 2
+    return (count - 2 * inner - centre) // 2, inner, centre
+
+
+def centre_of(tiles, first, last):
+    """Distance from a row's left end to the middle of tiles[first:last]."""
+    return sum(t.width + GAP for t in tiles[:first]) + row_width(tiles[first:last]) / 2
+
+
 def ota_tiles(canvas, sizes):
-    """Every tile of the OTA, row by row, before placement."""
+    """Every tile of the OTA, row by row, before placement; the nets of each sink tile's gate and drain,
+    and how far each row's axis lies from its left end."""
     n = lambda stem, units=1, tallest=8.0, **k: device(canvas, sizes, "nmos", "ota_" + stem, units, tallest, **k)
     p = lambda stem, units=1, tallest=8.0, **k: device(canvas, sizes, "pmos", "ota_" + stem, units, tallest, **k)
     rows = {}
-    rows["nc"] = [n("swn")[0], n("ncb", diode=True)[0], n("rcas", source="bar")[0], n("rep", tallest=12.0)[0],
-                  n("rep", tallest=12.0)[0], n("swn")[0]]
-    sc, sc_n = n("sink_sc", 2, 12.0), n("sink_sc", 2, 12.0)
-    ct, ct_n = n("sink_ct", 2), n("sink_ct", 2)
-    rows["nb"] = [dummy(canvas, "nmos", sc[0]), sc[0], sc_n[0], ct[0], ct_n[0], ct_n[1], ct[1], sc_n[1], sc[1],
-                  dummy(canvas, "nmos", sc[0])]
+    rows["nc"] = [n("swn")[0], n("ncb", diode=True)[0], n("rcas", source="bar")[0], n("swn")[0]]
+
+    # SINKS
+    # One side's SC sink has its outer and centre units in the upper row and its inner units in the
+    # lower, the other side the reverse, and the CT sinks cross over the centre. Each row is symmetric
+    # about the axis. A count that is no multiple of four leaves a sink one or two fingers more in one
+    # row than in the other, which moves its centroid a little across the rows.
+    w, l = sizes["ota_sink_sc_w"], sizes["ota_sink_sc_l"]
+    count = fingers(w, int(sizes["ota_sink_sc_ng"]), 1, 12.0)
+    outer, inner, centre = sink_units(count)
+    fold = {"p": "x1_foldp", "n": "x1_foldn"}
+    swap = {"p": "n", "n": "p"}
+    orders = {"su": [("cmc_sc", "p", outer), ("cmc_sc", "n", inner), ("cmc_ct", "p", 1), ("cmc_sc", "p", centre),
+                     ("cmc_ct", "n", 1), ("cmc_sc", "n", inner), ("cmc_sc", "p", outer)]}
+    orders["sl"] = [(gate, swap[side], k) for gate, side, k in orders["su"]]
+    ct_units = {side: n("sink_ct", 2) for side in "pn"}
+    nets, centres = {}, {}
+    for key, replica in (("su", "x1_vcp"), ("sl", "x1_rep")):
+        core, pins = [], []
+        for gate, side, k in orders[key]:
+            if k:
+                core.append(ct_units[side].pop() if gate == "cmc_ct" else mos(canvas, "nmos", w * k / count, l, k))
+                pins.append((gate, fold[side]))
+        rep = n("rep", tallest=12.0)[0]
+        rows[key] = [dummy(canvas, "nmos", core[0])] + core + [rep, dummy(canvas, "nmos", rep)]
+        nets[key] = [None] + pins + [("vbn", replica), None]
+        centres[key] = centre_of(rows[key], 1, 1 + len(core))
+
     cp, cn = n("ncas", 2, source="bar"), n("ncas", 2, source="bar")
     rows["na"] = [dummy(canvas, "nmos", cp[0]), cp[0], cn[0], cn[1], cp[1], dummy(canvas, "nmos", cp[0])]
     a, b = p("in", 4, 10.0), p("in", 4, 10.0)
@@ -351,54 +386,66 @@ def ota_tiles(canvas, sizes):
     rows["pa"] = [p("swp")[0], p("swp")[0], p("pcas", source="bar")[0], p("ptop")[0], p("pdio")[0],
                   p("pdio", diode=True)[0], p("tail")[0], p("pdio")[0], p("pdio")[0], p("ptop")[0],
                   p("pcas", source="bar")[0], p("pcb", diode=True)[0]]
-    return rows
+    centres["pa"] = centre_of(rows["pa"], 6, 7)
+    for key, tiles in rows.items():
+        centres.setdefault(key, row_width(tiles) / 2)
+    return rows, nets, centres
 
 
 LEFT = ["vssa", "vdda", "ota_outp", "x1_foldp", "ota_inn", "x1_vcn", "cmc_sc", "cmc_ct"]
 RIGHT = ["vssa", "vdda", "ota_outn", "x1_foldn", "ota_inp", "ib_ota", "x1_vcp", "x1_pdb", "vbn", "pd"]
+SINK_TRACKS = ["replica", "vbn", "cmc_sc", "cmc_ct", "vssa", "x1_foldp", "x1_foldn", "vssa"]
 
 
-def ota_span(rows):
+def ota_span(rows, centres):
     """How far the OTA with its corridors reaches left and right of its axis."""
-    half = [row_width(rows[k]) / 2 + (1.6 if k in ("qa", "qb") else 1.0) + 0.6 for k in ("nc", "nb", "na", "qa")]
-    pa = rows["pa"]
-    centre = sum(t.width + GAP for t in pa[:6]) + pa[6].width / 2
-    left = max(half + [centre + 1.6]) + 0.6 + 0.6 * len(LEFT)
-    right = max(half + [row_width(pa) - centre + 1.6 + 1.2]) + 0.6 + 0.6 * len(RIGHT)
-    return left, right
+    left = right = 0.0
+    for key, tiles in rows.items():
+        extra = 1.6 if key in ("qa", "qb") else 1.0
+        left = max(left, centres[key] + 0.6 + extra)
+        right = max(right, row_width(tiles) - centres[key] + GAP + extra)
+    return left + 0.6 + 0.6 * len(LEFT), right + 0.6 + 0.6 * len(RIGHT)
 
 
-def ota(canvas, sizes, trunks, rows, xc, y0):
+def ota(canvas, sizes, trunks, rows, nets, centres, xc, y0):
     """Folded cascode on the vertical axis xc from height y0 up; returns the band's top edge."""
 
     # NMOS BIAS ROW
     nc = rows["nc"]
-    low, high = band(nc, "ptap", 4, 1)
-    row_nc = Row(canvas, nc, snap(xc - row_width(nc) / 2), snap(y0 - low), "ptap")
+    low, high = band(nc, "ptap", 3, 1)
+    row_nc = Row(canvas, nc, snap(xc - centres["nc"]), snap(y0 - low), "ptap")
     for i, term, side, k, net in [
-            (0, "g", "top", 0, "pd"), (5, "g", "top", 0, "pd"),
+            (0, "g", "top", 0, "pd"), (3, "g", "top", 0, "pd"),
             (0, "d", "top", 1, "x1_vcn"), (1, "g", "top", 1, "x1_vcn"), (2, "g", "top", 1, "x1_vcn"),
-            (2, "d", "top", 2, "vbn"), (3, "g", "top", 2, "vbn"), (4, "g", "top", 2, "vbn"), (5, "d", "top", 2, "vbn"),
-            (4, "d", "top", 3, "x1_vcp"),
-            (2, "s", "bottom", 0, "x1_rep"), (3, "d", "bottom", 0, "x1_rep")]:
+            (2, "d", "top", 2, "vbn"), (3, "d", "top", 2, "vbn"),
+            (2, "s", "bottom", 0, "x1_rep")]:
         row_nc.hook(i, term, side, k, net)
     top = row_nc.gy(high)
 
     # SINKS
-    # SC and CT sinks of both sides in mirrored order, A B C D D C B A between dummies
-    nb = rows["nb"]
-    # a vssa line between the gate tracks and the folding nodes gives both folding nodes the same neighbours
-    low, high = band(nb, "ptap", 5, 0)
-    row_nb = Row(canvas, nb, snap(xc - row_width(nb) / 2), snap(top + 0.6 - low), "ptap")
-    for i in (1, 2, 7, 8):
-        row_nb.hook(i, "g", "top", 0, "cmc_sc")
-    for i in (3, 4, 5, 6):
-        row_nb.hook(i, "g", "top", 1, "cmc_ct")
-    for i in (1, 3, 6, 8):
-        row_nb.hook(i, "d", "top", 3, "x1_foldp")
-    for i in (2, 4, 5, 7):
-        row_nb.hook(i, "d", "top", 4, "x1_foldn")
-    top = row_nb.gy(high)
+    # two rows mirrored about one tap rail, the lower one's tracks below it, and the replica and its
+    # copy at the right ends, the same way round as the sinks
+    lower, upper = rows["sl"], rows["su"]
+    x_sinks = snap(xc - centres["su"])
+    high = band(lower, "ptap", len(SINK_TRACKS), 0)[1]
+    row_sl = Row(canvas, lower, x_sinks, snap(top + 0.6 + high), "ptap", flip=True, rail=False)
+    row_su = Row(canvas, upper, x_sinks, snap(row_sl.y0 + 2.0), "ptap")
+    sink_tracks = {}
+    for row, key, replica in ((row_sl, "sl", "x1_rep"), (row_su, "su", "x1_vcp")):
+        tracks = [replica] + SINK_TRACKS[1:]
+        sink_tracks[row] = tracks
+        for i, pins in enumerate(nets[key]):
+            if pins:
+                row.hook(i, "g", "top", tracks.index(pins[0]), pins[0])
+                row.hook(i, "d", "top", tracks.index(pins[1]), pins[1])
+    top = row_su.gy(band(upper, "ptap", len(SINK_TRACKS), 0)[1])
+
+    # replica drain down to its cascode's source, in Metal4 past the bias row
+    x_rep = snap(row_nc.term(2, "s")[0] + 0.6)
+    ys = [row_nc.track("bottom", 0), row_sl.track("top", 0)]
+    for y in ys:
+        canvas.tap(y, "x1_rep", x_rep)
+    canvas.trunk(x_rep, ys)
 
     # NMOS CASCODES
     na = rows["na"]
@@ -441,8 +488,7 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
     # PMOS MIRRORS AND CASCODES
     pa = rows["pa"]
     low, high = band(pa, "ntap", 3, 5)
-    centre = sum(t.width + GAP for t in pa[:6]) + pa[6].width / 2
-    row_pa = Row(canvas, pa, snap(xc - centre), snap(top + 0.6 - low), "ntap")
+    row_pa = Row(canvas, pa, snap(xc - centres["pa"]), snap(top + 0.6 - low), "ntap")
     for i, term, side, k, net in [
             (0, "g", "top", 2, "x1_pdb"), (1, "g", "top", 2, "x1_pdb"),
             (0, "d", "top", 0, "ib_ota"), (1, "d", "top", 1, "x1_vcp"),
@@ -466,7 +512,7 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
     top_edge = row_pa.gy(high)
 
     # CORRIDORS
-    placed = (row_nc, row_nb, row_na, row_qa, row_qb, row_pa)
+    placed = (row_nc, row_sl, row_su, row_na, row_qa, row_qb, row_pa)
     x_left = min(r.rail_x[0] for r in placed) - 0.6
     x_right = max(r.rail_x[1] for r in placed) + 0.6
     for k, net in enumerate(LEFT):
@@ -475,9 +521,6 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
         trunks.add("R:" + net, x_right + 0.6 * k, net)
     joins = [
         (row_nc, "top", 0, "R:pd"), (row_nc, "top", 1, "L:x1_vcn"), (row_nc, "top", 2, "R:vbn"),
-        (row_nc, "top", 3, "R:x1_vcp"),
-        (row_nb, "top", 0, "L:cmc_sc"), (row_nb, "top", 1, "L:cmc_ct"), (row_nb, "top", 2, "L:vssa"),
-        (row_nb, "top", 2, "R:vssa"), (row_nb, "top", 3, "L:x1_foldp"), (row_nb, "top", 4, "R:x1_foldn"),
         (row_na, "top", 1, "L:x1_vcn"), (row_na, "top", 0, "L:ota_outp"), (row_na, "top", 2, "R:ota_outn"),
         (row_na, "bottom", 0, "L:x1_foldp"), (row_na, "bottom", 1, "R:x1_foldn"),
         (row_qa, "top", 1, "R:ota_inp"), (row_qa, "top", 2, "L:ota_inn"), (row_qa, "top", 0, "R:x1_foldn"),
@@ -487,6 +530,11 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
         (row_pa, "top", 0, "R:ib_ota"), (row_pa, "top", 1, "R:x1_vcp"), (row_pa, "top", 2, "R:x1_pdb"),
         (row_pa, "bottom", 1, "L:ota_outp"), (row_pa, "bottom", 1, "R:ota_outn"),
         (row_pa, "bottom", 3, "R:vbn"), (row_pa, "bottom", 4, "L:x1_vcn")]
+    for row, tracks in sink_tracks.items():
+        for k, net in enumerate(tracks):
+            for name in ("L:" + net, "R:" + net):
+                if name in trunks.x:
+                    joins.append((row, "top", k, name))
     for row, side, k, name in joins:
         trunks.join(name, row.track(side, k))
 
@@ -496,7 +544,7 @@ def ota(canvas, sizes, trunks, rows, xc, y0):
         canvas.stack(x, y_ring, "m1", "m3")
         canvas.tap(y_ring, "vssa", x)
         trunks.join(name, y_ring)
-    for row, net in ((row_nc, "vssa"), (row_nb, "vssa"), (row_na, "vssa"), (row_pa, "vdda")):
+    for row, net in ((row_nc, "vssa"), (row_su, "vssa"), (row_na, "vssa"), (row_pa, "vdda")):
         for x, name in ((row.rail_x[0] + 0.5, "L:" + net), (row.rail_x[1] - 0.5, "R:" + net)):
             canvas.stack(x, row.rail_y(), "m1", "m3")
             canvas.tap(row.rail_y(), net, x)
@@ -910,8 +958,8 @@ def draw(sizes, work):
     trunks = Trunks(canvas)
     l_sense = sizes["cmct_sense_l"]
     x_sense = 8.0
-    rows = ota_tiles(canvas, sizes)
-    left, right = ota_span(rows)
+    rows, nets, centres = ota_tiles(canvas, sizes)
+    left, right = ota_span(rows, centres)
     xc = snap(max(x_sense + l_sense / 2, 33.5 + left))   # room for the CT block and four buses on the left
     width = snap(max(x_sense + l_sense + 0.28 + 0.9 + 0.7 + 3.0, xc + right + 47.0))
 
@@ -931,7 +979,7 @@ def draw(sizes, work):
 
     # OTA, CT CMFB AND THE DAMPING CAPACITORS
     y_band = snap(y_array + 1.6 + 3.0)
-    top_ota, (x_left, x_right) = ota(canvas, sizes, trunks, rows, xc, y_band)
+    top_ota, (x_left, x_right) = ota(canvas, sizes, trunks, rows, nets, centres, xc, y_band)
     ct = ct_block(canvas, sizes, cells, 4.0, y_band)
     w0, l0 = sizes["cmct_zero_w"], sizes["cmct_zero_l"]
     w1, l1 = sizes["cmct_kick_w"], sizes["cmct_kick_l"]
@@ -942,7 +990,10 @@ def draw(sizes, work):
     # SWITCHED-CAPACITOR CMFB AND THE OTA KICK CAPACITORS
     y_straps = snap(max(top_ota, ct["top"], kick[0][1] + 1.5) + 1.2)
     y_sc = snap(y_straps + 7.3)
-    taps, sc_inputs, sc_rails, sc_box, sc_rows = sc_block(canvas, sizes, cells, snap(xc - 36.0), y_sc)
+    # The reset gates at the block's left end drop to the straps in Metal4, so the block is kept right
+    # of the OTA's left corridor, whose trunks reach the same straps.
+    x_sc = snap(max(xc - 36.0, trunks.x["L:vssa"] + 1.0))
+    taps, sc_inputs, sc_rails, sc_box, sc_rows = sc_block(canvas, sizes, cells, x_sc, y_sc)
     wk, lk = sizes["ota_kick_w"], sizes["ota_kick_l"]
     x_kick = snap(x_right + 3.0)
     y_kick = snap(taps["cmc_sc"] + 3.0)
@@ -988,11 +1039,13 @@ def draw(sizes, work):
     trunks.ends["R:pd"].append(y_pd)
 
     # sense node: a Metal3 line along the bottom, risers at both ends of the array
+    # The array's ends reach the risers in Metal5, because the OTA's Metal4 trunks come down past
+    # the array's right end once the OTA is wider than the array.
     y_wire = 3.2
     x_sl, x_sr = 2.0, snap(width - 1.5)
     for (x, y), x_to in (((x_hl, y_sense_l), x_sl), ((x_hr, y_sense_r), x_sr)):
         canvas.stack(x, y, "m1", "m4")
-        canvas.rect("m4", min(x, x_to) - 0.15, y - 0.15, max(x, x_to) + 0.15, y + 0.15)
+        bridge(canvas, x, x_to, y)
     canvas.trunk(x_sl, [y_wire, ct["sense"]], ends=[y_sense_l])
     canvas.trunk(x_sr, [y_wire], ends=[y_sense_r])
     canvas.tap(ct["sense"], "x2_sense", x_sl)
