@@ -1,6 +1,7 @@
 * core_cm_loop: common-mode loop gain of the drawn core alone, CT path active, SC path in hold
-.param iref_ota=5u
-.param iref_cm=5u
+* bias block outputs per corner, picked from vdd because the deck is not told its corner
+.param iref_ota={vdd < 1.14 ? 4.45u : (vdd > 1.26 ? 5.99u : 5.05u)}
+.param iref_cm={vdd < 1.14 ? 4.45u : (vdd > 1.26 ? 5.99u : 5.05u)}
 .include benches/photodiode.spice
 .include benches/vref.spice
 .include benches/clocks.spice
