@@ -198,27 +198,45 @@ From the bottom up:
 
 - The feedback network sits on the core's vertical axis, with the input reset switches and their gates at the bottom, the Cf pair over them and the Rf array on top. The two shunt capacitors of the sense legs sit at the left and right edges, and the sense node's line runs under everything.
 - The sense array spans the whole width, 16 rhigh segments of 169.75 um.
-- The OTA band holds the OTA on the axis (from the bottom: NMOS bias row, sinks, NMOS cascodes, the input pair in its ring, PMOS mirrors and cascodes), the CT block on the left (load mirror, gm pair, tail and reference, damping resistor, inverter) and the 2 pF and 1 pF damping capacitors on the right.
+- The OTA band holds the OTA on the axis (from the bottom: NMOS bias row, the two sink rows, NMOS cascodes, the input pair in its ring, PMOS mirrors and cascodes), the CT block on the left (load mirror, gm pair, tail and reference, damping resistor, inverter) and the 2 pF and 1 pF damping capacitors on the right.
 - The top band holds the SC switch bank on the axis, its Ch and Cs pairs to its right and its reset gates below its left end, then the three OTA kick capacitors and the OTA's pd inverter.
 
-Metal4 trunks run in a corridor on each side of the OTA, and the outp, vref, pd and cmrst buses run left of the left corridor, outn right of the right one. Metal1 is used inside the devices and for the tap rails, Metal2 for risers, Metal3 for horizontal tracks, Metal4 for trunks and buses, Metal5 for the supply straps and long horizontal links, and TopMetal1 for the capacitor top plates. vssa and vdda each have three Metal5 straps (under the feedback band, between the sense array and the OTA band, over the OTA band), joined at the left edge for vssa and the right edge for vdda. vssa is the only substrate net.
+Metal4 trunks run in a corridor on each side of the OTA, and the outp, vref, pd and cmrst buses run left of the left corridor, outn right of the right one. Metal1 is used inside the devices and for the tap rails, Metal2 for risers, Metal3 for horizontal tracks, Metal4 for trunks and buses, Metal5 for the supply straps and long horizontal links, and TopMetal1 for the capacitor top plates. The links from the sense array's ends to the sense node's risers are in Metal5 as well, so the right corridor can pass the array's right end without touching them when the OTA is the wider of the two. vssa and vdda each have three Metal5 straps (under the feedback band, between the sense array and the OTA band, over the OTA band), joined at the left edge for vssa and the right edge for vdda. vssa is the only substrate net.
 
 Every port is labelled on metal in the top cell. The loop-break pins are labelled beside their partners where the OTA's trunks cross the feedback network's tracks: ota_inn and ota_outp on the left next to inn and outp, ota_inp and ota_outn on the right next to inp and outn.
 
 ### Matching
 
 - Input pair: ABBA over BAAB, each unit a quarter of xm1 or xm2 (10 fingers of 9.655 um), with a one-finger dummy at both ends of both rows. The two rows are mirrored about one src rail, which ties the pair's own NWell (bulk on source), and a ptap ring surrounds the well.
-- Sinks and cascodes: the SC and CT sinks of both sides in the mirrored order xm23, xm33, xm24, xm34, xm34, xm24, xm33, xm23, and the cascodes as xm22, xm32, xm32, xm22, each row between dummies.
+- SC and CT sinks: two NMOS rows mirrored about one shared ptap rail, each with its tracks on its outer side. Each SC sink (15 fingers of 5.67 um at L 4 um) is split into two outer units, two inner units and a centre unit. In the upper row xm23 has its outer units and its centre unit and xm33 its inner units, and the lower row has the reverse, so every row is symmetric about the axis. With 15 fingers the upper row reads xm23, xm33, xm24, xm23, xm34, xm33, xm23 (3, 4, 1, 1, 1, 4 and 3 fingers) and the lower row xm33, xm23, xm34, xm33, xm24, xm23, xm33. xm23 then has 7 fingers in the upper row and 8 in the lower, and xm33 the reverse. The CT sinks have one unit in each row, on either side of the centre unit, which makes them a cross-coupled quad.
+- Replica: xm12 (2 fingers of 5.67 um at L 4 um) sits at the right end of the lower sink row and its copy xm15 at the right end of the upper row, next to the sinks and drawn the same way round, so their fingers match the sinks' fingers in width, length and orientation. Both sink rows have a one-finger dummy at each end.
+- NMOS cascodes: xm22, xm32, xm32, xm22 between dummies.
 - CT gm pair: xm1 and xm2 of cmfb_ct as ABBA with dummies, in a well of their own tied to the tail node.
 - Rf: the four segments of both sides interleaved ABBA in one array with a dummy row at each end. inp and outn leave on the right, inn and outp on the left, so the two sides are mirror images.
 - Sense legs: the eight segments of both legs interleaved the same way. outp enters on the left and outn on the right, each next to its shunt capacitor.
 - Cf, Cs and Ch: each a mirrored pair with a dummy at both ends.
-- The B side of the OTA (ota_inn, foldp, ota_outp) has its trunks on the left and the A side the mirror positions on the right. Both folding nodes and both OTA outputs have the same track neighbours, with a vssa line between the sink gate tracks and the folding nodes and vcn between the outputs.
+- The B side of the OTA (ota_inn, foldp, ota_outp) has its trunks on the left and the A side the mirror positions on the right. Both folding nodes and both OTA outputs have the same track neighbours. In each sink row's tracks, foldp and foldn lie between two vssa lines, and vcn runs between the outputs.
 - The clocks run only in the SC bank, phi1 and phi2 below its NMOS row and phi1b and phi2b above its PMOS row, each group between its row and a supply line (vssa below, vdda above). They cross no other routed net. The OTA's PMOS rows lie between them and the input pair's gate tracks, 25 um below, and inp and inn are more than 130 um away.
 
 MOS dummies have every terminal on their rail, capacitor dummies have their plates shorted and resistor dummies are shorted by a Metal1 line, so signoff's lvs drops them. Every rhigh and rppd is a straight PCell segment.
 
-The rows take their widths from the sizes. A device whose fingers would be longer than 8 um (12 um for the SC sinks and the replica, 10 um for the input pair) gets more fingers, and the axis and the right column move out with the OTA. With the SC sinks and the replica at W 100 um and L 4 um and the NMOS cascodes at W 45 um, the cell measured 208 by 207 um and passed drc and lvs (`signoff run signoff/core.toml --only drc,lvs` on a copy of the project with those sizes).
+The rows take their widths from the sizes. A device whose fingers would be longer than 8 um (12 um for the SC sinks and the replica, 10 um for the input pair) gets more fingers, and the axis and the right column move out with the OTA. A finger count that is no multiple of four leaves an SC sink one or two fingers more in one sink row than in the other. On copies of the project with the SC sink and replica sizes below, `signoff run signoff/core.toml --only drc,lvs -j 2` passed both checks:
+
+| SC sinks, W in fingers | Replica, W in fingers | Cell, um | area_um2 |
+|---|---|---|---|
+| 85.05 um in 9 | 11.34 um in 2 | 189.8 x 219.2 | 41595 |
+| 85.05 um in 10 | 11.34 um in 2 | 191.2 x 217.3 | 41550 |
+| 85.05 um in 12 | 11.34 um in 2 | 195.6 x 214.5 | 41946 |
+| 85.05 um in 13 | 11.34 um in 2 | 198.5 x 213.4 | 42360 |
+| 85.05 um in 16 | 11.34 um in 2 | 204.3 x 211.6 | 43246 |
+| 85.05 um in 15 | 5.67 um in 1 | 198.5 x 211.6 | 42015 |
+| 85.05 um in 15 | 17.01 um in 3 | 207.3 x 211.6 | 43869 |
+| 100 um in 9 | 11.34 um in 2 | 189.8 x 222.5 | 42225 |
+| 100 um in 10 | 11.34 um in 2 | 191.2 x 220.3 | 42121 |
+| 100 um in 15 | 11.34 um in 2 | 202.9 x 213.6 | 43345 |
+| 100 um in 16 | 11.34 um in 2 | 204.3 x 212.8 | 43484 |
+
+With 40 fingers of 2.5 um the OTA is wider than the sense array, and the cell (303.3 x 211.6 um, 64188 um2, over the 62500 limit) still passed both checks. At 10 fingers the left corridor came under the SC block's reset gates, whose supply drops then met its trunks at the top strap (V4.a in drc), so the SC block is kept right of that corridor.
 
 ### Results
 
@@ -228,34 +246,49 @@ From `signoff run signoff/core.toml -j 2`, which ended in SIGNOFF PASS:
 |---|---|
 | drc (kit main and maximal decks) | no violation |
 | lvs | 123 devices and 21 ports match |
-| tia_core_open.area_um2 | 36260 (183 x 198 um), against 62500 |
-| tia_core_open.wiring_fF | 1663.8 |
-| cm_loop_pm, extracted, tt / slow / fast | 70.9 / 72.8 / 78.5 deg, at least 55 |
+| tia_core_open.area_um2 | 42942 (203 x 212 um), against 62500 |
+| tia_core_open.wiring_fF | 1942.2 |
+| cm_loop_pm, extracted, tt / slow / fast | 69.4 / 87.6 / 68.6 deg, at least 55 |
 | fault input_nwell_tie | caught by lvs (the well becomes a net of its own) |
 
-The cm_loop row uses benches/core_cm_loop.spice, which feeds ib_ota and ib_cm from bench sources of 5 uA (`iref_ota`, `iref_cm` at the top of the deck) and instantiates no other block. Per corner, `signoff sim signoff/core.toml cm_loop --corner tt` (and slow, fast) printed a crossover of 49.5, 48.5 and 39.0 MHz, and pm_no_sc_deg of 67.9, 71.9 and 74.6 deg. The same fault also trips LU.a in drc, because the pair's P+ diffusion is then more than 20 um from any NWell tie. The whole run took 30.8 s of wall time and 52.9 s of CPU on two cores, and `make gds` 1.3 s of wall time.
+The cm_loop row uses benches/core_cm_loop.spice, which instantiates no other block and feeds ib_ota and ib_cm from bench sources at what the bias block's flat outputs deliver: 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast (i_thr_ua of the startup bench in the Bias note, section Testbench). The deck is not told its corner, so it picks the current from vdd (`iref_ota`, `iref_cm` at the top of the deck). `signoff sim signoff/core.toml cm_loop --corner tt,slow,fast -j 2` printed:
+
+| Corner | pm_deg | crossover_mhz | pm_no_sc_deg | crossover_no_sc_mhz | loop_gain_10k_db |
+|---|---|---|---|---|---|
+| tt | 69.4 | 35.1 | 67.5 | 33.0 | 54.8 |
+| slow | 87.6 | 15.8 | 88.5 | 10.7 | 46.3 |
+| fast | 68.6 | 38.7 | 64.9 | 38.0 | 54.1 |
+
+The same command on a copy of the project whose core.toml had `layout = ""`, so that the schematic was simulated, printed pm_deg 67.9, 90.7 and 66.3 at crossovers of 54.2, 19.8 and 62.3 MHz. The low crossover at slow is therefore the circuit's at these sizes and currents. The wiring lowers the crossover at every corner, adds 1.5 and 2.3 deg of margin at tt and fast, and takes 3.1 deg at slow.
+
+The same fault also trips LU.a in drc (12 markers from `signoff run signoff/core.toml --only drc` on a copy with the patch applied), because the pair's P+ diffusion is then more than 20 um from any NWell tie. The whole run took 27.5 s of wall time and 48.7 s of CPU on two cores, and `make gds` 1.4 s of wall time.
 
 Wiring capacitance of each port, to ground and to every other net, summed from the netlist that `signoff extract signoff/core.toml tia_core_open` writes to build/extracted/tia_core_open.spice with `awk '/^\.subckt/ {for (i = 3; i <= NF; i++) p[$i] = 1} /^Cw/ {t[$2] += $4; t[$3] += $4} END {for (n in p) printf "%s %.1f\n", n, t[n] * 1e15}' build/extracted/tia_core_open.spice`:
 
 | Port | fF | Port | fF | Port | fF |
 |---|---|---|---|---|---|
-| inp | 15.5 | ota_inp | 86.7 | vref | 65.3 |
-| inn | 16.4 | ota_inn | 94.0 | vbn | 98.9 |
-| outp | 59.6 | ota_outp | 43.0 | cmc_sc | 81.3 |
-| outn | 51.4 | ota_outn | 36.0 | ib_ota | 55.3 |
+| inp | 17.1 | ota_inp | 97.5 | vref | 67.9 |
+| inn | 17.1 | ota_inn | 102.5 | vbn | 117.5 |
+| outp | 61.7 | ota_outp | 50.9 | cmc_sc | 180.2 |
+| outn | 55.0 | ota_outn | 44.5 | ib_ota | 59.2 |
 | phi1 | 9.4 | phi1b | 9.3 | ib_cm | 6.4 |
-| phi2 | 10.6 | phi2b | 10.5 | pd | 91.1 |
-| cmrst | 27.9 | vdda | 244.1 | vssa | 888.5 |
+| phi2 | 10.6 | phi2b | 10.5 | pd | 101.3 |
+| cmrst | 32.9 | vdda | 267.0 | vssa | 1077.0 |
 
-About 33 fF of each of ota_inp and ota_inn is the track of the same device's drain next to it, and 30 fF is to src. The internal sense node of the CT path carries 43.5 fF, most of it the line that joins the two legs' ends across the width.
+About 43 fF of ota_inp and 41 fF of ota_inn is the track of the same device's drain next to it (foldn and foldp), and 30 fF of each is to src. cmc_sc carries 109 fF to vssa, because its tracks cross both sink rows next to vssa lines and its trunk climbs the left corridor to the SC bank. The folding nodes carry 157.5 fF (foldp) and 153.9 fF (foldn). The internal sense node of the CT path carries 46.3 fF, most of it the line that joins the two legs' ends across the width.
 
-With `layout = "build/gds/tia_core_open.gds"` added to the tia_core_open cell of signoff/receiver.toml for one trial (not committed), the receiver's core benches simulated the extraction at tt with the bias block's references:
+With `layout = "build/gds/tia_core_open.gds"` added to the tia_core_open cell of signoff/receiver.toml for one trial (not committed), `signoff sim signoff/receiver.toml cm_loop tia_loop cm_settle --corner tt,slow,fast -j 2` simulated the extraction inside the receiver's core benches, with the bias block's references. The figures in parentheses are from the same command without the layout key, on the schematic.
 
-| Bench (command) | Figure |
-|---|---|
-| `signoff sim signoff/receiver.toml cm_loop --corner tt` | pm_deg 69.4, crossover 52.7 MHz |
-| `signoff sim signoff/receiver.toml tia_loop --corner tt` | pm_deg 58.8, bw_mhz 23.4 |
-| `signoff sim signoff/receiver.toml cm_settle --corner tt` | cm_error_mv -9.4 (dark -6.8) |
+| Bench | Figure | tt | slow | fast |
+|---|---|---|---|---|
+| cm_loop | pm_deg | 69.2 (67.7) | 87.4 (90.5) | 68.4 (66.1) |
+| cm_loop | crossover_mhz | 35.4 (54.6) | 16.0 (20.0) | 39.0 (62.8) |
+| tia_loop | pm_deg | 59.5 (60.8) | 62.5 (63.5) | 57.1 (58.8) |
+| tia_loop | bw_mhz | 22.2 (24.6) | 20.2 (22.2) | 24.7 (27.5) |
+| cm_settle | cm_error_lit_mv | 0.6 (-3.4) | 8.3 (0.7) | 0.3 (-1.6) |
+| cm_settle | cm_error_dark_mv | 1.6 (-2.5) | 8.7 (1.5) | 1.4 (-0.7) |
+
+The extraction costs 1.0 to 1.7 deg of TIA margin and about 10% of bandwidth at every corner. At slow it leaves the output common mode 8.7 mV off at 400 ns, against 1.5 mV on the schematic.
 
 ### Kit notes
 
@@ -273,4 +306,4 @@ signoff run signoff/core.toml -j 2                 # drc, lvs, pex, cm_loop_pm a
 signoff extract signoff/core.toml tia_core_open    # build/extracted/tia_core_open.spice
 ```
 
-`make core-gds` found no violation with the kit's DRC deck on one thread (139 s) and took 151 s in all. Density rules are left out there and in signoff, because the core is a block rather than a finished tile.
+`make core-gds` found no violation with the kit's DRC deck on one thread (99 s) and took 113 s in all. Density rules are left out there and in signoff, because the core is a block rather than a finished tile.
