@@ -41,6 +41,9 @@ Each entry gives the symptom, its cause and the fix.
 - **Common-mode crossover near 170 MHz.** The CT path above its zero (200 uS times 10 kohm into the 30% sinks) crossed far above the excess-phase poles of the folding nodes and `cmc_ct`, and the kick capacitor in parallel with the zero capacitor put the zero at 21 MHz. The sinks are now split 90/10, the zero capacitor is 2 pF, the vbn replica is cascoded and the SC-side sinks are L 2 um. The margin is 64.9, 76.9 and 63.5 deg at tt, slow and fast.
 - **A sense capacitor traded margin for settling.** 4 pF on the sense node brought the margin to 50 deg but slowed the sense to about 5 us, and cm_settle failed at -71 mV. It was taken out.
 - **ota_gain 44.2 dB at fast with the real bias.** The bias block gives 7.81 uA at fast, and the NMOS cascode sat at 142 mV of Vds against 182 mV of Vdsat. The cascodes are now at gm/ID 20 and the vcn diode at gm/ID 8, which gives 50.5 dB. Cascodes at gm/ID 22 gave 51.8 dB but loaded the vcn line so much that cm_settle at slow fell to -17.5 mV.
+- **OTA gain 50.5 dB at fast with 1 uA of mean photocurrent.** The mean current offsets the outputs by 50 mV each way, and the low output left the NMOS cascode 30 mV below its Vdsat (gm/gds fell from 16 to 9), because the PTAT reference gave 7.8 uA at fast, 85 C. A lower folding node only moved the loss into the sinks, and wider sinks alone gained less than 1 dB. The OTA and the CT cell now take their references from the flat PTAT plus CTAT stack (6.0 uA at fast), the SC sinks are L 4 um instead of 2 um, and the sense legs are 4.4 Mohm instead of 2.2 Mohm, which loaded each output with 1.4 Mohm at fast. The gain at fast is 54.0 dB on the schematic.
+- **Common-mode crossover moved from 36 to 70 MHz with the sink finger count.** The SC sinks and their vbn replica had fingers of different widths (8.7 um against a single 11.3 um finger), and at L 4 um the narrow-width effect alone changed the current density by 8%. The SC sinks then supplied less than the replica predicts, the CT sinks carried the difference at a higher gm, and the loop crossed higher. The replica now has two fingers of exactly the sinks' width, and the split is 75/10 uA (15 and 2 fingers).
+- **Cascoding the replica's feed cost 20 deg of common-mode margin.** The two PMOS units that feed the vbn replica sit at 0.87 V of Vds against 0.22 V for the top sources, so the replica current is about 6% high. A cascode at the top-source density moved the mean output common-mode error under mismatch from -2.7 to +0.8 mV, but the SC sinks then supplied less than the CT split assumes, the CT sinks carried more, and the common-mode margin fell to 47.6 deg at tt. It was not kept.
 
 ## Testbenches
 
