@@ -31,21 +31,23 @@ The gain is `(gm/ID) x I RL`, so it is a ratio of resistors only when the bias c
 
 ## Operating point
 
-From a 3 us transient with no tone (`build/dev` bench, not part of signoff), averaged over 1.2 to 1.4 us.
+From `make op` (bench op_rectifier: the rectifier on the receiver's own bias block and threshold string, no tone, averaged over 1.2 to 1.4 us after power-down release, schematic). `ib_rect` is the bias block's PTAT output, 5.27, 3.21 and 7.81 uA at tt, slow and fast.
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
-| `vb` = coupled nodes = mean node (V) | 0.532 | 0.642 | 0.424 |
-| preamp output CM (V) | 0.815 | 0.688 | 0.951 |
-| preamp tail Vds / Vdsat (V) | 0.240 / 0.145 | 0.246 / 0.116 | 0.231 / 0.170 |
-| pair Vds / Vdsat (V) | 0.576 / 0.115 | 0.442 / 0.091 | 0.720 / 0.135 |
-| detector tail Vds / Vdsat (V) | 0.490 / 0.145 | 0.292 / 0.116 | 0.690 / 0.170 |
-| pair gm/ID reported by the model (1/V) | 24.5 | 30.5 | 20.9 |
-| preamp gain at V_T, DC (dB) | 16.7 | 18.1 | 15.6 |
-| `env` / `env_ref` (V) | 0.490 / 0.541 | 0.292 / 0.372 | 0.690 / 0.722 |
-| `env - env_ref`, no tone (mV) | -51.7 | -80.0 | -31.8 |
-| vdda current, active (uA) | 50.7 | 47.5 | 53.3 |
-| vdda current, pd (uA) | 0.003 | 0.001 | 0.131 |
+| `vb` (V) | 0.542 | 0.530 | 0.567 |
+| coupled nodes (V) | 0.520 | 0.513 | 0.545 |
+| mean node (V) | 0.475 | 0.479 | 0.498 |
+| preamp output CM (V) | 0.796 | 0.847 | 0.730 |
+| preamp tail Vds / Vdsat (mV) | 227 / 146 | 151 / 107 | 306 / 187 |
+| pair Vds / Vdsat (mV) | 729 / 115 | 639 / 89 | 840 / 139 |
+| detector tail Vds / Vdsat (mV) | 471 / 146 | 441 / 107 | 480 / 187 |
+| preamp gm/ID reported by the model (1/V) | 24.2 | 34.3 | 18.5 |
+| pair gm/ID reported by the model (1/V) | 23.4 | 32.5 | 18.2 |
+| `env` / `env_ref` (V) | 0.472 / 0.546 | 0.443 / 0.510 | 0.482 / 0.552 |
+| `env - env_ref`, no tone (mV) | -73.5 | -67.0 | -69.8 |
+| `vthp - vthn` (mV) | 27.1 | 26.0 | 29.4 |
+| vdda current, active (uA) | 53.1 | 30.3 | 81.6 |
 
 ## Threshold
 
