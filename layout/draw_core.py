@@ -123,6 +123,12 @@ class Canvas:
             self.rect("m2", x - 0.12, y_from, x + 0.12, end)
         self.cut("via2", x, y_to)
 
+    def line(self, x, y_from, y_to):
+        """Metal2 from a point on Metal2 to a Metal3 track."""
+        end = y_to + (0.15 if y_to > y_from else -0.15)
+        self.rect("m2", x - 0.12, y_from, x + 0.12, end)
+        self.cut("via2", x, y_to)
+
     def tap(self, y, net, x, layer="m3"):
         self.tracks[(layer, snap(y), net)].append(snap(x))
 
@@ -232,17 +238,19 @@ def device(canvas, sizes, kind, stem, units=1, tallest=8.0, **options):
 
 
 class Row:
-    """Tiles left to right over one tap rail; flip mirrors the row about its base line."""
+    """Tiles left to right over one tap rail; flip mirrors the row about its base line, and gaps
+    can widen the space after each tile."""
 
-    def __init__(self, canvas, tiles, x0, y0, well, flip=False, extra=1.0, rail=True, tie=True):
+    def __init__(self, canvas, tiles, x0, y0, well, flip=False, extra=1.0, rail=True, tie=True, gaps=None):
         self.canvas, self.tiles, self.flip, self.y0 = canvas, tiles, flip, y0
         self.xs = []
         x = x0
-        for tile in tiles:
+        for i, tile in enumerate(tiles):
             self.xs.append(snap(x))
             canvas.place(tile.cell, x, y0, flip)
-            x += tile.width + GAP
-        self.x0, self.x1 = x0, x - GAP
+            x += tile.width + (gaps[i] if gaps else GAP)
+        self.x1 = x - (gaps[-1] if gaps else GAP)
+        self.x0 = x0
         self.top = max(t.finger for t in tiles) + 0.46
         self.rail_x = (snap(x0 - 0.6 - extra), snap(self.x1 + GAP + extra))
         length = self.rail_x[1] - self.rail_x[0]
@@ -623,19 +631,28 @@ def interleave(count):
 
 
 # CAPACITORS
-def capacitor(canvas, w, l, x0, y0, dummy=False):
+def capacitor(canvas, w, l, x0, y0, dummy=False, down=False):
     """A cap_cmim with its MIM corner at (x0, y0); Metal4 pads of the top plate (above) and bottom plate (below).
 
-    The top plate leaves upwards in TopMetal1, 1.64 um wide. On the smallest caps the PCell's own
-    TopMetal1 is narrower than TM1.a allows, and this strip covers it."""
+    The top plate leaves upwards in TopMetal1, 1.64 um wide, or downwards with down, which swaps the
+    pads. On the smallest caps the PCell's own TopMetal1 is narrower than TM1.a allows, and this strip
+    covers it. A dummy has its plates shorted and no pads."""
     canvas.place(canvas.kit.pcell("cmim", w="%.3fu" % w, l="%.3fu" % l), x0, y0)
     xc = snap(x0 + w / 2)
-    canvas.rect("tm1", xc - 0.82, y0 + 0.065, xc + 0.82, y0 + l + 2.40)
-    canvas.rect("m5", xc - 0.5, y0 + l + 1.1, xc + 0.5, y0 + l + 2.1)
-    canvas.rect("topvia1", xc - 0.21, y0 + l + 1.54, xc + 0.21, y0 + l + 1.96)
-    top, bottom = (xc, snap(y0 + l + 1.3)), (xc, snap(y0 - 0.3))
+    sign, edge = (-1, y0 + l) if down else (1, y0)
+    half = {"tm1": 0.82, "m5": 0.5, "topvia1": 0.21}
+
+    def rect(layer, low, high):
+        ys = (edge + sign * low, edge + sign * high)
+        canvas.rect(layer, xc - half[layer], min(ys), xc + half[layer], max(ys))
+
+    rect("tm1", 0.065, l + 2.40)
+    rect("m5", l + 1.1, l + 2.1)
+    rect("topvia1", l + 1.54, l + 1.96)
+    top, bottom = (xc, snap(edge + sign * (l + 1.3))), (xc, snap(edge - sign * 0.3))
     if dummy:
-        canvas.rect("m5", xc - 0.5, y0 + l + 0.5, xc + 0.5, y0 + l + 1.2)
+        rect("m5", l + 0.5, l + 1.2)
+        return top, bottom
     for x, y in (top, bottom):
         canvas.cut("via4", x, y)
         canvas.rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -679,18 +696,16 @@ class Cells:
 
 
 # TRANSMISSION-GATE BANKS
-def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset, shield=False):
+def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset):
     """NMOS row under PMOS row, shared source and drain tracks between them, gates on the outer edges.
 
     gates lists (source, drain, gate index) for each pair; gate_nets names the NMOS and PMOS gate
-    tracks from the rows outwards. The reset gate pair (a nor2 and an inverter from cmrst and pd)
-    sits below the bank's left end and climbs to the first gate track of each row in Metal4. With
-    shield, a vssa line runs outside the NMOS gate tracks and a vdda line outside the PMOS ones."""
+    tracks from the rows outwards. The reset gate pair sits below the bank's left end."""
     nmos = [device(canvas, sizes, "nmos", stems[0], source="bar")[0] for _ in gates]
     pmos = [device(canvas, sizes, "pmos", stems[1], source="bar")[0] for _ in gates]
     count = len(nets)
     x_dev = x0 + 7.0
-    outer = len(gate_nets[0]) + (1 if shield else 0)
+    outer = len(gate_nets[0])
     y_n = snap(y0 + 0.3 + 0.55 + PITCH * (outer - 1) + 0.3 + max(t.finger for t in nmos) + 0.46)
     row_n = Row(canvas, nmos, x_dev, y_n, "ptap", flip=True, extra=2.0)
     y_p = snap(row_n.edge("bottom", count) + 0.3 - band(pmos, "ntap", 0, count)[0])
@@ -704,19 +719,6 @@ def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset, 
             row.hook(i, "s", "bottom", nets.index(source), source)
             row.hook(i, "d", "bottom", nets.index(drain), drain)
 
-    # CLOCK SHIELDS
-    if shield:
-        ends = (row_n.x0 - 0.4, row_n.x1 + 0.6)
-        y_low, y_high = row_n.track("top", len(gate_nets[0])), row_p.track("top", len(gate_nets[1]))
-        for y, net in ((y_low, "vssa"), (y_high, "vdda")):
-            canvas.tap(y, net, ends[0])
-            canvas.tap(y, net, ends[1])
-        x_tie = row_p.rail_x[1] - 0.5
-        canvas.tap(y_high, "vdda", x_tie)
-        canvas.stack(x_tie, row_p.rail_y(), "m1", "m3")
-        canvas.trunk(x_tie, [y_high, row_p.rail_y()])
-        canvas.tap(y_low, "vssa", row_n.rail_x[1] - 0.5)
-
     # JUMPERS BETWEEN THE TWO HALVES
     x_jump = row_n.rail_x[1] + 1.0
     for k, net in enumerate(nets):
@@ -726,7 +728,16 @@ def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset, 
             canvas.tap(y, net, x)
         canvas.trunk(x, ys)
 
-    # RESET LOGIC
+    inputs, logic = reset_logic(canvas, cells, x0, y0, row_n, row_p, reset)
+    taps = {net: row_n.track("bottom", k) for k, net in enumerate(nets)}
+    taps.update({"vssa": row_n.rail_y(), "vdda": row_p.rail_y()})
+    box = (x0, inputs["pd"] - 0.3, x_jump + 0.6 * count, row_p.edge("top", outer))
+    return taps, inputs, logic, box, (row_n, row_p)
+
+
+def reset_logic(canvas, cells, x0, y0, row_n, row_p, reset):
+    """A nor2 of cmrst and pd and its inverter below the bank's left end, climbing in Metal4 to the
+    first gate track of each row; the cmrst and pd input tracks and the cells' span and rails."""
     y_logic = snap(y0 - 6.0)
     pins, span, rails = cells.row(["sg13g2_nor2_1", "sg13g2_inv_1"], x0 + 0.5, y_logic)
     (xy, yy), (xa, ya), (xo, yo) = pins[0]["Y"], pins[1]["A"], pins[1]["Y"]
@@ -747,46 +758,190 @@ def tg_bank(canvas, sizes, cells, x0, y0, stems, gates, nets, gate_nets, reset, 
         canvas.riser(x, y, y_track)
         canvas.tap(y_track, net, x)
         inputs[net] = y_track
-    taps = {net: row_n.track("bottom", k) for k, net in enumerate(nets)}
-    taps.update({net: row_n.track("top", k) for k, net in enumerate(gate_nets[0])})
-    taps.update({net: row_p.track("top", k) for k, net in enumerate(gate_nets[1])})
-    taps.update({"vssa": row_n.rail_y(), "vdda": row_p.rail_y()})
-    if shield:
-        taps["shield"] = row_n.track("top", len(gate_nets[0]))
-        taps["shield_x"] = row_n.rail_x[1] - 0.5
-    box = (x0, y_logic - 0.9 - PITCH - 0.3, x_jump + 0.6 * count, row_p.edge("top", outer))
-    return taps, inputs, (span, rails), box, (row_n, row_p)
+    return inputs, (span, rails)
 
 
 # SWITCHED-CAPACITOR CMFB
-SC_NETS = ["x3_ap", "x3_bp", "x3_an", "x3_bn", "outp", "outn", "vref", "vbn", "cmc_sc"]
+# The three switches of each plate node share one diffusion in each row, its columns reading source,
+# node, source, node, with a gate of its own on every finger. The p side runs from its left end to
+# xr4 on the axis and the n side mirrors it.
+SC_SIDE = [(["vref", "outp"], [0]),
+           (["outp", "x3_ap", "vref", "x3_ap"], [2, 1, 0]),
+           (["cmc_sc", "x3_bp", "vbn", "x3_bp"], [2, 1, 0])]
+SC_CENTRE = (["vbn", "cmc_sc"], [0])
+SC_MIRROR = {"outp": "outn", "x3_ap": "x3_an", "x3_bp": "x3_bn"}
+SC_BAND = ["vbn", "cmc_sc", "vref", None, "outp"]   # from the NMOS row up; outn shares the outp track
+SC_GATES = (("x3_rst", "phi1", "phi2"), ("x3_rstb", "phi1b", "phi2b"))
+
+
+def switch_group(canvas, kind, finger, l, nets, gates, node=None, side=1):
+    """One PCell with a finger for each gate, every gate contacted on its own above the Activ.
+
+    nets names the diffusion columns from left to right. The node's columns meet on a Metal2 bar at
+    mid-finger that runs out into the gap on side (1 right, -1 left); every other column has a via
+    below the Activ. Terms: ('g', j) and ('s', k) are where Metal2 leaves the cell, 'node' the bar's end."""
+    count = len(gates)
+    pcell = canvas.kit.pcell(kind, w="%.3fu" % (finger * count), l="%.3fu" % l, ng=count)
+    cell = canvas.new_cell(pcell.name)
+    cell.add(gdstk.Reference(pcell))
+
+    def r(layer, *box):
+        canvas.rect(layer, *box, cell=cell)
+
+    pitch = l + 0.38
+    width = 0.30 + count * pitch
+    cols = [0.15 + k * pitch for k in range(count + 1)]
+    terms = {}
+
+    # GATES
+    # The heads sit 0.21 apart, so each has a Metal1 pad just wide enough for M1.d and leaves
+    # straight up in Metal2.
+    for j in range(count):
+        x = 0.34 + j * pitch + l / 2
+        r("poly", x - 0.15, finger + 0.10, x + 0.15, finger + 0.46)
+        r("cont", x - 0.08, finger + 0.23, x + 0.08, finger + 0.39)
+        r("m1", x - 0.145, finger + 0.18, x + 0.145, finger + 0.50)
+        r("via1", x - 0.095, finger + 0.255, x + 0.095, finger + 0.445)
+        r("m2", x - 0.12, finger + 0.205, x + 0.12, finger + 0.50)
+        terms[("g", j)] = (snap(x), snap(finger + 0.35))
+
+    # DIFFUSION COLUMNS
+    yd = snap(finger / 2)
+    joined = [x for x, net in zip(cols, nets) if net == node]
+    for k, (x, net) in enumerate(zip(cols, nets)):
+        if net == node:
+            px, py = (0.16, 0.15) if finger < 0.5 else (0.105, 0.145)
+            r("m1", x - px, yd - py, x + px, yd + py)
+            r("via1", x - 0.095, yd - 0.095, x + 0.095, yd + 0.095)
+        else:
+            r("m1", x - 0.105, -0.495, x + 0.105, 0.0)
+            r("via1", x - 0.095, -0.445, x + 0.095, -0.255)
+            r("m2", x - 0.12, -0.50, x + 0.12, -0.205)
+            terms[("s", k)] = (snap(x), -0.35)
+    if joined:
+        exit_x = snap(width + GAP / 2) if side > 0 else snap(-GAP / 2)
+        r("m2", min(joined + [exit_x]) - 0.15, yd - 0.12, max(joined + [exit_x]) + 0.15, yd + 0.12)
+        terms["node"] = (exit_x, yd)
+    return Tile(cell, width, finger, l, terms)
 
 
 def sc_block(canvas, sizes, cells, x0, y0):
-    """The switches of both sides mirrored about xr4, and the Ch and Cs pairs to their right."""
-    side = [("vref", "outp", 0), ("outp", "x3_ap", 2), ("x3_ap", "vref", 0), ("vref", "x3_ap", 1),
-            ("x3_bp", "vbn", 1), ("vbn", "x3_bp", 0), ("x3_bp", "cmc_sc", 2)]
-    mirror = {"outp": "outn", "x3_ap": "x3_an", "x3_bp": "x3_bn"}
-    gates = side + [("cmc_sc", "vbn", 0)] + [(mirror.get(s, s), mirror.get(d, d), g) for s, d, g in reversed(side)]
-    taps, inputs, rails, box, (row_n, row_p) = tg_bank(
-        canvas, sizes, cells, x0, y0, ("cmsc_tgn", "cmsc_tgp"), gates, SC_NETS,
-        (("x3_rst", "phi1", "phi2"), ("x3_rstb", "phi1b", "phi2b")), ("x3_rst", "x3_rstb"), shield=True)
+    """Switch bank with one source track band between its rows, each side's Cs under its plate
+    nodes and each side's Ch over them, mirrored about xr4."""
+    mirror = lambda nets: [SC_MIRROR.get(n, n) for n in nets]
+    groups = [(nets, gates, 1) for nets, gates in SC_SIDE] + [SC_CENTRE + (1,)]
+    groups += [(mirror(nets)[::-1], gates[::-1], -1) for nets, gates in reversed(SC_SIDE)]
 
-    # HOLD AND SAMPLING CAPACITORS
-    # mirrored pairs with dummies: Ch above the track band, Cs below it
-    x_caps = box[2] + 1.5
-    w, l = sizes["cmsc_ch_w"], sizes["cmsc_ch_l"]
-    pads, _, _ = cap_row(canvas, w, l, x_caps, row_p.rail_y() + 1.5, 2)
-    for (top, bottom), net in zip(pads, ("outp", "outn")):
-        cap_link(canvas, top, bottom, w, row_p.track("bottom", SC_NETS.index(net)),
-                 row_p.track("bottom", SC_NETS.index("cmc_sc")), (net, "cmc_sc"), above=False)
+    def tiles(kind, stem):
+        w, l = sizes[stem + "_w"], sizes[stem + "_l"]
+        if fingers(w, int(sizes[stem + "_ng"])) != 1:
+            raise SystemExit("draw_core: the SC bank draws each %s switch as one finger" % stem)
+        return [switch_group(canvas, kind, snap(w), l, nets, gates,
+                             next((n for n in nets if n.startswith("x3_")), None), side)
+                for nets, gates, side in groups]
+
+    nmos, pmos = tiles("nmos", "cmsc_tgn"), tiles("pmos", "cmsc_tgp")
+    centre = len(SC_SIDE)
+    # wider gaps on both sides of xr4 keep the bp and bn lines 4 um apart
+    gaps = [GAP] * len(groups)
+    gaps[centre - 1] = gaps[centre] = GAP + 1.0
+    outer = len(SC_GATES[0]) + 1
+    y_n = snap(y0 + 0.3 + 0.55 + PITCH * (outer - 1) + 0.3 + max(t.finger for t in nmos) + 0.46)
+    row_n = Row(canvas, nmos, x0 + 7.0, y_n, "ptap", flip=True, extra=2.0, gaps=gaps)
+    y_p = snap(row_n.edge("bottom", len(SC_BAND)) + 0.3 - band(pmos, "ntap", 0, 0)[0])
+    row_p = Row(canvas, pmos, x0 + 7.0, y_p, "ntap", extra=2.0, gaps=gaps)
+    canvas.rect("nwell", row_p.rail_x[0] - 0.3, row_p.gy(RAIL_TOP - 1.3), row_p.rail_x[1] + 0.3,
+                row_p.gy(max(t.finger for t in pmos) + 0.5))
+    axis = snap(row_n.xs[centre] + nmos[centre].width / 2)
+    track = {net: row_n.track("bottom", k) for k, net in enumerate(SC_BAND) if net}
+    track["outn"] = track["outp"]
+
+    # GATES AND SOURCES
+    # Every source runs in Metal2 from its NMOS to its PMOS column and taps its track on the way.
+    drop, column = {}, defaultdict(list)
+    for i, (nets, gates, _) in enumerate(groups):
+        for row, names in ((row_n, SC_GATES[0]), (row_p, SC_GATES[1])):
+            for j, gate in enumerate(gates):
+                x, y = row.term(i, ("g", j))
+                canvas.line(x, y, row.track("top", gate))
+                canvas.tap(row.track("top", gate), names[gate], x)
+        for k, net in enumerate(nets):
+            if net in track:
+                x, y = row_n.term(i, ("s", k))
+                for y_from in (y, row_p.term(i, ("s", k))[1]):
+                    canvas.line(x, y_from, track[net])
+                canvas.tap(track[net], net, x)
+                column[net].append(x)
+        if "node" in nmos[i].terms:
+            node = next(n for n in nets if n.startswith("x3_"))
+            drop[node] = row_n.term(i, "node")[0]
+            for row in (row_n, row_p):
+                x, y = row.term(i, "node")
+                canvas.cut("via2", x, y)
+                canvas.rect("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                canvas.cut("via3", x, y)
+    y_top_node = row_p.term(centre - 1, "node")[1]
+
+    # CLOCK SHIELDS
+    # a vssa line outside the NMOS gate tracks and a vdda line outside the PMOS ones
+    ends = (row_n.x0 - 0.4, row_n.x1 + 0.6)
+    y_low, y_high = row_n.track("top", len(SC_GATES[0])), row_p.track("top", len(SC_GATES[1]))
+    for y, net in ((y_low, "vssa"), (y_high, "vdda")):
+        canvas.tap(y, net, ends[0])
+        canvas.tap(y, net, ends[1])
+    x_tie = row_p.rail_x[1] - 0.5
+    canvas.tap(y_high, "vdda", x_tie)
+    canvas.stack(x_tie, row_p.rail_y(), "m1", "m3")
+    canvas.trunk(x_tie, [y_high, row_p.rail_y()])
+    canvas.tap(y_low, "vssa", row_n.rail_x[1] - 0.5)
+
+    # SAMPLING CAPACITORS
+    # Each Cs sits under the NMOS gate tracks midway between its two nodes, with a dummy on its outer
+    # side. The top plate climbs to its node on one side in Metal4, and the bottom plate leaves its
+    # inner edge and climbs to the other, so the two nodes never run side by side. The two Metal4
+    # lines go on up through the track band to the node's PMOS bar.
     w, l = sizes["cmsc_cs_w"], sizes["cmsc_cs_l"]
-    pads, _, _ = cap_row(canvas, w, l, x_caps, row_n.rail_y() - 1.5 - l - 2.4, 2)
-    for (top, bottom), (net_t, net_b) in zip(pads, (("x3_ap", "x3_bp"), ("x3_an", "x3_bn"))):
-        cap_link(canvas, top, bottom, w, row_n.track("bottom", SC_NETS.index(net_t)),
-                 row_n.track("bottom", SC_NETS.index(net_b)), (net_t, net_b), above=True)
-    box = (box[0], box[1], x_caps + 4 * (sizes["cmsc_ch_w"] + 2.0), box[3])
-    return taps, inputs, rails, box, (row_n, row_p)
+    gap = 2.0
+    y_cs = snap(y_low - 0.3 - l - 2.4)
+    for top_node, bottom_node in (("x3_ap", "x3_bp"), ("x3_an", "x3_bn")):
+        x_t, x_b = drop[top_node], drop[bottom_node]
+        xc = snap((x_t + x_b) / 2)
+        inward = 1 if x_b > x_t else -1
+        top, _ = capacitor(canvas, w, l, snap(xc - w / 2), y_cs)
+        capacitor(canvas, w, l, snap(xc - w / 2 - inward * (w + gap)), y_cs, dummy=True, down=True)
+        canvas.rect("m4", min(top[0], x_t) - 0.15, top[1] - 0.15, max(top[0], x_t) + 0.15, top[1] + 0.15)
+        canvas.trunk(x_t, [], ends=[top[1], y_top_node])
+        x_edge, y_mid = snap(xc + inward * (w / 2 + 0.3)), snap(y_cs + l / 2)
+        canvas.cut("via4", x_edge, y_mid)
+        canvas.rect("m4", min(x_edge, x_b) - 0.2, y_mid - 0.2, max(x_edge, x_b) + 0.2, y_mid + 0.2)
+        canvas.trunk(x_b, [], ends=[y_mid, y_top_node])
+
+    # HOLD CAPACITORS
+    # Each Ch sits over the PMOS gate tracks above its side's output switch, with a dummy on its outer
+    # side. Its top plate drops onto that switch's output column and its bottom plate onto the cmc_sc
+    # track beside it, both under the cap and away from the plate nodes.
+    w, l = sizes["cmsc_ch_w"], sizes["cmsc_ch_l"]
+    y_ch = snap(y_high + 0.12 + 1.0 + 0.6)
+    for out in ("outp", "outn"):
+        x_out = max(column[out], key=lambda x: abs(x - axis))
+        inward = 1 if x_out < axis else -1
+        xc = snap(x_out + inward * w / 2)
+        x_cmc = snap(x_out + inward * 0.8)
+        top, _ = capacitor(canvas, w, l, snap(xc - w / 2), y_ch)
+        capacitor(canvas, w, l, snap(xc - w / 2 - inward * (w + gap)), y_ch, dummy=True)
+        canvas.rect("m4", min(top[0], x_out) - 0.15, top[1] - 0.15, max(top[0], x_out) + 0.15, top[1] + 0.15)
+        canvas.trunk(x_out, [track[out]], ends=[top[1]])
+        canvas.cut("via4", x_cmc, snap(y_ch - 0.3))
+        canvas.trunk(x_cmc, [track["cmc_sc"]], ends=[snap(y_ch - 0.3)])
+        canvas.tap(track["cmc_sc"], "cmc_sc", x_cmc)
+
+    inputs, logic = reset_logic(canvas, cells, x0, y0, row_n, row_p, ("x3_rst", "x3_rstb"))
+    taps = dict(track)
+    taps.update({net: row_n.track("top", k) for k, net in enumerate(SC_GATES[0])})
+    taps.update({net: row_p.track("top", k) for k, net in enumerate(SC_GATES[1])})
+    taps.update({"vssa": row_n.rail_y(), "vdda": row_p.rail_y(), "shield": y_low,
+                 "shield_x": row_n.rail_x[1] - 0.5})
+    return taps, inputs, logic, (row_n, row_p)
 
 
 def cap_link(canvas, top, bottom, w, y_top, y_bottom, nets, above):
@@ -800,8 +955,6 @@ def cap_link(canvas, top, bottom, w, y_top, y_bottom, nets, above):
     canvas.tap(y_far, net_far, x_side)
     canvas.trunk(near[0], [y_near], ends=[near[1]])
     canvas.tap(y_near, net_near, near[0])
-
-
 
 
 # CONTINUOUS-TIME CMFB
@@ -989,20 +1142,21 @@ def draw(sizes, work):
 
     # SWITCHED-CAPACITOR CMFB AND THE OTA KICK CAPACITORS
     y_straps = snap(max(top_ota, ct["top"], kick[0][1] + 1.5) + 1.2)
-    y_sc = snap(y_straps + 7.3)
+    y_sc = snap(y_straps + 8.2)
     # The reset gates at the block's left end drop to the straps in Metal4, so the block is kept right
     # of the OTA's left corridor, whose trunks reach the same straps.
     x_sc = snap(max(xc - 36.0, trunks.x["L:vssa"] + 1.0))
-    taps, sc_inputs, sc_rails, sc_box, sc_rows = sc_block(canvas, sizes, cells, x_sc, y_sc)
+    taps, sc_inputs, sc_rails, sc_rows = sc_block(canvas, sizes, cells, x_sc, y_sc)
     wk, lk = sizes["ota_kick_w"], sizes["ota_kick_l"]
     x_kick = snap(x_right + 3.0)
-    y_kick = snap(taps["cmc_sc"] + 3.0)
+    y_kick = snap(y_straps + 19.7)   # clear of the inverter and its pdb track
     kicks = [capacitor(canvas, wk, lk, x_kick + k * (wk + 3.0), y_kick) for k in range(3)]
     x_inv = snap(x_right + 4.0)
     inv_pins, inv_span, inv_rails = cells.row(["sg13g2_inv_1"], x_inv, snap(y_straps + 6.0))
 
     # BUSES LEFT OF THE OTA
-    x_bus = {net: snap(x_left - 1.2 - 1.2 * k) for k, net in enumerate(["outp", "vref", "pd", "cmrst"])}
+    # outp stands 2.4 um clear of vref, whose bus runs beside it over the whole height of the core
+    x_bus = {net: snap(x_left - 1.2 - 1.2 * k) for k, net in enumerate(["outp", None, "vref", "pd", "cmrst"]) if net}
     x_outn = snap(x_right + 1.0)
     bus, ends = defaultdict(list), defaultdict(list)
 
