@@ -199,9 +199,9 @@ From the bottom up:
 - The feedback network sits on the core's vertical axis, with the input reset switches and their gates at the bottom, the Cf pair over them and the Rf array on top. The two shunt capacitors of the sense legs sit at the left and right edges, and the sense node's line runs under everything.
 - The sense array spans the whole width, 16 rhigh segments of 169.75 um.
 - The OTA band holds the OTA on the axis (from the bottom: NMOS bias row, the two sink rows, NMOS cascodes, the input pair in its ring, PMOS mirrors and cascodes), the CT block on the left (load mirror, gm pair, tail and reference, damping resistor, inverter) and the 2 pF and 1 pF damping capacitors on the right.
-- The top band holds the SC switch bank on the axis, its Ch and Cs pairs to its right and its reset gates below its left end, then the three OTA kick capacitors and the OTA's pd inverter.
+- The top band holds the SC block (its switch bank with the Cs pair below it, the Ch pair above it and the reset gates below its left end), then the three OTA kick capacitors and the OTA's pd inverter.
 
-Metal4 trunks run in a corridor on each side of the OTA, and the outp, vref, pd and cmrst buses run left of the left corridor, outn right of the right one. Metal1 is used inside the devices and for the tap rails, Metal2 for risers, Metal3 for horizontal tracks, Metal4 for trunks and buses, Metal5 for the supply straps and long horizontal links, and TopMetal1 for the capacitor top plates. The links from the sense array's ends to the sense node's risers are in Metal5 as well, so the right corridor can pass the array's right end without touching them when the OTA is the wider of the two. vssa and vdda each have three Metal5 straps (under the feedback band, between the sense array and the OTA band, over the OTA band), joined at the left edge for vssa and the right edge for vdda. vssa is the only substrate net.
+Metal4 trunks run in a corridor on each side of the OTA, and the outp, vref, pd and cmrst buses run left of the left corridor, outn right of the right one. The buses are 1.2 um apart, except that outp keeps 2.4 um from vref, which runs beside it over the whole height of the core. Metal1 is used inside the devices and for the tap rails, Metal2 for risers, Metal3 for horizontal tracks, Metal4 for trunks and buses, Metal5 for the supply straps and long horizontal links, and TopMetal1 for the capacitor top plates. The links from the sense array's ends to the sense node's risers are in Metal5 as well, so the right corridor can pass the array's right end without touching them when the OTA is the wider of the two. vssa and vdda each have three Metal5 straps (under the feedback band, between the sense array and the OTA band, over the OTA band), joined at the left edge for vssa and the right edge for vdda. vssa is the only substrate net.
 
 Every port is labelled on metal in the top cell. The loop-break pins are labelled beside their partners where the OTA's trunks cross the feedback network's tracks: ota_inn and ota_outp on the left next to inn and outp, ota_inp and ota_outn on the right next to inp and outn.
 
@@ -214,29 +214,52 @@ Every port is labelled on metal in the top cell. The loop-break pins are labelle
 - CT gm pair: xm1 and xm2 of cmfb_ct as ABBA with dummies, in a well of their own tied to the tail node.
 - Rf: the four segments of both sides interleaved ABBA in one array with a dummy row at each end. inp and outn leave on the right, inn and outp on the left, so the two sides are mirror images.
 - Sense legs: the eight segments of both legs interleaved the same way. outp enters on the left and outn on the right, each next to its shunt capacitor.
-- Cf, Cs and Ch: each a mirrored pair with a dummy at both ends.
+- Cf: a mirrored pair with a dummy at both ends.
+- Cs and Ch: each a pair mirrored about xr4, every cap at its own side's switches with a dummy on its outer side (see SC block).
 - The B side of the OTA (ota_inn, foldp, ota_outp) has its trunks on the left and the A side the mirror positions on the right. Both folding nodes and both OTA outputs have the same track neighbours. In each sink row's tracks, foldp and foldn lie between two vssa lines, and vcn runs between the outputs.
-- The clocks run only in the SC bank, phi1 and phi2 below its NMOS row and phi1b and phi2b above its PMOS row, each group between its row and a supply line (vssa below, vdda above). They cross no other routed net. The OTA's PMOS rows lie between them and the input pair's gate tracks, 25 um below, and inp and inn are more than 130 um away.
+- The clocks run only in the SC bank, phi1 and phi2 below its NMOS row and phi1b and phi2b above its PMOS row, each group between its row and a supply line (vssa below, vdda above). Apart from the supplies, only the SC block's own Metal4 lines to its capacitors cross them: the four plate nodes on the NMOS side, outp, outn and cmc_sc on the PMOS side. The OTA's PMOS rows lie between them and the input pair's gate tracks, 26 um below, and inp and inn are more than 130 um away.
 
 MOS dummies have every terminal on their rail, capacitor dummies have their plates shorted and resistor dummies are shorted by a Metal1 line, so signoff's lvs drops them. Every rhigh and rppd is a straight PCell segment.
 
-The rows take their widths from the sizes. A device whose fingers would be longer than 8 um (12 um for the SC sinks and the replica, 10 um for the input pair) gets more fingers, and the axis and the right column move out with the OTA. A finger count that is no multiple of four leaves an SC sink one or two fingers more in one sink row than in the other. On copies of the project with the SC sink and replica sizes below, `signoff run signoff/core.toml --only drc,lvs -j 2` passed both checks:
+The rows take their widths from the sizes. A device whose fingers would be longer than 8 um (12 um for the SC sinks and the replica, 10 um for the input pair) gets more fingers, and the axis and the right column move out with the OTA. The SC switches are the exception: each is drawn as one finger, and `make gds` stops with a message if a size needs more. A finger count that is no multiple of four leaves an SC sink one or two fingers more in one sink row than in the other. On copies of the project with the SC sink and replica sizes below, `signoff run signoff/core.toml --only drc,lvs -j 2` passed both checks:
 
 | SC sinks, W in fingers | Replica, W in fingers | Cell, um | area_um2 |
 |---|---|---|---|
-| 85.05 um in 9 | 11.34 um in 2 | 189.8 x 219.2 | 41595 |
-| 85.05 um in 10 | 11.34 um in 2 | 191.2 x 217.3 | 41550 |
-| 85.05 um in 12 | 11.34 um in 2 | 195.6 x 214.5 | 41946 |
-| 85.05 um in 13 | 11.34 um in 2 | 198.5 x 213.4 | 42360 |
-| 85.05 um in 16 | 11.34 um in 2 | 204.3 x 211.6 | 43246 |
-| 85.05 um in 15 | 5.67 um in 1 | 198.5 x 211.6 | 42015 |
-| 85.05 um in 15 | 17.01 um in 3 | 207.3 x 211.6 | 43869 |
-| 100 um in 9 | 11.34 um in 2 | 189.8 x 222.5 | 42225 |
-| 100 um in 10 | 11.34 um in 2 | 191.2 x 220.3 | 42121 |
-| 100 um in 15 | 11.34 um in 2 | 202.9 x 213.6 | 43345 |
-| 100 um in 16 | 11.34 um in 2 | 204.3 x 212.8 | 43484 |
+| 85.05 um in 9 | 11.34 um in 2 | 189.8 x 219.2 | 41602 |
+| 85.05 um in 10 | 11.34 um in 2 | 191.2 x 217.4 | 41556 |
+| 85.05 um in 12 | 11.34 um in 2 | 195.6 x 214.5 | 41953 |
+| 85.05 um in 13 | 11.34 um in 2 | 198.5 x 213.4 | 42367 |
+| 85.05 um in 16 | 11.34 um in 2 | 204.3 x 211.7 | 43254 |
+| 85.05 um in 15 | 5.67 um in 1 | 198.5 x 211.7 | 42022 |
+| 85.05 um in 15 | 17.01 um in 3 | 207.3 x 211.7 | 43876 |
+| 100 um in 9 | 11.34 um in 2 | 189.8 x 222.6 | 42232 |
+| 100 um in 10 | 11.34 um in 2 | 191.2 x 220.3 | 42128 |
+| 100 um in 15 | 11.34 um in 2 | 202.9 x 213.7 | 43353 |
+| 100 um in 16 | 11.34 um in 2 | 204.3 x 212.8 | 43491 |
 
-With 40 fingers of 2.5 um the OTA is wider than the sense array, and the cell (303.3 x 211.6 um, 64188 um2, over the 62500 limit) still passed both checks. At 10 fingers the left corridor came under the SC block's reset gates, whose supply drops then met its trunks at the top strap (V4.a in drc), so the SC block is kept right of that corridor.
+With 40 fingers of 2.5 um the OTA is wider than the sense array, and the cell (303.3 x 211.7 um, 64198 um2, over the 62500 limit) still passed both checks. At 10 fingers the left corridor came under the SC block's reset gates, whose supply drops then met its trunks at the top strap (V4.a in drc), so the SC block is kept right of that corridor.
+
+### SC block
+
+Each sampling capacitor is switched at 50 MHz, so every femtofarad on its plate nodes (x3_ap, x3_bp, x3_an, x3_bn) loads the OTA output it samples like a resistor of 1/(50 MHz x C). The block is drawn to keep these four nodes small and apart.
+
+- The three switches of each plate node share one diffusion in each row. The PCell has three fingers, its columns read outp, ap, vref, ap for the ap group and cmc_sc, bp, vbn, bp for the bp group, and every finger has a gate contact of its own. xr3 and xr4 are single fingers. From the left end the NMOS row reads xr3p, the ap group, the bp group and xr4, then the n side mirrored, and the PMOS row above repeats it.
+- The two node columns of a group meet on a Metal2 bar at mid-finger, which ends in the gap towards xr4. There a Metal4 line joins the NMOS and PMOS bars across the track band, clear of the source risers on both sides.
+- Every source runs in Metal2 straight from its NMOS to its PMOS column through one band of Metal3 tracks: vbn, cmc_sc, vref, an empty track, then outp on the left half and outn on the right.
+- Each Cs lies under the NMOS gate tracks midway between its two nodes. The top plate climbs to the a node on one side and the bottom plate leaves the cap's inner edge and climbs to the b node on the other, 3 um away, so the two nodes never run side by side. The dummy on the outer side carries its TopMetal1 strip away from the bank.
+- Each Ch lies over the PMOS gate tracks above its side's xr3. The top plate drops onto xr3's output column and the bottom plate onto the cmc_sc track, both under the cap.
+- xr4 has 2.2 um gaps on both sides, which keeps the bp and bn lines 4 um apart.
+
+Wiring capacitance of the plate nodes in fF, summed per net pair from build/extracted/tia_core_open.spice (see Results). The partner is the node on Cs's other plate, and the drawn Cs itself is the cap_cmim device, not wiring.
+
+| Node | Total | To its partner | Largest to the other side | To vssa | To the clocks and resets |
+|---|---|---|---|---|---|
+| x3_ap | 3.21 | 0.64 | 0.13 (x3_an) | 0.90 | 0.45 |
+| x3_bp | 3.18 | 0.64 | 0.24 (x3_bn) | 0.79 | 0.42 |
+| x3_an | 3.26 | 0.64 | 0.13 (x3_ap) | 0.99 | 0.44 |
+| x3_bn | 3.19 | 0.64 | 0.24 (x3_bp) | 0.80 | 0.42 |
+
+Sharing the diffusion also leaves each node two drain columns in each row instead of three, so the extracted switches put less junction area on it.
 
 ### Results
 
@@ -246,49 +269,50 @@ From `signoff run signoff/core.toml -j 2`, which ended in SIGNOFF PASS:
 |---|---|
 | drc (kit main and maximal decks) | no violation |
 | lvs | 123 devices and 21 ports match |
-| tia_core_open.area_um2 | 42942 (203 x 212 um), against 62500 |
-| tia_core_open.wiring_fF | 1942.2 |
-| cm_loop_pm, extracted, tt / slow / fast | 69.4 / 87.6 / 68.6 deg, at least 55 |
+| tia_core_open.area_um2 | 42949 (203 x 212 um), against 62500 |
+| tia_core_open.wiring_fF | 1848.9 |
+| cm_loop_pm, extracted, tt / slow / fast | 69.3 / 87.9 / 68.4 deg, at least 55 |
 | fault input_nwell_tie | caught by lvs (the well becomes a net of its own) |
 
 The cm_loop row uses benches/core_cm_loop.spice, which instantiates no other block and feeds ib_ota and ib_cm from bench sources at what the bias block's flat outputs deliver: 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast (i_thr_ua of the startup bench in the Bias note, section Testbench). The deck is not told its corner, so it picks the current from vdd (`iref_ota`, `iref_cm` at the top of the deck). `signoff sim signoff/core.toml cm_loop --corner tt,slow,fast -j 2` printed:
 
 | Corner | pm_deg | crossover_mhz | pm_no_sc_deg | crossover_no_sc_mhz | loop_gain_10k_db |
 |---|---|---|---|---|---|
-| tt | 69.4 | 35.1 | 67.5 | 33.0 | 54.8 |
-| slow | 87.6 | 15.8 | 88.5 | 10.7 | 46.3 |
-| fast | 68.6 | 38.7 | 64.9 | 38.0 | 54.1 |
+| tt | 69.3 | 36.1 | 67.4 | 33.9 | 54.8 |
+| slow | 87.9 | 16.1 | 88.9 | 10.9 | 46.3 |
+| fast | 68.4 | 39.9 | 64.7 | 39.1 | 54.1 |
 
-The same command on a copy of the project whose core.toml had `layout = ""`, so that the schematic was simulated, printed pm_deg 67.9, 90.7 and 66.3 at crossovers of 54.2, 19.8 and 62.3 MHz. The low crossover at slow is therefore the circuit's at these sizes and currents. The wiring lowers the crossover at every corner, adds 1.5 and 2.3 deg of margin at tt and fast, and takes 3.1 deg at slow.
+The same command with `--schematic` printed pm_deg 68.5, 90.6 and 67.3 at crossovers of 53.9, 21.3 and 61.0 MHz. The low crossover at slow is therefore the circuit's at these sizes and currents. The wiring lowers the crossover at every corner, adds 0.8 and 1.1 deg of margin at tt and fast, and takes 2.7 deg at slow.
 
-The same fault also trips LU.a in drc (12 markers from `signoff run signoff/core.toml --only drc` on a copy with the patch applied), because the pair's P+ diffusion is then more than 20 um from any NWell tie. The whole run took 27.5 s of wall time and 48.7 s of CPU on two cores, and `make gds` 1.4 s of wall time.
+The same fault also trips LU.a in drc (12 markers from `signoff run signoff/core.toml --only drc` on a copy with the patch applied), because the pair's P+ diffusion is then more than 20 um from any NWell tie. The whole run took 27.6 s of wall time and 47.9 s of CPU on two cores, and `make gds` 0.9 s of wall time.
 
 Wiring capacitance of each port, to ground and to every other net, summed from the netlist that `signoff extract signoff/core.toml tia_core_open` writes to build/extracted/tia_core_open.spice with `awk '/^\.subckt/ {for (i = 3; i <= NF; i++) p[$i] = 1} /^Cw/ {t[$2] += $4; t[$3] += $4} END {for (n in p) printf "%s %.1f\n", n, t[n] * 1e15}' build/extracted/tia_core_open.spice`:
 
 | Port | fF | Port | fF | Port | fF |
 |---|---|---|---|---|---|
-| inp | 17.1 | ota_inp | 97.5 | vref | 67.9 |
-| inn | 17.1 | ota_inn | 102.5 | vbn | 117.5 |
-| outp | 61.7 | ota_outp | 50.9 | cmc_sc | 180.2 |
-| outn | 55.0 | ota_outn | 44.5 | ib_ota | 59.2 |
-| phi1 | 9.4 | phi1b | 9.3 | ib_cm | 6.4 |
-| phi2 | 10.6 | phi2b | 10.5 | pd | 101.3 |
-| cmrst | 32.9 | vdda | 267.0 | vssa | 1077.0 |
+| inp | 17.1 | ota_inp | 97.5 | vref | 47.3 |
+| inn | 17.1 | ota_inn | 102.6 | vbn | 94.4 |
+| outp | 38.4 | ota_outp | 50.9 | cmc_sc | 176.7 |
+| outn | 41.5 | ota_outn | 44.5 | ib_ota | 59.3 |
+| phi1 | 9.0 | phi1b | 8.8 | ib_cm | 6.4 |
+| phi2 | 8.4 | phi2b | 8.2 | pd | 102.0 |
+| cmrst | 33.5 | vdda | 262.8 | vssa | 1064.3 |
 
-About 43 fF of ota_inp and 41 fF of ota_inn is the track of the same device's drain next to it (foldn and foldp), and 30 fF of each is to src. cmc_sc carries 109 fF to vssa, because its tracks cross both sink rows next to vssa lines and its trunk climbs the left corridor to the SC bank. The folding nodes carry 157.5 fF (foldp) and 153.9 fF (foldn). The internal sense node of the CT path carries 46.3 fF, most of it the line that joins the two legs' ends across the width.
+About 43 fF of ota_inp and 41 fF of ota_inn is the track of the same device's drain next to it (foldn and foldp), and 30 fF of each is to src. ota_inn also carries 10.8 fF to x1_vcn, whose trunk runs beside it in the left corridor, while ota_inp has no such neighbour on the right. cmc_sc carries 107 fF to vssa, because its tracks cross both sink rows next to vssa lines and its trunk climbs the left corridor to the SC bank, and 22 fF to cmc_ct, whose tracks and trunk run beside it. outp carries 7.3 fF to vref, most of it from the two buses. The folding nodes carry 157.5 fF (foldp) and 153.9 fF (foldn). The internal sense node of the CT path carries 46.3 fF, most of it the line that joins the two legs' ends across the width, and the damping node 35.4 fF beside its 2 pF capacitor.
 
-With `layout = "build/gds/tia_core_open.gds"` added to the tia_core_open cell of signoff/receiver.toml for one trial (not committed), `signoff sim signoff/receiver.toml cm_loop tia_loop cm_settle --corner tt,slow,fast -j 2` simulated the extraction inside the receiver's core benches, with the bias block's references. The figures in parentheses are from the same command without the layout key, on the schematic.
+signoff/receiver.toml simulates the tia_core_open cell from this layout. The core benches inside the receiver, with the bias block's references, printed these figures from `signoff sim signoff/receiver.toml ota_gain --corner tt,fast -j 2` and `signoff sim signoff/receiver.toml cm_loop tia_loop cm_settle --corner tt,slow,fast -j 2`. The figures in parentheses are from the same commands with `--schematic`, and ota_gain was not run at slow.
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
-| cm_loop | pm_deg | 69.2 (67.7) | 87.4 (90.5) | 68.4 (66.1) |
-| cm_loop | crossover_mhz | 35.4 (54.6) | 16.0 (20.0) | 39.0 (62.8) |
-| tia_loop | pm_deg | 59.5 (60.8) | 62.5 (63.5) | 57.1 (58.8) |
-| tia_loop | bw_mhz | 22.2 (24.6) | 20.2 (22.2) | 24.7 (27.5) |
-| cm_settle | cm_error_lit_mv | 0.6 (-3.4) | 8.3 (0.7) | 0.3 (-1.6) |
-| cm_settle | cm_error_dark_mv | 1.6 (-2.5) | 8.7 (1.5) | 1.4 (-0.7) |
+| ota_gain | dc_gain_db | 55.6 (56.1) | | 53.5 (53.9) |
+| cm_loop | pm_deg | 69.1 (68.3) | 87.7 (90.4) | 68.2 (67.1) |
+| cm_loop | crossover_mhz | 36.4 (54.4) | 16.3 (21.5) | 40.2 (61.5) |
+| tia_loop | pm_deg | 60.5 (61.2) | 63.4 (64.0) | 58.2 (59.1) |
+| tia_loop | bw_mhz | 22.3 (24.8) | 20.3 (22.4) | 24.9 (27.8) |
+| cm_settle | cm_error_lit_mv | 2.5 (-2.6) | 9.1 (1.7) | 2.5 (-1.1) |
+| cm_settle | cm_error_dark_mv | 3.4 (-1.7) | 9.6 (2.5) | 3.4 (-0.2) |
 
-The extraction costs 1.0 to 1.7 deg of TIA margin and about 10% of bandwidth at every corner. At slow it leaves the output common mode 8.7 mV off at 400 ns, against 1.5 mV on the schematic.
+The extraction costs the OTA 0.5 dB of DC gain at tt and 0.4 dB at fast, 0.6 to 0.9 deg of TIA margin and about 10% of bandwidth at every corner, and it moves the output common mode at 400 ns by 3.6 to 7.4 mV, to 9.6 mV at slow. ota_gain took 14 CPU-minutes a corner on the extraction and 3 on the schematic.
 
 ### Kit notes
 
@@ -306,4 +330,4 @@ signoff run signoff/core.toml -j 2                 # drc, lvs, pex, cm_loop_pm a
 signoff extract signoff/core.toml tia_core_open    # build/extracted/tia_core_open.spice
 ```
 
-`make core-gds` found no violation with the kit's DRC deck on one thread (99 s) and took 113 s in all. Density rules are left out there and in signoff, because the core is a block rather than a finished tile.
+`make core-gds` found no violation with the kit's DRC deck on one thread (78 s) and took 89 s in all. Density rules are left out there and in signoff, because the core is a block rather than a finished tile.
