@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size rebuild sequencer wake gds core-gds core-png test pytest signoff cpu clean
+.PHONY: all tables size rebuild sequencer wake gds extract core-gds core-png test pytest signoff cpu op clean
 
 all: rebuild sequencer
 
@@ -43,6 +43,14 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 gds:
 	$(PYTHON) layout/draw_core.py --sizes netlist/sizes.spice --out $(GDS)
 
+# The receiver's benches simulate this netlist: signoff's own extraction of the core with the parallel
+# fingers of each device merged, which takes whole-receiver transients from 5.5 to under 3 CPU-minutes.
+REDUCED := build/extracted/tia_core_open_reduced.spice
+
+extract: gds
+	signoff extract signoff/core.toml tia_core_open --to build/extracted --out build/extract_run
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/tia_core_open.spice $(REDUCED)
+
 # For the designer, not CI: the kit's DRC deck (main and maximal rules, one thread), its LVS deck and a
 # Magic extraction of capacitance only, reports under build/core/. Density is left out because the core
 # is a block, not a finished tile. The LVS deck runs in extraction mode because KLayout's SPICE reader
@@ -64,7 +72,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rebuild sequencer gds
+signoff: rebuild sequencer extract
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
