@@ -55,7 +55,8 @@ RUNS = [
     Run("late_0u5", 0.5e-6, LATE_BURST_NS),
 ]
 
-SAVED = ["v(wake)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.env)", "v(xrx.env_ref)", "v(xrx.strobe_a)", "v(xrx.pd_a)", "i(vsupply)"]
+RECEIVER = "xharness.xrx"
+SAVED = ["v(wake)", *(f"v({RECEIVER}.{node})" for node in ("outp", "outn", "env", "env_ref", "strobe_a", "pd_a")), "i(vsupply)"]
 
 
 def deck(run, header, netlist, sequencer, data):
@@ -63,31 +64,17 @@ def deck(run, header, netlist, sequencer, data):
     return f"""* cumulus-wake receiver, {run.name}
 .include {header}
 .include {netlist}
-.include netlist/receiver.spice
+.include benches/receiver_harness.spice
 .include benches/photodiode.spice
-.include benches/clocks.spice
-.include benches/vref.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["{sequencer}"]
 .options method=gear
 
-* SUPPLIES AND BENCH SOURCES
+* SUPPLY AND LIGHT
 vsupply vdda 0 {{vdd}}
-vdigital vddd 0 {{vddd}}
-xclocks phi1 phi1b phi2 phi2b clk vddd 0 bench_clocks
-xref vref 0 vref_source
 xlight inp inn 0 photodiode amp={run.amp:g} t0={start * 1e-9:g}
 
-* CONTROL PINS THROUGH KIT CELLS
-* d_cosim passes no edge for an input that starts low, so the reset pulse starts from high.
-vrst_src rst_src 0 pwl(0 {{vddd}} 0.2n {{vddd}} 0.4n 0 5n 0 5.2n {{vddd}})
-vduty_src duty_src 0 pwl(0 0 {DUTY_NS:g}n 0 {DUTY_NS + 0.2:g}n {{vddd}})
-xrst rst_n rst_src vddd 0 sg13g2_buf_1
-xduty duty duty_src vddd 0 sg13g2_buf_1
-xthr0 thr0 vddd 0 sg13g2_tielo
-xthr1 thr1 vddd 0 sg13g2_tielo
-xthr2 thr2 vddd 0 sg13g2_tiehi
-
-xrx vdda 0 vddd inp inn vref phi1 phi1b phi2 phi2b clk rst_n duty thr0 thr1 thr2 wake receiver
+* RECEIVER ON ITS BENCH
+xharness vdda inp inn wake receiver_harness duty_on={DUTY_NS:g}n
 
 .control
 set num_threads=1
@@ -156,7 +143,7 @@ def measure(columns, run, vddd):
     """Wake time from burst start (ns, or None), and the mean supply current while powered (mA)."""
     times = columns["time"]
     level = THRESHOLD * vddd
-    release = first_fall(times, columns["v(xrx.pd_a)"], level)
+    release = first_fall(times, columns[f"v({RECEIVER}.pd_a)"], level)
     if release is None:
         raise ValueError(f"{run.name}: pd never released")
     woke = first_rise(times, columns["v(wake)"], level, after=release)
@@ -229,13 +216,13 @@ def plot(data, run, path):
     columns = read_data(data)
     time = [t * 1e6 for t in columns["time"]]
     figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 6))
-    axes[0].plot(time, [p - n for p, n in zip(columns["v(xrx.outp)"], columns["v(xrx.outn)"])], linewidth=0.6)
+    axes[0].plot(time, [p - n for p, n in zip(columns[f"v({RECEIVER}.outp)"], columns[f"v({RECEIVER}.outn)"])], linewidth=0.6)
     axes[0].set_ylabel("TIA out (V)")
-    axes[1].plot(time, columns["v(xrx.env)"], label="env")
-    axes[1].plot(time, columns["v(xrx.env_ref)"], label="env_ref")
+    axes[1].plot(time, columns[f"v({RECEIVER}.env)"], label="env")
+    axes[1].plot(time, columns[f"v({RECEIVER}.env_ref)"], label="env_ref")
     axes[1].set_ylabel("envelope (V)")
     axes[1].legend(loc="upper right", fontsize=7)
-    axes[2].plot(time, columns["v(xrx.strobe_a)"], linewidth=0.4)
+    axes[2].plot(time, columns[f"v({RECEIVER}.strobe_a)"], linewidth=0.4)
     axes[2].set_ylabel("strobe (V)")
     axes[3].plot(time, columns["v(wake)"])
     axes[3].set_ylabel("wake (V)")

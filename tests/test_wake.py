@@ -48,7 +48,7 @@ def test_no_wake_gives_none():
 
 def test_pd_never_released_fails():
     columns = wake.read_data(CASES / "wake_short.dat")
-    columns["v(xrx.pd_a)"] = [1.2] * len(columns["time"])
+    columns["v(xharness.xrx.pd_a)"] = [1.2] * len(columns["time"])
     with pytest.raises(ValueError, match="never released"):
         wake.measure(columns, wake.Run("early_2u", 2e-6, 0.0), vddd=1.2)
 

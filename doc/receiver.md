@@ -24,6 +24,8 @@ The benches must provide the model `sequencer_rtl` (`.model sequencer_rtl d_cosi
 
 ## Whole-receiver runs
 
+Both receiver benches place the receiver through one bench part, benches/receiver_harness.spice. It holds the vddd source, the bench clocks, `vref`, the reset and duty pulses through kit buffers, the tie cells for code 4 and the receiver itself (instance `xharness`, so the receiver's nets are probed as `xharness.xrx.NET`). Each deck keeps the vdda source whose current it measures and the photodiode model. The harness parameters `duty_on` and `duty_off` set the duty edges (20 ns and 1 s by default).
+
 benches/wake.py writes four decks a corner from the same netlists and models as signoff and runs them two at a time. `duty` rises at 20 ns, so `pd` falls on the clock edge at 73.5 ns, `settle` at 373.5 ns and the first counted strobe is at 533.5 ns.
 
 | Run | Burst | Start |
