@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size rebuild sequencer wake test pytest signoff cpu clean
+.PHONY: all tables size rebuild sequencer wake test pytest signoff cpu mismatch mismatch-detector mismatch-budget mismatch-core mismatch-plots crossings clean
 
 all: rebuild sequencer
 
@@ -55,6 +55,45 @@ cpu: rebuild sequencer
 	done
 	@/usr/bin/time -f "cm_mismatch %U %S" -o build/cpu_cm_mismatch.txt signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 2 -j 1 >/dev/null
 	@awk '{printf "%-14s %8.1f s a sample\n", $$1, ($$2 + $$3) / 2}' build/cpu_cm_mismatch.txt
+
+# MISMATCH, OUTSIDE CI
+# signoff draws samples 1 to N of its default seed, so every run repeats exactly.
+DETECTOR_SAMPLES ?= 100
+CORE_SAMPLES ?= 200
+BUDGET_SAMPLES ?= 24
+DETECTOR_RUN = signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples $(DETECTOR_SAMPLES) -j $(JOBS) --out build/mismatch/detector
+CORE_RUN = signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples $(CORE_SAMPLES) -j $(JOBS) --out build/mismatch/core
+TIMED = /usr/bin/time -f "%U %S %e"
+
+mismatch: mismatch-detector mismatch-budget mismatch-core mismatch-plots
+
+mismatch-detector:
+	@mkdir -p build/mismatch
+	$(TIMED) -o build/mismatch/cpu_detector.txt $(DETECTOR_RUN) > build/mismatch/detector.txt; status=$$?; cat build/mismatch/detector.txt; exit $$status
+
+mismatch-budget:
+	$(TIMED) -o build/mismatch/cpu_budget.txt $(PYTHON) scripts/mismatch_budget.py --samples $(BUDGET_SAMPLES) --corner slow --jobs $(JOBS) \
+	    --whole build/mismatch/detector --whole-command "$(DETECTOR_RUN)" --out build/mismatch/budget
+
+mismatch-core:
+	@mkdir -p build/mismatch
+	$(TIMED) -o build/mismatch/cpu_core.txt $(CORE_RUN) > build/mismatch/core.txt; status=$$?; cat build/mismatch/core.txt; exit $$status
+
+mismatch-plots:
+	$(PYTHON) scripts/mismatch_plot.py --run build/mismatch/detector --bench detector_mismatch --figure threshold_ua_pp \
+	    --label "detection threshold (uA p-p)" --title "detector_mismatch at slow" --out build/mismatch/mismatch_threshold.png
+	$(PYTHON) scripts/mismatch_plot.py --run build/mismatch/core --bench cm_mismatch --figure cm_error_mv \
+	    --label "output common-mode error (mV)" --title "cm_mismatch at tt" --out build/mismatch/mismatch_cm_error.png
+	cp build/mismatch/mismatch_threshold.png build/mismatch/mismatch_cm_error.png doc/
+	@for step in detector budget core; do \
+	    test -f build/mismatch/cpu_$$step.txt && awk -v step=$$step '{printf "mismatch %-9s %8.0f s CPU, %6.0f s wall\n", step, $$1 + $$2, $$3}' build/mismatch/cpu_$$step.txt; \
+	done; true
+
+# CROSSED CONDITIONS, OUTSIDE CI
+crossings: sequencer
+	@mkdir -p build/crossings
+	$(TIMED) -o build/crossings/cpu.txt $(PYTHON) scripts/crossings.py --jobs $(JOBS) --out build/crossings; status=$$?; \
+	awk '{printf "crossings %8.0f s CPU, %6.0f s wall\n", $$1 + $$2, $$3}' build/crossings/cpu.txt; exit $$status
 
 clean:
 	rm -rf build
