@@ -144,6 +144,9 @@ def table(outputs, rows, commit):
     lines += [f"- {crossing.about}: row {name}, {result.status}: {result.text}" for crossing, name, result in misses]
     netlists = sorted({note for output in outputs.values() for note in output.netlists})
     lines += ["", "Netlists: " + "; ".join(netlists) if netlists else "Netlists: not printed"]
+    lines += ["", "Every figure printed:", ""]
+    lines += [f"- {label}: {summary}" for crossing in CROSSINGS if crossing.name in outputs
+              for label, summary in outputs[crossing.name].runs.items()]
     return "\n".join(lines) + "\n"
 
 

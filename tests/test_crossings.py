@@ -19,6 +19,7 @@ def both_outputs():
     merged = crossings.Output()
     for found in (wake, core):
         merged.rows |= found.rows
+        merged.runs |= found.runs
         merged.netlists += found.netlists
     return merged
 
@@ -77,6 +78,7 @@ def test_table_has_one_line_a_figure_and_lists_every_miss():
     assert "4 rows missed or not measured:" in text
     assert "row cm_loop_pm, missed: 48.2 deg (at least 55)" in text
     assert "Netlists: Schematic of bias, tia_core_open; Schematic of bias, tia_core_open, rectifier, threshold, comparator" in text
+    assert "- cm_loop slow temp=85: pm_deg=48.2, crossover_mhz=70.1" in text
 
 
 def test_crossings_in_table_order_whatever_order_they_finished():

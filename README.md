@@ -51,7 +51,7 @@ The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt`. The TIA 
 - The threshold is 27 mV at the nominal code, not the ideal 32 mV, because the soft maximum of the detector pair and the preamp's compression make a tone's envelope smaller than (2/pi) of its amplitude.
 - Every sequencer output also follows the level of `rst_n`, so the outputs are known while reset is asserted even before the first clock.
 
-Block notes in doc/ give the operating points and the figures behind each size, doc/failures.md the failures met on the way, doc/design_review.rst the review findings and the runs that cover them, and doc/cpu.md the CPU time of each bench.
+Block notes in doc/ give the operating points and the figures behind each size, doc/failures.md the failures met on the way, doc/design_review.rst the review findings and the runs that cover them, doc/mismatch.md the threshold and common-mode spread with a budget by block, doc/crossings.md the runs at crossed conditions, and doc/cpu.md the CPU time of each bench.
 
 ## Set-up
 
@@ -65,6 +65,8 @@ make test                       # the project's tests, then signoff run on every
 `make wake` prints the wake time, whether the receiver woke and the active current, and writes a plot of the TIA output, the envelope, the strobe and `wake` to build/wake_CORNER_AMP.png. `make test` rebuilds the design tables, the sizes and the sequencer first. Only a last line of SIGNOFF PASS from `signoff` signs the design off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Other targets: `make tables` sweeps the sg13_lv devices and the kit inverter and rewrites tables/, and `make size` turns each block's targets in sizing/ into netlist/sizes.spice. Both files are generated and committed, and signoff checks that they equal a fresh build.
+
+Two targets run outside CI, with `JOBS` cores. `make mismatch` runs detector_mismatch at slow and cm_mismatch at tt with more samples than their rows draw, splits the threshold's spread by block and redraws the histograms in doc/. `make crossings` runs the whole receiver and the core benches at crossed supply, temperature and passive corners and writes one table to build/crossings/table.md.
 
 ## Layout of the repository
 
