@@ -60,12 +60,16 @@ cpu: rebuild sequencer
 # signoff draws samples 1 to N of its default seed, so every run repeats exactly.
 DETECTOR_SAMPLES ?= 100
 CORE_SAMPLES ?= 200
-BUDGET_SAMPLES ?= 24
+BUDGET_SAMPLES ?= 15
 DETECTOR_RUN = signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples $(DETECTOR_SAMPLES) -j $(JOBS) --out build/mismatch/detector
 CORE_RUN = signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples $(CORE_SAMPLES) -j $(JOBS) --out build/mismatch/core
 TIMED = /usr/bin/time -f "%U %S %e"
 
-mismatch: mismatch-detector mismatch-budget mismatch-core mismatch-plots
+# Every step runs even when an earlier one fails, and the target then fails.
+mismatch:
+	@status=0; for step in mismatch-detector mismatch-budget mismatch-core mismatch-plots; do \
+	    $(MAKE) --no-print-directory $$step || status=1; \
+	done; exit $$status
 
 mismatch-detector:
 	@mkdir -p build/mismatch

@@ -142,25 +142,32 @@ def run_block(block, folder, corner, count, jobs):
     print(" ".join(command), flush=True)
     with open(folder / "sim.txt", "w") as log:
         subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    values = samples.read_samples(folder / "runs", BENCH, FIGURE)
-    if len(values) != count:
-        raise ValueError(f"{block}: {len(values)} samples read, {count} run")
-    return values, counts, " ".join(command)
+    values, failures = samples.read_samples_and_failures(folder / "runs", BENCH, FIGURE)
+    if len(values) + len(failures) != count:
+        raise ValueError(f"{block}: {len(values) + len(failures)} samples found, {count} run")
+    return values, failures, counts, " ".join(command)
 
 
 def table(results, whole, whole_command):
-    """The budget as Markdown: each block's sigma, their root-sum-square and the whole circuit's."""
-    lines = ["| Block | Devices with mismatch on | Samples | Mean (uA p-p) | Sigma (uA p-p) | Share of the variance |", "|---|---|---|---|---|---|"]
+    """The budget as Markdown: each block's sigma, their root-sum-square and the whole circuit's.
+    results is {block: {summary, devices, command, failures}}, whole is {summary, failures} or None."""
+    lines = ["| Block | Devices with mismatch on | Samples | Failed runs | Mean (uA p-p) | Sigma (uA p-p) | Share of the variance |",
+             "|---|---|---|---|---|---|---|"]
     variance = sum(result["summary"].sigma ** 2 for result in results.values())
     for block, result in results.items():
         summary = result["summary"]
-        lines.append(f"| {block} | {result['devices']} | {summary.count} | {summary.mean:.4f} | {summary.sigma:.4f} | "
-                     f"{100 * summary.sigma ** 2 / variance:.0f}% |")
+        lines.append(f"| {block} | {result['devices']} | {summary.count} | {len(result['failures'])} | {summary.mean:.4f} | "
+                     f"{summary.sigma:.4f} | {100 * summary.sigma ** 2 / variance:.0f}% |")
     rss = samples.root_sum_square([result["summary"].sigma for result in results.values()])
-    lines.append(f"| root-sum-square of the blocks | | | | {rss:.4f} | |")
+    lines.append(f"| root-sum-square of the blocks | | | | | {rss:.4f} | |")
     if whole is not None:
-        lines.append(f"| whole circuit | all | {whole.count} | {whole.mean:.4f} | {whole.sigma:.4f} | |")
-        lines += ["", f"Root-sum-square against the whole circuit: {rss / whole.sigma:.3f}."]
+        summary = whole["summary"]
+        lines.append(f"| whole circuit | all | {summary.count} | {len(whole['failures'])} | {summary.mean:.4f} | {summary.sigma:.4f} | |")
+        lines += ["", f"Root-sum-square against the whole circuit: {rss / summary.sigma:.3f}."]
+    failed = [(block, sample, why) for block, result in (results | {"whole circuit": whole or {"failures": {}}}).items()
+              for sample, why in result["failures"].items()]
+    if failed:
+        lines += ["", "Failed runs, left out of the statistics:", ""] + [f"- {block}, sample {sample}: {why}" for block, sample, why in failed]
     lines += ["", "Commands:", ""] + [f"    {result['command']}" for result in results.values()]
     if whole_command:
         lines.append(f"    {whole_command}")
@@ -184,15 +191,21 @@ def main():
     out = (ROOT / args.out).resolve()
     results = {}
     for block in chosen:
-        values, counts, command = run_block(block, out / block, args.corner, args.samples, args.jobs)
+        values, failures, counts, command = run_block(block, out / block, args.corner, args.samples, args.jobs)
         devices = sum(kept for kept, _ in counts.values())
-        results[block] = {"summary": samples.summarize(values), "devices": devices, "command": command}
+        results[block] = {"summary": samples.summarize(values), "devices": devices, "command": command, "failures": failures}
         summary = results[block]["summary"]
-        print(f"{block}: {devices} devices, {summary.count} samples, mean {summary.mean:.4f}, sigma {summary.sigma:.4f} uA p-p", flush=True)
-    whole = samples.summarize(samples.read_samples(ROOT / args.whole, BENCH, FIGURE)) if args.whole else None
+        print(f"{block}: {devices} devices, {summary.count} samples, {len(failures)} failed, mean {summary.mean:.4f}, "
+              f"sigma {summary.sigma:.4f} uA p-p", flush=True)
+    whole = None
+    if args.whole:
+        values, failures = samples.read_samples_and_failures(ROOT / args.whole, BENCH, FIGURE)
+        whole = {"summary": samples.summarize(values), "failures": failures}
     text = table(results, whole, args.whole_command)
     (out / "budget.md").write_text(text)
     print(text, end="")
+    if any(result["failures"] for result in [*results.values(), whole or {"failures": {}}]):
+        sys.exit("mismatch_budget: some runs failed; the table leaves them out and lists them")
 
 
 if __name__ == "__main__":

@@ -19,8 +19,9 @@ def main():
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
-    values = samples.read_samples(args.run, args.bench, args.figure)
+    values, failures = samples.read_samples_and_failures(args.run, args.bench, args.figure)
     summary = samples.summarize(values)
+    failed = f", {len(failures)} failed run{'s' * (len(failures) > 1)} left out" if failures else ""
 
     import matplotlib
     matplotlib.use("Agg")
@@ -34,11 +35,11 @@ def main():
     axes.set_xlabel(args.label)
     axes.set_ylabel("samples")
     axes.set_title(f"{args.title}\n{summary.count} samples, mean {summary.mean:.4g}, sigma {summary.sigma:.3g}, "
-                   f"3 sigma band dashed", fontsize=8)
+                   f"3 sigma band dashed{failed}", fontsize=8)
     figure.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out, dpi=100)
-    print(f"{args.out}: {summary.count} samples of {args.bench}.{args.figure}")
+    print(f"{args.out}: {summary.count} samples of {args.bench}.{args.figure}{failed}")
 
 
 if __name__ == "__main__":

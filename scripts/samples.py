@@ -46,18 +46,34 @@ def read_value(log, figure):
     return float(found[0])
 
 
-def read_samples(out, bench, figure):
-    """{sample: value} from the run folders that `signoff sim ... --out OUT --samples N` left for one bench."""
-    folders = sorted((Path(out) / "spec" / bench).glob("*_sample_*"))
+def run_folders(out, bench):
+    folders = sorted((Path(out) / "spec" / bench).glob("*_sample_*"), key=lambda folder: sample_number(folder.name))
     if not folders:
         raise ValueError(f"{out}: no sample of bench {bench}")
-    values = {}
     for folder in folders:
         logs = [folder / name for name in ("run.log", "command.log") if (folder / name).exists()]
         if not logs:
             raise ValueError(f"{folder}: no run log")
-        values[sample_number(folder.name)] = read_value(logs[0], figure)
-    return dict(sorted(values.items()))
+        yield sample_number(folder.name), logs[0]
+
+
+def read_samples(out, bench, figure):
+    """{sample: value} from the run folders that `signoff sim ... --out OUT --samples N` left for one bench."""
+    return {sample: read_value(log, figure) for sample, log in run_folders(out, bench)}
+
+
+def read_samples_and_failures(out, bench, figure):
+    """As read_samples, but a run that printed no value and stopped on an ngspice error is returned
+    in a second dict, {sample: the error}, instead of failing the whole read."""
+    values, failures = {}, {}
+    for sample, log in run_folders(out, bench):
+        text = Path(log).read_text(errors="replace")
+        error = re.search(r"(?m)^.*(Timestep too small|simulation\(s\) aborted|^Error\b).*$", text)
+        if error and not re.search(rf"(?m)^{re.escape(figure)}\s*=", text):
+            failures[sample] = error[0].strip()
+        else:
+            values[sample] = read_value(log, figure)
+    return values, failures
 
 
 def summarize(values):

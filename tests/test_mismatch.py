@@ -32,6 +32,20 @@ def test_a_bad_sample_fails(case, message):
         samples.read_samples(CASES / case, "detector_mismatch", "threshold_ua_pp")
 
 
+def test_a_failed_run_is_set_apart_only_when_asked():
+    values, failures = samples.read_samples_and_failures(CASES / "mismatch_failed", "detector_mismatch", "threshold_ua_pp")
+    assert values == {1: 1.2, 3: 0.8}
+    assert list(failures) == [2]
+    assert "Timestep too small" in failures[2]
+    with pytest.raises(ValueError, match="printed 0 times"):
+        samples.read_samples(CASES / "mismatch_failed", "detector_mismatch", "threshold_ua_pp")
+
+
+def test_a_missing_value_without_an_error_still_fails():
+    with pytest.raises(ValueError, match="printed 0 times"):
+        samples.read_samples_and_failures(CASES / "mismatch_missing", "detector_mismatch", "threshold_ua_pp")
+
+
 def test_no_samples_fails():
     with pytest.raises(ValueError, match="no sample"):
         samples.read_samples(CASES / "mismatch_run", "cm_mismatch", "cm_error_mv")
@@ -117,12 +131,14 @@ def test_comment_stays_after_the_switch():
 
 def test_budget_table_adds_in_quadrature():
     results = {
-        "comparator": {"summary": samples.summarize({1: 1.0, 2: 1.06, 3: 0.94}), "devices": 11, "command": "a"},
-        "preamps": {"summary": samples.summarize({1: 1.0, 2: 1.08, 3: 0.92}), "devices": 24, "command": "b"},
+        "comparator": {"summary": samples.summarize({1: 1.0, 2: 1.06, 3: 0.94}), "devices": 11, "command": "a", "failures": {}},
+        "preamps": {"summary": samples.summarize({1: 1.0, 2: 1.08, 3: 0.92}), "devices": 24, "command": "b", "failures": {}},
     }
-    whole = samples.summarize({1: 1.0, 2: 1.1, 3: 0.9})
+    whole = {"summary": samples.summarize({1: 1.0, 2: 1.1, 4: 0.9}), "failures": {3: "Timestep too small"}}
     text = mismatch_budget.table(results, whole, "c")
-    assert "| root-sum-square of the blocks | | | | 0.1000 | |" in text
-    assert "| comparator | 11 | 3 | 1.0000 | 0.0600 | 36% |" in text
-    assert "| preamps | 24 | 3 | 1.0000 | 0.0800 | 64% |" in text
+    assert "| root-sum-square of the blocks | | | | | 0.1000 | |" in text
+    assert "| comparator | 11 | 3 | 0 | 1.0000 | 0.0600 | 36% |" in text
+    assert "| preamps | 24 | 3 | 0 | 1.0000 | 0.0800 | 64% |" in text
+    assert "| whole circuit | all | 3 | 1 | 1.0000 | 0.1000 | |" in text
     assert "Root-sum-square against the whole circuit: 1.000." in text
+    assert "- whole circuit, sample 3: Timestep too small" in text
