@@ -90,14 +90,14 @@ mismatch-plots:
 	    --label "output common-mode error (mV)" --title "cm_mismatch at tt" --out build/mismatch/mismatch_cm_error.png
 	cp build/mismatch/mismatch_threshold.png build/mismatch/mismatch_cm_error.png doc/
 	@for step in detector budget core; do \
-	    test -f build/mismatch/cpu_$$step.txt && awk -v step=$$step '{printf "mismatch %-9s %8.0f s CPU, %6.0f s wall\n", step, $$1 + $$2, $$3}' build/mismatch/cpu_$$step.txt; \
+	    test -f build/mismatch/cpu_$$step.txt && awk -v step=$$step 'NF == 3 && $$1 ~ /^[0-9.]+$$/ {printf "mismatch %-9s %8.0f s CPU, %6.0f s wall\n", step, $$1 + $$2, $$3}' build/mismatch/cpu_$$step.txt; \
 	done; true
 
 # CROSSED CONDITIONS, OUTSIDE CI
 crossings: sequencer
 	@mkdir -p build/crossings
 	$(TIMED) -o build/crossings/cpu.txt $(PYTHON) scripts/crossings.py --jobs $(JOBS) --out build/crossings; status=$$?; \
-	awk '{printf "crossings %8.0f s CPU, %6.0f s wall\n", $$1 + $$2, $$3}' build/crossings/cpu.txt; exit $$status
+	awk 'NF == 3 && $$1 ~ /^[0-9.]+$$/ {printf "crossings %8.0f s CPU, %6.0f s wall\n", $$1 + $$2, $$3}' build/crossings/cpu.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -26,15 +26,17 @@ def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import MaxNLocator
 
-    figure, axes = plt.subplots(figsize=(5, 3))
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
     axes.hist(list(values.values()), bins=max(5, min(30, len(values) // 4)), color="0.6", edgecolor="0.2")
     axes.axvline(summary.mean, color="black", linewidth=1)
     for edge in summary.band:
         axes.axvline(edge, color="black", linewidth=1, linestyle="--")
     axes.set_xlabel(args.label)
     axes.set_ylabel("samples")
-    axes.set_title(f"{args.title}\n{summary.count} samples, mean {summary.mean:.4g}, sigma {summary.sigma:.3g}, "
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+    axes.set_title(f"{args.title}\n{summary.count} samples, mean {summary.mean:.4g}, sigma {summary.sigma:.3g}\n"
                    f"3 sigma band dashed{failed}", fontsize=8)
     figure.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

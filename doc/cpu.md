@@ -26,3 +26,16 @@ One receiver transient takes 100 to 130 s: the runs that start at power-up simul
 ## Whole runs
 
 `bash .ci/run` on a clean clone with an empty HOME took 12 min 12 s on 8 cores, of which `make test` took 728 s, with 92 CPU-minutes of user time in all. The longest single job is a wake corner (about 4.5 minutes with its runs two at a time), so more cores would gain little. On 2 cores we estimate about 50 minutes (the 92 CPU-minutes shared by two cores, plus the serial table build and the Verilator build), inside the 90-minute budget. That estimate was not run.
+
+## Outside CI
+
+These targets are run by hand with `JOBS=3`, and each step is timed with `/usr/bin/time` around the whole command, so the figures include signoff's own start-up. The machine was shared with other work while they ran, so the wall times are long for their CPU.
+
+| Target and step | Runs | CPU (s) | Wall (s) |
+|---|---|---|---|
+| make mismatch, detector step | 100 detector_mismatch samples at slow (98 s a sample) | 9830 | 3320 |
+| make mismatch, budget step | 6 blocks of 15 detector_mismatch samples at slow | 9782 | 3316 |
+| make mismatch, core step | 3 cm_mismatch samples at tt (40 s a sample) | 121 | 45 |
+| make crossings | 7 crossings, each with the four wake transients and cm_settle, ota_gain, cm_loop and tia_loop | 6608 | 2284 |
+
+The core step with its 200 samples will take about 8000 s of CPU at 40 s a sample, so `make mismatch` as a whole takes about 27600 s (7.7 CPU-hours), or about 2.6 hours on three cores.

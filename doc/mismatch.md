@@ -1,0 +1,87 @@
+# Mismatch
+
+Two figures of the receiver depend mostly on device matching. The detection threshold is set by comparing the signal chain of the rectifier with its replica, so any offset between the two chains, in the threshold string or in the comparator moves it. The output common mode of the TIA core is held by the hybrid CMFB, whose offset appears directly as a common-mode error. Both have rows with a few samples (detector_mismatch at every corner with 10, cm_mismatch at tt with 30). Here we draw more samples, at slow for the threshold, where its 10-sample band reaches lowest, and split the threshold's spread by block.
+
+Every run uses the kit's mismatch models and signoff's fixed seeds (samples 1 to N of the default draw), so each figure below repeats exactly. All figures come from the schematic with estimated wire loads.
+
+## Detection threshold at slow
+
+| Samples run | Runs failed | Mean | Sigma | 3 sigma band | Lowest sample | Highest sample |
+|---|---|---|---|---|---|---|
+| 100 | 1 | 1.012 | 0.177 | 0.482 to 1.543 | 0.590 (sample 30) | 1.420 (sample 98) |
+
+Threshold in uA p-p. Command (the first step of `make mismatch JOBS=3`):
+
+```
+signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 100 -j 3 --out build/mismatch/detector
+```
+
+![Detection threshold over 99 samples at slow](mismatch_threshold.png)
+
+The distribution has no visible skew (skewness -0.02), and the lowest sample lies 2.4 sigma below the mean. The first 10 samples give the 3 sigma band of the row, 0.62 to 1.50 uA p-p. With 99 samples the lower edge of the band is 0.482 uA p-p, below the project row's 0.5 uA p-p. The row is met with its 10 samples, but not with 100.
+
+The same runs give `vt_mv`, the threshold string's voltage before the burst: 26.22 mV mean with a sigma of 1.98 mV (7.6%).
+
+### The failed sample
+
+Sample 32 did not finish. Its transient stopped at 1.855 us, during a strobe about 20 ns before the first detection, with "doAnalyses: TRAN: Timestep too small; time = 1.85522e-06, timestep = 6.25e-22: trouble with node "pd"". It printed no threshold, so signoff reports the 100-sample row as not measured, and the statistics above leave that sample out. The deck of that sample was run again with the largest transient step held to 0.1 ns (`tran 0.5n 4.6u 0 0.1n`, 171 s of CPU). It then finished and gave 1.060 uA p-p, an ordinary value, so the stop is a time-step failure of the bench and not a fault of the circuit. The bench itself is unchanged. An earlier stop of this kind is recorded under Testbenches in the design failures note, and `reltol=1e-4` removed it then.
+
+## Budget by block
+
+scripts/mismatch_budget.py writes build copies of the receiver's cells, of the detector_mismatch deck and of the kit's standard cells, with `mm_ok=0` on every device that has a mismatch draw except those of one block, and a configuration (build/mismatch/budget/BLOCK/budget_BLOCK.toml) that points signoff at them. It then runs that block's samples through `signoff sim`. The blocks are:
+
+| Block | Devices with mismatch on |
+|---|---|
+| comparator | every device of the comparator (11) |
+| preamps | both preamps of the rectifier: input pairs, tails and rppd loads (24) |
+| detector_pairs | both maximum detectors with their tails, the averaging filters and their bypass switches (22) |
+| threshold_string | every device of the threshold block, and the rectifier's 100 kohm ties from `vthp` and `vthn` (36) |
+| bias | every device of the bias block, and the rectifier's own mirrors and `vb` network (57) |
+| rest | the rectifier's coupling, mean-node and settle devices, its power-down switches, the bench's two stand-in diodes, and every kit cell (30, kit cells not counted) |
+
+Every device of the bench falls into exactly one block, so with independent blocks the variances add up to the whole circuit's.
+
+| Block | Samples | Mean | Sigma | Share of the summed variance |
+|---|---|---|---|---|
+| comparator | 15 | 1.016 | 0.056 | 8% |
+| preamps | 15 | 0.985 | 0.165 | 66% |
+| detector_pairs | 15 | 1.060 | 0.065 | 10% |
+| threshold_string | 15 | 1.023 | 0.029 | 2% |
+| bias | 15 | 1.026 | 0.076 | 14% |
+| rest | 15 | 1.034 | 0.005 | 0% |
+| root-sum-square of the blocks | | | 0.203 | |
+| whole circuit | 99 | 1.012 | 0.177 | |
+
+Threshold in uA p-p, at slow. Command (`make mismatch-budget JOBS=3`, after the whole-circuit run above):
+
+```
+python3 scripts/mismatch_budget.py --samples 15 --corner slow --jobs 3 --whole build/mismatch/detector --out build/mismatch/budget
+```
+
+which ran, for each block,
+
+```
+signoff sim build/mismatch/budget/BLOCK/budget_BLOCK.toml detector_mismatch --corner slow --samples 15 -j 3 --out build/mismatch/budget/BLOCK/runs
+```
+
+The root-sum-square of the blocks is 1.15 times the whole circuit's sigma. With 15 samples a block's sigma is known only to about -27% and +58% (95% interval), and the preamps' share alone covers the difference, so the budget agrees with the whole circuit within its sampling error. The block means differ by up to 0.075 uA p-p. With 15 samples the standard error of a mean is 0.01 to 0.04 uA p-p, and the kit's resistor models move every resistor whose draw is switched off by one standard deviation (see below), so the means are not compared.
+
+The preamps set two thirds of the variance. An offset at either preamp's input reaches `env - env_ref` through the same gain as the tone and V_T, and V_T is only 27 mV. The bias block comes next, through the flat current `ib_thr` that sets I_thr and so V_T, which matches the 7.6% spread of `vt_mv`. The comparator gives 8%. For the 3 sigma band to stay above 0.5 uA p-p at slow with the other blocks as they are, the preamps' sigma would have to fall to between 0.12 and 0.16 uA p-p (the range comes from taking the other blocks from the budget or from the whole circuit). That estimate was not simulated.
+
+### Kit resistors under mismatch
+
+In the kit's resistors_mod_mismatch.lib the rppd, rhigh and rsil subcircuits draw the number of standard deviations as `nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'` (and the same for `nsmm_w` and `nsmm_l`), with the mismatch switch `sw_mman=1`. The draw has a mean of 1, not 0, and with `mm_ok=0` it is exactly 1. A two-resistor deck at tt with the section res_typ_mismatch (rppd, W 0.5 um, L 10 um, 1 V across both) gave the same current for seeds 7 and 123 with `mm_ok=0`, 0.19% below the value with res_typ. Every resistor in a mismatch run therefore sits one standard deviation off its nominal value in the same direction, and only the spread about that is random. This shifts means slightly and leaves the sigmas above as they are.
+
+## Output common-mode error at tt
+
+The 200-sample run of cm_mismatch waits for the core's final sizes and layout. A smoke run of three samples on the current schematic (`make mismatch-core JOBS=3 CORE_SAMPLES=3`, which runs the command below with `--samples 3`) gave -1.84, -0.68 and 0.19 mV, and signoff's 3 sigma band of those three is -3.84 to 2.28 mV against the row's -15 to 15 mV. Three samples show that the run and the histogram work, and say little about the spread.
+
+```
+signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 200 -j 3 --out build/mismatch/core
+```
+
+![Output common-mode error, smoke run of three samples at tt](mismatch_cm_error.png)
+
+## Running it again
+
+`make mismatch JOBS=3` runs the whole-circuit threshold run, the budget, the core run and the histograms in that order. Each step runs even when an earlier one fails, and the target then fails. A run that stops on an ngspice error is named in the budget table and in the histogram's title and left out of the statistics. `DETECTOR_SAMPLES`, `BUDGET_SAMPLES` and `CORE_SAMPLES` set the sample counts (100, 15 and 200). scripts/mismatch_plot.py draws both histograms, and `make mismatch-plots` copies them to doc/.
