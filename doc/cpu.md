@@ -37,5 +37,6 @@ These targets are run by hand with `JOBS=3`, and each step is timed with `/usr/b
 | make mismatch, budget step | 6 blocks of 15 detector_mismatch samples at slow | 9782 | 3316 |
 | make mismatch, core step | 3 cm_mismatch samples at tt (40 s a sample) | 121 | 45 |
 | make crossings | 7 crossings, each with the four wake transients and cm_settle, ota_gain, cm_loop and tia_loop | 6608 | 2284 |
+| make wake AMP=2u CORNER=tt | one receiver transient, for the plot | 134 | 133 |
 
 The core step with its 200 samples will take about 8000 s of CPU at 40 s a sample, so `make mismatch` as a whole takes about 27600 s (7.7 CPU-hours), or about 2.6 hours on three cores.

@@ -36,6 +36,23 @@ Every row is met at every crossing, so there is no miss to explain. Every figure
 
 The specification states the active current at tt only, so the row is judged at tt and the other columns are given for information. All of them are below 0.46 mA anyway.
 
+## Against the locked corners
+
+The core benches were also run at the three locked corners on the same commit, for comparison (664 s of CPU):
+
+```
+signoff sim signoff/receiver.toml cm_settle ota_gain cm_loop tia_loop --corner tt,slow,fast -j 2 --out build/crossings/nominal
+```
+
+| Figure | tt | slow | fast | Worst crossing |
+|---|---|---|---|---|
+| cm_settle.cm_error_mv | -14.01 | -12.95 | -12.93 | -14.12 (tt, 1.32 V) |
+| cm_loop.pm_deg | 68.9 | 87.1 | 65.2 | 65.1 (tt, 1.32 V) |
+| ota_gain.dc_gain_db | 55.44 | 56.85 | 51.21 | 52.27 (ff, 1.08 V, 85 C) |
+| tia_loop.pm_deg | 59.1 | 58.8 | 59.5 | 57.4 (tt, passives bcs) |
+
+The locked fast corner stays the worst case for the OTA gain, and on the common-mode error and the common-mode margin the worst crossing lies within 0.12 mV and 0.12 deg of the worst locked corner. The differential margin is the one figure that a crossing lowers below every locked corner, by 1.4 deg, still 7.4 deg inside its row. The wake bench was not run at the locked corners on this commit.
+
 ## Margins
 
 - The OTA gain is the closest figure, 52.3 dB at ff, 1.08 V, 85 C and 52.5 dB at ss, 1.08 V, 85 C. Temperature moves it most: it reads 57.4 dB at ff, -40 C and 55.2 to 55.6 dB at 27 C. At ss, 1.08 V, 85 C the tail keeps 241 mV of Vds against a Vdsat of 171 mV with no photocurrent (`ota_gain.tail_vds_0u_mv` and `tail_vdsat_0u_mv`), the least headroom of all crossings.
