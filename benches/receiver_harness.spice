@@ -1,5 +1,5 @@
 * receiver on its bench: vddd, clocks, vref, reset, duty and threshold code 4 through kit cells
-* The deck keeps vdda, the supply it measures, and the photodiode. duty rises at duty_on and falls at duty_off.
+* The deck keeps the vdda source whose current it measures, and the photodiode.
 .include netlist/receiver.spice
 .include benches/clocks.spice
 .include benches/vref.spice

@@ -71,7 +71,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - No row holds the detection threshold under mismatch, and comparator, preamp and pair offsets together can lower it to about 0.42 uA p-p at 3 sigma.
      - high
      - A project row on the threshold under mismatch of both rectifier chains, the string and the comparator, 3 sigma inside 0.5 to 2 uA p-p at every corner.
-     - detector_mismatch (the receiver's own bias, threshold string, rectifier and comparator, 10 mismatch samples a corner): 3 sigma band 0.70 to 1.51, 0.62 to 1.50 and 0.77 to 1.61 uA p-p at tt, slow and fast, against the project row of 0.5 to 2 uA p-p. The comparator, preamp and string offsets are not yet budgeted separately.
+     - detector_mismatch (the receiver's own bias, threshold string, rectifier and comparator, 10 mismatch samples a corner): 3 sigma band 0.70 to 1.51, 0.62 to 1.50 and 0.77 to 1.61 uA p-p at tt, slow and fast, against the project row of 0.5 to 2 uA p-p. With 100 samples at slow (99 finished) the 3 sigma band is 0.48 to 1.54 uA p-p, below the row at its lower edge, and the preamps set two thirds of the variance (mismatch note).
    * - C4
      - ``threshold_error_pct`` has a maximum and no minimum, so a model 40% below the transistors passes.
      - medium

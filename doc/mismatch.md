@@ -70,7 +70,7 @@ The preamps set two thirds of the variance. An offset at either preamp's input r
 
 ### Kit resistors under mismatch
 
-In the kit's resistors_mod_mismatch.lib the rppd, rhigh and rsil subcircuits draw the number of standard deviations as `nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'` (and the same for `nsmm_w` and `nsmm_l`), with the mismatch switch `sw_mman=1`. The draw has a mean of 1, not 0, and with `mm_ok=0` it is exactly 1. A two-resistor deck at tt with the section res_typ_mismatch (rppd, W 0.5 um, L 10 um, 1 V across both) gave the same current for seeds 7 and 123 with `mm_ok=0`, 0.19% below the value with res_typ. Every resistor in a mismatch run therefore sits one standard deviation off its nominal value in the same direction, and only the spread about that is random. This shifts means slightly and leaves the sigmas above as they are.
+In the kit's resistors_mod_mismatch.lib the rppd, rhigh and rsil subcircuits draw the number of standard deviations as `nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'` (and the same for `nsmm_w` and `nsmm_l`), with the mismatch switch `sw_mman=1`. The draw has a mean of 1, not 0, and with `mm_ok=0` it is exactly 1. A two-resistor deck at tt with the section res_typ_mismatch (rppd, W 0.5 um, L 10 um, 1 V across both) gave the same current for seeds 7 and 123 with `mm_ok=0`, 0.19% below the value with res_typ. Every resistor in a mismatch run therefore sits, on average, one standard deviation of its own mismatch off its nominal value, all in the same direction, and only the spread about that is random. This shifts means slightly and leaves the sigmas above as they are.
 
 ## Output common-mode error at tt
 
