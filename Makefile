@@ -76,6 +76,7 @@ mismatch-detector:
 	$(TIMED) -o build/mismatch/cpu_detector.txt $(DETECTOR_RUN) > build/mismatch/detector.txt; status=$$?; cat build/mismatch/detector.txt; exit $$status
 
 mismatch-budget:
+	@mkdir -p build/mismatch
 	$(TIMED) -o build/mismatch/cpu_budget.txt $(PYTHON) scripts/mismatch_budget.py --samples $(BUDGET_SAMPLES) --corner slow --jobs $(JOBS) \
 	    --whole build/mismatch/detector --whole-command "$(DETECTOR_RUN)" --out build/mismatch/budget
 
