@@ -72,9 +72,17 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff's table calls the receiver's core rows schematic although their runs simulate the extracted
+# core (pending row tool-extraction-label), so the recipe checks each core bench's netlist itself.
+CORE_BENCHES := cm_settle cm_loop cm_mismatch ota_gain tia_loop noise wake powerdown
+
 signoff: rebuild sequencer extract
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+	@for bench in $(CORE_BENCHES); do for netlist in build/signoff/receiver/spec/$$bench/*/cells.spice; do \
+	    grep -q '^\* tia_core_open, extracted by the project' $$netlist || \
+	        { echo "make signoff: $$netlist does not hold the extracted core"; exit 1; }; \
+	done; done; echo "make signoff: every run of $(CORE_BENCHES) simulated the extracted core"
 
 # CPU TIME OF EACH BENCH AT TYPICAL
 BENCHES ?= wake powerdown cm_settle cm_loop ota_gain tia_loop noise startup threshold detector rectifier_cm mean_step

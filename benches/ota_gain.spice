@@ -6,7 +6,7 @@
 .include netlist/tia_core.spice
 .include benches/bias_feed.spice
 .options method=gear reltol=1e-4
-.param imean=1u vstep=2m probe=0
+.param ilow=1u ihigh=1u vstep=2m probe=0
 * The tail's Vdsat is a device figure, which an extracted core no longer carries under its
 * schematic name. Run with --schematic --at probe=1 to print it.
 .csparam probe={probe}
@@ -33,7 +33,8 @@ xfeed2 vdda 0 pd ib_ota2 ib_cm2 bias_feed
 * at the gates is the DC loop gain itself, Rf ending on the photodiode's current source.
 * Taking the difference of two runs removes the slow common-mode drift from the reading.
 xpd inp inn 0 photodiode amp=0
-imean inp 0 {imean}
+* The mean photocurrent steps from ilow to ihigh at 250 ns, for the headroom run.
+imean inp 0 pwl(0 {ilow} 250n {ilow} 251n {ihigh})
 vzp ota_inp inp {vstep/2}
 vzn ota_inn inn {-vstep/2}
 vop outp ota_outp 0
@@ -54,35 +55,56 @@ set num_threads=1
 save v(inp) v(inn) v(ota_inp) v(ota_inn) v(outp2) v(outn2) v(inp2) v(inn2)
 let failed = 0
 
-* TAIL HEADROOM AT 0, 1 AND 2 UA
-foreach level 0 1u 2u
-  alterparam imean = $level
-  reset
-  save v(vdda) v(xdut.x1.src)
-  if probe > 0
-    save @n.xdut.x1.xm5.nsg13_lv_pmos[vdss]
-  end
-  tran 0.1n 400n
-  let tvds = (v(vdda) - v(xdut.x1.src)) * 1000
-  meas tran vds avg tvds from=300n to=400n
-  if length(vds) = 0
-    let failed = 1
-  end
-  set vds_$level = "$&vds"
-  if probe > 0
-    let tvdss = abs(@n.xdut.x1.xm5.nsg13_lv_pmos[vdss]) * 1000
-    meas tran vdss avg tvdss from=300n to=400n
-    set vdss_$level = "$&vdss"
-  end
+* TAIL HEADROOM AT 0 AND 2 UA, ONE RUN
+* 1 uA comes from the loop-gain runs below.
+alterparam ilow = 0
+alterparam ihigh = 2u
+reset
+save v(vdda) v(xdut.x1.src)
+if probe > 0
+  save @n.xdut.x1.xm5.nsg13_lv_pmos[vdss]
+end
+tran 0.1n 500n
+let tvds = (v(vdda) - v(xdut.x1.src)) * 1000
+meas tran vds0 avg tvds from=150n to=250n
+meas tran vds2 avg tvds from=400n to=500n
+if length(vds0) = 0 | length(vds2) = 0
+  let failed = 1
+end
+set vds_0 = "$&vds0"
+set vds_2u = "$&vds2"
+if probe > 0
+  let tvdss = abs(@n.xdut.x1.xm5.nsg13_lv_pmos[vdss]) * 1000
+  meas tran vdss0 avg tvdss from=150n to=250n
+  meas tran vdss2 avg tvdss from=400n to=500n
+  set vdss_0 = "$&vdss0"
+  set vdss_2u = "$&vdss2"
 end
 
 * LOOP GAIN AT 1 UA, WINDOW OF TEN CLOCK PERIODS
-alterparam imean = 1u
+alterparam ilow = 1u
+alterparam ihigh = 1u
 foreach sign 1 -1
   alterparam vstep = {$sign * 2m}
   reset
-  save v(inp) v(inn) v(ota_inp) v(ota_inn) v(outp2) v(outn2) v(inp2) v(inn2)
+  save v(inp) v(inn) v(ota_inp) v(ota_inn) v(outp2) v(outn2) v(inp2) v(inn2) v(vdda) v(xdut.x1.src)
+  if probe > 0
+    save @n.xdut.x1.xm5.nsg13_lv_pmos[vdss]
+  end
   tran 0.1n 600n
+  if $sign = 1
+    let tvds = (v(vdda) - v(xdut.x1.src)) * 1000
+    meas tran vds1 avg tvds from=400n to=600n
+    if length(vds1) = 0
+      let failed = 1
+    end
+    set vds_1u = "$&vds1"
+    if probe > 0
+      let tvdss = abs(@n.xdut.x1.xm5.nsg13_lv_pmos[vdss]) * 1000
+      meas tran vdss1 avg tvdss from=400n to=600n
+      set vdss_1u = "$&vdss1"
+    end
+  end
   let va = v(inp) - v(inn)
   let vg = v(ota_inp) - v(ota_inn)
   let vod2 = v(outp2) - v(outn2)
