@@ -1,8 +1,8 @@
 # TIA core
 
-The core is a resistive-feedback TIA on a fully differential folded-cascode OTA with a PMOS input pair and hybrid common-mode feedback. Rf is 100 kohm of rppd on each side (inp to outn, inn to outp) with Cf = 60 fF of cap_cmim across it. The NMOS sinks of the folded cascode are split 9:1. The switched-capacitor path (cmfb_sc) drives the 90% sinks through cmc_sc and holds the output common mode to the 0.45 V reference. The continuous-time path (cmfb_ct) senses the outputs through two rhigh legs and drives the 10% sinks through cmc_ct with a 200 uS gm cell, with the 10 kohm damping resistor in series with 2 pF from cmc_ct to vssa. The technique follows "Overview of fully differential op-amp circuit design", sections 2.1 (PMOS-input folded cascode) and 2.2 (dual-mode switched-capacitor and continuous-time CMFB), carried to 1.2 V. That section starts from a 70/30 weighting. We moved to 90/10 for the reason given under the common-mode loop.
+The core is a resistive-feedback TIA on a fully differential folded-cascode OTA with a PMOS input pair and hybrid common-mode feedback. Rf is 100 kohm of rppd on each side (inp to outn, inn to outp) with Cf = 66 fF of cap_cmim across it. The NMOS sinks of the folded cascode are split 75/10 uA. The switched-capacitor path (cmfb_sc) drives the larger sinks through cmc_sc and holds the output common mode to the 0.45 V reference. The continuous-time path (cmfb_ct) senses the outputs through two 4.4 Mohm rhigh legs and drives the smaller sinks through cmc_ct with a 200 uS gm cell, with the 10 kohm damping resistor in series with 2 pF from cmc_ct to vssa. The technique follows "Overview of fully differential op-amp circuit design", sections 2.1 (PMOS-input folded cascode) and 2.2 (dual-mode switched-capacitor and continuous-time CMFB), carried to 1.2 V. That section starts from a 70/30 weighting. We moved to a smaller CT share for the reason given under the common-mode loop.
 
-The core benches take their references from the bias block (ib_ota and ib_cm, PTAT, 5.27 uA at tt, 3.21 uA at slow and 7.81 uA at fast). With these currents the core meets every row at tt, slow and fast: cm_settle, cm_loop, ota_gain, tia_loop, noise, and cm_mismatch at tt. The OTA gain at fast meets its row by only 0.5 dB and stays below the 56 dB budget (see Open issues).
+The OTA and the CT cell take their references from the bias block's flat outputs (ib_ota and ib_cm, PTAT plus CTAT, 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast). The core is drawn (section Layout), and every receiver bench that uses it simulates the extraction. With these currents the extracted core meets every row at tt, slow and fast: cm_settle, cm_loop, ota_gain, tia_loop, noise, and cm_mismatch at tt, with the margins that we aimed for before drawing (OTA gain at least 53 dB, common-mode margin at least 60 deg, TIA margin at least 55 deg, output common-mode error within 15 mV).
 
 ## Blocks and ports
 
@@ -20,51 +20,41 @@ In power down every PMOS gate line goes to vdda and every NMOS gate line to vssa
 
 ## Operating point
 
-Operating point at tt with the outputs settled, from `.op` of the closed core with the SC path in hold at its settled level. The table was taken with bench 5 uA references and the gm/ID 16 cascodes. Only the folding nodes and the cascode lines were taken again after the cascode change. The currents did not change because only widths changed, and the vdda current has not been measured again with the bias block's references.
+From `make op` (bench op_core: the closed core with its loads and the bias block's references, cmc_sc held at its settled level as in the loop benches, `.op` on the schematic). Dark is no photocurrent. Lit is 1 uA of mean photocurrent, which moves outp down and outn up by about 50 mV.
 
-| Quantity | tt |
-|---|---|
-| Tail (xm5) | 130 uA |
-| Input pair, each | 65 uA, gm 1.56 mS (sizing target) |
-| Top sources (xm20, xm30), each | 20 uA |
-| SC and CT sinks, each side | 76.5 and 8.5 uA nominal |
-| Tail drain (src) | 0.835 V |
-| Folding nodes | 0.244 V (0.226 V with the bias block's 5.27 uA and the gm/ID 20 cascodes) |
-| vbn, cmc_sc, cmc_ct | 0.356, 0.355, 0.359 V |
-| vcn, vcp | 0.580, 0.518 V (0.501, 0.508 V with the bias block and the gm/ID 20 cascodes) |
-| Output common mode | 0.4494 V |
-| vdda current, ota + cmfb_ct (references included) | 226.7 uA |
-
-The held level and cmc_ct at the cm_loop operating point show how far each path sits from its balance at every corner:
-
-| Corner | cmc_sc | cmc_sc - vbn | cmc_ct |
+| Quantity | tt | slow | fast |
 |---|---|---|---|
-| tt | 0.355 V | -0.23 mV | 0.354 V |
-| slow | 0.414 V | -0.90 mV | 0.388 V |
-| fast | 0.299 V | -0.62 mV | 0.293 V |
+| Tail (xm5) current | 130.4 uA | 105.7 uA | 160.9 uA |
+| Input pair, each, and its gm | 65.2 uA, 1.58 mS | 52.9 uA, 1.67 mS | 80.5 uA, 1.60 mS |
+| Top source (xm20) | 19.1 uA | 16.1 uA | 23.3 uA |
+| SC sink (xm23), CT sink (xm24) | 80.4, 3.9 uA | 68.5, 0.4 uA | 96.6, 7.2 uA |
+| Replica (xm12) | 10.7 uA | 9.2 uA | 12.8 uA |
+| Tail drain (src), dark | 0.812 V | 0.890 V | 0.729 V |
+| Tail Vds against Vdsat, dark | 388 / 149 mV | 190 / 120 mV | 591 / 176 mV |
+| Top source Vds against Vdsat | 213 / 149 mV | 172 / 120 mV | 253 / 176 mV |
+| Folding nodes, dark | 0.207 V | 0.181 V | 0.239 V |
+| SC sink Vds against Vdsat | 207 / 172 mV | 181 / 135 mV | 239 / 211 mV |
+| NMOS cascode Vds against Vdsat, dark | 243 / 124 mV | 268 / 97 mV | 210 / 150 mV |
+| NMOS cascode on the low output, lit | 195 / 125 mV | 216 / 98 mV | 167 / 151 mV |
+| vcn, vcp | 0.495, 0.516 V | 0.542, 0.380 V | 0.465, 0.657 V |
+| vbn, cmc_sc, cmc_ct | 0.343, 0.344, 0.326 V | 0.390, 0.389, 0.326 V | 0.308, 0.308, 0.293 V |
+| Output common mode, dark | 0.4502 V | 0.4493 V | 0.4496 V |
+| vdda current of the core (references included) | 231 uA | 190 uA | 284 uA |
 
-Tail headroom against mean photocurrent (design-review finding R2), from the ota_gain testbench:
-
-| Corner | Vds / Vdsat at 0 uA | 1 uA | 2 uA |
-|---|---|---|---|
-| tt | 365 / 149 mV | 414 / 149 mV | 464 / 149 mV |
-| slow | 164 / 123 mV | 216 / 123 mV | 267 / 123 mV |
-| fast | 576 / 169 mV | 621 / 169 mV | 666 / 169 mV |
-
-The dark case is the tightest because the photocurrent is drawn out of inp and lowers the input common mode. At slow the tail keeps 41 mV above Vdsat (49 mV in the first cut, before 10 uA moved into the tail).
+The lit NMOS cascode on the low output is the tightest point of the OTA: 16 mV above its Vdsat at fast. The tail's Vds at slow is 190 mV dark and 245 mV lit (ota_gain's tail_vds figures, which the bench takes from node voltages so that it runs on the extraction too). The replica cascode (xm17) sits in triode at fast (87 mV against 157 mV), where it still sets the replica's drain near the folding-node level.
 
 ## Sizing
 
-- Input pair: gm/ID 24 at 65 uA, L 0.5 um, 20 fingers, bulk on the common source.
-- Tail and top sources: gm/ID 14, L 0.5 um, mirrored 26:1 and 4:1 from the ib diode. The top sources were cut from 25 to 20 uA and the tail raised from 120 to 130 uA, so the sinks carry the same 85 uA while the input pair gets 8% more gm.
-- SC sinks: gm/ID 12, L 2 um, 76.5 uA per side. L 2 um lowers the sink conductance at the folding node by about a fifth.
-- CT sinks: gm/ID 12, L 1 um, 8.5 uA per side. They stay at L 1 um because the cmc_ct node then carries little gate capacitance against the 10 kohm damping resistor.
-- vbn replica: 10 uA at the SC sink density (L 2 um) under a cascode at the main cascode density (xm17), so the replica drain sits at the folding-node level. Without the cascode the replica runs at Vds = Vgs (0.45 V at slow) while the sinks see 0.24 V, and the sinks then carry about 10% less than the replica predicts.
-- NMOS cascode and replica cascode: gm/ID 20, L 1 um, 20 and 10 uA. At 7.81 uA and 85 C the cascode keeps 172 mV of Vds against a Vdsat of 157 mV.
-- Cascode gate lines: the NMOS diode xm14 at gm/ID 8 puts the folding nodes at 0.226 V (tt), 0.182 V (slow) and 0.277 V (fast) with the bias block's currents. The PMOS diode xm16 stays at gm/ID 6.
-- cmfb_ct: 2.2 Mohm rhigh legs (1.4 Mohm at fast, 85 C), 200 fF shunt capacitor across each leg, gm cell xm1/xm2 at gm/ID 16 and 12.5 uA (0.2 mS), L 0.25 um, NMOS mirror load at the CT sink density (L 1 um). The damping network is 10 kohm in series with 2 pF, and the 1 pF kick capacitor from pdb adds to it, so the zero lies near 5 MHz.
+- Input pair: gm/ID 24 at 65 uA, L 0.5 um, 40 fingers of 9.66 um, bulk on the common source. The layout draws it as a quad of ten-finger units, so the schematic has the same finger width.
+- Tail and top sources: gm/ID 14, L 0.5 um, mirrored 26:1 and 4:1 from the ib diode (130 and 20 uA at 5 uA).
+- SC sinks: gm/ID 12, L 4 um, 75 uA per side in 15 fingers of 5.67 um. L 4 um gives the folding node about half the conductance of L 2 um, which is most of the OTA gain that we gained at fast.
+- vbn replica: 10 uA at the SC sink density, L 4 um in two fingers of exactly the sinks' finger width, under a cascode at the main cascode density (xm17). At L 4 um the narrow-width effect alone changed the current density by 8% between 8.7 um and 11.3 um fingers, so the replica must repeat the sinks' finger (see Common-mode loop).
+- CT sinks: gm/ID 12, L 1 um, 10 uA per side in two fingers of 1.5 um. They stay at L 1 um because the cmc_ct node carries little gate capacitance against the 10 kohm damping resistor.
+- NMOS cascodes: gm/ID 20, L 1 um, 20 uA, four fingers of 7.21 um. PMOS cascodes: gm/ID 16, L 0.5 um, four fingers of 6.72 um.
+- Cascode gate lines: the NMOS diode xm14 at gm/ID 8 and the PMOS diode xm16 at gm/ID 6.
+- cmfb_ct: 4.4 Mohm rhigh legs in eight segments each (2.9 Mohm at fast, 85 C), 200 fF shunt capacitor across each leg, gm cell xm1/xm2 at gm/ID 16 and 12.5 uA (0.2 mS), L 0.25 um, NMOS mirror load at the CT sink density. The damping network is 10 kohm in series with 2 pF, and the 1 pF kick capacitor from pdb adds to it, so the zero lies near 5 MHz.
 - cmfb_sc: Cs = 5 fF and Ch = 25 fF, transmission gates of 0.3/0.13 um NMOS with 0.6/0.13 um PMOS.
-- Cf = 60 fF.
+- Cf = 66 fF, which keeps the TIA margin above 55 deg after extraction (60 fF gave 56.4 deg at fast on the schematic).
 
 ## Start-up and reset
 
@@ -95,75 +85,64 @@ tia_loop and noise hold cmc_sc the same way.
 
 | Path | DC gain | Gain at the crossover |
 |---|---|---|
-| CT, out CM to cmc_ct | gm times the gm cell output resistance, about 10 | gm times 10 kohm = 2, into 2 x 0.10 mS of CT sinks |
-| SC, out CM to cmc_sc | 1 with clocks running (Ch refreshed to vref - vbn) | Ch divider against the SC sink gates, into 2 x 0.92 mS |
+| CT, out CM to cmc_ct | gm times the gm cell output resistance, about 10 | gm times 10 kohm = 2, into the CT sinks |
+| SC, out CM to cmc_sc | 1 with clocks running (Ch refreshed to vref - vbn) | Ch divider against the SC sink gates (about 5 pF at L 4 um), so little |
 
-In the first cut the CT path above the zero gave 2 x 0.31 mS per output, the zero sat near 21 MHz (the 250 fF kick capacitor is in parallel with the 0.5 pF), and the cmc_ct node (10 kohm against the 30% sink gates) added a pole near 90 MHz. The loop crossed above 100 MHz, where the folding-node pole also costs phase, and the margin was 24 deg at tt.
+The crossover is set by the CT path, so it follows the current that the CT sinks actually carry. That current is not fixed by design. The SC sinks carry what vbn gives them, and the CT sinks carry the rest of the folding current. The PMOS tail and top sources sit at 0.17 to 0.39 V of Vds while their diode sits at its Vgs, so they deliver 2 to 10% less than their ratio, and the two PMOS units that feed the replica sit near 0.8 V and deliver a few percent more. The CT sinks therefore carry 3.9, 0.4 and 7.2 uA of their nominal 10 uA at tt, slow and fast, and the crossover moves from 54 MHz (tt) to 22 MHz (slow) on the schematic. With the CT sinks at their nominal 10 uA the loop crosses near 77 MHz and keeps only 55 deg (a sink of 14 fingers, which gives that split, read 54.9 deg at tt). We kept the split that gives the margin, and list the spread under Open issues.
 
-Because gm cell and damping resistor are fixed, the flat CT gain can only come down through the CT sinks. With 10% of the current they give a third of the gm and a third of the gate load on cmc_ct. The SC path holds the DC level with gain 1 into 90% of the sinks, so the CT sinks only need to cover the systematic imbalance between the PMOS and NMOS mirrors, and cmc_ct stays within 60 mV of vbn at every corner and bias level we ran. The replica cascode removes most of that imbalance at slow. The 2 pF zero capacitor moves the zero a decade below the crossover.
-
-Figures with the bias block's references and the gm/ID 20 cascodes:
-
-| Corner | pm_deg | crossover | pm_no_sc_deg | crossover, no SC | loop gain at 10 kHz |
+| Corner | pm_deg | crossover | pm_no_sc_deg | loop gain at 10 kHz | run |
 |---|---|---|---|---|---|
-| tt | 64.9 | 68.6 MHz | 61.9 | 61.8 MHz | 55.1 dB |
-| slow | 76.9 | 42.3 MHz | 76.8 | 31.5 MHz | 54.3 dB |
-| fast | 63.5 | 84.6 MHz | 59.1 | 79.9 MHz | 52.2 dB |
+| tt | 68.3 | 54.4 MHz | 65.6 | 54.9 dB | schematic |
+| slow | 90.4 | 21.5 MHz | 90.4 | 45.3 dB | schematic |
+| fast | 67.1 | 61.5 MHz | 62.4 | 54.2 dB | schematic |
+| tt | 68.8 | 36.7 MHz | 66.9 | 54.9 dB | extracted |
+| slow | 87.1 | 16.8 MHz | 88.0 | 46.8 dB | extracted |
+| fast | 68.1 | 40.3 MHz | 64.4 | 54.2 dB | extracted |
 
 ## Results
 
-Schematic with estimated wire loads, each output loaded by the rectifier stand-in (benches/core_load.spice), references from the bias block through benches/bias_feed.spice.
+Every core row at every corner, on the schematic beside the extracted core. Each output is loaded by the rectifier stand-in (benches/core_load.spice), and the references come from the bias block through benches/bias_feed.spice. The extracted figures come from `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 66c42d4 (the receiver's core benches simulate build/extracted/tia_core_open_reduced.spice; signoff's table labels them schematic, see the pending row tool-extraction-label). The schematic figures come from `signoff sim signoff/receiver.toml cm_settle cm_loop ota_gain tia_loop noise --corner tt,slow,fast --schematic` and `signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 --schematic` on commit 136f846, which has the same circuit.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| cm_settle.cm_error_mv (worse of 1 uA mean and dark) | -10.0 | -10.9 | -8.1 | -20 to 20 |
-| cm_settle.cm_error_dark_mv | -8.0 | -9.7 | -5.9 | |
-| ota_gain.dc_gain_db | 54.5 | 55.8 | 50.5 | >= 50 |
-| ota_gain.dc_gain_voltage_driven_db | 41.0 | 40.1 | 41.1 | |
-| tia_loop.pm_deg | 58.2 | 57.9 | 58.6 | >= 50 |
-| tia_loop.bw_mhz | 25.7 | 21.9 | 29.6 | >= 20 |
-| tia_loop.crossover_mhz | 23.6 | 20.3 | 26.5 | |
-| cm_loop.pm_deg | 64.9 | 76.9 | 63.5 | >= 55 |
-| cm_loop.crossover_mhz | 68.6 | 42.3 | 84.6 | |
-| noise.in_rms_na | 3.94 | 3.54 | 4.30 | <= 20 (stretch) |
-| cm_mismatch.cm_error_mv, 30 samples at tt | -5.88 to 5.93 (sigma 2.71, 3 sigma band -8.87 to 7.38) | | | -15 to 15 at 3 sigma |
+| Figure | Limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
+|---|---|---|---|---|---|---|---|
+| cm_settle.cm_error_mv (worse of lit and dark) | -20 to 20 | -2.59 | 3.40 | 2.48 | 9.60 | -1.14 | 3.43 |
+| cm_loop.pm_deg | at least 55 | 68.3 | 68.8 | 90.4 | 87.1 | 67.1 | 68.1 |
+| ota_gain.dc_gain_db | at least 50 | 56.09 | 55.60 | 58.19 | 57.70 | 53.89 | 53.48 |
+| ota_gain.dc_gain_voltage_driven_db | information | 41.24 | 41.14 | 42.70 | 42.58 | 40.30 | 40.20 |
+| tia_loop.pm_deg | at least 50 | 61.2 | 60.4 | 64.0 | 63.4 | 59.1 | 58.2 |
+| tia_loop.bw_mhz | at least 20 (plan) | 24.8 | 22.3 | 22.4 | 20.3 | 27.8 | 24.9 |
+| noise.in_rms_na, a .noise estimate | at most 20 (stretch) | 3.89 | 4.00 | 3.26 | 3.36 | 4.39 | 4.50 |
+| cm_mismatch.cm_error_mv, 3 sigma band of 30 samples | -15 to 15 | -11.59 to 7.08 | -9.62 to 6.32 | | | | |
 
-Before the cascode change, with the same bias block references, ota_gain read 53.7, 55.4 and 44.2 dB at tt, slow and fast. With bench 5 uA references and the gm/ID 16 cascodes it read 53.7, 56.1 and 50.6 dB.
-
-Commands:
-
-```
-signoff sim signoff/receiver.toml cm_settle --corner tt      # and --corner slow, --corner fast
-signoff sim signoff/receiver.toml ota_gain --corner tt
-signoff sim signoff/receiver.toml tia_loop --corner tt
-signoff sim signoff/receiver.toml cm_loop --corner tt
-signoff sim signoff/receiver.toml noise --corner tt
-signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 -j 1
-```
+The extraction moves cm_settle by up to 7 mV (at slow), because the wiring on the sense node and the folding nodes slows the common-mode recovery after reset. The OTA gain loses 0.4 to 0.5 dB. The first drawing lost 3 dB here, because 13 fF of wiring between the plates of each 5 fF sampling capacitor made the SC path a load of about 1.1 Mohm on each output, and the SC block was redrawn (section Layout). The TIA bandwidth at slow is 20.3 MHz on the extraction, at the plan's floor of 20 MHz. cm_mismatch in CI simulates the extracted core under mismatch, and the schematic run above gives the schematic figure that the specification names. Its mean (-1.7 mV extracted) is mostly the CT cell's systematic offset, because the SC path, whose sampling capacitors now work against 5 pF of sink gates, settles with a time constant of several microseconds and has barely moved from its reset level in the 800 to 1000 ns window.
 
 ## Testbenches
 
-- cm_settle: pd falls at 100 ns, cmrst 120 ns later, both through kit buffers, and the bias stand-ins (parameter iref, 5 uA) ramp with pd in 5 ns. The figure is the output common mode minus 0.45 V at 400 ns, once with the photodiode model at 2 uA p-p on a 1 uA mean and once dark, and the worse is printed as cm_error_mv.
-- ota_gain: the loop is opened at the OTA inputs of tia_core_open and a differential voltage of +2 mV and then -2 mV is placed in series with the gates at 1 uA mean photocurrent, clocks running. Minus the ratio of the returned differential voltage at inp/inn to that at the gates is the DC loop gain with Rf ending on the photodiode's current source, averaged over ten clock periods. The difference of the two runs removes common-mode drift.
+- cm_settle: pd falls at 100 ns, cmrst 120 ns later, both through kit buffers, and the bias block is released by the same pd. The figure is the output common mode minus 0.45 V at 400 ns, once with the photodiode model at 2 uA p-p on a 1 uA mean and once dark, and the worse is printed as cm_error_mv.
+- ota_gain: the loop is opened at the OTA inputs of tia_core_open and a differential voltage of +2 mV and then -2 mV is placed in series with the gates at 1 uA mean photocurrent, clocks running. Minus the ratio of the returned differential voltage at inp/inn to that at the gates is the DC loop gain with Rf ending on the photodiode's current source, averaged over ten clock periods. The difference of the two runs removes common-mode drift. The tail's Vds comes from node voltages (0 and 2 uA from one run with the mean current stepped at 250 ns, 1 uA from the +2 mV run). Its Vdsat is a device figure, which the extraction does not carry, so `--schematic --at probe=1` prints it.
 - tia_loop and cm_loop: Middlebrook double injection (T = (Tv Ti - 1)/(Tv + Ti + 2)) at the OTA inputs for the differential loop and at the OTA outputs, common mode, for the CM loop, on tia_core_open. The clock sources start low, so the AC analyses see the SC path in hold, with cmc_sc held as described under Measurement. pm_no_sc_deg comes from a second copy whose cmc_sc is driven by a voltage source at the held level. bw_mhz is the -3 dB point of the differential transimpedance.
 - cm_mismatch: starts from the reset state, releases cmrst at 20 ns, and averages the output common mode over 800 to 1000 ns with clocks running.
 - noise: .noise of tia_core with the SC path in hold, input-referred to a current source on inp, integrated over 1 to 20 MHz. ngspice has no periodic noise analysis, so this is an estimate.
+- op_core (`make op`, outside CI): the operating point above.
 
 ## Changes from the first cut
 
-- Sink weighting 90/10 instead of 70/30, for the common-mode loop margin.
+- Sink weighting 75/10 uA instead of 70/30, for the common-mode loop margin.
 - cmfb_ct zero capacitor 2 pF instead of 0.5 pF, kick capacitor 1 pF instead of 250 fF.
-- Cascoded vbn replica, SC sinks and replica at L 2 um.
+- Cascoded vbn replica, with the SC sinks and the replica at L 4 um in fingers of the same width.
 - Top sources 20 uA and tail 130 uA instead of 25 and 120 uA.
-- tia_core is built on tia_core_open, which the loop testbenches use in place of their own copies.
+- tia_core is built on tia_core_open, which the loop testbenches use in place of their own copies, and which is the drawn cell.
 - cm_loop, tia_loop and noise hold cmc_sc with a choke at the settled SC level, with rshunt and an operating-point check.
-- The core testbenches take their references from the bias block.
-- NMOS cascodes and the replica cascode at gm/ID 20 instead of 16, and the vcn diode at gm/ID 8 instead of 6. At fast the cascode sat at 142 mV of Vds against a Vdsat of 182 mV with the bias block's 7.81 uA, and ota_gain read 44.2 dB. The change lowers the folding nodes by about 25 mV and the cascode Vdsat by about 25 mV, which brings the cascode back into saturation. The sinks keep 50 to 60 mV above their Vdsat at every corner.
+- The core testbenches take their references from the bias block, and the OTA and the CT cell now take the flat ones.
+- NMOS cascodes and the replica cascode at gm/ID 20 instead of 16, and the vcn diode at gm/ID 8 instead of 6.
+- Sense legs of 4.4 Mohm instead of 2.2 Mohm. At fast, 85 C the 2.2 Mohm legs fell to 1.4 Mohm and were the largest load on the outputs after the OTA itself.
+- Cf 66 fF instead of 60 fF.
 
 ## Open issues
 
-- ota_gain at fast is 50.5 dB, so it meets the 50 dB row by 0.5 dB and misses the 56 dB budget. The NMOS side still sets the output resistance at fast (sink gds 46 uS at 124 uA, cascode gm/gds about 16). Cascodes at gm/ID 22 give 51.8 dB at fast but leave cm_settle at -17.5 mV at slow, 2.5 mV inside its row (see Failures). Feeding the OTA from the flat ib_thr stack instead of the PTAT one gave no gain at fast in an AC check (54.3 dB of loop gain at 1 kHz, the same as with PTAT), because the input pair loses gm in step with the output resistance it gains, so the bias block was left as it is.
-- The SC refresh of cmc_sc has a time constant near 1 us, set by Cs against the sink gate capacitance. cm_settle and cm_mismatch pass because the reset starts cmc_sc at vbn, but cm_mismatch averages at 800 to 1000 ns, before the SC path has fully settled.
+- The CT sinks' share of the folding current is whatever the SC sinks leave, and it runs from 0.4 uA (slow) to 7.2 uA (fast) of a nominal 10 uA (Operating point). At slow the CT path adds little, and the common-mode loop crosses at 17 to 22 MHz with 87 to 90 deg. Mismatch moves the share too, and no row judges the margin under mismatch. A replica whose feed sits at the top sources' Vds (a cascoded feed) brought the mean output common-mode error under mismatch from -2.7 to +0.8 mV, but put the CT share above nominal and the margin at 47.6 deg (doc/failures.md), so the feed was left as it is. A CT path whose DC current does not depend on the split, for example one coupled to the CT sink gates through a capacitor with its DC level from a replica, would remove the spread. That is a change to the drawn core, and it has not been tried.
+- The SC refresh of cmc_sc now has a time constant of several microseconds, because the SC sink gates at L 4 um hold about 5 pF. cm_settle and cm_mismatch pass because the reset starts cmc_sc at vbn, and within the awake window the CT path holds the common mode.
+- The TIA's closed-loop bandwidth at slow is 20.3 MHz on the extraction, at the plan's 20 MHz.
 
 ## Failures
 
@@ -183,6 +162,10 @@ signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 -j 1
 | tia_loop transient aborted at slow (timestep too small at cmc_sc), 11 dB loop gain at fast | Held level from a transient, as in cm_loop | Same hold as cm_loop |
 | ota_gain 44.2 dB at fast with the bias block's 7.81 uA | NMOS cascode at 142 mV of Vds against 182 mV of Vdsat, gm/gds near 6 | Cascodes at gm/ID 20 and the vcn diode at gm/ID 8, 50.5 dB |
 | cm_settle at slow -17.5 mV (against -10.9 mV at gm/ID 20) with cascodes at gm/ID 22 | Cascodes of 42 um put about three times the gate load of the first cut on vcn, fed by 3.21 uA at slow, so the outputs have not settled at 400 ns | gm/ID 20 (28.8 um), which gives 1.3 dB less gain at fast |
+| ota_gain 51.2 dB at fast with 1 uA of mean photocurrent | The low output put the NMOS cascode 30 mV below its Vdsat with the PTAT reference at 7.8 uA | Flat references, SC sinks at L 4 um, 4.4 Mohm sense legs: 53.9 dB on the schematic |
+| cm_loop crossover from 36 to 70 MHz with the SC sink's finger count | Replica fingers of another width than the sinks' (narrow-width effect, 8% in current density) | Replica of two fingers of the sinks' width, 75/10 uA split |
+| ota_gain 3 dB lower on the extraction than on the schematic | 13 fF of wiring between the plates of each 5 fF sampling capacitor, so the SC path loaded each output with about 1.1 Mohm | SC block redrawn with 0.6 fF between the plates |
+| Extracted core 2.4 times slower than the schematic in a receiver transient | Magic extracts every finger as its own device (257 instead of 88) | make extract merges parallel fingers into one instance with m, for the receiver's benches |
 
 ## Layout
 

@@ -44,6 +44,8 @@ Each entry gives the symptom, its cause and the fix.
 - **OTA gain 50.5 dB at fast with 1 uA of mean photocurrent.** The mean current offsets the outputs by 50 mV each way, and the low output left the NMOS cascode 30 mV below its Vdsat (gm/gds fell from 16 to 9), because the PTAT reference gave 7.8 uA at fast, 85 C. A lower folding node only moved the loss into the sinks, and wider sinks alone gained less than 1 dB. The OTA and the CT cell now take their references from the flat PTAT plus CTAT stack (6.0 uA at fast), the SC sinks are L 4 um instead of 2 um, and the sense legs are 4.4 Mohm instead of 2.2 Mohm, which loaded each output with 1.4 Mohm at fast. The gain at fast is 54.0 dB on the schematic.
 - **Common-mode crossover moved from 36 to 70 MHz with the sink finger count.** The SC sinks and their vbn replica had fingers of different widths (8.7 um against a single 11.3 um finger), and at L 4 um the narrow-width effect alone changed the current density by 8%. The SC sinks then supplied less than the replica predicts, the CT sinks carried the difference at a higher gm, and the loop crossed higher. The replica now has two fingers of exactly the sinks' width, and the split is 75/10 uA (15 and 2 fingers).
 - **Cascoding the replica's feed cost 20 deg of common-mode margin.** The two PMOS units that feed the vbn replica sit at 0.87 V of Vds against 0.22 V for the top sources, so the replica current is about 6% high. A cascode at the top-source density moved the mean output common-mode error under mismatch from -2.7 to +0.8 mV, but the SC sinks then supplied less than the CT split assumes, the CT sinks carried more, and the common-mode margin fell to 47.6 deg at tt. It was not kept.
+- **OTA gain 3 dB lower on the extracted core.** The first drawing of the SC block ran the two plate nodes of each 5 fF sampling capacitor side by side, with 13 fF of wiring between them, so the capacitor switched at 50 MHz was 18 fF and loaded each output with about 1.1 Mohm. The block was redrawn with the switches of each plate node on one shared diffusion and the plates reaching their capacitor from opposite sides. The plate nodes now carry 3.2 fF each and 0.6 fF between them, and the extracted gain is within 0.5 dB of the schematic.
+- **Extracted core too slow to simulate.** Magic extracts every finger as its own device, 257 where the schematic has 88, and a whole-receiver transient took 5.5 CPU-minutes for 2.4 us against the budget of 3. `make extract` merges the parallel fingers of each device into one instance with m, which multiplies a finger exactly, and the receiver's benches simulate that netlist. A merge into one wider device with ng fingers was tried first and moved the common-mode margin by 2.5 deg, because the model then treats the junction edges and the finger width differently.
 
 ## Testbenches
 
