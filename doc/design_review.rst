@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run). Findings R1 to R9 came from that round. C1 to C4 came from a second reading of the revised plan, in which nothing was simulated, and each was then run here on the shortest bench that shows it. Each row names the run that covers it and what that run gave. Figures come from the schematic with estimated wire loads unless a row says otherwise, and each names its command (``signoff sim signoff/receiver.toml BENCH --corner CORNER``, shortened here to the bench and corner).
+The plan was reviewed before any circuit existed, by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run). Findings R1 to R9 came from that round. C1 to C4 came from a second reading of the revised plan, in which nothing was simulated, and each was then run here on the shortest bench that shows it. L1 to L5 came from a reading of the plan for the drawn core, the model and the flow against the first cut, and V1 to V7 from a review of the first cut itself. L2, L4 and L5 belong to the model and the flow and are not built yet. Each row names the run that covers it and what that run gave. Figures in rows R1 to C4 come from the schematic with estimated wire loads unless a row says otherwise, and those in rows L and V say whether they come from the schematic or the extracted core, and each names its command (``signoff sim signoff/receiver.toml BENCH --corner CORNER``, shortened here to the bench and corner).
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +71,54 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - No row holds the detection threshold under mismatch, and comparator, preamp and pair offsets together can lower it to about 0.42 uA p-p at 3 sigma.
      - high
      - A project row on the threshold under mismatch of both rectifier chains, the string and the comparator, 3 sigma inside 0.5 to 2 uA p-p at every corner.
-     - detector_mismatch (the receiver's own bias, threshold string, rectifier and comparator, 10 mismatch samples a corner): 3 sigma band 0.70 to 1.51, 0.62 to 1.50 and 0.77 to 1.61 uA p-p at tt, slow and fast, against the project row of 0.5 to 2 uA p-p. With 100 samples at slow (99 finished) the 3 sigma band is 0.48 to 1.54 uA p-p, below the row at its lower edge, and the preamps set two thirds of the variance (mismatch note).
+     - detector_mismatch (the receiver's own bias, threshold string, rectifier and comparator, 10 mismatch samples a corner): 3 sigma band 0.65 to 1.55, 0.58 to 1.54 and 0.71 to 1.67 uA p-p at tt, slow and fast in ``bash .ci/run``, against the project row of 0.5 to 2 uA p-p. With 100 samples at slow (99 finished) the 3 sigma band is 0.48 to 1.54 uA p-p, below the row at its lower edge, and the preamps set two thirds of the variance (mismatch note).
    * - C4
      - ``threshold_error_pct`` has a maximum and no minimum, so a model 40% below the transistors passes.
      - medium
      - The figure is 100 |model - transistor| / transistor, and its script is tested with the model above and below.
      - Not built yet: the agreement bench and the model are pending, and the rule is in the pending row's reason.
+   * - L1
+     - The ota_gain bench read the tail's Vds and Vdsat from ``@n.xdut.x1.xm5...``. An extracted cell's devices are renumbered, so the run would be void on the drawn core.
+     - high
+     - ota_gain takes the tail's Vds from node voltages (``v(vdda) - v(xdut.x1.src)``) and prints Vdsat only with ``--schematic --at probe=1``.
+     - ota_gain on the extracted core at every corner in ``bash .ci/run``: 55.60, 57.70 and 53.48 dB, tail Vds dark 390, 195 and 592 mV. ``--schematic --at probe=1`` at slow: Vdsat 119.8 mV.
+   * - L3
+     - A layout fault planted by a patch leaves the clean GDS in place unless something redraws it, and the core's cm_loop deck used the bias block, which a configuration of the core alone does not hold.
+     - medium
+     - signoff/core.toml carries the fault input_nwell_tie with ``build = "make gds"``, and its cm_loop deck (benches/core_cm_loop.spice) feeds the core from bench sources at the bias block's flat currents.
+     - ``signoff run signoff/core.toml`` in ``bash .ci/run``: SIGNOFF PASS, drc clean, lvs match, cm_loop_pm 69.3, 87.9 and 68.4 deg on the extracted cell, and the fault fails lvs.
+   * - V1
+     - With 1 uA of mean photocurrent at fast the low output put the NMOS cascode 30 mV below its Vdsat, and the OTA gain read 50.5 dB against a row of 50, with nothing left for the extraction. The PTAT reference also took the active current at fast to 0.48 mA.
+     - high
+     - The OTA and the CT cell take the flat (PTAT plus CTAT) references, the SC sinks are L 4 um with a replica of the same finger width, the sense legs are 4.4 Mohm and Cf is 66 fF. Targets before drawing: gain at least 53 dB, common-mode margin at least 60 deg, TIA margin at least 55 deg, output common-mode error within 15 mV.
+     - Schematic (``signoff sim ... --schematic``) and extracted core (``bash .ci/run``) at tt, slow and fast: ota_gain 56.1, 58.2, 53.9 and 55.6, 57.7, 53.5 dB; cm_loop 68.3, 90.4, 67.1 and 68.8, 87.1, 68.1 deg; tia_loop 61.2, 64.0, 59.1 and 60.4, 63.4, 58.2 deg; cm_settle -2.6, 2.5, -1.1 and 3.4, 9.6, 3.4 mV. Every target holds on the extraction. Active current 0.308 mA at tt and 0.396 mA at fast (wake).
+   * - V2
+     - The receiver's logic bridges drove 1.2 V and switched at 0.6 V at every corner, while vddd runs from 1.08 to 1.32 V.
+     - medium
+     - The dac_bridge drives ``{vddd}`` and the adc_bridge switches at ``{vddd/2}``.
+     - wake at slow and fast in ``bash .ci/run`` (vddd 1.08 and 1.32 V): 575.8 and 575.7 ns, no wake by 0.5 uA.
+   * - V3
+     - Operating-point tables in the bias, rectifier and core notes came from sweep decks that were never committed.
+     - medium
+     - benches/op/ holds the decks, and ``make op`` runs them at tt, slow and fast on the schematic through a configuration under build/ that includes signoff/receiver.toml. The notes' tables now come from it, and the figures with no committed run were taken out.
+     - ``make op``: 14 s of wall time on three cores.
+   * - V4
+     - CI checked ngspice, iverilog and signoff, but the sequencer bench needs Verilator and the drawn core needs the klayout module, gdstk, Magic and netgen.
+     - medium
+     - .ci/run checks every tool and module that the build and the benches use, d_cosim's Icarus libraries among them, and stops with a message that names the missing one.
+     - ``bash .ci/run`` on a clean clone with an empty HOME.
+   * - V5
+     - benches/wake.py wrote the receiver harness that benches/powerdown.spice spelled out again by hand.
+     - low
+     - One bench part, benches/receiver_harness.spice, serves both.
+     - powerdown at fast 0.6356 uA and wake at tt 575.767 ns, the same before and after the change.
+   * - V6
+     - The threshold-under-mismatch row takes its 3 sigma from 10 samples a corner, and the threshold's spread had not been budgeted by block.
+     - medium
+     - ``make mismatch`` runs 100 samples of detector_mismatch at slow, 200 of cm_mismatch at tt and a block-by-block budget (doc/mismatch.md).
+     - See doc/mismatch.md. With 100 samples at slow the threshold's 3 sigma band reaches below the project row's 0.5 uA p-p, with the preamps carrying two thirds of the variance. This is listed in signoff/pending.
+   * - V7
+     - The locked corners pair slow devices with the low supply and the cold, and fast ones with the high supply and the heat, so a margin that only that pairing protects would go unseen.
+     - medium
+     - ``make crossings`` runs the whole receiver and the core benches at seven crossed conditions (doc/crossings.md).
+     - See doc/crossings.md.
