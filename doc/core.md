@@ -302,6 +302,7 @@ The extraction costs the OTA 0.5 dB of DC gain at tt and 0.4 dB at fast, 0.6 to 
 - The cmim PCell draws its TopMetal1 only 1.26 um wide on the 1.77 um Cs, which fails TM1.a. The script covers every top plate with a TopMetal1 strip 1.64 um wide that also carries it out of the capacitor.
 - The ntap1 PCell draws nBuLay around the tap, so every NWell tie is drawn 1 um wide and wells of different nets are kept more than 2.2 um apart.
 - KLayout's SPICE reader in the kit's LVS deck does not apply the global .param values of netlist/sizes.spice inside subcircuits, so `make core-gds` runs that deck in extraction mode only. The comparison of record is signoff's lvs.
+- The latch-up rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules are judged by the kit's main and maximal decks inside signoff's drc, which passes. The project keeps no DRC script of its own for them, so no figure of ours measures those two rules separately.
 
 ### Regenerating
 
