@@ -63,13 +63,14 @@ def read_samples(out, bench, figure):
 
 
 def read_samples_and_failures(out, bench, figure):
-    """As read_samples, but a run that printed no value and stopped on an ngspice error is returned
-    in a second dict, {sample: the error}, instead of failing the whole read."""
+    """As read_samples, but a run that stopped on an ngspice error is returned in a second dict,
+    {sample: the error}, instead of failing the whole read. Such a run is void even where it printed
+    a value, because the value then comes from a transient cut short (signoff voids it too)."""
     values, failures = {}, {}
     for sample, log in run_folders(out, bench):
         text = Path(log).read_text(errors="replace")
         error = re.search(r"(?m)^.*(Timestep too small|simulation\(s\) aborted|^Error\b).*$", text)
-        if error and not re.search(rf"(?m)^{re.escape(figure)}\s*=", text):
+        if error:
             failures[sample] = error[0].strip()
         else:
             values[sample] = read_value(log, figure)

@@ -35,8 +35,10 @@ def test_a_bad_sample_fails(case, message):
 def test_a_failed_run_is_set_apart_only_when_asked():
     values, failures = samples.read_samples_and_failures(CASES / "mismatch_failed", "detector_mismatch", "threshold_ua_pp")
     assert values == {1: 1.2, 3: 0.8}
-    assert list(failures) == [2]
+    # sample 4 printed a value after its transient aborted, which is no measurement
+    assert sorted(failures) == [2, 4]
     assert "Timestep too small" in failures[2]
+    assert "Timestep too small" in failures[4]
     with pytest.raises(ValueError, match="printed 0 times"):
         samples.read_samples(CASES / "mismatch_failed", "detector_mismatch", "threshold_ua_pp")
 
