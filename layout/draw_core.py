@@ -578,7 +578,8 @@ def resistor_array(canvas, kind, w, l, legs, x0, y_top, pitch=1.4):
     """Horizontal segments, one leg per key of legs: (rows in series order, side of its first end).
 
     Rows count down from y_top; a dummy row lies beyond each end of the array, shorted by a
-    Metal1 line on its outer side. Returns the Metal1 head of every leg's two ends."""
+    Metal1 line on its outer side. Returns the Metal1 head of every leg's two ends, and the heights
+    of the top and bottom dummy lines, which the caller ties to vssa."""
     rows = max(r for leg in legs.values() for r in leg[0]) + 1
     pcell = canvas.kit.pcell(kind, w="%.3fu" % w, l="%.3fu" % l)
     head = {"left": snap(x0 - 0.28), "right": snap(x0 + l + 0.28)}
@@ -589,9 +590,11 @@ def resistor_array(canvas, kind, w, l, legs, x0, y_top, pitch=1.4):
     for row in range(-1, rows + 1):
         y = y_of(row)
         canvas.cell.add(gdstk.Reference(pcell, (snap(x0), y + 0.5), rotation=-math.pi / 2))
+    shorts = []
     for row, outer in ((-1, 1), (rows, -1)):
         y = y_of(row) + 0.25
         line = y + outer * 1.0
+        shorts.append(line)
         canvas.rect("m1", head["left"] - 0.15, line - 0.15, head["right"] + 0.15, line + 0.15)
         for x in head.values():
             canvas.rect("m1", x - 0.15, min(y, line), x + 0.15, max(y, line))
@@ -621,7 +624,7 @@ def resistor_array(canvas, kind, w, l, legs, x0, y_top, pitch=1.4):
                 canvas.rect("m1", min(head[side], x) - 0.15, y - 0.15, max(head[side], x) + 0.15, y + 0.15)
                 canvas.cut("via1", x, y)
             canvas.rect("m2", x - 0.12, min(ya, yb) - 0.15, x + 0.12, max(ya, yb) + 0.15)
-    return ends, y_of(rows) - 0.8
+    return ends, shorts
 
 
 def interleave(count):
@@ -636,7 +639,8 @@ def capacitor(canvas, w, l, x0, y0, dummy=False, down=False):
 
     The top plate leaves upwards in TopMetal1, 1.64 um wide, or downwards with down, which swaps the
     pads. On the smallest caps the PCell's own TopMetal1 is narrower than TM1.a allows, and this strip
-    covers it. A dummy has its plates shorted and no pads."""
+    covers it. A dummy has its plates shorted and no pads, and the caller ties it to vssa at one of
+    the two points."""
     canvas.place(canvas.kit.pcell("cmim", w="%.3fu" % w, l="%.3fu" % l), x0, y0)
     xc = snap(x0 + w / 2)
     sign, edge = (-1, y0 + l) if down else (1, y0)
@@ -903,12 +907,14 @@ def sc_block(canvas, sizes, cells, x0, y0):
     w, l = sizes["cmsc_cs_w"], sizes["cmsc_cs_l"]
     gap = 2.0
     y_cs = snap(y_low - 0.3 - l - 2.4)
+    dummies = []
     for top_node, bottom_node in (("x3_ap", "x3_bp"), ("x3_an", "x3_bn")):
         x_t, x_b = drop[top_node], drop[bottom_node]
         xc = snap((x_t + x_b) / 2)
         inward = 1 if x_b > x_t else -1
         top, _ = capacitor(canvas, w, l, snap(xc - w / 2), y_cs)
-        capacitor(canvas, w, l, snap(xc - w / 2 - inward * (w + gap)), y_cs, dummy=True, down=True)
+        pad, _ = capacitor(canvas, w, l, snap(xc - w / 2 - inward * (w + gap)), y_cs, dummy=True, down=True)
+        dummies.append(pad)
         canvas.rect("m4", min(top[0], x_t) - 0.15, top[1] - 0.15, max(top[0], x_t) + 0.15, top[1] + 0.15)
         canvas.trunk(x_t, [], ends=[top[1], y_top_node])
         x_edge, y_mid = snap(xc + inward * (w / 2 + 0.3)), snap(y_cs + l / 2)
@@ -919,7 +925,8 @@ def sc_block(canvas, sizes, cells, x0, y0):
     # HOLD CAPACITORS
     # Each Ch sits over the PMOS gate tracks above its side's output switch, with a dummy on its outer
     # side. Its top plate drops onto that switch's output column and its bottom plate onto the cmc_sc
-    # track beside it, both under the cap and away from the plate nodes.
+    # track beside it, both under the cap and away from the plate nodes. The dummy drops in Metal4 to
+    # the height of the NMOS row's vssa rail, whose Metal1 is drawn on to meet it.
     w, l = sizes["cmsc_ch_w"], sizes["cmsc_ch_l"]
     y_ch = snap(y_high + 0.12 + 1.0 + 0.6)
     for out in ("outp", "outn"):
@@ -928,7 +935,12 @@ def sc_block(canvas, sizes, cells, x0, y0):
         xc = snap(x_out + inward * w / 2)
         x_cmc = snap(x_out + inward * 0.8)
         top, _ = capacitor(canvas, w, l, snap(xc - w / 2), y_ch)
-        capacitor(canvas, w, l, snap(xc - w / 2 - inward * (w + gap)), y_ch, dummy=True)
+        _, (x, y) = capacitor(canvas, w, l, snap(xc - w / 2 - inward * (w + gap)), y_ch, dummy=True)
+        m4_to_m5(canvas, x, y)
+        canvas.trunk(x, [], ends=[y, row_n.rail_y()])
+        canvas.stack(x, row_n.rail_y(), "m1", "m4")
+        end = row_n.rail_x[0] + 0.21 if inward > 0 else row_n.rail_x[1] - 0.21
+        row_n.rect("m1", min(x - 0.2, end), row_n.rail[0], max(x + 0.2, end), row_n.rail[1])
         canvas.rect("m4", min(top[0], x_out) - 0.15, top[1] - 0.15, max(top[0], x_out) + 0.15, top[1] + 0.15)
         canvas.trunk(x_out, [track[out]], ends=[top[1]])
         canvas.cut("via4", x_cmc, snap(y_ch - 0.3))
@@ -941,7 +953,7 @@ def sc_block(canvas, sizes, cells, x0, y0):
     taps.update({net: row_p.track("top", k) for k, net in enumerate(SC_GATES[1])})
     taps.update({"vssa": row_n.rail_y(), "vdda": row_p.rail_y(), "shield": y_low,
                  "shield_x": row_n.rail_x[1] - 0.5})
-    return taps, inputs, logic, (row_n, row_p)
+    return taps, inputs, logic, (row_n, row_p), dummies
 
 
 def cap_link(canvas, top, bottom, w, y_top, y_bottom, nets, above):
@@ -1057,7 +1069,7 @@ def feedback(canvas, sizes, cells, xc, y0):
     span = 4 * w + 3 * 2.0
     x_caps = snap(xc - span / 2)
     y_caps = snap(box[3] + 1.5)
-    pads, _, _ = cap_row(canvas, w, l, x_caps, y_caps, 2)
+    pads, dummy_left, dummy_right = cap_row(canvas, w, l, x_caps, y_caps, 2)
     y_channel = snap(y_caps + l + 2.4 + 0.8)
     track = {net: snap(y_channel + PITCH * k) for k, net in enumerate(["outp", "outn", "inn", "inp"])}
     for (top, bottom), (net_t, net_b) in zip(pads, (("inn", "outp"), ("inp", "outn"))):
@@ -1068,8 +1080,8 @@ def feedback(canvas, sizes, cells, xc, y0):
     a, b = interleave(4)
     x_rf = snap(xc - l_rf / 2)
     y_rf = snap(track["inp"] + 1.2 + 1.4 * 10)
-    heads, _ = resistor_array(canvas, "rppd", sizes["tia_rf_w"], l_rf, {"a": (a, "right"), "b": (b, "left")},
-                              x_rf, y_rf)
+    heads, shorts = resistor_array(canvas, "rppd", sizes["tia_rf_w"], l_rf, {"a": (a, "right"), "b": (b, "left")},
+                                   x_rf, y_rf)
     (x_inp, y_inp), (_, y_outn) = heads["a"]
     (x_inn, y_inn), (_, y_outp) = heads["b"]
     lanes = 0.9 + 0.7 * 2
@@ -1085,7 +1097,8 @@ def feedback(canvas, sizes, cells, xc, y0):
         canvas.tap(taps[net], net, x)
         canvas.tap(track[net], net, x)
         canvas.trunk(x, [taps[net], track[net]])
-    return {"tracks": track, "bank": taps, "inputs": inputs, "rails": rails, "rows": rows, "top": y_rf + 0.8}
+    return {"tracks": track, "bank": taps, "inputs": inputs, "rails": rails, "rows": rows, "top": y_rf + 0.8,
+            "rf_heads": (x_inn, x_inp), "rf_dummies": shorts, "cf_dummies": (dummy_left, dummy_right)}
 
 
 # TOP LEVEL
@@ -1125,8 +1138,8 @@ def draw(sizes, work):
     # SENSE ARRAY
     y_array = snap(max(fb["top"], 9.0 + l + 2.4) + 3.0 + 24.7)
     a, b = interleave(8)
-    heads, _ = resistor_array(canvas, "rhigh", sizes["cmct_sense_w"], l_sense,
-                              {"p": (a, "left"), "n": (b, "right")}, x_sense, y_array)
+    heads, sense_dummies = resistor_array(canvas, "rhigh", sizes["cmct_sense_w"], l_sense,
+                                          {"p": (a, "left"), "n": (b, "right")}, x_sense, y_array)
     (x_hl, y_outp), (_, y_sense_l) = heads["p"]
     (x_hr, y_outn), (_, y_sense_r) = heads["n"]
 
@@ -1146,7 +1159,7 @@ def draw(sizes, work):
     # The reset gates at the block's left end drop to the straps in Metal4, so the block is kept right
     # of the OTA's left corridor, whose trunks reach the same straps.
     x_sc = snap(max(xc - 36.0, trunks.x["L:vssa"] + 1.0))
-    taps, sc_inputs, sc_rails, sc_rows = sc_block(canvas, sizes, cells, x_sc, y_sc)
+    taps, sc_inputs, sc_rails, sc_rows, cs_dummies = sc_block(canvas, sizes, cells, x_sc, y_sc)
     wk, lk = sizes["ota_kick_w"], sizes["ota_kick_l"]
     x_kick = snap(x_right + 3.0)
     y_kick = snap(y_straps + 19.7)   # clear of the inverter and its pdb track
@@ -1263,13 +1276,13 @@ def draw(sizes, work):
     # SUPPLIES
     # Metal5 straps under the feedback network, under the OTA band and over it, joined at the chip's edges
     straps = {"vssa": [0.6, snap(y_band - 1.2), y_straps], "vdda": [1.8, snap(y_band - 2.4), snap(y_straps + 1.2)]}
+    edges = {"vssa": 0.8, "vdda": snap(width - 0.8)}
     for net, ys in straps.items():
         for y in ys:
             canvas.rect("m5", 0.4, y - 0.4, width - 0.4, y + 0.4)
-        x_edge = 0.8 if net == "vssa" else snap(width - 0.8)
-        canvas.trunk(x_edge, [], ends=ys)
+        canvas.trunk(edges[net], [], ends=ys)
         for y in ys:
-            m4_to_m5(canvas, x_edge, y)
+            m4_to_m5(canvas, edges[net], y)
         canvas.label("m5", net, 3.0, ys[1])
 
     def drop(x, y_rail, net, strap):
@@ -1298,6 +1311,33 @@ def draw(sizes, work):
         canvas.rect("m1", span[1], rails[0] - 0.22, span[1] + 0.6, rails[0] + 0.22)
         drop(span[1] + 0.4, rails[0], "vssa", strap)
         drop(span[0] - 0.4, rails[1], "vdda", strap)
+
+    # DUMMIES
+    # Every dummy resistor row and dummy capacitor is tied to vssa. Left floating, each is a net with no
+    # DC path in the extracted netlist, which can make an operating point singular.
+
+    # sense array's dummy lines along Metal1 to the vssa trunk at the left edge
+    for y in sense_dummies:
+        canvas.rect("m1", edges["vssa"] - 0.2, y - 0.15, x_sense, y + 0.15)
+        canvas.stack(edges["vssa"], y, "m1", "m4")
+
+    # Rf's top dummy line up to the sense array's bottom one at both heads
+    rf_top, rf_bottom = fb["rf_dummies"]
+    for x in fb["rf_heads"]:
+        canvas.rect("m1", x - 0.15, rf_top, x + 0.15, sense_dummies[1])
+
+    # Rf's bottom dummy line and the Cf dummies under it down to the lowest vssa strap
+    for x, y in fb["cf_dummies"]:
+        m4_to_m5(canvas, x, y)
+        canvas.stack(x, rf_bottom, "m1", "m4")
+        canvas.trunk(x, [], ends=[straps["vssa"][0], rf_bottom])
+        m4_to_m5(canvas, x, straps["vssa"][0])
+
+    # Cs dummies down to the vssa strap under the SC block
+    for x, y in cs_dummies:
+        m4_to_m5(canvas, x, y)
+        canvas.trunk(x, [], ends=[y, straps["vssa"][2]])
+        m4_to_m5(canvas, x, straps["vssa"][2])
 
     # PORT LABELS
     canvas.label("m3", "inn", trunks.x["L:ota_inn"] + 0.8, fb["tracks"]["inn"])

@@ -202,7 +202,7 @@ Every port is labelled on metal in the top cell. The loop-break pins are labelle
 - The B side of the OTA (ota_inn, foldp, ota_outp) has its trunks on the left and the A side the mirror positions on the right. Both folding nodes and both OTA outputs have the same track neighbours. In each sink row's tracks, foldp and foldn lie between two vssa lines, and vcn runs between the outputs.
 - The clocks run only in the SC bank, phi1 and phi2 below its NMOS row and phi1b and phi2b above its PMOS row, each group between its row and a supply line (vssa below, vdda above). Apart from the supplies, only the SC block's own Metal4 lines to its capacitors cross them: the four plate nodes on the NMOS side, outp, outn and cmc_sc on the PMOS side. The OTA's PMOS rows lie between them and the input pair's gate tracks, 26 um below, and inp and inn are more than 130 um away.
 
-MOS dummies have every terminal on their rail, capacitor dummies have their plates shorted and resistor dummies are shorted by a Metal1 line, so signoff's lvs drops them. Every rhigh and rppd is a straight PCell segment.
+MOS dummies have every terminal on their rail. Capacitor dummies have their plates shorted and resistor dummies are shorted by a Metal1 line, and both are tied to vssa by short metal to the nearest vssa wiring, so signoff's lvs drops them and no net of the extraction is left without a DC path. Every rhigh and rppd is a straight PCell segment.
 
 The rows take their widths from the sizes. A device whose fingers would be longer than 8 um (12 um for the SC sinks and the replica, 10 um for the input pair) gets more fingers, and the axis and the right column move out with the OTA. The SC switches are the exception: each is drawn as one finger, and `make gds` stops with a message if a size needs more. A finger count that is no multiple of four leaves an SC sink one or two fingers more in one sink row than in the other. On copies of the project with the SC sink and replica sizes below, `signoff run signoff/core.toml --only drc,lvs -j 2` passed both checks:
 
@@ -237,10 +237,10 @@ Wiring capacitance of the plate nodes in fF, summed per net pair from build/extr
 
 | Node | Total | To its partner | Largest to the other side | To vssa | To the clocks and resets |
 |---|---|---|---|---|---|
-| x3_ap | 3.21 | 0.64 | 0.13 (x3_an) | 0.90 | 0.45 |
-| x3_bp | 3.18 | 0.64 | 0.24 (x3_bn) | 0.79 | 0.42 |
-| x3_an | 3.26 | 0.64 | 0.13 (x3_ap) | 0.99 | 0.44 |
-| x3_bn | 3.19 | 0.64 | 0.24 (x3_bp) | 0.80 | 0.42 |
+| x3_ap | 3.21 | 0.64 | 0.13 (x3_an) | 1.03 | 0.45 |
+| x3_bp | 3.18 | 0.64 | 0.24 (x3_bn) | 1.01 | 0.42 |
+| x3_an | 3.25 | 0.64 | 0.13 (x3_ap) | 1.11 | 0.44 |
+| x3_bn | 3.19 | 0.64 | 0.24 (x3_bp) | 1.02 | 0.42 |
 
 Sharing the diffusion also leaves each node two drain columns in each row instead of three, so the extracted switches put less junction area on it.
 
@@ -253,7 +253,7 @@ From `signoff run signoff/core.toml -j 2`, which ended in SIGNOFF PASS:
 | drc (kit main and maximal decks) | no violation |
 | lvs | 123 devices and 21 ports match |
 | tia_core_open.area_um2 | 42949 (203 x 212 um), against 62500 |
-| tia_core_open.wiring_fF | 1848.9 |
+| tia_core_open.wiring_fF | 1807.8 |
 | cm_loop_pm, extracted, tt / slow / fast | 69.3 / 87.9 / 68.4 deg, at least 55 |
 | fault input_nwell_tie | caught by lvs (the well becomes a net of its own) |
 
@@ -273,15 +273,15 @@ Wiring capacitance of each port, to ground and to every other net, summed from t
 
 | Port | fF | Port | fF | Port | fF |
 |---|---|---|---|---|---|
-| inp | 17.1 | ota_inp | 97.5 | vref | 47.3 |
-| inn | 17.1 | ota_inn | 102.6 | vbn | 94.4 |
-| outp | 38.4 | ota_outp | 50.9 | cmc_sc | 176.7 |
+| inp | 17.2 | ota_inp | 97.5 | vref | 47.4 |
+| inn | 17.2 | ota_inn | 102.6 | vbn | 94.5 |
+| outp | 38.5 | ota_outp | 50.9 | cmc_sc | 176.7 |
 | outn | 41.5 | ota_outn | 44.5 | ib_ota | 59.3 |
 | phi1 | 9.0 | phi1b | 8.8 | ib_cm | 6.4 |
 | phi2 | 8.4 | phi2b | 8.2 | pd | 102.0 |
-| cmrst | 33.5 | vdda | 262.8 | vssa | 1064.3 |
+| cmrst | 33.5 | vdda | 263.7 | vssa | 1037.8 |
 
-About 43 fF of ota_inp and 41 fF of ota_inn is the track of the same device's drain next to it (foldn and foldp), and 30 fF of each is to src. ota_inn also carries 10.8 fF to x1_vcn, whose trunk runs beside it in the left corridor, while ota_inp has no such neighbour on the right. cmc_sc carries 107 fF to vssa, because its tracks cross both sink rows next to vssa lines and its trunk climbs the left corridor to the SC bank, and 22 fF to cmc_ct, whose tracks and trunk run beside it. outp carries 7.3 fF to vref, most of it from the two buses. The folding nodes carry 157.5 fF (foldp) and 153.9 fF (foldn). The internal sense node of the CT path carries 46.3 fF, most of it the line that joins the two legs' ends across the width, and the damping node 35.4 fF beside its 2 pF capacitor.
+About 43 fF of ota_inp and 41 fF of ota_inn is the track of the same device's drain next to it (foldn and foldp), and 30 fF of each is to src. ota_inn also carries 10.8 fF to x1_vcn, whose trunk runs beside it in the left corridor, while ota_inp has no such neighbour on the right. cmc_sc carries 108 fF to vssa, because its tracks cross both sink rows next to vssa lines and its trunk climbs the left corridor to the SC bank, and 22 fF to cmc_ct, whose tracks and trunk run beside it. outp carries 7.3 fF to vref, most of it from the two buses. The folding nodes carry 157.5 fF (foldp) and 153.9 fF (foldn). The internal sense node of the CT path carries 46.4 fF, most of it the line that joins the two legs' ends across the width, and the damping node 35.4 fF beside its 2 pF capacitor.
 
 signoff/receiver.toml simulates the tia_core_open cell from this layout. The core benches inside the receiver, with the bias block's references, printed these figures from `signoff sim signoff/receiver.toml ota_gain --corner tt,fast -j 2` and `signoff sim signoff/receiver.toml cm_loop tia_loop cm_settle --corner tt,slow,fast -j 2`. The figures in parentheses are from the same commands with `--schematic`, and ota_gain was not run at slow.
 
