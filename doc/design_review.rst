@@ -71,7 +71,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - No row holds the detection threshold under mismatch, and comparator, preamp and pair offsets together can lower it to about 0.42 uA p-p at 3 sigma.
      - high
      - A project row on the threshold under mismatch of both rectifier chains, the string and the comparator, 3 sigma inside 0.5 to 2 uA p-p at every corner.
-     - detector_mismatch (the receiver's own bias, threshold string, rectifier and comparator, 10 mismatch samples a corner): 3 sigma band 0.65 to 1.55, 0.58 to 1.54 and 0.71 to 1.67 uA p-p at tt, slow and fast in ``bash .ci/run``, against the project row of 0.5 to 2 uA p-p. With 100 samples at slow (99 finished) the 3 sigma band is 0.48 to 1.54 uA p-p, below the row at its lower edge, and the preamps set two thirds of the variance (mismatch note).
+     - detector_mismatch (the receiver's own bias, threshold string, rectifier and comparator, 10 mismatch samples a corner): 3 sigma band 0.65 to 1.55, 0.58 to 1.54 and 0.71 to 1.67 uA p-p at tt, slow and fast in ``bash .ci/run``, against the project row of 0.5 to 2 uA p-p. With 100 samples at slow (98 finished) the 3 sigma band is 0.485 to 1.524 uA p-p, below the row at its lower edge, and the preamps set 72% of the variance (mismatch note).
    * - C4
      - ``threshold_error_pct`` has a maximum and no minimum, so a model 40% below the transistors passes.
      - medium
@@ -116,7 +116,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - The threshold-under-mismatch row takes its 3 sigma from 10 samples a corner, and the threshold's spread had not been budgeted by block.
      - medium
      - ``make mismatch`` runs 100 samples of detector_mismatch at slow, 200 of cm_mismatch at tt and a block-by-block budget (doc/mismatch.md).
-     - See doc/mismatch.md. With 100 samples at slow the threshold's 3 sigma band reaches below the project row's 0.5 uA p-p, with the preamps carrying two thirds of the variance. This is listed in signoff/pending.
+     - See doc/mismatch.md. With 100 samples at slow the threshold's 3 sigma band reaches below the project row's 0.5 uA p-p (0.485 to 1.524 uA p-p from 98 samples), with the preamps carrying 72% of the variance. This is listed in signoff/pending.
    * - V7
      - The locked corners pair slow devices with the low supply and the cold, and fast ones with the high supply and the heat, so a margin that only that pairing protects would go unseen.
      - medium

@@ -36,7 +36,7 @@ From the detector bench (`signoff sim signoff/receiver.toml detector --corner tt
 | vdda current in pd (uA) | 0.0003 | 0.0001 | 0.014 | 0.1 (budget) |
 | threshold shift for 3 mV at `inp` (%) | 3.9 | 3.5 | 6.2 | below 10 |
 
-The envelope slope at the threshold (55 mV/uA at fast, 1 uA p-p) means the comparator's 1-sigma offset may be up to 4.9 mV at fast and 6.8 mV at tt before it moves the threshold by 10%. With only the comparator's mismatch on, detector_mismatch at slow gives a threshold sigma of 0.056 uA p-p over 15 samples, 8% of the threshold's variance (see the mismatch note). Kickback through the input pair moves `env - env_ref` by about 0.8 mV, because each envelope node has a 0.8 pF hold capacitor.
+The envelope slope at the threshold (55 mV/uA at fast, 1 uA p-p) means the comparator's 1-sigma offset may be up to 4.9 mV at fast and 6.8 mV at tt before it moves the threshold by 10%. With only the comparator's mismatch on, detector_mismatch at slow gives a threshold sigma of 0.055 uA p-p over 15 samples, 7% of the threshold's variance (see the mismatch note). Kickback through the input pair moves `env - env_ref` by about 0.8 mV, because each envelope node has a 0.8 pF hold capacitor.
 
 ## Failures
 

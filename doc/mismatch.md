@@ -8,23 +8,25 @@ Every run uses the kit's mismatch models and signoff's fixed seeds (samples 1 to
 
 | Samples run | Runs failed | Mean | Sigma | 3 sigma band | Lowest sample | Highest sample |
 |---|---|---|---|---|---|---|
-| 100 | 1 | 1.012 | 0.177 | 0.482 to 1.543 | 0.590 (sample 30) | 1.420 (sample 98) |
+| 100 | 2 | 1.004 | 0.173 | 0.485 to 1.524 | 0.560 (sample 16) | 1.340 (sample 44) |
 
-Threshold in uA p-p. Command (the first step of `make mismatch JOBS=3`):
+Threshold in uA p-p. Command (the first step of `make mismatch JOBS=4`):
 
 ```
-signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 100 -j 3 --out build/mismatch/detector
+signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 100 -j 4 --out build/mismatch/detector
 ```
 
-![Detection threshold over 99 samples at slow](mismatch_threshold.png)
+The bench and the four blocks that it simulates (bias, threshold, rectifier, comparator) are those of commit 16d16fe, unchanged through the commits of the drawn core. The run took 8349 s of CPU (2142 s wall on four cores).
 
-The distribution has no visible skew (skewness -0.02), and the lowest sample lies 2.4 sigma below the mean. The first 10 samples give the 3 sigma band of the row, 0.62 to 1.50 uA p-p. With 99 samples the lower edge of the band is 0.482 uA p-p, below the project row's 0.5 uA p-p. The row is met with its 10 samples, but not with 100.
+![Detection threshold over 98 samples at slow](mismatch_threshold.png)
 
-The same runs give `vt_mv`, the threshold string's voltage before the burst: 26.22 mV mean with a sigma of 1.98 mV (7.6%).
+The distribution is close to normal (skewness -0.20), and the lowest sample lies 2.6 sigma below the mean. The first 10 samples give the 3 sigma band of the row, 0.58 to 1.54 uA p-p. With 98 samples the lower edge of the band is 0.485 uA p-p, below the project row's 0.5 uA p-p. The row is met with its 10 samples, but not with 100.
 
-### The failed sample
+The same runs give `vt_mv`, the threshold string's voltage before the burst: 26.02 mV mean with a sigma of 1.84 mV (7.1%).
 
-Sample 32 did not finish. Its transient stopped at 1.855 us, during a strobe about 20 ns before the first detection, with "doAnalyses: TRAN: Timestep too small; time = 1.85522e-06, timestep = 6.25e-22: trouble with node "pd"". It printed no threshold, so signoff reports the 100-sample row as not measured, and the statistics above leave that sample out. The deck of that sample was run again with the largest transient step held to 0.1 ns (`tran 0.5n 4.6u 0 0.1n`, 171 s of CPU). It then finished and gave 1.060 uA p-p, an ordinary value, so the stop is a time-step failure of the bench and not a fault of the circuit. The bench itself is unchanged. An earlier stop of this kind is recorded under Testbenches in the design failures note, and `reltol=1e-4` removed it then.
+### The failed samples
+
+Samples 25 and 51 did not finish. Both transients stopped on the falling half of the amplitude ramp (at 3.735 us and 4.096 us) with "doAnalyses: TRAN: Timestep too small ... trouble with node "pd"". They printed no threshold, so signoff reports the 100-sample row as not measured, and the statistics above leave both out. A copy of each sample's deck was run again in plain ngspice with the largest transient step held to 0.1 ns (`tran 0.5n 4.6u 0 0.1n`, 131 and 141 s of CPU). Both then finished, with 1.040 and 0.760 uA p-p, ordinary values, so the stops are time-step failures of the bench and not faults of the circuit. The bench itself is unchanged. An earlier stop of this kind is recorded under Testbenches in the design failures note, and `reltol=1e-4` removed it then.
 
 ## Budget by block
 
@@ -41,32 +43,34 @@ scripts/mismatch_budget.py writes build copies of the receiver's cells, of the d
 
 Every device of the bench falls into exactly one block, so with independent blocks the variances add up to the whole circuit's.
 
-| Block | Samples | Mean | Sigma | Share of the summed variance |
-|---|---|---|---|---|
-| comparator | 15 | 1.016 | 0.056 | 8% |
-| preamps | 15 | 0.985 | 0.165 | 66% |
-| detector_pairs | 15 | 1.060 | 0.065 | 10% |
-| threshold_string | 15 | 1.023 | 0.029 | 2% |
-| bias | 15 | 1.026 | 0.076 | 14% |
-| rest | 15 | 1.034 | 0.005 | 0% |
-| root-sum-square of the blocks | | | 0.203 | |
-| whole circuit | 99 | 1.012 | 0.177 | |
+| Block | Samples run | Runs failed | Mean | Sigma | Share of the summed variance |
+|---|---|---|---|---|---|
+| comparator | 15 | 0 | 1.015 | 0.055 | 7% |
+| preamps | 15 | 1 | 0.982 | 0.173 | 72% |
+| detector_pairs | 15 | 0 | 1.058 | 0.066 | 10% |
+| threshold_string | 15 | 0 | 1.023 | 0.029 | 2% |
+| bias | 15 | 0 | 1.036 | 0.060 | 9% |
+| rest | 15 | 0 | 1.034 | 0.005 | 0% |
+| root-sum-square of the blocks | | | | 0.204 | |
+| whole circuit | 100 | 2 | 1.004 | 0.173 | |
 
-Threshold in uA p-p, at slow. Command (`make mismatch-budget JOBS=3`, after the whole-circuit run above):
+Threshold in uA p-p, at slow. Command (`make mismatch-budget JOBS=4`, after the whole-circuit run above, 7594 s of CPU and 2058 s wall on four cores):
 
 ```
-python3 scripts/mismatch_budget.py --samples 15 --corner slow --jobs 3 --whole build/mismatch/detector --out build/mismatch/budget
+python3 scripts/mismatch_budget.py --samples 15 --corner slow --jobs 4 --whole build/mismatch/detector --out build/mismatch/budget
 ```
 
 which ran, for each block,
 
 ```
-signoff sim build/mismatch/budget/BLOCK/budget_BLOCK.toml detector_mismatch --corner slow --samples 15 -j 3 --out build/mismatch/budget/BLOCK/runs
+signoff sim build/mismatch/budget/BLOCK/budget_BLOCK.toml detector_mismatch --corner slow --samples 15 -j 4 --out build/mismatch/budget/BLOCK/runs
 ```
 
-The root-sum-square of the blocks is 1.15 times the whole circuit's sigma. With 15 samples a block's sigma is known only to about -27% and +58% (95% interval), and the preamps' share alone covers the difference, so the budget agrees with the whole circuit within its sampling error. The block means differ by up to 0.075 uA p-p. With 15 samples the standard error of a mean is 0.01 to 0.04 uA p-p, and the kit's resistor models move every resistor whose draw is switched off by one standard deviation (see below), so the means are not compared.
+Sample 15 of the preamps stopped at 1.775 us with the same time-step failure as the two whole-circuit samples above and is left out. The script lists it and exits with an error, so `make mismatch` fails on this run. Run again in the same way with the step held to 0.1 ns (148 s of CPU), it finished with 0.990 uA p-p.
 
-The preamps set two thirds of the variance. An offset at either preamp's input reaches `env - env_ref` through the same gain as the tone and V_T, and V_T is only 27 mV. The bias block comes next, through the flat current `ib_thr` that sets I_thr and so V_T, which matches the 7.6% spread of `vt_mv`. The comparator gives 8%. For the 3 sigma band to stay above 0.5 uA p-p at slow with the other blocks as they are, the preamps' sigma would have to fall to between 0.12 and 0.16 uA p-p (the range comes from taking the other blocks from the budget or from the whole circuit). That estimate was not simulated.
+The root-sum-square of the blocks is 1.18 times the whole circuit's sigma. With 15 samples a block's sigma is known only to about -27% and +58% (95% interval), and the preamps' share alone covers the difference, so the budget agrees with the whole circuit within its sampling error. The block means differ by up to 0.076 uA p-p. With 15 samples the standard error of a mean is 0.01 to 0.05 uA p-p, and the kit's resistor models move every resistor whose draw is switched off by one standard deviation (see below), so the means are not compared.
+
+The preamps set nearly three quarters of the variance. An offset at either preamp's input reaches `env - env_ref` through the same gain as the tone and V_T, and V_T is only 26 mV at slow. The detector pairs and the bias block come next. The bias block acts through the flat current `ib_thr` that sets I_thr and so V_T, which matches the 7.1% spread of `vt_mv`. The comparator gives 7%. For the 3 sigma band to stay above 0.5 uA p-p at slow with the other blocks as they are, the preamps' sigma would have to fall to between 0.13 and 0.17 uA p-p (the range comes from taking the other blocks from the budget or from the whole circuit). That estimate was not simulated.
 
 ### Kit resistors under mismatch
 

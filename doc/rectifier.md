@@ -93,7 +93,7 @@ CPU time on one core, at each corner: detector 95 s, mean_step 34 s, rectifier_c
 
 - The preamp gain at fast is 15.6 dB with the flat bench current, 0.6 dB over its floor. With the bias block's PTAT current it should hold better. That has not been run.
 - The settle bypass is not perfect. The tone current through the coupling capacitors leaves a residue across the 1 um switches, and at slow a 2 uA tone is detected while `settle` is still high. The sequencer ignores those strobes. Wider switches would reduce the residue at the cost of more charge injection.
-- The threshold's spread under mismatch is split by block in the mismatch note. At slow the preamps set two thirds of its variance. No noise run has been made with the rectifier as the TIA's load.
+- The threshold's spread under mismatch is split by block in the mismatch note. At slow the preamps set 72% of its variance. No noise run has been made with the rectifier as the TIA's load.
 - The threshold block's capacitance on `vthp` and `vthn` is unknown. It sets the lag between the mean node and the replica's gates, which matters for the 50 MHz ripple.
 
 ## Failures
