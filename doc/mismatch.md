@@ -2,7 +2,7 @@
 
 Two figures of the receiver depend mostly on device matching. The detection threshold is set by comparing the signal chain of the rectifier with its replica, so any offset between the two chains, in the threshold string or in the comparator moves it. The output common mode of the TIA core is held by the hybrid CMFB, whose offset appears directly as a common-mode error. Both have rows with a few samples (detector_mismatch at every corner with 10, cm_mismatch at tt with 30). Here we draw more samples, at slow for the threshold, where its 10-sample band reaches lowest, and split the threshold's spread by block.
 
-Every run uses the kit's mismatch models and signoff's fixed seeds (samples 1 to N of the default draw), so each figure below repeats exactly. All figures come from the schematic with estimated wire loads.
+Every run uses the kit's mismatch models and signoff's fixed seeds (samples 1 to N of the default draw), so each figure below repeats exactly. The threshold figures come from the schematics with estimated wire loads, since none of the blocks that set the threshold is drawn. The common-mode figures come from the extracted core.
 
 ## Detection threshold at slow
 
@@ -78,14 +78,20 @@ In the kit's resistors_mod_mismatch.lib the rppd, rhigh and rsil subcircuits dra
 
 ## Output common-mode error at tt
 
-The 200-sample run of cm_mismatch waits for the core's final sizes and layout. A smoke run of three samples on the current schematic (`make mismatch-core JOBS=3 CORE_SAMPLES=3`, which runs the command below with `--samples 3`) gave -1.84, -0.68 and 0.19 mV, and signoff's 3 sigma band of those three is -3.84 to 2.28 mV against the row's -15 to 15 mV. Three samples show that the run and the histogram work, and say little about the spread.
+| Samples run | Runs failed | Mean | Sigma | 3 sigma band | Lowest sample | Highest sample |
+|---|---|---|---|---|---|---|
+| 200 | 0 | -1.69 | 2.62 | -9.53 to 6.16 | -8.63 (sample 169) | 4.87 (sample 155) |
+
+Output common-mode error in mV, on the extracted core (build/extracted/tia_core_open_reduced.spice from `make extract`, which signoff's table calls schematic, see signoff/pending). Command (the third step of `make mismatch JOBS=4`, run on commit 5b5ad76, 10086 s of CPU and 2559 s wall on four cores):
 
 ```
-signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 200 -j 3 --out build/mismatch/core
+signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 200 -j 4 --out build/mismatch/core
 ```
 
-![Output common-mode error, smoke run of three samples at tt](mismatch_cm_error.png)
+![Output common-mode error over 200 samples at tt](mismatch_cm_error.png)
+
+The distribution is close to normal (skewness -0.08), and both extreme samples lie within 2.7 sigma of the mean. The first 30 samples, which are the row's, give -9.64 to 6.31 mV, so the row's 30 samples already describe the spread well. With 200 samples the band stays 5.5 mV inside the row's -15 mV and 8.8 mV inside its 15 mV. The mean of -1.7 mV is the core's systematic error in this bench, where each sample starts from the settled nominal state and the error is averaged over the last 200 ns.
 
 ## Running it again
 
-`make mismatch JOBS=3` runs the whole-circuit threshold run, the budget, the core run and the histograms in that order. Each step runs even when an earlier one fails, and the target then fails. A run that stops on an ngspice error is named in the budget table and in the histogram's title and left out of the statistics. `DETECTOR_SAMPLES`, `BUDGET_SAMPLES` and `CORE_SAMPLES` set the sample counts (100, 15 and 200). scripts/mismatch_plot.py draws both histograms, and `make mismatch-plots` copies them to doc/.
+`make mismatch JOBS=4` runs the whole-circuit threshold run, the budget, the core run and the histograms in that order. Each step runs even when an earlier one fails, and the target then fails. A run that stops on an ngspice error is named in the budget table and in the histogram's title and left out of the statistics. `DETECTOR_SAMPLES`, `BUDGET_SAMPLES` and `CORE_SAMPLES` set the sample counts (100, 15 and 200). scripts/mismatch_plot.py draws both histograms, and `make mismatch-plots` copies them to doc/.
