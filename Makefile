@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size rebuild sequencer wake gds extract core-gds core-png test pytest signoff cpu op mismatch mismatch-detector mismatch-budget mismatch-core mismatch-plots crossings clean
+.PHONY: all tables size rebuild sequencer flow flow-png wake gds extract core-gds core-png test pytest signoff cpu op mismatch mismatch-detector mismatch-budget mismatch-core mismatch-plots crossings clean
 
 all: rebuild sequencer
 
@@ -28,6 +28,18 @@ sequencer: build/sequencer
 build/sequencer: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# SEQUENCER THROUGH THE STOCK FLOW
+# The run and its reports stay under build/flow. flow-png redraws the committed picture from that run's GDS.
+FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+
+flow:
+	@mkdir -p build
+	@$(TIMED) -o build/flow_cpu.txt $(PYTHON) benches/flow.py; status=$$?; \
+	awk 'NF == 3 && $$1 ~ /^[0-9.]+$$/ {printf "flow %8.0f s CPU, %6.0f s wall\n", $$1 + $$2, $$3}' build/flow_cpu.txt; exit $$status
+
+flow-png:
+	$(PYTHON) flow/plot_layout.py --gds $(FLOW_GDS) --out doc/sequencer_layout.png
 
 # WHOLE RECEIVER
 wake:
