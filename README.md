@@ -58,7 +58,7 @@ Block notes in doc/ give the operating points and the figures behind each size, 
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its d_cosim libraries for Icarus, Icarus Verilog 13, Verilator, KLayout with its Python module, Magic, netgen and `signoff`, the sign-off command installed on the machine. Python packages (gdstk among them) are in requirements.txt. `.ci/run` checks each of them.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its d_cosim libraries for Icarus, Icarus Verilog 13, Verilator, KLayout with its Python module, Magic, netgen, Yosys with its built-in `read_slang`, OpenROAD, the ORFS flow under `FLOW_HOME` and `signoff`, the sign-off command installed on the machine. Python packages (gdstk among them) are in requirements.txt. `.ci/run` checks each of them.
 
 ```
 make wake AMP=2u CORNER=tt      # one whole-receiver burst (AMP 2u or 0u5, CORNER tt, slow or fast)
