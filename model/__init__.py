@@ -1,0 +1,3 @@
+from model.bench import run
+
+__all__ = ["run"]

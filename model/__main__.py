@@ -1,0 +1,3 @@
+from model.bench import main
+
+main()
