@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size rebuild sequencer wake gds extract core-gds core-png test pytest signoff cpu op mismatch mismatch-detector mismatch-budget mismatch-core mismatch-plots crossings clean
+.PHONY: all tables size rebuild sequencer wake model gds extract core-gds core-png test pytest signoff cpu op mismatch mismatch-detector mismatch-budget mismatch-core mismatch-plots crossings clean
 
 all: rebuild sequencer
 
@@ -35,6 +35,13 @@ wake:
 	@case "$(CORNER)" in tt|slow|fast) ;; *) echo "make wake: CORNER=$(CORNER) is not accepted; use CORNER=tt, slow or fast" >&2; exit 2;; esac
 	$(MAKE) --no-print-directory sequencer
 	$(PYTHON) benches/wake.py --amp $(AMP) --corner $(CORNER)
+
+# MODEL OF ERRORS AND NOISE
+# One run a corner without mismatch samples; the CPU line counts signoff's own start-up too.
+model: extract
+	@for corner in tt slow fast; do \
+	    /usr/bin/time -f "model $$corner: %U s user, %S s system" signoff sim signoff/receiver.toml model --corner $$corner --samples 0 -j 1 --out build/model/$$corner || exit 1; \
+	done
 
 # DRAWN CORE
 GDS := build/gds/tia_core_open.gds

@@ -12,7 +12,9 @@ from model.fit import fit_preamp, fit_soft_max
 
 NOMINAL_CODE = 4
 MEAN_STEP_PP = 0.5e-6      # burst whose mean step the settling figure follows
-NOISE_METHOD = 1           # printed: .noise of the front end plus the comparator pair's integrated drain noise
+NOISE_METHOD = ("front end from .noise of env - env_ref at the no-light operating point, 1 kHz to 10 GHz, "
+                "correlated between strobes by its spectrum; comparator from its input pair's drain noise "
+                "integrated over the integration phase, new at each strobe")
 
 
 def environment():
@@ -134,7 +136,6 @@ def evaluate(frontend, law_run, comparator, temperature):
         "margin_sigma": distance / math.hypot(sigma_front, sigma_comparator),
         "detections_ppm": per_strobe * 1e6,
         "mean_step_0u5_mv": mean_step * 1e3,
-        "noise_method": NOISE_METHOD,
         "code": NOMINAL_CODE,
     }
 
@@ -159,5 +160,6 @@ def main():
         figures = run(Path(os.environ["SIGNOFF_DIR"]))
     except (blocks.BlockRunError, ValueError) as error:
         sys.exit(f"model: {error}")
+    print(f"noise method: {NOISE_METHOD}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
