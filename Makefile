@@ -41,6 +41,7 @@ wake:
 model: extract
 	@for corner in tt slow fast; do \
 	    /usr/bin/time -f "model $$corner: %U s user, %S s system" signoff sim signoff/receiver.toml model --corner $$corner --samples 0 -j 1 --out build/model/$$corner || exit 1; \
+	    grep -h ' = \|^noise method' build/model/$$corner/spec/model/$$corner/command.log | sed "s/^/  $$corner  /"; \
 	done
 
 # DRAWN CORE

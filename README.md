@@ -41,7 +41,7 @@ A dash marks a corner at which the row is not judged and the bench is not run. T
 
 ![Early 2 uA p-p burst at tt: TIA output, envelopes, strobe and wake](doc/wake_tt_2u.png)
 
-The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt` (schematic core, made before the core was drawn). The TIA output stays at zero while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. The model rows and the stock-flow rows are not built yet. They are listed in signoff/pending with their reasons, and CI prints that list.
+The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt` (schematic core, made before the core was drawn). The TIA output stays at zero while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. The model's agreement row and the stock-flow rows are not built yet. They are listed in signoff/pending with their reasons, and CI prints that list.
 
 ![Drawn TIA core](doc/core_layout.png)
 
@@ -68,6 +68,7 @@ make test                       # the project's tests, then signoff run on every
 `make wake` prints the wake time, whether the receiver woke and the active current, and writes a plot of the TIA output, the envelope, the strobe and `wake` to build/wake_CORNER_AMP.png. `make test` rebuilds the design tables, the sizes and the sequencer first. Only a last line of SIGNOFF PASS from `signoff` signs the design off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Other targets: `make tables` sweeps the sg13_lv devices and the kit inverter and rewrites tables/, and `make size` turns each block's targets in sizing/ into netlist/sizes.spice. Both files are generated and committed, and signoff checks that they equal a fresh build. `make gds` draws the core into build/gds/tia_core_open.gds from the current sizes, `make extract` has signoff extract it and merges the parallel fingers of each device into build/extracted/tia_core_open_reduced.spice, which the receiver's benches simulate, `make core-gds` adds the kit's DRC and LVS decks and a Magic extraction under build/core/, and `make core-png` redraws doc/core_layout.png.
+`make model` runs the model of errors and noise at tt, slow and fast without mismatch samples and prints the parameters that it took from its block runs with its figures (doc/model.md).
 
 Three targets run outside CI, with `JOBS` cores. `make op` prints the operating points of the core, the bias and the rectifier on the schematic. `make mismatch` runs detector_mismatch at slow and cm_mismatch at tt with more samples than their rows draw, splits the threshold's spread by block and redraws the histograms in doc/. `make crossings` runs the whole receiver and the core benches at crossed supply, temperature and passive corners and writes one table to build/crossings/table.md.
 
@@ -80,6 +81,7 @@ Three targets run outside CI, with `JOBS` cores. `make op` prints the operating 
 | sizing/ | each block's sizing targets for `make size` |
 | scripts/ | the table and sizing scripts, the finger merge of `make extract`, and the scripts of `make mismatch` and `make crossings` |
 | rtl/ | the sequencer |
+| model/ | the Python model of errors and noise, its block runs and the `model` bench's entry |
 | benches/ | ngspice decks, bench parts and the wake script |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tables/ | gm/ID, resistor and inverter tables from `make tables` |
