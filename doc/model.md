@@ -6,8 +6,8 @@ The model predicts the detection threshold at the nominal code and the false-wak
 
 A tone of `i_pp` peak to peak reaches the detector as follows.
 
-- TIA: the differential output peak is `|Z_T(10 MHz)| i_pp / 2`. `|Z_T|` comes from an AC run of the extracted core with the rectifier as its load, not from Rf, because the loop peaks near 10 MHz (4.8% above the 100 kHz value at tt).
-- Coupling: the peak at the coupled nodes is `a = |H_c| |Z_T| i_pp / 2`. `|H_c|` at 10 MHz is about 0.82 rather than the 0.96 of the bare RC corner, because the preamp's gate capacitance divides the 0.5 pF coupling capacitor. A one-pole high-pass `H_inf s tau_c / (1 + s tau_c)` through the AC gains at 1 and 10 MHz gives `tau_c`.
+- TIA: the differential output peak is `|Z_T(10 MHz)| i_pp / 2`. `|Z_T|` comes from an AC run of the extracted core with the rectifier as its load, not from Rf, because at tt the closed loop reads 4.8% more at 10 MHz than at 100 kHz.
+- Coupling: the peak at the coupled nodes is `a = |H_c| |Z_T| i_pp / 2`. `|H_c|` at 10 MHz is about 0.82 rather than the 0.96 of the bare RC corner. The capacitance at the coupled nodes divides the coupling capacitor's signal, and `tau_c` comes out at 62 ns rather than the 53 ns of the bare RC. A one-pole high-pass `H_inf s tau_c / (1 + s tau_c)` through the AC gains at 1 and 10 MHz gives `tau_c`.
 - Preamp: `x = h X tanh(a sin(theta) / V_p)` for the tone and `x_ref = X tanh(V_T / V_p)` for the replica's DC input (weak-inversion differential pair into its load resistors). `X / V_p` is the DC gain, and `h` the response at 10 MHz against DC.
 - Detector pair: the common source rises by `s(x) = k U ln cosh(x / 2U)` above its zero-input level. This is the soft maximum of two followers on one tail in weak inversion, `U ln(e^(x/2U) + e^(-x/2U))`, scaled by the followers' gain `k` (body effect). For small `x` it is `k x^2 / 8U`, for large `x` it is `k (|x|/2 - U ln 2)`.
 - Filter: `env` is the mean of `s` over a tone period, `E(a)`. The replica gives `S_ref = s(x_ref)`.
@@ -34,7 +34,7 @@ The model prints this method as a text line with its figures.
 
 ## Settling
 
-`tau_c` and the filter's `tau_f` set how the envelope answers the mean-photocurrent step of a burst. The step `H_inf |Z_T(100 kHz)| i_pp / 2` leaves the coupling as `exp(-t / tau_c)` under the tone, the pair rectifies the sum, and the filter averages it. `mean_step_0u5_mv` is the peak rise of `env` above its settled level for a 0.5 uA p-p burst. The step is taken as instantaneous and the TIA's own response is left out, so the figure reads higher than the mean_step bench, which gives 0.7 to 1.3 mV with the whole path.
+`tau_c` and the filter's `tau_f` set how the envelope answers the mean-photocurrent step of a burst. The step `H_inf |Z_T(100 kHz)| i_pp / 2` leaves the coupling as `exp(-t / tau_c)` under the tone, the pair rectifies the sum, and the filter averages it. `mean_step_0u5_mv` is the peak rise of `env` above its settled level for a 0.5 uA p-p burst. The step is taken as instantaneous and the TIA's own response is left out, so the figure reads higher than the mean_step bench, which gives 0.7 to 1.3 mV (rectifier note) with a burst that starts at its trough.
 
 ## Block runs
 
