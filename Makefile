@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size rebuild sequencer flow flow-png wake gds extract core-gds core-png test pytest signoff cpu op mismatch mismatch-detector mismatch-budget mismatch-core mismatch-plots crossings clean
+.PHONY: all tables size rebuild sequencer flow flow-png wake model gds extract core-gds core-png test pytest signoff cpu op mismatch mismatch-detector mismatch-budget mismatch-core mismatch-plots crossings clean
 
 all: rebuild sequencer
 
@@ -48,6 +48,14 @@ wake:
 	$(MAKE) --no-print-directory sequencer
 	$(PYTHON) benches/wake.py --amp $(AMP) --corner $(CORNER)
 
+# MODEL OF ERRORS AND NOISE
+# One run a corner without mismatch samples; the CPU line counts signoff's own start-up too.
+model: extract
+	@for corner in tt slow fast; do \
+	    /usr/bin/time -f "model $$corner: %U s user, %S s system" signoff sim signoff/receiver.toml model --corner $$corner --samples 0 -j 1 --out build/model/$$corner || exit 1; \
+	    grep -h ' = \|^noise method' build/model/$$corner/spec/model/$$corner/command.log | sed "s/^/  $$corner  /"; \
+	done
+
 # DRAWN CORE
 GDS := build/gds/tia_core_open.gds
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
@@ -86,7 +94,7 @@ pytest:
 
 # signoff's table calls the receiver's core rows schematic although their runs simulate the extracted
 # core (pending row tool-extraction-label), so the recipe checks each core bench's netlist itself.
-CORE_BENCHES := cm_settle cm_loop cm_mismatch ota_gain tia_loop noise wake powerdown
+CORE_BENCHES := cm_settle cm_loop cm_mismatch ota_gain tia_loop noise wake powerdown model
 
 signoff: rebuild sequencer extract
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
