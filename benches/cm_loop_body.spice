@@ -97,6 +97,7 @@ let tmag = real(db(t))
 let tph = real(180 / pi * cph(t))
 let tmag2 = real(db(t2))
 let tph2 = real(180 / pi * cph(t2))
+wrdata cm_loop_gain.txt tmag tph
 meas ac fc when tmag = 0 fall=last
 meas ac phc find tph when tmag = 0 fall=last
 meas ac fc2 when tmag2 = 0 fall=last

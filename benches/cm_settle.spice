@@ -37,6 +37,7 @@ let failed = 0
 tran 0.1n 420n
 let cm = (v(outp) + v(outn)) / 2 - 0.45
 meas tran err_lit find cm at=400n
+wrdata cm_settle_lit.txt cm
 if length(err_lit) = 0
   let failed = 1
 end
@@ -49,6 +50,7 @@ reset
 tran 0.1n 420n
 let cm = (v(outp) + v(outn)) / 2 - 0.45
 meas tran err_dark find cm at=400n
+wrdata cm_settle_dark.txt cm
 if length(err_dark) = 0
   let failed = 1
 end

@@ -47,8 +47,8 @@ set num_threads=1
 set failed = 0
 
 * RUNS
-* code, common mode and pd for each run; run 6 holds pd high
-foreach run 1 2 3 4 5 6
+* code, common mode and pd for each run; run 6 holds pd high, runs 7 to 11 fill in the other codes
+foreach run 1 2 3 4 5 6 7 8 9 10 11
   if $run = 1
     alterparam code0 = 0
     alterparam code1 = 0
@@ -73,6 +73,27 @@ foreach run 1 2 3 4 5 6
   if $run = 6
     alterparam pdlevel = 1
   end
+  if $run = 7
+    alterparam pdlevel = 0
+    alterparam code1 = 0
+    alterparam code2 = 0
+  end
+  if $run = 8
+    alterparam code0 = 0
+    alterparam code1 = 1
+  end
+  if $run = 9
+    alterparam code0 = 1
+  end
+  if $run = 10
+    alterparam code0 = 1
+    alterparam code1 = 0
+    alterparam code2 = 1
+  end
+  if $run = 11
+    alterparam code0 = 0
+    alterparam code1 = 1
+  end
   reset
   tran 0.5n 1.5u 0 10n
   let vt = -1
@@ -94,6 +115,11 @@ if $failed = 0
   echo "vt_code4_mv = $vt_1"
   echo "vt_code0_mv = $vt_4"
   echo "vt_code7_mv = $vt_5"
+  echo "vt_code1_mv = $vt_7"
+  echo "vt_code2_mv = $vt_8"
+  echo "vt_code3_mv = $vt_9"
+  echo "vt_code5_mv = $vt_10"
+  echo "vt_code6_mv = $vt_11"
   compose common_mode values $vt_1 $vt_2 $vt_3
   let spread = (vecmax(common_mode) - vecmin(common_mode)) / $vt_1 * 100
   echo "vt_cm_spread_pct = $&spread"

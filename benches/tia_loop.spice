@@ -73,6 +73,7 @@ let ti = (2 + i(vzp) - i(vzn)) / (-(i(vzp) - i(vzn)))
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tmag = real(db(t))
 let tph = real(180 / pi * cph(t))
+wrdata tia_loop_gain.txt tmag tph
 meas ac fc when tmag = 0 fall=1
 meas ac phc find tph when tmag = 0 fall=1
 meas ac t0db find tmag at=100k
