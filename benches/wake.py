@@ -59,8 +59,9 @@ RECEIVER = "xharness.xrx"
 SAVED = ["v(wake)", *(f"v({RECEIVER}.{node})" for node in ("outp", "outn", "env", "env_ref", "strobe_a", "pd_a")), "i(vsupply)"]
 
 
-def deck(run, header, netlist, sequencer, data):
+def deck(run, header, netlist, sequencer, data, stop_ns=None, saved=SAVED):
     start = max(run.t0_ns, 0.0)
+    stop_ns = run.stop_ns if stop_ns is None else stop_ns
     return f"""* cumulus-wake receiver, {run.name}
 .include {header}
 .include {netlist}
@@ -78,11 +79,11 @@ xharness vdda inp inn wake receiver_harness duty_on={DUTY_NS:g}n
 
 .control
 set num_threads=1
-save {" ".join(SAVED)}
-tran 0.1n {run.stop_ns:g}n 0 0.5n
+save {" ".join(saved)}
+tran 0.1n {stop_ns:g}n 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata {data} {" ".join(SAVED)}
+wrdata {data} {" ".join(saved)}
 .endc
 .end
 """
@@ -192,19 +193,29 @@ def standalone_files(corner, folder):
     return folder / "header.spice", folder / "cells.spice", c["vdd"]
 
 
-def simulate(run, folder, header, netlist, vddd):
+def sequencer_binary():
     sequencer = ROOT / "build/sequencer"
     if not sequencer.exists():
         raise FileNotFoundError(f"{sequencer} is missing: run make sequencer")
-    data = folder / f"{run.name}.dat"
-    deck_path = folder / f"{run.name}.sp"
-    deck_path.write_text(deck(run, header, netlist, sequencer, data))
+    return sequencer
+
+
+def run_deck(name, text, folder):
+    """Runs one deck through ngspice in folder, keeping its log, and raises on any ngspice error."""
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
     environment = dict(os.environ)
     environment.setdefault("SPICE_USERINIT_DIR", str(folder))
     done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=ROOT, env=environment, capture_output=True, text=True)
-    (folder / f"{run.name}.log").write_text(done.stdout + done.stderr)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small", done.stdout + done.stderr):
-        raise RuntimeError(f"{run.name}: ngspice failed, see {folder / (run.name + '.log')}")
+        raise RuntimeError(f"{name}: ngspice failed, see {log}")
+
+
+def simulate(run, folder, header, netlist, vddd):
+    data = folder / f"{run.name}.dat"
+    run_deck(run.name, deck(run, header, netlist, sequencer_binary(), data), folder)
     return measure(read_data(data), run, vddd), data
 
 
