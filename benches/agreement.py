@@ -16,8 +16,9 @@ RECEIVER = wake.RECEIVER
 # frozen-crest transient of a tone present while the coupling is bypassed.
 BURST_NS = wake.SETTLE_FALL_NS + 10.0
 BASELINE_NS = (wake.SETTLE_FALL_NS - 60.0, wake.SETTLE_FALL_NS - 10.0)
-JUDGE_NS = (BURST_NS + 900.0, BURST_NS + 1030.0)
-STOP_NS = JUDGE_NS[1] + 10.0
+# Strobes rise 0.2 ns after the 20 ns clock grid, so the window's ends lie 10 ns from any edge.
+JUDGE_NS = (BURST_NS + 900.0, BURST_NS + 1020.0)
+STOP_NS = JUDGE_NS[1] + 20.0
 STROBE_PERIOD_NS = 20.0
 MIN_STROBES = 6          # every pairing of strobe phase with the 20 MHz ripple
 SAMPLE_LEAD_NS = 0.3     # margin taken this long before the strobe's rise

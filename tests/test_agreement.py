@@ -57,7 +57,7 @@ def synthetic_deck(threshold, ripple_mv=1.0):
     def run_deck(name, text, folder):
         amplitude = float(re.search(r"photodiode amp=(\S+)", text).group(1))
         level = margin(amplitude) * 1e3
-        margins = [level + ripple_mv * (-1) ** k for k in range(7)]
+        margins = [level + ripple_mv * (-1) ** k for k in range(agreement.MIN_STROBES)]
         margins[4] = margins[5] = level
         (folder / f"{name}.dat").write_text(waveform(margins, [m >= 0 for m in margins]))
     return run_deck
@@ -82,6 +82,7 @@ def printed(text):
 
 # ONE RUN FROM ITS WAVEFORM
 def test_two_successive_high_decisions_detect():
+    # The seventh strobe rises after the window closes.
     outcome = agreement.judge(wake.read_data(CASES / "agreement_detect.dat"), 1e-6, vddd=1.2)
     assert outcome.detected
     # pairs of the strobes with 0.6 and 0.5 mV above zero
