@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - ``threshold_error_pct`` has a maximum and no minimum, so a model 40% below the transistors passes.
      - medium
      - The figure is 100 |model - transistor| / transistor, and its script is tested with the model above and below.
-     - Not built yet: the agreement bench and the model are pending, and the rule is in the pending row's reason.
+     - tests/test_agreement.py (in ``make test``): the error is 10% for models of 0.9 and 1.1 against 1.0 uA p-p and 12.5% for 0.7 and 0.9 against 0.8, and the whole bench on a synthetic receiver prints 100 |model - transistor| / transistor for models above and below it. The model is not built yet, so the row stays pending.
    * - L1
      - The ota_gain bench read the tail's Vds and Vdsat from ``@n.xdut.x1.xm5...``. An extracted cell's devices are renumbered, so the run would be void on the drawn core.
      - high

@@ -41,7 +41,7 @@ A dash marks a corner at which the row is not judged and the bench is not run. T
 
 ![Early 2 uA p-p burst at tt: TIA output, envelopes, strobe and wake](doc/wake_tt_2u.png)
 
-The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt` (schematic core, made before the core was drawn). The TIA output stays at zero while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. The model rows and the stock-flow rows are not built yet. They are listed in signoff/pending with their reasons, and CI prints that list.
+The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt` (schematic core, made before the core was drawn). The TIA output stays at zero while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. The model rows and the stock-flow rows are not built yet, apart from the agreement bench, which finds the whole receiver's threshold on transistors and waits for the model. They are listed in signoff/pending with their reasons, and CI prints that list.
 
 ![Drawn TIA core](doc/core_layout.png)
 
@@ -54,7 +54,7 @@ The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt` (schemati
 - The threshold is 27 mV at the nominal code, not the ideal 32 mV, because the soft maximum of the detector pair and the preamp's compression make a tone's envelope smaller than (2/pi) of its amplitude.
 - Every sequencer output also follows the level of `rst_n`, so the outputs are known while reset is asserted even before the first clock.
 
-Block notes in doc/ give the operating points and the figures behind each size, doc/failures.md the failures met on the way, doc/design_review.rst the review findings and the runs that cover them, doc/mismatch.md the threshold and common-mode spread with a budget by block, doc/crossings.md the runs at crossed conditions, and doc/cpu.md the CPU time of each bench.
+Block notes in doc/ give the operating points and the figures behind each size, doc/failures.md the failures met on the way, doc/design_review.rst the review findings and the runs that cover them, doc/mismatch.md the threshold and common-mode spread with a budget by block, doc/crossings.md the runs at crossed conditions, doc/agreement.md the transistor threshold search of the model agreement bench, and doc/cpu.md the CPU time of each bench.
 
 ## Set-up
 
@@ -80,7 +80,7 @@ Three targets run outside CI, with `JOBS` cores. `make op` prints the operating 
 | sizing/ | each block's sizing targets for `make size` |
 | scripts/ | the table and sizing scripts, the finger merge of `make extract`, and the scripts of `make mismatch` and `make crossings` |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, bench parts and the wake script |
+| benches/ | ngspice decks, bench parts, and the wake and agreement scripts |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tables/ | gm/ID, resistor and inverter tables from `make tables` |
 | doc/ | block notes, design review, failures and CPU times |
