@@ -16,7 +16,7 @@ The signal path is a resistive-feedback TIA on a fully differential PMOS-input f
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 66c42d4 (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core and the whole receiver simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each core bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml (SIGNOFF PASS).
+Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit f34dfee (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core and the whole receiver simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each core bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml (SIGNOFF PASS).
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -24,11 +24,11 @@ Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .
 | Wake by a 0.5 uA p-p burst in either of two runs (wake.woke_0u5) | 0 | 0 | 0 | 0 |
 | Active vdda current of the analog blocks (wake.i_active_ma) | at most 0.46 mA at tt | 0.308 | 0.238 | 0.396 |
 | vdda current 1 us into power-down (powerdown.i_pd_ua) | at most 2 uA at fast | - | - | 0.65 |
-| Output common-mode error 300 ns after release, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV | 3.4 | 9.6 | 3.4 |
+| Output common-mode error 300 ns after release, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV | 3.1 | 7.5 | 3.4 |
 | Common-mode loop phase margin, SC path in hold, extracted core (cm_loop.pm_deg) | at least 55 deg | 68.8 | 87.1 | 68.1 |
 | Output common-mode error under mismatch, 3 sigma band of 30 samples, extracted core (cm_mismatch.cm_error_mv) | -15 to 15 mV | -9.6 to 6.3 | - | - |
 | OTA DC loop gain with clocks and photodiode, extracted core (ota_gain.dc_gain_db) | at least 50 dB | 55.6 | 57.7 | 53.5 |
-| Differential TIA loop phase margin, extracted core (tia_loop.pm_deg) | at least 50 deg | 60.4 | 63.4 | 58.2 |
+| Differential TIA loop phase margin, extracted core (tia_loop.pm_deg) | at least 50 deg | 60.4 | 63.3 | 58.1 |
 | Bias start-up, worst of four cases (startup.t_start_ns) | at most 100 ns | 31.8 | 48.2 | 28.6 |
 | Input noise over 1 to 20 MHz, a .noise estimate with the SC path held, extracted core (noise.in_rms_na) | at most 20 nA, stretch | 4.00 | 3.36 | 4.50 |
 | Sequencer bench: checks, failures, unknown outputs after reset (sequencer) | at least 200, 0, 0 | 249290, 0, 0 | - | - |
@@ -37,7 +37,7 @@ Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .
 | Detections of a 0.5 uA p-p burst after settling, no blanking (mean_step.detections_0u5) | 0 (project row) | 0 | 0 | 0 |
 | Detection threshold under mismatch, 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | 0.65 to 1.55 | 0.58 to 1.54 | 0.71 to 1.67 |
 
-A dash marks a corner at which the row is not judged and the bench is not run. The core's rows on the schematic beside the extraction are in doc/core.md (Results). With 100 samples at slow, outside CI, the detection threshold's 3 sigma band reaches below 0.5 uA p-p (doc/mismatch.md), which signoff/pending lists.
+A dash marks a corner at which the row is not judged and the bench is not run. The core's rows on the schematic beside the extraction are in doc/core.md (Results). With 100 samples at slow, outside CI, the detection threshold's 3 sigma band reaches below 0.5 uA p-p (0.485 to 1.524 uA p-p, doc/mismatch.md), which signoff/pending lists.
 
 ![Early 2 uA p-p burst at tt: TIA output, envelopes, strobe and wake](doc/wake_tt_2u.png)
 

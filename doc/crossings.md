@@ -40,7 +40,16 @@ The design targets that the core was sized for before it was drawn (OTA DC loop 
 
 ## Against the locked corners
 
-LOCKED_TABLE
+The same rows at the three locked corners come from `bash .ci/run` on commit f34dfee, whose core benches simulate the same extraction (no core file changed between the two commits):
+
+| Figure | tt | slow | fast | Worst crossing |
+|---|---|---|---|---|
+| cm_settle.cm_error_mv | 3.07 | 7.50 | 3.41 | 11.96 (ss, 1.08 V, 85 C) |
+| cm_loop.pm_deg | 68.8 | 87.1 | 68.1 | 62.0 (ff, 1.32 V, -40 C) |
+| ota_gain.dc_gain_db | 55.60 | 57.69 | 53.48 | 53.21 (ff, 1.08 V, 85 C) |
+| tia_loop.pm_deg | 60.4 | 63.3 | 58.1 | 56.9 (ff, 1.08 V, 85 C) |
+
+Every core figure is worst at some crossing rather than at a locked corner. The common-mode margin loses most, 6.1 deg below the locked fast corner at ff with the high supply and the cold, where the loop crosses over at 53.6 MHz. The common-mode error grows by 4.5 mV at ss with the low supply and the heat, the TIA margin falls 1.2 deg and the OTA gain 0.3 dB. Each of them still meets its row and the design target of the core.
 
 ## Margins
 
