@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size rebuild sequencer flow flow-png wake model gds extract core-gds core-png test pytest signoff cpu op mismatch mismatch-detector mismatch-budget mismatch-core mismatch-plots crossings clean
+.PHONY: all tables size rebuild sequencer flow flow-png wake model datasheet gds extract core-gds core-png test pytest signoff cpu op mismatch mismatch-detector mismatch-budget mismatch-core mismatch-plots crossings clean
 
 all: rebuild sequencer
 
@@ -151,6 +151,17 @@ mismatch-plots:
 	@for step in detector budget core; do \
 	    test -f build/mismatch/cpu_$$step.txt && awk -v step=$$step 'NF == 3 && $$1 ~ /^[0-9.]+$$/ {printf "mismatch %-9s %8.0f s CPU, %6.0f s wall\n", step, $$1 + $$2, $$3}' build/mismatch/cpu_$$step.txt; \
 	done; true
+
+# DATASHEET, OUTSIDE CI
+# Reads the receiver's last make signoff under build/signoff and adds schematic runs of the core benches.
+DATASHEET_SCHEMATIC = signoff sim signoff/receiver.toml cm_settle cm_loop ota_gain tia_loop noise --corner tt,slow,fast --schematic -j $(JOBS) --out build/datasheet/schematic
+DATASHEET_MISMATCH = signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 --schematic -j $(JOBS) --out build/datasheet/schematic_mismatch
+
+datasheet:
+	@test -f build/signoff/receiver/spec/values.csv || { echo "make datasheet: run make signoff first"; exit 1; }
+	$(DATASHEET_SCHEMATIC) > build/datasheet_schematic.txt || { cat build/datasheet_schematic.txt; exit 1; }
+	$(DATASHEET_MISMATCH) > build/datasheet_mismatch.txt || { cat build/datasheet_mismatch.txt; exit 1; }
+	$(PYTHON) scripts/datasheet.py --run build/signoff/receiver --schematic build/datasheet/schematic build/datasheet/schematic_mismatch --out doc
 
 # CROSSED CONDITIONS, OUTSIDE CI
 crossings: sequencer
