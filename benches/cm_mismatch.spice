@@ -31,7 +31,7 @@ xload outp outn 0 vb core_load
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.1n 1000n
+tran 0.5n 1000n
 let cm = (v(outp) + v(outn)) / 2 - 0.45
 meas tran err avg cm from=800n to=1000n
 if length(err) > 0

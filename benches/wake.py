@@ -59,9 +59,10 @@ RECEIVER = "xharness.xrx"
 SAVED = ["v(wake)", *(f"v({RECEIVER}.{node})" for node in ("outp", "outn", "env", "env_ref", "strobe_a", "pd_a")), "i(vsupply)"]
 
 
-def deck(run, header, netlist, sequencer, data, stop_ns=None, saved=SAVED):
+def deck(run, header, netlist, sequencer, data, stop_ns=None, saved=SAVED, stop_level=None):
     start = max(run.t0_ns, 0.0)
     stop_ns = run.stop_ns if stop_ns is None else stop_ns
+    stop_on_wake = "" if stop_level is None else f"stop when v(wake) > {stop_level:g}\n"
     return f"""* cumulus-wake receiver, {run.name}
 .include {header}
 .include {netlist}
@@ -80,7 +81,7 @@ xharness vdda inp inn wake receiver_harness duty_on={DUTY_NS:g}n
 .control
 set num_threads=1
 save {" ".join(saved)}
-tran 0.1n {stop_ns:g}n 0 0.5n
+{stop_on_wake}tran 0.1n {stop_ns:g}n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata {data} {" ".join(saved)}
@@ -215,7 +216,10 @@ def run_deck(name, text, folder):
 
 def simulate(run, folder, header, netlist, vddd):
     data = folder / f"{run.name}.dat"
-    run_deck(run.name, deck(run, header, netlist, sequencer_binary(), data), folder)
+    # The late 2 uA run only gives a wake time, so it ends once wake is up; the early run keeps
+    # going for its supply current.
+    stop_level = 0.8 * vddd if run.name == "late_2u" else None
+    run_deck(run.name, deck(run, header, netlist, sequencer_binary(), data, stop_level=stop_level), folder)
     return measure(read_data(data), run, vddd), data
 
 
