@@ -34,7 +34,7 @@ save v(outp) v(outn)
 let failed = 0
 
 * PHOTODIODE AT 1 UA MEAN
-tran 0.1n 420n
+tran 0.5n 420n
 let cm = (v(outp) + v(outn)) / 2 - 0.45
 meas tran err_lit find cm at=400n
 wrdata cm_settle_lit.txt cm
@@ -47,7 +47,7 @@ set lit = "$&lit_mv"
 * DARK
 alterparam ipd=0
 reset
-tran 0.1n 420n
+tran 0.5n 420n
 let cm = (v(outp) + v(outn)) / 2 - 0.45
 meas tran err_dark find cm at=400n
 wrdata cm_settle_dark.txt cm

@@ -64,7 +64,7 @@ save v(vdda) v(xdut.x1.src)
 if probe > 0
   save @n.xdut.x1.xm5.nsg13_lv_pmos[vdss]
 end
-tran 0.1n 500n
+tran 0.5n 500n
 let tvds = (v(vdda) - v(xdut.x1.src)) * 1000
 meas tran vds0 avg tvds from=150n to=250n
 meas tran vds2 avg tvds from=400n to=500n
@@ -91,7 +91,7 @@ foreach sign 1 -1
   if probe > 0
     save @n.xdut.x1.xm5.nsg13_lv_pmos[vdss]
   end
-  tran 0.1n 600n
+  tran 0.5n 600n
   if $sign = 1
     let tvds = (v(vdda) - v(xdut.x1.src)) * 1000
     meas tran vds1 avg tvds from=400n to=600n

@@ -36,7 +36,7 @@ The window sets a second limit. In the run at 1.0 uA p-p below, the mean of `env
 
 ## Results
 
-Command: `signoff sim signoff/receiver.toml agreement --corner tt` on commit 7717c6d, timed with `/usr/bin/time`. model/ is not in the project yet, so that run imported a stand-in package from `PYTHONPATH` that returned a fixed 1.0 uA p-p. Its `threshold_model_ua_pp` and `threshold_error_pct` are therefore no result and are not given here.
+Command: `signoff sim signoff/receiver.toml agreement --corner tt` on commit de3a20a, which holds the model, timed with `/usr/bin/time`.
 
 | Run | Amplitude (uA p-p) | Decision | Margin (mV) |
 |---|---|---|---|
@@ -46,14 +46,15 @@ Command: `signoff sim signoff/receiver.toml agreement --corner tt` on commit 771
 | Figure | tt |
 |---|---|
 | threshold_transistor_ua_pp | 0.990 |
+| threshold_model_ua_pp | 0.976 |
+| threshold_error_pct (row model_agreement, at most 15) | 1.45 |
 | bracket_width_pct | 1.98 |
 | transistor_runs | 2 |
-| CPU, user plus system of the whole command (s) | 211 |
+| CPU, user plus system of the whole command (s) | 201 |
 
-One transient of 1.42 us took about 105 s, so four runs take about 420 s and leave 180 s for the model's run. The machine was shared with other work, and the same two decks took 255 s in all on commit f1bc955 under a heavier load. The detector bench's threshold at tt, on the rectifier with bench stand-ins, is 0.994 uA p-p (Rectifier, Results), within 0.4% of the whole receiver's.
+The model reads 1.45% below the transistors, inside the bracket's own 1% and the window's 1.5% described above. One transient of 1.42 us takes about 90 to 105 s, so four runs take at most about 420 s and leave about 180 s for the model's run, which takes 23 to 27 s. The detector bench's threshold at tt, on the rectifier with bench stand-ins, is 0.994 uA p-p (Rectifier, Results), within 0.4% of the whole receiver's.
 
 ## Open points
 
-- The row stays pending until model/ lands, and the bench has not yet been run with the real model.
 - The search was run at tt only, the row's one corner.
-- The CPU note does not list this bench yet.
+- The whole receiver's `env - env_ref` still drifts by about 2 mV over the 1.5 us after `settle` falls with no tone, so the transistor threshold depends slightly on how long after power-up a burst arrives. The bench takes bursts 10 ns after `settle` falls.
