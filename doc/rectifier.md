@@ -94,6 +94,7 @@ CPU time on one core, at each corner: detector 95 s, mean_step 34 s, rectifier_c
 - The preamp gain at fast is 15.6 dB with the flat bench current, 0.6 dB over its floor. With the bias block's PTAT current it should hold better. That has not been run.
 - The settle bypass is not perfect. The tone current through the coupling capacitors leaves a residue across the 1 um switches, and at slow a 2 uA tone is detected while `settle` is still high. The sequencer ignores those strobes. Wider switches would reduce the residue at the cost of more charge injection.
 - The threshold's spread under mismatch is split by block in the mismatch note. At slow the preamps set 72% of its variance. No noise run has been made with the rectifier as the TIA's load.
+- The replica chain settles slowly after power-up. In the whole receiver with no tone, `env - env_ref` drifted from -56.6 to -54.2 mV over the 1.5 us after `settle` fell (an exploratory run of the agreement bench's deck), and the model's operating point gives -53.6 mV at tt. The threshold of a burst therefore depends slightly on when it arrives. The agreement bench takes its bursts 10 ns after `settle` falls.
 - The threshold block's capacitance on `vthp` and `vthn` is unknown. It sets the lag between the mean node and the replica's gates, which matters for the 50 MHz ripple.
 
 ## Failures

@@ -63,7 +63,7 @@ The one_detection_wake fault changes the wake comparison from `WAKE_HITS - 1` to
 ## Not covered
 
 - Metastability in the `duty` synchroniser. Inputs never move near a clock edge, so the synchroniser is simulated as ideal.
-- Recovery and removal of `rst_n` near a clock edge, and `det` moving close to the falling edge. These belong to the timing flow.
+- Recovery and removal of `rst_n` near a clock edge, and `det` moving close to the falling edge. The stock flow times them (sequencer note, section Stock flow), and the worst setup path there is the recovery of `rst_n` at the falling-edge flip-flops.
 - X propagation in the testbench, because Verilator has two states. The Icarus test covers unknowns only around reset.
 - A reset with `clk` stopped. Flip-flops that never saw a clock edge during reset stay unknown after release in Icarus, although the outputs are known while `rst_n` is low.
 - Parameter values other than the defaults, and the synthesised netlist.
