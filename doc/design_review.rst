@@ -51,12 +51,12 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - A 10 kohm resistor in series with the gm cell's output adds no zero, and the common-mode margin is 30 to 48 deg.
      - high
      - The 10 kohm resistor is in series with a capacitor from ``cmc_ct`` to vssa.
-     - cm_loop at every corner, and with the SC path disconnected: 64.9, 76.9 and 63.5 deg at tt, slow and fast, crossing at 69, 42 and 85 MHz. Without the SC path 61.9, 76.8 and 59.1 deg (information). The first cut had 23.6 deg at tt and led to the 90/10 split and a 2 pF zero capacitor (doc/failures.md).
+     - cm_loop at every corner, and with the SC path disconnected: 64.9, 76.9 and 63.5 deg at tt, slow and fast, crossing at 69, 42 and 85 MHz. Without the SC path 61.9, 76.8 and 59.1 deg (information). The first cut had 23.6 deg at tt and led to the 90/10 split and a 2 pF zero capacitor (the Design failures note).
    * - R9
      - Timed from an early supply edge a working bias can fail the 100 ns row, and a dead bias can print a small time and pass. The first bench list needed about 180 CPU-minutes.
      - medium
-     - ``t_start`` is timed from vdda at 95% and from pd release, printed only inside an absolute current window, and a planted fault removes the start-up branch. Four wake runs a corner, mismatch from the settled state, CPU table in doc/cpu.md.
-     - startup: 21.7, 41.9 and 21.8 ns at tt, slow and fast. With the fault patch no figure is printed at tt and slow, and 126 ns at fast, so the row fails. CPU times in doc/cpu.md.
+     - ``t_start`` is timed from vdda at 95% and from pd release, printed only inside an absolute current window, and a planted fault removes the start-up branch. Four wake runs a corner, mismatch from the settled state, CPU table in the CPU time note.
+     - startup: 21.7, 41.9 and 21.8 ns at tt, slow and fast. With the fault patch no figure is printed at tt and slow, and 126 ns at fast, so the row fails. CPU times in the CPU time note.
    * - C1
      - ``vbn`` had no source. From the bias, it is 0 V in power-down, so hold capacitors reset to it during sleep are 0.3 V off at release and the 30% sinks must carry the error.
      - high
@@ -115,10 +115,10 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
    * - V6
      - The threshold-under-mismatch row takes its 3 sigma from 10 samples a corner, and the threshold's spread had not been budgeted by block.
      - medium
-     - ``make mismatch`` runs 100 samples of detector_mismatch at slow, 200 of cm_mismatch at tt and a block-by-block budget (doc/mismatch.md).
-     - See doc/mismatch.md. With 100 samples at slow the threshold's 3 sigma band reaches below the project row's 0.5 uA p-p (0.485 to 1.524 uA p-p from 98 samples), with the preamps carrying 72% of the variance. This is listed in signoff/pending.
+     - ``make mismatch`` runs 100 samples of detector_mismatch at slow, 200 of cm_mismatch at tt and a block-by-block budget (the Mismatch note).
+     - With 100 samples at slow the threshold's 3 sigma band reaches below the project row's 0.5 uA p-p (0.485 to 1.524 uA p-p from 98 samples), with the preamps carrying 72% of the variance. This is listed in signoff/pending.
    * - V7
      - The locked corners pair slow devices with the low supply and the cold, and fast ones with the high supply and the heat, so a margin that only that pairing protects would go unseen.
      - medium
-     - ``make crossings`` runs the whole receiver and the core benches at seven crossed conditions (doc/crossings.md).
-     - See doc/crossings.md.
+     - ``make crossings`` runs the whole receiver and the core benches at seven crossed conditions (the Crossings note).
+     - ``make crossings`` on commit 5b5ad76, extracted core: every row is met at all seven crossings. The worst figures are the OTA gain 53.21 dB (ff, 1.08 V, 85 C), the common-mode margin 62.0 deg (ff, 1.32 V, -40 C), the TIA margin 56.9 deg (ff, 1.08 V, 85 C) and the common-mode error 11.96 mV (ss, 1.08 V, 85 C), so the design targets of V1 hold at every crossing too (Crossings note).

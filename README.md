@@ -37,7 +37,7 @@ Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .
 | Detections of a 0.5 uA p-p burst after settling, no blanking (mean_step.detections_0u5) | 0 (project row) | 0 | 0 | 0 |
 | Detection threshold under mismatch, 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | 0.65 to 1.55 | 0.58 to 1.54 | 0.71 to 1.67 |
 
-A dash marks a corner at which the row is not judged and the bench is not run. The core's rows on the schematic beside the extraction are in doc/core.md (Results). With 100 samples at slow, outside CI, the detection threshold's 3 sigma band reaches below 0.5 uA p-p (0.485 to 1.524 uA p-p, doc/mismatch.md), which signoff/pending lists.
+A dash marks a corner at which the row is not judged and the bench is not run. The core's rows on the schematic beside the extraction are in the TIA core note (Results). With 100 samples at slow, outside CI, the detection threshold's 3 sigma band reaches below 0.5 uA p-p (0.485 to 1.524 uA p-p, the Mismatch note), which signoff/pending lists.
 
 ![Early 2 uA p-p burst at tt: TIA output, envelopes, strobe and wake](doc/wake_tt_2u.png)
 
@@ -48,13 +48,13 @@ The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt` (schemati
 ## Changes from the plan
 
 - The sinks of the folded cascode are split 75/10 uA between the switched-capacitor and continuous-time paths, not 70/30. With 70/30 the CT path (200 uS into 10 kohm) crossed near 170 MHz, beyond the folding-node and `cmc_ct` poles.
-- The OTA and the CT cell take flat (PTAT plus CTAT) references, the SC sinks are L 4 um, and the common-mode sense legs are 4.4 Mohm. With PTAT references the OTA's NMOS cascode left saturation at fast, 85 C with 1 uA of mean photocurrent, and the gain fell to 50.5 dB (doc/core.md).
+- The OTA and the CT cell take flat (PTAT plus CTAT) references, the SC sinks are L 4 um, and the common-mode sense legs are 4.4 Mohm. With PTAT references the OTA's NMOS cascode left saturation at fast, 85 C with 1 uA of mean photocurrent, and the gain fell to 50.5 dB (the TIA core note).
 - The switched-capacitor path samples on 5 fF, not 500 fF, because a 500 fF capacitor refreshed at 50 MHz loads each output with 40 kohm.
 - `vbn` comes from a cascoded replica of the SC-side sink inside the OTA, and the sequencer has a new output `cmrst` that keeps the hold capacitors reset for 6 cycles after `pd` falls, while the bias comes up.
 - The threshold is 27 mV at the nominal code, not the ideal 32 mV, because the soft maximum of the detector pair and the preamp's compression make a tone's envelope smaller than (2/pi) of its amplitude.
 - Every sequencer output also follows the level of `rst_n`, so the outputs are known while reset is asserted even before the first clock.
 
-Block notes in doc/ give the operating points and the figures behind each size, doc/failures.md the failures met on the way, doc/design_review.rst the review findings and the runs that cover them, doc/mismatch.md the threshold and common-mode spread with a budget by block, doc/crossings.md the runs at crossed conditions, doc/agreement.md the transistor threshold search of the model agreement bench, and doc/cpu.md the CPU time of each bench.
+Block notes in doc/ give the operating points and the figures behind each size, the Design failures note the failures met on the way, the Design review the review findings and the runs that cover them, the Mismatch note the threshold and common-mode spread with a budget by block, the Crossings note the runs at crossed conditions, the Model agreement note the transistor threshold search of the model agreement bench, and the CPU time note the CPU time of each bench.
 
 ## Set-up
 
@@ -67,7 +67,7 @@ make test                       # the project's tests, then signoff run on every
 
 `make wake` prints the wake time, whether the receiver woke and the active current, and writes a plot of the TIA output, the envelope, the strobe and `wake` to build/wake_CORNER_AMP.png. `make test` rebuilds the design tables, the sizes and the sequencer first. Only a last line of SIGNOFF PASS from `signoff` signs the design off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Other targets: `make tables` sweeps the sg13_lv devices and the kit inverter and rewrites tables/, and `make size` turns each block's targets in sizing/ into netlist/sizes.spice. Both files are generated and committed, and signoff checks that they equal a fresh build. `make gds` draws the core into build/gds/tia_core_open.gds from the current sizes, `make extract` has signoff extract it and merges the parallel fingers of each device into build/extracted/tia_core_open_reduced.spice, which the receiver's benches simulate, `make core-gds` adds the kit's DRC and LVS decks and a Magic extraction under build/core/, and `make core-png` redraws doc/core_layout.png. `make flow` runs the sequencer through the stock ORFS flow in `$FLOW_HOME` under build/flow and prints the `flow` bench's figures and its CPU time, and `make flow-png` redraws doc/sequencer_layout.png from that run. `make model` runs the model of errors and noise at tt, slow and fast without mismatch samples and prints the parameters that it took from its block runs with its figures (doc/model.md).
+Other targets: `make tables` sweeps the sg13_lv devices and the kit inverter and rewrites tables/, and `make size` turns each block's targets in sizing/ into netlist/sizes.spice. Both files are generated and committed, and signoff checks that they equal a fresh build. `make gds` draws the core into build/gds/tia_core_open.gds from the current sizes, `make extract` has signoff extract it and merges the parallel fingers of each device into build/extracted/tia_core_open_reduced.spice, which the receiver's benches simulate, `make core-gds` adds the kit's DRC and LVS decks and a Magic extraction under build/core/, and `make core-png` redraws doc/core_layout.png. `make flow` runs the sequencer through the stock ORFS flow in `$FLOW_HOME` under build/flow and prints the `flow` bench's figures and its CPU time, and `make flow-png` redraws doc/sequencer_layout.png from that run. `make model` runs the model of errors and noise at tt, slow and fast without mismatch samples and prints the parameters that it took from its block runs with its figures (the Model of errors and noise note).
 
 Three targets run outside CI, with `JOBS` cores. `make op` prints the operating points of the core, the bias and the rectifier on the schematic. `make mismatch` runs detector_mismatch at slow and cm_mismatch at tt with more samples than their rows draw, splits the threshold's spread by block and redraws the histograms in doc/. `make crossings` runs the whole receiver and the core benches at crossed supply, temperature and passive corners and writes one table to build/crossings/table.md.
 

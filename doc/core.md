@@ -140,7 +140,7 @@ The extraction moves cm_settle by up to 5 mV (at slow), because the wiring on th
 
 ## Open issues
 
-- The CT sinks' share of the folding current is whatever the SC sinks leave, and it runs from 0.4 uA (slow) to 7.2 uA (fast) of a nominal 10 uA (Operating point). At slow the CT path adds little, and the common-mode loop crosses at 17 to 22 MHz with 87 to 90 deg. Mismatch moves the share too, and no row judges the margin under mismatch. A replica whose feed sits at the top sources' Vds (a cascoded feed) brought the mean output common-mode error under mismatch from -2.7 to +0.8 mV, but put the CT share above nominal and the margin at 47.6 deg (doc/failures.md), so the feed was left as it is. A CT path whose DC current does not depend on the split, for example one coupled to the CT sink gates through a capacitor with its DC level from a replica, would remove the spread. That is a change to the drawn core, and it has not been tried.
+- The CT sinks' share of the folding current is whatever the SC sinks leave, and it runs from 0.4 uA (slow) to 7.2 uA (fast) of a nominal 10 uA (Operating point). At slow the CT path adds little, and the common-mode loop crosses at 17 to 22 MHz with 87 to 90 deg. Mismatch moves the share too, and no row judges the margin under mismatch. A replica whose feed sits at the top sources' Vds (a cascoded feed) brought the mean output common-mode error under mismatch from -2.7 to +0.8 mV, but put the CT share above nominal and the margin at 47.6 deg (the Design failures note), so the feed was left as it is. A CT path whose DC current does not depend on the split, for example one coupled to the CT sink gates through a capacitor with its DC level from a replica, would remove the spread. That is a change to the drawn core, and it has not been tried.
 - The SC refresh of cmc_sc now has a time constant of several microseconds, because the SC sink gates at L 4 um hold about 5 pF. cm_settle and cm_mismatch pass because the reset starts cmc_sc at vbn, and within the awake window the CT path holds the common mode.
 - The TIA's closed-loop bandwidth at slow is 20.3 MHz on the extraction, at the plan's 20 MHz.
 

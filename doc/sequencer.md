@@ -38,7 +38,7 @@ Times are counted from the clock edge that releases `pd`.
 
 - Every output also follows the level of `rst_n` (`pd`, `cmrst` and `settle` are forced high and `strobe_en` and `wake` low while it is asserted). Icarus and d_cosim give no edge to an `rst_n` that is low from time zero, so the asynchronous clears alone left the outputs unknown until the first clock. The reset test found this.
 
-The self-checking bench and the reset test are described in doc/sequencer_bench.md.
+The self-checking bench and the reset test are described in the Sequencer verification note.
 
 ## Stock flow
 
