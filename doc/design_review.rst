@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run). Findings R1 to R9 came from that round. C1 to C4 came from a second reading of the revised plan, in which nothing was simulated, and each was then run here on the shortest bench that shows it. L1 to L5 came from a reading of the plan for the drawn core, the model and the flow against the first cut, and V1 to V7 from a review of the first cut itself. L2, L4 and L5 belong to the model and the flow and are not built yet. Each row names the run that covers it and what that run gave. Figures in rows R1 to C4 come from the schematic with estimated wire loads unless a row says otherwise, and those in rows L and V say whether they come from the schematic or the extracted core, and each names its command (``signoff sim signoff/receiver.toml BENCH --corner CORNER``, shortened here to the bench and corner).
+The plan was reviewed before any circuit existed, by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run). Findings R1 to R9 came from that round. C1 to C4 came from a second reading of the revised plan, in which nothing was simulated, and each was then run here on the shortest bench that shows it. L1 to L5 came from a reading of the plan for the drawn core, the model and the flow against the first cut, and V1 to V7 from a review of the first cut itself. Each row names the run that covers it and what that run gave. Figures in rows R1 to C4 come from the schematic with estimated wire loads unless a row says otherwise, and those in rows L and V say whether they come from the schematic or the extracted core, and each names its command (``signoff sim signoff/receiver.toml BENCH --corner CORNER``, shortened here to the bench and corner).
 
 .. list-table::
    :header-rows: 1
@@ -82,11 +82,26 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - high
      - ota_gain takes the tail's Vds from node voltages (``v(vdda) - v(xdut.x1.src)``) and prints Vdsat only with ``--schematic --at probe=1``.
      - ota_gain on the extracted core at every corner in ``bash .ci/run``: 55.60, 57.70 and 53.48 dB, tail Vds dark 390, 195 and 592 mV. ``--schematic --at probe=1`` at slow: Vdsat 119.8 mV.
+   * - L2
+     - R(code) is the sum of the open segments, so reordering the string's segments changes V_T at no code, and swapping the 2- and 4-unit segments gives about 0.78 uA p-p at the nominal code, inside the 0.71 to 1.41 row. A model that takes V_T from a stand-in or a constant misses any fault in the string.
+     - high
+     - The planted fault tests/faults/threshold_order.patch wires ``thr0``'s gate across the 4-unit segment and ``thr2``'s across the 1-unit one, so 5 units stay open at code 4 instead of 8. The model reads V_T from a run of the threshold block inside the rectifier's 100 kohm ties, so the fault reaches its figure.
+     - L2_RESULT
    * - L3
      - A layout fault planted by a patch leaves the clean GDS in place unless something redraws it, and the core's cm_loop deck used the bias block, which a configuration of the core alone does not hold.
      - medium
      - signoff/core.toml carries the fault input_nwell_tie with ``build = "make gds"``, and its cm_loop deck (benches/core_cm_loop.spice) feeds the core from bench sources at the bias block's flat currents.
      - ``signoff run signoff/core.toml`` in ``bash .ci/run``: SIGNOFF PASS, drc clean, lvs match, cm_loop_pm 69.3, 87.9 and 68.4 deg on the extracted cell, and the fault fails lvs.
+   * - L4
+     - At 10 MHz the TIA's transimpedance and the coupling differ from Rf and from the bare RC, so a model referred through Rf alone reads 7 to 11% off, and a bisection adds about 2%. A burst present at power-up also moves the transistor figure through the frozen-crest transient.
+     - medium
+     - The model takes |Z_T(10 MHz)| from an AC run of the extracted core with its rectifier load and the coupling from its multi-amplitude law run. The agreement bench takes its bursts 10 ns after ``settle`` falls and brackets the threshold to within 2% from the comparator's decisions.
+     - L4_RESULT
+   * - L5
+     - The first cut took 91 CPU-minutes, and the model's 24 false_wake runs, the fault's reruns, the agreement bench, the flow and the drawn core's checks could add 55 to 100 more, past 90 minutes on two cores.
+     - medium
+     - One model run takes 23 to 27 CPU-seconds (offsets from a short comparator ramp, the law from one 2.2 us transient of the rectifier). The agreement bench needs two to four short whole-receiver runs. The late 2 uA wake run ends at wake, and ota_gain, cm_settle and cm_mismatch print every 0.5 ns instead of 0.1 ns, which moved their figures by less than 0.01 dB and 0.03 mV.
+     - L5_RESULT
    * - V1
      - With 1 uA of mean photocurrent at fast the low output put the NMOS cascode 30 mV below its Vdsat, and the OTA gain read 50.5 dB against a row of 50, with nothing left for the extraction. The PTAT reference also took the active current at fast to 0.48 mA.
      - high

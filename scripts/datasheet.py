@@ -10,6 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import blocks  # noqa: E402
@@ -74,7 +76,27 @@ def read_values(path):
             except (KeyError, ValueError):
                 sys.exit(f"datasheet: {path}: unreadable line {line}")
             values.setdefault(line["row"], {}).setdefault(line["where"], []).append(number)
-    return values
+    return merge_samples(values)
+
+
+def merge_samples(values):
+    """Rows judged on every sample ("tt sample 3") become one band a corner ("tt, 8 samples")."""
+    merged = {}
+    for row, places in values.items():
+        for where, numbers in places.items():
+            match = re.match(r"^(\S+) sample \d+$", where)
+            if not match:
+                merged.setdefault(row, {})[where] = numbers
+                continue
+            key = match.group(1)
+            merged.setdefault(row, {}).setdefault(key, []).extend(numbers)
+    for row, places in merged.items():
+        for where in list(places):
+            counted = [w for w in values[row] if re.match(rf"^{re.escape(where)} sample \d+$", w)]
+            if counted:
+                numbers = places.pop(where)
+                places[f"{where}, {len(counted)} sample{'s' * (len(counted) > 1)}"] = [min(numbers), max(numbers)]
+    return merged
 
 
 def corner_of(where):
@@ -90,6 +112,8 @@ def source(run, row):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model"
+    if bench in ("sequencer", "flow"):
+        return {"sequencer": "RTL", "flow": "stock flow"}[bench]
     folders = [folder for corner in CORNERS for folder in bench_runs(run, bench, corner)]
     if not folders:
         return "not run"
@@ -118,10 +142,17 @@ def margin(row, numbers):
     return min(distances)
 
 
+def number_text(value):
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.3g}"
+
+
 def figure_text(numbers):
-    if len(numbers) == 2:
-        return f"{min(numbers):.4g} to {max(numbers):.4g}"
-    return f"{numbers[0]:.4g}"
+    def one(value):
+        return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+    if len(numbers) == 2 and min(numbers) != max(numbers):
+        return f"{one(min(numbers))} to {one(max(numbers))}"
+    return one(numbers[0])
 
 
 def performance_table(run, values):
@@ -135,7 +166,7 @@ def performance_table(run, values):
             continue
         for where, numbers in measured.items():
             lines.append(f"| {label} | {row['about']} | {limit_text(row)} | {where} | {figure_text(numbers)} "
-                         f"| {margin(row, numbers):.3g} | {kind} |")
+                         f"| {number_text(margin(row, numbers))} | {kind} |")
     return "\n".join(lines)
 
 
@@ -246,7 +277,8 @@ def plot_settle(run, out, plt):
         (error,), time = read_pairs(run / "spec" / "cm_settle" / corner / "cm_settle_dark.txt")
         axis.plot([t * 1e9 for t in time], [e * 1e3 for e in error], label=corner, linewidth=0.8)
     axis.axvline(400, color="0.5", linestyle="--", linewidth=0.8)
-    axis.set_ylim(-100, 100)
+    for limit in (-20, 20):
+        axis.axhline(limit, color="0.6", linestyle=":", linewidth=0.8)
     axis.set_xlabel("time (ns), pd released at 100 ns")
     axis.set_ylabel("output CM - 0.45 V (mV)")
     axis.set_title("Output common mode after release, dark input, extracted core (cm_settle)", fontsize=8)
@@ -301,10 +333,10 @@ def plot_law(run, out, plt):
     measured = [eq.threshold_current(a, z_t, couple) * 1e6 for a in points["coupled"]]
     top = max(points["coupled"]) * 1.05
     amplitudes = [top * k / 200 for k in range(201)]
-    reference = eq.reference_envelope(points["vt"], law) + chain_offset
+    reference = float(np.ravel(eq.reference_envelope(points["vt"], law))[0]) + chain_offset
     figure, axis = plt.subplots(figsize=(5.5, 3.4))
     axis.plot([eq.threshold_current(a, z_t, couple) * 1e6 for a in amplitudes],
-              [float(eq.tone_envelope(a, law)) * 1e3 for a in amplitudes], label="model law", linewidth=1)
+              [float(eq.tone_envelope(a, law)[0]) * 1e3 for a in amplitudes], label="model law", linewidth=1)
     axis.plot(measured, [r * 1e3 for r in points["rise"]], "o", label="transistors (law run)", markersize=4)
     axis.axhline(reference * 1e3, color="0.4", linestyle="--", linewidth=0.8, label="replica level at code 4")
     axis.axvline(figures["threshold_ua_pp"], color="0.6", linestyle=":", linewidth=0.8, label="model threshold")
@@ -354,6 +386,7 @@ def main():
     parser.add_argument("--schematic", type=Path, nargs="+", required=True,
                         help="--out folders of signoff sim --schematic runs of the core benches")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--commit", help="commit of the signoff run, when it was made in another checkout")
     args = parser.parse_args()
 
     import matplotlib
@@ -361,7 +394,7 @@ def main():
     import matplotlib.pyplot as plt
 
     values = read_values(args.run / "spec" / "values.csv")
-    commit = commit_of(ROOT)
+    commit = args.commit or commit_of(ROOT)
     plot_wake(args.run, args.out, plt)
     plot_settle(args.run, args.out, plt)
     plot_loops(args.run, args.out, plt)
@@ -370,7 +403,7 @@ def main():
 
     text = f"""# cumulus-wake datasheet
 
-Generated by scripts/datasheet.py (`make datasheet`) from signoff's table (spec/values.csv), the bench logs and the model's logs of `make signoff` on commit {commit}, and from `signoff sim --schematic` runs of the core benches on the same commit. Edit the script, not this file.
+Generated by scripts/datasheet.py (`make datasheet`) from signoff's table (spec/values.csv), the bench logs and the model's logs of `make signoff`, run by `bash .ci/run` on a clean clone of commit {commit}, and from `signoff sim --schematic` runs of the core benches on the circuits of that commit. Edit the script, not this file.
 
 cumulus-wake is an optical signal-detect wake-up receiver on IHP SG13G2 (sg13_lv, 1.2 V). While a link sleeps, a duty-cycle pulse powers it up, it settles within 300 ns, and it raises `wake` when a photodiode delivers a 10 MHz tone of 2 uA p-p riding on half that mean. A 0.5 uA p-p tone does not wake it. The front end is a resistive-feedback TIA on a fully differential folded-cascode OTA with hybrid (switched-capacitor plus continuous-time) common-mode feedback, followed by an AC-coupled full-wave envelope detector with a replica chain, a strobed StrongARM comparator against a threshold set by three pins, a beta-multiplier bias and a SystemVerilog sequencer.
 
@@ -385,7 +418,7 @@ cumulus-wake is an optical signal-detect wake-up receiver on IHP SG13G2 (sg13_lv
 
 ## Performance
 
-Every row of the specification and of the project at every corner where it is judged. Corners: tt (27 C, 1.2 V), slow (ss, 1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 85 C, passives bcs). "From" says whether the figure comes from the model, from schematics with estimated wire loads, or with the TIA core extracted from its layout (build/extracted/tia_core_open_reduced.spice, which signoff's own table calls schematic). The margin is the distance to the nearer limit in the row's unit. Every figure here is from `make signoff` on commit {commit}.
+Every row of the specification and of the project at every corner where it is judged. Corners: tt (27 C, 1.2 V), slow (ss, 1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 85 C, passives bcs). "From" says whether the figure comes from the model, from the sequencer's RTL or its stock flow, from schematics with estimated wire loads, or with the TIA core extracted from its layout (build/extracted/tia_core_open_reduced.spice, which signoff's own table calls schematic). The margin is the distance to the nearer limit in the row's unit. Every figure here is from `make signoff` on commit {commit}.
 
 {performance_table(args.run, values)}
 

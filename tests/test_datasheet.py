@@ -38,3 +38,8 @@ def test_limit_text():
     assert datasheet.limit_text({"min": 0, "max": 0}) == "0"
     assert datasheet.limit_text({"min": -20, "max": 20, "unit": "mV"}) == "-20 to 20 mV"
     assert datasheet.limit_text({"min": 55, "unit": "deg"}) == "at least 55 deg"
+
+
+def test_samples_become_one_band_a_corner():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    assert values["false_wake"] == {"tt, 2 samples": [0.0, 0.25], "slow, 1 sample": [0.0, 0.0]}

@@ -16,7 +16,7 @@ The signal path is a resistive-feedback TIA on a fully differential PMOS-input f
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit f34dfee (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core and the whole receiver simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each core bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml (SIGNOFF PASS).
+Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 6da650b (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core and the whole receiver simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each core bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml. Both configurations end in SIGNOFF PASS. The datasheet (doc/datasheet.md, from `make datasheet`) gives every row at every corner with its margin, and the core's rows on the schematic beside the extraction.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .
 | Wake by a 0.5 uA p-p burst in either of two runs (wake.woke_0u5) | 0 | 0 | 0 | 0 |
 | Active vdda current of the analog blocks (wake.i_active_ma) | at most 0.46 mA at tt | 0.308 | 0.238 | 0.396 |
 | vdda current 1 us into power-down (powerdown.i_pd_ua) | at most 2 uA at fast | - | - | 0.65 |
-| Output common-mode error 300 ns after release, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV | 3.1 | 7.5 | 3.4 |
+| Output common-mode error 300 ns after release, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV | 3.1 | 7.6 | 3.4 |
 | Common-mode loop phase margin, SC path in hold, extracted core (cm_loop.pm_deg) | at least 55 deg | 68.8 | 87.1 | 68.1 |
 | Output common-mode error under mismatch, 3 sigma band of 30 samples, extracted core (cm_mismatch.cm_error_mv) | -15 to 15 mV | -9.6 to 6.3 | - | - |
 | OTA DC loop gain with clocks and photodiode, extracted core (ota_gain.dc_gain_db) | at least 50 dB | 55.6 | 57.7 | 53.5 |
@@ -36,12 +36,16 @@ Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .
 | Common mode into env - env_ref (rectifier_cm.cm_gain) | at most 0.1 (project row) | 0.043 | 0.040 | 0.064 |
 | Detections of a 0.5 uA p-p burst after settling, no blanking (mean_step.detections_0u5) | 0 (project row) | 0 | 0 | 0 |
 | Detection threshold under mismatch, 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | 0.65 to 1.55 | 0.58 to 1.54 | 0.71 to 1.67 |
+| Model detection threshold at the nominal code, from block runs (model.threshold_ua_pp) | 0.71 to 1.41 uA p-p (project row) | 0.976 | 0.894 | 1.146 |
+| Model against the whole receiver's threshold on transistors, 0.990 uA p-p (agreement.threshold_error_pct) | at most 15% at tt | 1.45 | - | - |
+| Model false wakes with no light, 8 mismatch samples a corner (model.false_wakes_ppm) | at most 1 per million strobes, stretch | 0 | 0 | 0 |
+| Sequencer through the stock flow: violations, worst setup and hold slack over slow and fast, derate (flow) | 0, at least 0 ns, at least 0 ns, at least 5% | 0, 1.645, 0.102, 5 | - | - |
 
 A dash marks a corner at which the row is not judged and the bench is not run. The core's rows on the schematic beside the extraction are in the TIA core note (Results). With 100 samples at slow, outside CI, the detection threshold's 3 sigma band reaches below 0.5 uA p-p (0.485 to 1.524 uA p-p, the Mismatch note), which signoff/pending lists.
 
-![Early 2 uA p-p burst at tt: TIA output, envelopes, strobe and wake](doc/wake_tt_2u.png)
+![Early 2 uA p-p burst at tt: TIA output, envelopes, strobe and wake](doc/datasheet_wake.png)
 
-The plot is the early 2 uA run at tt from `make wake AMP=2u CORNER=tt` (schematic core, made before the core was drawn). The TIA output stays at zero while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. What is not met or not built is listed in signoff/pending with its reason, and CI prints that list.
+The plot is the early 2 uA run of the wake bench at tt in that CI run, with the extracted core, drawn by `make datasheet`. The TIA output stays near its reset level while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. What is not met or not built is listed in signoff/pending with its reason, and CI prints that list.
 
 ![Drawn TIA core](doc/core_layout.png)
 
@@ -65,9 +69,11 @@ make wake AMP=2u CORNER=tt      # one whole-receiver burst (AMP 2u or 0u5, CORNE
 make test                       # the project's tests, then signoff run on every configuration in signoff/
 ```
 
-`make wake` prints the wake time, whether the receiver woke and the active current, and writes a plot of the TIA output, the envelope, the strobe and `wake` to build/wake_CORNER_AMP.png. `make test` rebuilds the design tables, the sizes and the sequencer first. Only a last line of SIGNOFF PASS from `signoff` signs the design off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+`make wake` runs the schematic core (it builds its own netlists without signoff), prints the wake time, whether the receiver woke and the active current, and writes a plot of the TIA output, the envelope, the strobe and `wake` to build/wake_CORNER_AMP.png. `make test` rebuilds the design tables, the sizes and the sequencer first. Only a last line of SIGNOFF PASS from `signoff` signs the design off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Other targets: `make tables` sweeps the sg13_lv devices and the kit inverter and rewrites tables/, and `make size` turns each block's targets in sizing/ into netlist/sizes.spice. Both files are generated and committed, and signoff checks that they equal a fresh build. `make gds` draws the core into build/gds/tia_core_open.gds from the current sizes, `make extract` has signoff extract it and merges the parallel fingers of each device into build/extracted/tia_core_open_reduced.spice, which the receiver's benches simulate, `make core-gds` adds the kit's DRC and LVS decks and a Magic extraction under build/core/, and `make core-png` redraws doc/core_layout.png. `make flow` runs the sequencer through the stock ORFS flow in `$FLOW_HOME` under build/flow and prints the `flow` bench's figures and its CPU time, and `make flow-png` redraws doc/sequencer_layout.png from that run. `make model` runs the model of errors and noise at tt, slow and fast without mismatch samples and prints the parameters that it took from its block runs with its figures (the Model of errors and noise note).
+
+`make datasheet`, after `make signoff`, runs the core benches on the schematic and writes doc/datasheet.md and its curves from both runs.
 
 Three targets run outside CI, with `JOBS` cores. `make op` prints the operating points of the core, the bias and the rectifier on the schematic. `make mismatch` runs detector_mismatch at slow and cm_mismatch at tt with more samples than their rows draw, splits the threshold's spread by block and redraws the histograms in doc/. `make crossings` runs the whole receiver and the core benches at crossed supply, temperature and passive corners and writes one table to build/crossings/table.md.
 
