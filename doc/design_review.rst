@@ -76,17 +76,17 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - ``threshold_error_pct`` has a maximum and no minimum, so a model 40% below the transistors passes.
      - medium
      - The figure is 100 |model - transistor| / transistor, and its script is tested with the model above and below.
-     - tests/test_agreement.py (in ``make test``): the error is 10% for models of 0.9 and 1.1 against 1.0 uA p-p and 12.5% for 0.7 and 0.9 against 0.8, and the whole bench on a synthetic receiver prints 100 |model - transistor| / transistor for models above and below it. The model is not built yet, so the row stays pending.
+     - tests/test_agreement.py (in ``make test``): the error is 10% for models of 0.9 and 1.1 against 1.0 uA p-p and 12.5% for 0.7 and 0.9 against 0.8, and the whole bench on a synthetic receiver prints 100 |model - transistor| / transistor for models above and below it. In ``bash .ci/run`` on commit 6da650b the row reads 1.45% (model 0.976 against the transistors' 0.990 uA p-p).
    * - L1
      - The ota_gain bench read the tail's Vds and Vdsat from ``@n.xdut.x1.xm5...``. An extracted cell's devices are renumbered, so the run would be void on the drawn core.
      - high
      - ota_gain takes the tail's Vds from node voltages (``v(vdda) - v(xdut.x1.src)``) and prints Vdsat only with ``--schematic --at probe=1``.
-     - ota_gain on the extracted core at every corner in ``bash .ci/run``: 55.60, 57.70 and 53.48 dB, tail Vds dark 390, 195 and 592 mV. ``--schematic --at probe=1`` at slow: Vdsat 119.8 mV.
+     - ota_gain on the extracted core at every corner in ``bash .ci/run`` on commit 6da650b: 55.60, 57.70 and 53.49 dB, tail Vds dark 390, 197 and 592 mV. ``--schematic --at probe=1`` at slow: Vdsat 119.8 mV.
    * - L2
      - R(code) is the sum of the open segments, so reordering the string's segments changes V_T at no code, and swapping the 2- and 4-unit segments gives about 0.78 uA p-p at the nominal code, inside the 0.71 to 1.41 row. A model that takes V_T from a stand-in or a constant misses any fault in the string.
      - high
      - The planted fault tests/faults/threshold_order.patch wires ``thr0``'s gate across the 4-unit segment and ``thr2``'s across the 1-unit one, so 5 units stay open at code 4 instead of 8. The model reads V_T from a run of the threshold block inside the rectifier's 100 kohm ties, so the fault reaches its figure.
-     - L2_RESULT
+     - The model on a copy with the patch applied (``make model``): threshold 0.617, 0.565 and 0.716 uA p-p at tt, slow and fast (V_T 17.8, 17.1 and 19.3 mV), against 0.976, 0.894 and 1.146 clean. The row fails at tt and slow, and signoff's faults check in ``bash .ci/run`` on commit 6da650b reports the fault caught. At fast the threshold stays 6 nA inside the row, because the clean figure sits high there.
    * - L3
      - A layout fault planted by a patch leaves the clean GDS in place unless something redraws it, and the core's cm_loop deck used the bias block, which a configuration of the core alone does not hold.
      - medium
@@ -96,12 +96,12 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - At 10 MHz the TIA's transimpedance and the coupling differ from Rf and from the bare RC, so a model referred through Rf alone reads 7 to 11% off, and a bisection adds about 2%. A burst present at power-up also moves the transistor figure through the frozen-crest transient.
      - medium
      - The model takes |Z_T(10 MHz)| from an AC run of the extracted core with its rectifier load and the coupling from its multi-amplitude law run. The agreement bench takes its bursts 10 ns after ``settle`` falls and brackets the threshold to within 2% from the comparator's decisions.
-     - L4_RESULT
+     - Model bench at tt in ``bash .ci/run`` on commit 6da650b: |Z_T(10 MHz)| 104.0 kohm, 1.048 times its 100 kHz value rather than the 0.93 Rf that the plan estimated, and a coupling gain of 0.824 rather than 0.958. The agreement bench in the same run: transistor threshold 0.990 uA p-p from two runs (bracket 1.98%), model 0.976 uA p-p, ``threshold_error_pct`` 1.45 against a row of 15.
    * - L5
      - The first cut took 91 CPU-minutes, and the model's 24 false_wake runs, the fault's reruns, the agreement bench, the flow and the drawn core's checks could add 55 to 100 more, past 90 minutes on two cores.
      - medium
      - One model run takes 23 to 27 CPU-seconds (offsets from a short comparator ramp, the law from one 2.2 us transient of the rectifier). The agreement bench needs two to four short whole-receiver runs. The late 2 uA wake run ends at wake, and ota_gain, cm_settle and cm_mismatch print every 0.5 ns instead of 0.1 ns, which moved their figures by less than 0.01 dB and 0.03 mV.
-     - L5_RESULT
+     - ``bash .ci/run`` on a clean clone of commit 6da650b: 17 min 9 s on 8 cores and 131.5 CPU-minutes in all, with both configurations at SIGNOFF PASS. Shared by two cores that is about 66 minutes, plus the serial table build, inside 90 minutes. The two-core run itself was not made. Per-bench figures are in the CPU time note.
    * - V1
      - With 1 uA of mean photocurrent at fast the low output put the NMOS cascode 30 mV below its Vdsat, and the OTA gain read 50.5 dB against a row of 50, with nothing left for the extraction. The PTAT reference also took the active current at fast to 0.48 mA.
      - high
