@@ -106,7 +106,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - With 1 uA of mean photocurrent at fast the low output put the NMOS cascode 30 mV below its Vdsat, and the OTA gain read 50.5 dB against a row of 50, with nothing left for the extraction. The PTAT reference also took the active current at fast to 0.48 mA.
      - high
      - The OTA and the CT cell take the flat (PTAT plus CTAT) references, the SC sinks are L 4 um with a replica of the same finger width, the sense legs are 4.4 Mohm and Cf is 66 fF. Targets before drawing: gain at least 53 dB, common-mode margin at least 60 deg, TIA margin at least 55 deg, output common-mode error within 15 mV.
-     - Schematic (``signoff sim ... --schematic``) and extracted core (``bash .ci/run``) at tt, slow and fast: ota_gain 56.1, 58.2, 53.9 and 55.6, 57.7, 53.5 dB; cm_loop 68.3, 90.4, 67.1 and 68.8, 87.1, 68.1 deg; tia_loop 61.2, 64.0, 59.1 and 60.4, 63.4, 58.2 deg; cm_settle -2.6, 2.5, -1.1 and 3.4, 9.6, 3.4 mV. Every target holds on the extraction. Active current 0.308 mA at tt and 0.396 mA at fast (wake).
+     - Schematic (``signoff sim ... --schematic``) and extracted core (``bash .ci/run`` on commit 6da650b) at tt, slow and fast: ota_gain 56.1, 58.2, 53.9 and 55.6, 57.7, 53.5 dB; cm_loop 68.3, 90.4, 67.1 and 68.8, 87.1, 68.1 deg; tia_loop 61.2, 64.0, 59.1 and 60.4, 63.3, 58.1 deg; cm_settle -2.7, 2.4, -1.2 and 3.1, 7.6, 3.4 mV. Every target holds on the extraction. Active current 0.308 mA at tt and 0.396 mA at fast (wake).
    * - V2
      - The receiver's logic bridges drove 1.2 V and switched at 0.6 V at every corner, while vddd runs from 1.08 to 1.32 V.
      - medium
