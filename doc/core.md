@@ -101,20 +101,20 @@ The crossover is set by the CT path, so it follows the current that the CT sinks
 
 ## Results
 
-Every core row at every corner, on the schematic beside the extracted core. Each output is loaded by the rectifier stand-in (benches/core_load.spice), and the references come from the bias block through benches/bias_feed.spice. The extracted figures come from `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit f34dfee (the receiver's core benches simulate build/extracted/tia_core_open_reduced.spice; signoff's table labels them schematic, see the pending row tool-extraction-label). The schematic figures come from `signoff sim signoff/receiver.toml cm_settle cm_loop ota_gain tia_loop noise --corner tt,slow,fast --schematic` and `signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 --schematic` on commit 136f846, which has the same circuit.
+Every core row at every corner, on the schematic beside the extracted core. Each output is loaded by the rectifier stand-in (benches/core_load.spice), and the references come from the bias block through benches/bias_feed.spice. The extracted figures come from `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 6da650b (the receiver's core benches simulate build/extracted/tia_core_open_reduced.spice; signoff's table labels them schematic, see the pending row tool-extraction-label). The schematic figures come from `make datasheet`, which runs `signoff sim signoff/receiver.toml cm_settle cm_loop ota_gain tia_loop noise --corner tt,slow,fast --schematic` and `signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 --schematic` on the same circuits.
 
 | Figure | Limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|---|
-| cm_settle.cm_error_mv (worse of lit and dark) | -20 to 20 | -2.59 | 3.07 | 2.48 | 7.50 | -1.14 | 3.41 |
+| cm_settle.cm_error_mv (worse of lit and dark) | -20 to 20 | -2.66 | 3.11 | 2.37 | 7.56 | -1.17 | 3.43 |
 | cm_loop.pm_deg | at least 55 | 68.3 | 68.8 | 90.4 | 87.1 | 67.1 | 68.1 |
-| ota_gain.dc_gain_db | at least 50 | 56.09 | 55.60 | 58.19 | 57.69 | 53.89 | 53.48 |
-| ota_gain.dc_gain_voltage_driven_db | information | 41.24 | 41.14 | 42.70 | 42.58 | 40.30 | 40.20 |
+| ota_gain.dc_gain_db | at least 50 | 56.07 | 55.60 | 58.19 | 57.70 | 53.89 | 53.49 |
+| ota_gain.dc_gain_voltage_driven_db | information | 41.24 | 41.13 | 42.70 | 42.58 | 40.30 | 40.20 |
 | tia_loop.pm_deg | at least 50 | 61.2 | 60.4 | 64.0 | 63.3 | 59.1 | 58.1 |
-| tia_loop.bw_mhz | at least 20 (plan) | 24.8 | 22.3 | 22.4 | 20.3 | 27.8 | 24.9 |
+| tia_loop.bw_mhz | at least 20 (plan) | 24.8 | 22.4 | 22.4 | 20.3 | 27.8 | 24.9 |
 | noise.in_rms_na, a .noise estimate | at most 20 (stretch) | 3.89 | 4.00 | 3.26 | 3.36 | 4.39 | 4.50 |
-| cm_mismatch.cm_error_mv, 3 sigma band of 30 samples | -15 to 15 | -11.59 to 7.08 | -9.64 to 6.31 | | | | |
+| cm_mismatch.cm_error_mv, 3 sigma band of 30 samples | -15 to 15 | -11.57 to 7.09 | -9.64 to 6.31 | | | | |
 
-The extraction moves cm_settle by up to 5 mV (at slow), because the wiring on the sense node and the folding nodes slows the common-mode recovery after reset. The OTA gain loses 0.4 to 0.5 dB. The first drawing lost 3 dB here, because 13 fF of wiring between the plates of each 5 fF sampling capacitor made the SC path a load of about 1.1 Mohm on each output, and the SC block was redrawn (section Layout). The TIA bandwidth at slow is 20.3 MHz on the extraction, at the plan's floor of 20 MHz. cm_mismatch in CI simulates the extracted core under mismatch, and the schematic run above gives the schematic figure that the specification names. Its mean (-1.7 mV extracted) is mostly the CT cell's systematic offset, because the SC path, whose sampling capacitors now work against 5 pF of sink gates, settles with a time constant of several microseconds and has barely moved from its reset level in the 800 to 1000 ns window.
+The extraction moves cm_settle by up to 6 mV (at slow), because the wiring on the sense node and the folding nodes slows the common-mode recovery after reset. The OTA gain loses 0.4 to 0.5 dB. The first drawing lost 3 dB here, because 13 fF of wiring between the plates of each 5 fF sampling capacitor made the SC path a load of about 1.1 Mohm on each output, and the SC block was redrawn (section Layout). The TIA bandwidth at slow is 20.3 MHz on the extraction, at the plan's floor of 20 MHz. cm_mismatch in CI simulates the extracted core under mismatch, and the schematic run above gives the schematic figure that the specification names. Its mean (-1.7 mV extracted) is mostly the CT cell's systematic offset, because the SC path, whose sampling capacitors now work against 5 pF of sink gates, settles with a time constant of several microseconds and has barely moved from its reset level in the 800 to 1000 ns window.
 
 ## Testbenches
 
