@@ -109,16 +109,10 @@ print tia_noise
 """
 
 
-def law_deck(header, netlist, data):
-    steps = ["0 0"]
-    for k, amplitude in enumerate(SOURCE_AMPLITUDES):
-        start = FIRST_TONE_S + k * SEGMENT_S
-        previous = SOURCE_AMPLITUDES[k - 1] if k else 0.0
-        steps.append(f"{start * 1e9:g}n {previous:g} {start * 1e9 + 0.01:g}n {amplitude:g}")
-    stop = FIRST_TONE_S + len(SOURCE_AMPLITUDES) * SEGMENT_S
-    probes = ["v(outp)", "v(outn)", "v(xrect.cp)", "v(xrect.cn)", "v(xrect.sig_op)", "v(xrect.sig_on)",
-              "v(xrect.ref_op)", "v(xrect.ref_on)", "v(xrect.sig_s)", "v(xrect.ref_s)", "v(env)", "v(vthp)", "v(vthn)"]
-    return f"""* model detector law: rectifier on its threshold block and bias, tone steps through 2 kohm a side
+def deck_text(title, header, netlist, body, probes, tran, data, linearize=False):
+    """A block deck: corner header and cells, supplies and pd low, the block's own lines, and a wrdata of the probes."""
+    resample = "linearize\n" if linearize else ""
+    return f"""* {title}
 .include {header}
 .include {netlist}
 .options method=gear reltol=1e-4
@@ -128,7 +122,29 @@ vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vlow low 0 0
 xbpd pd low vddd 0 sg13g2_buf_1
-xbset settle low vddd 0 sg13g2_buf_1
+{body}
+.control
+set num_threads=1
+save {" ".join(probes)}
+{tran}
+{resample}set wr_singlescale
+set wr_vecnames
+wrdata {data} {" ".join(probes)}
+.endc
+.end
+"""
+
+
+def law_deck(header, netlist, data):
+    steps = ["0 0"]
+    for k, amplitude in enumerate(SOURCE_AMPLITUDES):
+        start = FIRST_TONE_S + k * SEGMENT_S
+        previous = SOURCE_AMPLITUDES[k - 1] if k else 0.0
+        steps.append(f"{start * 1e9:g}n {previous:g} {start * 1e9 + 0.01:g}n {amplitude:g}")
+    stop = FIRST_TONE_S + len(SOURCE_AMPLITUDES) * SEGMENT_S
+    probes = ["v(outp)", "v(outn)", "v(xrect.cp)", "v(xrect.cn)", "v(xrect.sig_op)", "v(xrect.sig_on)",
+              "v(xrect.ref_op)", "v(xrect.ref_on)", "v(xrect.sig_s)", "v(xrect.ref_s)", "v(env)", "v(vthp)", "v(vthn)"]
+    body = f"""xbset settle low vddd 0 sg13g2_buf_1
 xthr0 thr0 vddd 0 sg13g2_tielo
 xthr1 thr1 vddd 0 sg13g2_tielo
 xthr2 thr2 vddd 0 sg13g2_tiehi
@@ -147,18 +163,9 @@ xlota ib_ota ib_ota vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4
 xlcm ib_cm ib_cm vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrect vdda 0 pd outp outn vthp vthn settle env env_ref ib_rect rectifier
 xthr vdda 0 pd thr0 thr1 thr2 vthp vthn ib_thr threshold
-
-.control
-set num_threads=1
-save {" ".join(probes)}
-tran 0.25n {stop * 1e9:g}n 0 0.5n
-linearize
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {" ".join(probes)}
-.endc
-.end
 """
+    return deck_text("model detector law: rectifier on its threshold block and bias, tone steps through 2 kohm a side",
+                     header, netlist, body, probes, f"tran 0.25n {stop * 1e9:g}n 0 0.5n", data, linearize=True)
 
 
 def comparator_deck(header, netlist, data, common_mode, ramp):
@@ -168,34 +175,16 @@ def comparator_deck(header, netlist, data, common_mode, ramp):
     gm = [f"@n.xcmp.xm{k}.nsg13_lv_pmos[gm]" for k in (1, 2)]
     probes = ["v(strobe)", "v(q)", "v(xcmp.outp)", "v(xcmp.outn)", *gm]
     ramp_text = f"({low:.6g} + {high - low:.6g} * max(0, min(1, (time - {RAMP_START_S:g}) / {ramp_time:g})))"
-    return f"""* model comparator: offset from a slow differential ramp over {strobes} strobes
-.include {header}
-.include {netlist}
-.options method=gear reltol=1e-4
-
-* SUPPLIES AND CONTROLS
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-vlow low 0 0
-xbpd pd low vddd 0 sg13g2_buf_1
-vsb sbn 0 pulse({{vddd}} 0 {FIRST_EDGE_S * 1e9:g}n 0.1n 0.1n 9.9n 20n)
+    body = f"""vsb sbn 0 pulse({{vddd}} 0 {FIRST_EDGE_S * 1e9:g}n 0.1n 0.1n 9.9n 20n)
 xisb strobe sbn vddd 0 sg13g2_inv_1
 
 * INPUTS AT THE ENVELOPE LEVEL
 bp inp 0 v = {common_mode:.6g} + 0.5 * {ramp_text}
 bn inn 0 v = {common_mode:.6g} - 0.5 * {ramp_text}
 xcmp vdda 0 pd inp inn strobe q comparator
-
-.control
-set num_threads=1
-save {" ".join(probes)}
-tran 0.02n {stop * 1e9:g}n 0 0.2n
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {" ".join(probes)}
-.endc
-.end
 """
+    return deck_text(f"model comparator: offset from a slow differential ramp over {strobes} strobes",
+                     header, netlist, body, probes, f"tran 0.02n {stop * 1e9:g}n 0 0.2n", data)
 
 
 def ramp_input(time, ramp):

@@ -279,11 +279,8 @@ def plot_settle(run, out, plt):
     axis.axvline(400, color="0.5", linestyle="--", linewidth=0.8)
     for limit in (-20, 20):
         axis.axhline(limit, color="0.6", linestyle=":", linewidth=0.8)
-    axis.set_xlabel("time (ns), pd released at 100 ns")
-    axis.set_ylabel("output CM - 0.45 V (mV)")
-    axis.set_title("Output common mode after release, dark input, extracted core (cm_settle)", fontsize=8)
-    axis.legend(fontsize=7)
-    save(figure, out / "datasheet_cm_settle.png")
+    finish(figure, axis, "time (ns), pd released at 100 ns", "output CM - 0.45 V (mV)",
+           "Output common mode after release, dark input, extracted core (cm_settle)", out / "datasheet_cm_settle.png")
 
 
 def plot_loops(run, out, plt):
@@ -312,11 +309,8 @@ def plot_codes(run, out, plt):
         except KeyError as missing:
             sys.exit(f"datasheet: the threshold run at {corner} printed no {missing}")
         axis.plot(range(8), codes, marker="o", label=corner, linewidth=0.8)
-    axis.set_xlabel("code (thr2 thr1 thr0)")
-    axis.set_ylabel("V_T (mV)")
-    axis.set_title("Threshold voltage against the 3-pin code (threshold bench)", fontsize=8)
-    axis.legend(fontsize=7)
-    save(figure, out / "datasheet_threshold_code.png")
+    finish(figure, axis, "code (thr2 thr1 thr0)", "V_T (mV)",
+           "Threshold voltage against the 3-pin code (threshold bench)", out / "datasheet_threshold_code.png")
 
 
 def plot_law(run, out, plt):
@@ -340,12 +334,17 @@ def plot_law(run, out, plt):
     axis.plot(measured, [r * 1e3 for r in points["rise"]], "o", label="transistors (law run)", markersize=4)
     axis.axhline(reference * 1e3, color="0.4", linestyle="--", linewidth=0.8, label="replica level at code 4")
     axis.axvline(figures["threshold_ua_pp"], color="0.6", linestyle=":", linewidth=0.8, label="model threshold")
-    axis.set_xlabel("photocurrent tone (uA p-p), referred through |Z_T| and the coupling")
-    axis.set_ylabel("envelope rise (mV)")
-    axis.set_title("Detector law at tt: model against the rectifier's transistor run", fontsize=8)
-    axis.legend(fontsize=7)
-    save(figure, out / "datasheet_detector_law.png")
+    finish(figure, axis, "photocurrent tone (uA p-p), referred through |Z_T| and the coupling", "envelope rise (mV)",
+           "Detector law at tt: model against the rectifier's transistor run", out / "datasheet_detector_law.png")
     return figures
+
+
+def finish(figure, axis, xlabel, ylabel, title, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=8)
+    axis.legend(fontsize=7)
+    save(figure, path)
 
 
 def save(figure, path):
