@@ -52,3 +52,10 @@ Each entry gives the symptom, its cause and the fix.
 - **Mismatch sample aborted.** One detector_mismatch sample stopped with a time step too small on `pd` at the default tolerance. The bench now runs at `reltol=1e-4` like the other detector benches.
 
 - **Power-down current measured while awake.** The powerdown bench timed its window from the first rise of `pd`, which is the power-on reset at 2.5 ns, so it averaged 250 to 350 ns after the real power-down edge. The measure now looks for the rise after 300 ns.
+- **Mismatch samples still stop now and then.** In `make mismatch`, samples 25 and 51 of the 100 at slow and sample 15 of the preamps' budget block stopped with a time step too small on `pd` during the amplitude ramp, 3 of 190 runs at `reltol=1e-4`. Each finished with an ordinary threshold when run again with the largest step held to 0.1 ns, which costs about 60% more CPU. The bench is unchanged, because the row's own 30 samples finish, and the Mismatch note lists the three runs.
+- **The late wake run simulated long past its wake.** The late 2 uA run simulated 2 us after its burst although the receiver woke 140 to 200 ns in. It now ends once `wake` crosses 80% of vddd, which saves about a fifth of the wake bench's CPU. The early run still runs its full window, since its supply current is the active-current row's figure and ending at the wake would drop the strobed part of the window and read 0.29 instead of 0.31 mA at tt.
+
+## Model
+
+- **Threshold-order fault inside the row at fast.** With thr0 and thr2 wired to the wrong segments the model reads 0.617 and 0.565 uA p-p at tt and slow, below the 0.71 uA p-p row, but 0.716 at fast, because the clean threshold sits at 1.146 there. The row fails at two corners, which is enough for signoff to count the fault as caught. The design was left as it is.
+
