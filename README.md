@@ -58,7 +58,7 @@ The plot is the early 2 uA run of the wake bench at tt in that CI run, with the 
 - The threshold is 27 mV at the nominal code, not the ideal 32 mV, because the soft maximum of the detector pair and the preamp's compression make a tone's envelope smaller than (2/pi) of its amplitude.
 - Every sequencer output also follows the level of `rst_n`, so the outputs are known while reset is asserted even before the first clock.
 
-Block notes in doc/ give the operating points and the figures behind each size, the Design failures note the failures met on the way, the Design review the review findings and the runs that cover them, the Mismatch note the threshold and common-mode spread with a budget by block, the Crossings note the runs at crossed conditions, the Model agreement note the transistor threshold search of the model agreement bench, and the CPU time note the CPU time of each bench.
+Block notes in doc/ give the operating points and the figures behind each size, the Design failures note the failures met on the way, the Design review the review findings and the runs that cover them, the Mismatch note the threshold and common-mode spread with a budget by block, the Crossings note the runs at crossed conditions, the Model of errors and noise note the model and its block runs, the Model agreement note the transistor threshold search of the model agreement bench, the CPU time note the CPU time of each bench, and the datasheet (doc/datasheet.md, generated) every row with its margin and the main curves.
 
 ## Set-up
 
@@ -84,7 +84,7 @@ Three targets run outside CI, with `JOBS` cores. `make op` prints the operating 
 | netlist/ | one hand-written SPICE subcircuit a block, and the generated sizes.spice |
 | layout/ | the core's layout script, its picture script and its Magic extraction script |
 | sizing/ | each block's sizing targets for `make size` |
-| scripts/ | the table and sizing scripts, the finger merge of `make extract`, and the scripts of `make mismatch` and `make crossings` |
+| scripts/ | the table and sizing scripts, the finger merge of `make extract`, the scripts of `make mismatch` and `make crossings`, and the datasheet generator |
 | rtl/ | the sequencer |
 | flow/ | the sequencer's ORFS configuration, constraint, hooks and picture script |
 | model/ | the Python model of errors and noise, its block runs and the `model` bench's entry |
