@@ -45,7 +45,7 @@ A dash marks a corner at which the row is not judged and the bench is not run. T
 
 ![Early 2 uA p-p burst at tt: TIA output, envelopes, strobe and wake](doc/datasheet_wake.png)
 
-The plot is the early 2 uA run of the wake bench at tt in that CI run, with the extracted core, drawn by `make datasheet`. The TIA output stays near its reset level while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. What is not met or not built is listed in signoff/pending with its reason, and CI prints that list.
+The plot is the early 2 uA run of the wake bench at tt in that CI run, with the extracted core, drawn by `make datasheet`. The TIA output stays near its reset level while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. What is not met is listed in signoff/pending with its reason, and CI prints that list.
 
 ![Drawn TIA core](doc/core_layout.png)
 
