@@ -72,6 +72,17 @@ The root-sum-square of the blocks is 1.18 times the whole circuit's sigma. With 
 
 The preamps set nearly three quarters of the variance. An offset at either preamp's input reaches `env - env_ref` through the same gain as the tone and V_T, and V_T is only 26 mV at slow. The detector pairs and the bias block come next. The bias block acts through the flat current `ib_thr` that sets I_thr and so V_T, which matches the 7.1% spread of `vt_mv`. The comparator gives 7%. For the 3 sigma band to stay above 0.5 uA p-p at slow with the other blocks as they are, the preamps' sigma would have to fall to between 0.13 and 0.17 uA p-p (the range comes from taking the other blocks from the budget or from the whole circuit). That estimate was not simulated.
 
+### Attempt 1: a larger preamp pair
+
+The preamp pairs and the `vb` diodes that copy their density were moved from L 0.5 um, W 8.84 um in 4 fingers to L 1 um, W 15.68 um in 8 fingers at the same gm/ID of 24 (sizing/rectifier.toml, then `make size`), which gives each pair device 3.5 times the area and should halve its threshold-voltage mismatch. The change was run on a branch and not landed.
+
+| Run | Result |
+|---|---|
+| `signoff sim signoff/receiver.toml detector --corner tt,slow,fast` | threshold 1.095, 1.233 and 0.978 uA p-p, against 0.994, 1.106 and 0.900 |
+| `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 100 -j 3` (7733 s of CPU) | 99 of 100 finished (sample 27 stopped on a time step), mean 1.076, sigma 0.170, 3 sigma band 0.568 to 1.585 uA p-p |
+
+The sigma fell by only 2%, so the pair's threshold voltage is not what sets the preamps' share. The band's lower edge rose above 0.5 uA p-p only because the larger gates load the coupled nodes and lift the nominal threshold by 7 to 11%, and retuning V_T to bring the threshold back to 1 uA p-p would put the edge back near 0.5. The preamp block also holds the tails and the 80 kohm rppd loads, and those are the next candidates. The row stays unmet outside CI, with this attempt recorded.
+
 ### Kit resistors under mismatch
 
 In the kit's resistors_mod_mismatch.lib the rppd, rhigh and rsil subcircuits draw the number of standard deviations as `nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'` (and the same for `nsmm_w` and `nsmm_l`), with the mismatch switch `sw_mman=1`. The draw has a mean of 1, not 0, and with `mm_ok=0` it is exactly 1. A two-resistor deck at tt with the section res_typ_mismatch (rppd, W 0.5 um, L 10 um, 1 V across both) gave the same current for seeds 7 and 123 with `mm_ok=0`, 0.19% below the value with res_typ. Every resistor in a mismatch run therefore sits, on average, one standard deviation of its own mismatch off its nominal value, all in the same direction, and only the spread about that is random. This shifts means slightly and leaves the sigmas above as they are.
