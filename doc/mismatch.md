@@ -83,6 +83,17 @@ The preamp pairs and the `vb` diodes that copy their density were moved from L 0
 
 The sigma fell by only 2%, so the pair's threshold voltage is not what sets the preamps' share. The band's lower edge rose above 0.5 uA p-p only because the larger gates load the coupled nodes and lift the nominal threshold by 7 to 11%, and retuning V_T to bring the threshold back to 1 uA p-p would put the edge back near 0.5. The preamp block also holds the tails and the 80 kohm rppd loads, and those are the next candidates. The row stays unmet outside CI, with this attempt recorded.
 
+### Attempt 2: larger preamp loads
+
+The 80 kohm rppd loads of both preamps were drawn at W 1 um and L 78.36 um a segment instead of W 0.5 um and L 39.11 um, four times the area at about the same resistance (a hand edit of netlist/sizes.spice on a branch, because the sizer's resistor table holds W 0.5 um only). It was not landed.
+
+| Run | Result |
+|---|---|
+| `signoff sim signoff/receiver.toml detector --corner tt,slow,fast` | threshold 1.006, 1.122 and 0.911 uA p-p |
+| `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 100 -j 8` (7458 s of CPU) | 99 of 100 finished (sample 42 stopped on a time step), mean 1.011, sigma 0.174, 3 sigma band 0.488 to 1.533 uA p-p |
+
+The sigma did not move, and the lowest and highest samples are the same ones as before (16 and 44). Neither the pair's threshold voltage nor the loads' match sets the preamps' share. What is left in that block are the two 5 uA tail units of each preamp (L 1 um, gm/ID 15). A tail current that differs between the signal and the replica preamp shifts their output common modes against each other by that fraction of the 0.4 V load drop, and the detector pairs pass the shift straight into `env - env_ref`.
+
 ### Kit resistors under mismatch
 
 In the kit's resistors_mod_mismatch.lib the rppd, rhigh and rsil subcircuits draw the number of standard deviations as `nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'` (and the same for `nsmm_w` and `nsmm_l`), with the mismatch switch `sw_mman=1`. The draw has a mean of 1, not 0, and with `mm_ok=0` it is exactly 1. A two-resistor deck at tt with the section res_typ_mismatch (rppd, W 0.5 um, L 10 um, 1 V across both) gave the same current for seeds 7 and 123 with `mm_ok=0`, 0.19% below the value with res_typ. Every resistor in a mismatch run therefore sits, on average, one standard deviation of its own mismatch off its nominal value, all in the same direction, and only the spread about that is random. This shifts means slightly and leaves the sigmas above as they are.
