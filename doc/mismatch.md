@@ -94,6 +94,17 @@ The 80 kohm rppd loads of both preamps were drawn at W 1 um and L 78.36 um a seg
 
 The sigma did not move, and the lowest and highest samples are the same ones as before (16 and 44). Neither the pair's threshold voltage nor the loads' match sets the preamps' share. What is left in that block are the two 5 uA tail units of each preamp (L 1 um, gm/ID 15). A tail current that differs between the signal and the replica preamp shifts their output common modes against each other by that fraction of the 0.4 V load drop, and the detector pairs pass the shift straight into `env - env_ref`.
 
+### Attempt 3: larger preamp tails
+
+The rectifier's tail units (`rect_tail`, which also feed the detector pairs and the `nb` mirror) were moved from L 1 um, W 2.80 um in 2 fingers to L 4 um, W 10.52 um in 4 fingers at the same gm/ID of 15 (sizing/rectifier.toml, then `make size`, on the branch tail-area), 15 times the area.
+
+| Run | Result |
+|---|---|
+| `signoff sim signoff/receiver.toml detector --corner tt,slow,fast` | threshold 0.994, 1.106 and 0.900 uA p-p, the same as before |
+| `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 100 -j 6` (7646 s of CPU) | 99 of 100 finished (sample 30 stopped on a time step), mean 1.001, sigma 0.124, 3 sigma band 0.628 to 1.374 uA p-p |
+
+This meets the row with 100 samples and leaves the nominal threshold where it was, which confirms the tail mismatch as the cause. The change is not landed yet, because the whole receiver has not been run through `bash .ci/run` with it. The larger tails lower the preamp tails' Vds headroom check and the rectifier's start-up after `settle` only through their gate and drain capacitance, and both still have to be shown on the whole receiver.
+
 ### Kit resistors under mismatch
 
 In the kit's resistors_mod_mismatch.lib the rppd, rhigh and rsil subcircuits draw the number of standard deviations as `nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'` (and the same for `nsmm_w` and `nsmm_l`), with the mismatch switch `sw_mman=1`. The draw has a mean of 1, not 0, and with `mm_ok=0` it is exactly 1. A two-resistor deck at tt with the section res_typ_mismatch (rppd, W 0.5 um, L 10 um, 1 V across both) gave the same current for seeds 7 and 123 with `mm_ok=0`, 0.19% below the value with res_typ. Every resistor in a mismatch run therefore sits, on average, one standard deviation of its own mismatch off its nominal value, all in the same direction, and only the spread about that is random. This shifts means slightly and leaves the sigmas above as they are.
