@@ -103,7 +103,7 @@ The rectifier's tail units (`rect_tail`, which also feed the detector pairs and 
 | `signoff sim signoff/receiver.toml detector --corner tt,slow,fast` | threshold 0.994, 1.106 and 0.900 uA p-p, the same as before |
 | `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 100 -j 6` (7646 s of CPU) | 99 of 100 finished (sample 30 stopped on a time step), mean 1.001, sigma 0.124, 3 sigma band 0.628 to 1.374 uA p-p |
 
-This meets the row with 100 samples and leaves the nominal threshold where it was, which confirms the tail mismatch as the cause. The change is not landed yet, because the whole receiver has not been run through `bash .ci/run` with it. The larger tails lower the preamp tails' Vds headroom check and the rectifier's start-up after `settle` only through their gate and drain capacitance, and both still have to be shown on the whole receiver.
+This meets the row with 100 samples and leaves the nominal threshold where it was, which confirms the tail mismatch as the cause. The change is not landed yet, because the whole receiver has not been run through `bash .ci/run` with it. The larger tails add gate and drain capacitance to the bias mirror and the tail nodes, so the rectifier's settling after `settle` falls and the whole receiver's rows still have to be shown with them.
 
 ### Kit resistors under mismatch
 
