@@ -36,6 +36,7 @@ class Run:
     name: str
     amp: float
     t0_ns: float
+    ends_at_wake: bool = False     # only its wake time is used
 
     @property
     def stop_ns(self):
@@ -50,7 +51,7 @@ def settle_crest_start():
 
 RUNS = [
     Run("early_2u", 2e-6, 0.0),
-    Run("late_2u", 2e-6, LATE_BURST_NS),
+    Run("late_2u", 2e-6, LATE_BURST_NS, ends_at_wake=True),
     Run("crest_0u5", 0.5e-6, settle_crest_start()),
     Run("late_0u5", 0.5e-6, LATE_BURST_NS),
 ]
@@ -216,9 +217,8 @@ def run_deck(name, text, folder):
 
 def simulate(run, folder, header, netlist, vddd):
     data = folder / f"{run.name}.dat"
-    # The late 2 uA run only gives a wake time, so it ends once wake is up; the early run keeps
-    # going for its supply current.
-    stop_level = 0.8 * vddd if run.name == "late_2u" else None
+    # The early 2 uA run keeps going past its wake, because it gives the supply current.
+    stop_level = 0.8 * vddd if run.ends_at_wake else None
     run_deck(run.name, deck(run, header, netlist, sequencer_binary(), data, stop_level=stop_level), folder)
     return measure(read_data(data), run, vddd), data
 
