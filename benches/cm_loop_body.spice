@@ -38,13 +38,17 @@ xdut vdda 0 pd inp inn outp outn inp inn ota_outp ota_outn vref vbn cmc_sc phi1 
 xload outp outn 0 vb core_load
 
 * COPY WITHOUT THE SC PATH
-* cmc_sc is held by a voltage source at the same level, so the SC path adds no loop gain.
+* cmc_sc2 is tied to its own held level by a choke and grounded for AC by 1 mF, so the SC path adds
+* no loop gain. A fixed source would leave this copy without DC feedback, because the CT path is
+* AC-coupled to its sinks, and under mismatch its outputs would run to a rail.
 xpd2 inp2 inn2 0 photodiode amp=0
 vzp2 outp2 ota_outp2 dc 0 ac 0
 vzn2 outn2 ota_outn2 dc 0 ac 0
 izp2 0 ota_outp2 dc 0 ac 0
 izn2 0 ota_outn2 dc 0 ac 0
-vfix cmc_sc2 0 0.4
+bhold2 hold2 0 v = v(vbn2) + (v(outp2) + v(outn2)) / 2 - v(vref)
+lhold2 cmc_sc2 hold2 1meg
+cfix cmc_sc2 0 1m
 xdut2 vdda 0 pd inp2 inn2 outp2 outn2 inp2 inn2 ota_outp2 ota_outn2 vref vbn2 cmc_sc2 phi1 phi1b phi2 phi2b cmrst ib_ota2 ib_cm2 tia_core_open
 xload2 outp2 outn2 0 vb core_load
 
@@ -66,7 +70,6 @@ set op_held = "$&held_mv"
 set op_cm = "$&cm_mv"
 set op_ct = "$&cmc_ct_v"
 set op_sc = "$&cmc_sc_v"
-alter vfix dc = cmc_sc_v
 
 * VOLTAGE INJECTION
 alter @vzp[acmag] = 1

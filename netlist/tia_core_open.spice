@@ -4,7 +4,7 @@
 
 * AMPLIFIER AND CMFB
 x1 vdda vssa pd ota_inp ota_inn ota_outp ota_outn cmc_sc cmc_ct vbn ib_ota ota
-x2 vdda vssa pd outp outn vref cmc_ct ib_cm cmfb_ct
+x2 vdda vssa pd outp outn vref cmc_ct ib_cm cmrst cmfb_ct
 x3 vdda vssa pd outp outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst cmfb_sc
 
 * FEEDBACK, INP TO OUTN
