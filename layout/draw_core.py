@@ -362,23 +362,30 @@ def ota_tiles(canvas, sizes):
 
     # SINKS
     # One side's SC sink has its outer and centre units in the upper row and its inner units in the
-    # lower, the other side the reverse, and the CT sinks cross over the centre. Each row is symmetric
-    # about the axis. A count that is no multiple of four leaves a sink one or two fingers more in one
-    # row than in the other, which moves its centroid a little across the rows.
+    # lower, the other side the reverse, and the CT sinks cross over the centre with a finger of their
+    # replica (xm7a, xm7b of cmfb_ct) outside each. Each row is symmetric about the axis. A count that
+    # is no multiple of four leaves a sink one or two fingers more in one row than in the other, which
+    # moves its centroid a little across the rows.
     w, l = sizes["ota_sink_sc_w"], sizes["ota_sink_sc_l"]
     count = fingers(w, int(sizes["ota_sink_sc_ng"]), 1, 12.0)
     outer, inner, centre = sink_units(count)
     fold = {"p": "x1_foldp", "n": "x1_foldn"}
     swap = {"p": "n", "n": "p"}
-    orders = {"su": [("cmc_sc", "p", outer), ("cmc_sc", "n", inner), ("cmc_ct", "p", 1), ("cmc_sc", "p", centre),
-                     ("cmc_ct", "n", 1), ("cmc_sc", "n", inner), ("cmc_sc", "p", outer)]}
-    orders["sl"] = [(gate, swap[side], k) for gate, side, k in orders["su"]]
+    orders = {"su": [("cmc_sc", "p", outer), ("cmc_sc", "n", inner), ("x2_vbc", None, 1), ("cmc_ct", "p", 1),
+                     ("cmc_sc", "p", centre), ("cmc_ct", "n", 1), ("x2_vbc", None, 1), ("cmc_sc", "n", inner),
+                     ("cmc_sc", "p", outer)]}
+    orders["sl"] = [(gate, swap.get(side), k) for gate, side, k in orders["su"]]
     ct_units = {side: n("sink_ct", 2) for side in "pn"}
+    w_ct, l_ct = sizes["ota_sink_ct_w"], sizes["ota_sink_ct_l"]
+    ct_finger = w_ct / fingers(w_ct, int(sizes["ota_sink_ct_ng"]))
     nets, centres = {}, {}
     for key, replica in (("su", "x1_vcp"), ("sl", "x1_rep")):
         core, pins = [], []
         for gate, side, k in orders[key]:
-            if k:
+            if k and gate == "x2_vbc":
+                core.append(mos(canvas, "nmos", ct_finger, l_ct, 1, diode=True))
+                pins.append((gate, gate))
+            elif k:
                 core.append(ct_units[side].pop() if gate == "cmc_ct" else mos(canvas, "nmos", w * k / count, l, k))
                 pins.append((gate, fold[side]))
         rep = n("rep", tallest=12.0)[0]
@@ -400,9 +407,9 @@ def ota_tiles(canvas, sizes):
     return rows, nets, centres
 
 
-LEFT = ["vssa", "vdda", "ota_outp", "x1_foldp", "ota_inn", "x1_vcn", "cmc_sc", "cmc_ct"]
+LEFT = ["vssa", "vdda", "ota_outp", "x1_foldp", "ota_inn", "x1_vcn", "cmc_sc", "cmc_ct", "x2_vbc"]
 RIGHT = ["vssa", "vdda", "ota_outn", "x1_foldn", "ota_inp", "ib_ota", "x1_vcp", "x1_pdb", "vbn", "pd"]
-SINK_TRACKS = ["replica", "vbn", "cmc_sc", "cmc_ct", "vssa", "x1_foldp", "x1_foldn", "vssa"]
+SINK_TRACKS = ["replica", "vbn", "cmc_sc", "cmc_ct", "x2_vbc", "vssa", "x1_foldp", "x1_foldn", "vssa"]
 
 
 def ota_span(rows, centres):
@@ -444,7 +451,8 @@ def ota(canvas, sizes, trunks, rows, nets, centres, xc, y0):
         sink_tracks[row] = tracks
         for i, pins in enumerate(nets[key]):
             if pins:
-                row.hook(i, "g", "top", tracks.index(pins[0]), pins[0])
+                if pins[0] != pins[1]:
+                    row.hook(i, "g", "top", tracks.index(pins[0]), pins[0])
                 row.hook(i, "d", "top", tracks.index(pins[1]), pins[1])
     top = row_su.gy(band(upper, "ptap", len(SINK_TRACKS), 0)[1])
 
@@ -984,45 +992,54 @@ def ct_block(canvas, sizes, cells, x0, y0):
     res_ends = [(snap(x_rows - 0.28), y_res + 0.25), (snap(x_rows + l_damp + 0.28), y_res + 0.25)]
 
     # LOAD MIRROR AND SWITCHES
-    nmos = [n("swn")[0], n("load", diode=True)[0], n("load")[0], n("swn")[0]]
-    low, high = band(nmos, "ptap", 3, 0)
+    # xk3, xm3, xm4, xk2, then xk4 on the sink gates and xk5, the NMOS half of the reset pair
+    nmos = [n("swn")[0], n("load", diode=True)[0], n("load")[0], n("swn")[0], n("swn")[0], n("swn", source="bar")[0]]
+    low, high = band(nmos, "ptap", 5, 1)
     row_n = Row(canvas, nmos, x_rows, snap(y_res + 2.5 - low), "ptap")
-    for i, term, k, net in [(0, "g", 0, "pd"), (3, "g", 0, "pd"), (1, "g", 1, "x2_dio"), (2, "g", 1, "x2_dio"),
-                            (0, "d", 1, "x2_dio"), (2, "d", 2, "cmc_ct"), (3, "d", 2, "cmc_ct")]:
-        row_n.hook(i, term, "top", k, net)
+    for i, term, side, k, net in [
+            (0, "g", "top", 0, "pd"), (3, "g", "top", 0, "pd"), (4, "g", "top", 0, "pd"),
+            (1, "g", "top", 1, "x2_dio"), (2, "g", "top", 1, "x2_dio"), (0, "d", "top", 1, "x2_dio"),
+            (2, "d", "top", 2, "x2_drive"), (3, "d", "top", 2, "x2_drive"), (5, "d", "top", 2, "x2_drive"),
+            (4, "d", "top", 3, "cmc_ct"), (5, "g", "top", 4, "cmrst"), (5, "s", "bottom", 0, "cmc_ct")]:
+        row_n.hook(i, term, side, k, net)
 
     # GM CELL
     # xm1 and xm2 as ABBA with dummies, in a well of their own tied to the tail node
     a, b = p("in", units=2), p("in", units=2)
     gm = [dummy(canvas, "pmos", a[0]), a[0], b[0], b[1], a[1], dummy(canvas, "pmos", a[0])]
     low, high = band(gm, "ntap", 4, 0)
-    y_gm = snap(row_n.gy(band(nmos, "ptap", 3, 0)[1]) + 0.3 + high)
+    y_gm = snap(row_n.gy(band(nmos, "ptap", 5, 1)[1]) + 0.3 + high)
     row_gm = Row(canvas, gm, x_rows, y_gm, "ntap", flip=True)
     for i in (1, 4):
         row_gm.hook(i, "g", "top", 0, "x2_sense")
         row_gm.hook(i, "d", "top", 2, "x2_dio")
     for i in (2, 3):
         row_gm.hook(i, "g", "top", 1, "vref")
-        row_gm.hook(i, "d", "top", 3, "cmc_ct")
+        row_gm.hook(i, "d", "top", 3, "x2_drive")
     well_gm = (row_gm.rail_x[0] - 0.3, row_gm.gy(a[0].finger + 0.5), row_gm.rail_x[1] + 0.3, row_gm.gy(RAIL_TOP - 1.3))
     canvas.rect("nwell", *well_gm)
 
-    # TAIL AND REFERENCE
-    pmos = [p("swp")[0], p("pdio", diode=True)[0], p("tail")[0]]
-    row_p = Row(canvas, pmos, x_rows, snap(well_gm[3] + 3.0 - RAIL_TOP + 1.3), "ntap")
+    # TAIL, REFERENCE AND THE REPLICA'S FEED
+    # xk1, xm10, xm5, then xm6a and xm6b beside the diode they copy, and xk6, the PMOS half of the reset pair
+    pmos = [p("swp")[0], p("pdio", diode=True)[0], p("tail")[0], p("pdio")[0], p("pdio")[0], p("swp", source="bar")[0]]
+    row_p = Row(canvas, pmos, x_rows, snap(well_gm[3] + 3.5 - RAIL_TOP + 1.3), "ntap")
     for i, term, side, k, net in [(0, "g", "top", 1, "x2_pdb"), (0, "d", "top", 0, "ib_cm"),
                                   (1, "g", "top", 0, "ib_cm"), (2, "g", "top", 0, "ib_cm"),
-                                  (2, "d", "bottom", 0, "x2_tail")]:
+                                  (3, "g", "top", 0, "ib_cm"), (4, "g", "top", 0, "ib_cm"),
+                                  (3, "d", "top", 2, "x2_vbc"), (4, "d", "top", 2, "x2_vbc"),
+                                  (5, "d", "top", 3, "cmc_ct"), (5, "g", "top", 4, "x2_cmrstb"),
+                                  (2, "d", "bottom", 0, "x2_tail"), (5, "s", "bottom", 1, "x2_drive")]:
         row_p.hook(i, term, side, k, net)
     canvas.rect("nwell", row_p.rail_x[0] - 0.3, row_p.gy(RAIL_TOP - 1.3), row_p.rail_x[1] + 0.3,
                 row_p.gy(max(t.finger for t in pmos) + 0.5))
 
     # LOCAL JUMPERS
-    x_jump = max(r.rail_x[1] for r in (row_n, row_gm, row_p)) + 0.8
+    x_jump = max(max(r.rail_x[1] for r in (row_n, row_gm, row_p)), res_ends[1][0]) + 0.8
     for k, (net, ys) in enumerate([
             ("x2_dio", [row_n.track("top", 1), row_gm.track("top", 2)]),
-            ("cmc_ct", [row_n.track("top", 2), row_gm.track("top", 3)]),
-            ("x2_tail", [row_p.track("bottom", 0)])]):
+            ("x2_drive", [row_n.track("top", 2), row_gm.track("top", 3), row_p.track("bottom", 1)]),
+            ("x2_tail", [row_p.track("bottom", 0)]),
+            ("cmc_ct", [row_n.track("bottom", 0), row_n.track("top", 3), row_p.track("top", 3)])]):
         x = x_jump + 0.6 * k
         for y in ys:
             canvas.tap(y, net, x)
@@ -1032,14 +1049,15 @@ def ct_block(canvas, sizes, cells, x0, y0):
             canvas.tap(row_gm.rail_y(), net, x)
             ys = ys + [row_gm.rail_y()]
         canvas.trunk(x, ys)
-    y_cmc = row_n.track("top", 2)
+    y_drive = row_n.track("top", 2)
     canvas.stack(res_ends[0][0], res_ends[0][1], "m1", "m4")
-    canvas.trunk(res_ends[0][0], [y_cmc], ends=[res_ends[0][1]])
-    canvas.tap(y_cmc, "cmc_ct", res_ends[0][0])
+    canvas.trunk(res_ends[0][0], [y_drive], ends=[res_ends[0][1]])
+    canvas.tap(y_drive, "x2_drive", res_ends[0][0])
 
-    # INVERTER
-    y_inv = snap(row_p.edge("top", 2) + 1.0)
-    pins, span, rails = cells.row(["sg13g2_inv_1"], x_rows, y_inv)
+    # INVERTERS
+    # pdb from pd, and cmrstb from cmrst for the reset pair
+    y_inv = snap(row_p.edge("top", 5) + 1.0)
+    pins, span, rails = cells.row(["sg13g2_inv_1", "sg13g2_inv_1"], x_rows, y_inv)
     x, y = pins[0]["Y"]
     y_pdb = row_p.track("top", 1)
     canvas.riser(x, y, y_pdb, pad=False)
@@ -1048,11 +1066,20 @@ def ct_block(canvas, sizes, cells, x0, y0):
     y_pd = y_inv + 4.6
     canvas.riser(x, y, y_pd, pad=False)
     canvas.tap(y_pd, "pd", x)
-    top = y_pd + 0.5
-    return {"rows": (row_n, row_gm, row_p), "res_end": res_ends[1], "pdb": (y_pdb, x_jump + 1.8),
+    x, y = pins[1]["Y"]
+    y_rstb = row_p.track("top", 4)
+    canvas.riser(x, y, y_rstb, pad=False)
+    canvas.tap(y_rstb, "x2_cmrstb", x)
+    x, y = pins[1]["A"]
+    y_rst = y_inv + 5.1
+    canvas.riser(x, y, y_rst, pad=False)
+    canvas.tap(y_rst, "cmrst", x)
+    top = y_rst + 0.5
+    return {"rows": (row_n, row_gm, row_p), "res_end": res_ends[1], "pdb": (y_pdb, x_jump + 2.4),
             "inverter": (pins, rails, span), "top": top,
             "sense": row_gm.track("top", 0), "vref": row_gm.track("top", 1), "ib_cm": row_p.track("top", 0),
-            "pd": [row_n.track("top", 0), y_pd], "cmc_ct": y_cmc}
+            "pd": [row_n.track("top", 0), y_pd], "cmrst": [row_n.track("top", 4), y_rst],
+            "cmc_ct": row_n.track("top", 3), "vbc": row_p.track("top", 2), "drive": y_drive}
 
 
 # FEEDBACK NETWORK AND INPUT RESET
@@ -1136,10 +1163,15 @@ def draw(sizes, work):
     shunt_n = capacitor(canvas, w, l, snap(width - 4.0 - w), 9.0)
 
     # SENSE ARRAY
-    y_array = snap(max(fb["top"], 9.0 + l + 2.4) + 3.0 + 24.7)
+    # The sink bias resistor of cmfb_ct takes the eight rows above the two sense legs, because its
+    # segments are the same rhigh PCell.
+    if (sizes["cmct_bias_w"], sizes["cmct_bias_l"]) != (sizes["cmct_sense_w"], l_sense):
+        raise SystemExit("draw_core: the sink bias resistor must use the sense legs' segment")
+    y_array = snap(max(fb["top"], 9.0 + l + 2.4) + 3.0 + 24.7 + 8 * 1.4)
     a, b = interleave(8)
     heads, sense_dummies = resistor_array(canvas, "rhigh", sizes["cmct_sense_w"], l_sense,
-                                          {"p": (a, "left"), "n": (b, "right")}, x_sense, y_array)
+                                          {"p": ([r + 8 for r in a], "left"), "n": ([r + 8 for r in b], "right"),
+                                           "bias": (list(range(8)), "left")}, x_sense, y_array)
     (x_hl, y_outp), (_, y_sense_l) = heads["p"]
     (x_hr, y_outn), (_, y_sense_r) = heads["n"]
 
@@ -1153,8 +1185,18 @@ def draw(sizes, work):
     zero = capacitor(canvas, w0, l0, x_caps, y_band + 1.0)
     kick = capacitor(canvas, w1, l1, x_caps, y_band + 1.0 + l0 + 4.5)
 
+    # COUPLING CAPACITORS
+    # The pair is stacked left of the OTA, mirrored about the gap between them: the bottom plates
+    # (cmc_ct) face each other, and the top plates (drive) leave at the outer ends.
+    wc, lc = sizes["cmct_couple_w"], sizes["cmct_couple_l"]
+    y_pdb_run = snap(kick[1][1] - 1.2)
+    y_c1 = snap(max(y_pdb_run, ct["top"]) + 3.5)
+    y_c2 = snap(y_c1 + lc + 3.0)
+    couple_low = capacitor(canvas, wc, lc, 4.0, y_c1, down=True)
+    couple_high = capacitor(canvas, wc, lc, 4.0, y_c2)
+
     # SWITCHED-CAPACITOR CMFB AND THE OTA KICK CAPACITORS
-    y_straps = snap(max(top_ota, ct["top"], kick[0][1] + 1.5) + 1.2)
+    y_straps = snap(max(top_ota, ct["top"], kick[0][1] + 1.5, couple_high[0][1] + 2.0) + 1.2)
     y_sc = snap(y_straps + 8.2)
     # The reset gates at the block's left end drop to the straps in Metal4, so the block is kept right
     # of the OTA's left corridor, whose trunks reach the same straps.
@@ -1198,7 +1240,7 @@ def draw(sizes, work):
     # pd and cmrst: both reset gates, the CT block; pd also over to the OTA's own trunk
     for y in (fb["inputs"]["pd"], sc_inputs["pd"], *ct["pd"]):
         join("pd", y)
-    for y in (fb["inputs"]["cmrst"], sc_inputs["cmrst"]):
+    for y in (fb["inputs"]["cmrst"], sc_inputs["cmrst"], *ct["cmrst"]):
         join("cmrst", y)
     y_pd = snap(y_band - 4.2)
     bridge(canvas, x_bus["pd"], trunks.x["R:pd"], y_pd)
@@ -1233,7 +1275,7 @@ def draw(sizes, work):
     canvas.rect("m5", x_turn - 0.15, y_damp, x_turn + 0.15, kick[0][1] + 0.45)
     canvas.rect("m5", kick[0][0], kick[0][1] + 0.15, x_turn + 0.15, kick[0][1] + 0.45)
     y_pdb, x_pdb = ct["pdb"]
-    y_run = snap(kick[1][1] - 1.2)
+    y_run = y_pdb_run
     canvas.tap(y_pdb, "x2_pdb", x_pdb)
     canvas.trunk(x_pdb, [y_pdb], ends=[y_run])
     bridge(canvas, x_pdb, kick[1][0], y_run)
@@ -1241,8 +1283,31 @@ def draw(sizes, work):
     canvas.trunk(zero[1][0], [], ends=[zero[1][1], snap(y_band - 1.2)])
     m4_to_m5(canvas, zero[1][0], snap(y_band - 1.2))
 
-    # gm output to the OTA's CT sinks
+    # drive to the outer plates of the coupling pair, in Metal4 right of the CT block's jumpers
+    x_drive = snap(ct["pdb"][1] + 0.8)
+    for pad in (couple_low[0], couple_high[0]):
+        canvas.rect("m4", x_drive - 0.15, pad[1] - 0.15, pad[0] + 0.15, pad[1] + 0.15)
+    canvas.tap(ct["drive"], "x2_drive", x_drive)
+    canvas.trunk(x_drive, [ct["drive"]], ends=[couple_high[0][1]])
+
+    # sink gates: the pair's inner plates, the CT block and the sinks
+    x_pad, y_mid = couple_low[1][0], snap((couple_low[1][1] + couple_high[1][1]) / 2)
+    canvas.trunk(x_pad, [], ends=[couple_low[1][1], couple_high[1][1]])
+    bridge(canvas, x_pad, trunks.x["L:cmc_ct"], y_mid)
+    trunks.ends["L:cmc_ct"].append(y_mid)
     trunks.join("L:cmc_ct", ct["cmc_ct"])
+    trunks.join("L:x2_vbc", ct["vbc"])
+
+    # bias resistor ends: cmc_ct from the top row, vbc from the eighth row through a Metal1 step left
+    (x_b, y_b0), (_, y_b7) = heads["bias"]
+    canvas.stack(x_b, y_b0, "m1", "m4")
+    canvas.trunk(x_b, [ct["cmc_ct"]], ends=[y_b0])
+    canvas.tap(ct["cmc_ct"], "cmc_ct", x_b)
+    x_vbc = snap(x_b - 2.7)
+    canvas.rect("m1", x_vbc - 0.2, y_b7 - 0.15, x_b + 0.15, y_b7 + 0.15)
+    canvas.stack(x_vbc, y_b7, "m1", "m4")
+    canvas.trunk(x_vbc, [ct["vbc"]], ends=[y_b7])
+    canvas.tap(ct["vbc"], "x2_vbc", x_vbc)
 
     # SC nets on the OTA's trunks
     trunks.join("L:cmc_sc", taps["cmc_sc"])
