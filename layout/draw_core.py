@@ -1020,15 +1020,14 @@ def ct_block(canvas, sizes, cells, x0, y0):
     canvas.rect("nwell", *well_gm)
 
     # TAIL, REFERENCE AND THE REPLICA'S FEED
-    # xk1, xm10, xm5, then xm6a and xm6b beside the diode they copy, and xk6, the PMOS half of the reset pair
-    pmos = [p("swp")[0], p("pdio", diode=True)[0], p("tail")[0], p("pdio")[0], p("pdio")[0], p("swp", source="bar")[0]]
+    # xk1, xm10, xm5, then xm6a beside the diode it copies, and xk6, the PMOS half of the reset pair
+    pmos = [p("swp")[0], p("pdio", diode=True)[0], p("tail")[0], p("pdio")[0], p("swp", source="bar")[0]]
     row_p = Row(canvas, pmos, x_rows, snap(well_gm[3] + 3.5 - RAIL_TOP + 1.3), "ntap")
     for i, term, side, k, net in [(0, "g", "top", 1, "x2_pdb"), (0, "d", "top", 0, "ib_cm"),
                                   (1, "g", "top", 0, "ib_cm"), (2, "g", "top", 0, "ib_cm"),
-                                  (3, "g", "top", 0, "ib_cm"), (4, "g", "top", 0, "ib_cm"),
-                                  (3, "d", "top", 2, "x2_vbc"), (4, "d", "top", 2, "x2_vbc"),
-                                  (5, "d", "top", 3, "cmc_ct"), (5, "g", "top", 4, "x2_cmrstb"),
-                                  (2, "d", "bottom", 0, "x2_tail"), (5, "s", "bottom", 1, "x2_drive")]:
+                                  (3, "g", "top", 0, "ib_cm"), (3, "d", "top", 2, "x2_vbc"),
+                                  (4, "d", "top", 3, "cmc_ct"), (4, "g", "top", 4, "x2_cmrstb"),
+                                  (2, "d", "bottom", 0, "x2_tail"), (4, "s", "bottom", 1, "x2_drive")]:
         row_p.hook(i, term, side, k, net)
     canvas.rect("nwell", row_p.rail_x[0] - 0.3, row_p.gy(RAIL_TOP - 1.3), row_p.rail_x[1] + 0.3,
                 row_p.gy(max(t.finger for t in pmos) + 0.5))

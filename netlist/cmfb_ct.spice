@@ -40,15 +40,14 @@ xc3 damp vssa cap_cmim w={cmct_zero_w} l={cmct_zero_l}   ; 2 pF with the kick ca
 xc4 damp pdb cap_cmim w={cmct_kick_w} l={cmct_kick_l}   ; 1 pF, a third of the node, for a 0.4 V kick
 
 * COUPLING TO THE CT SINKS
-* The drive reaches the sinks' gates through xc5 and xc6, and their DC level comes from xm7, a copy
-* of one sink, through 4.4 Mohm. The sinks therefore carry the replica's current whatever share of
-* the folding current the SC sinks leave, and the SC path alone sets the DC common mode. The
-* corner lies near 35 kHz (about 4.5 us), so within a microsecond of reset the CT path still holds
-* the common mode as a DC loop.
-xc5 drive cmc_ct cap_cmim w={cmct_couple_w} l={cmct_couple_l}   ; 0.5 pF each, a mirrored pair
+* The drive reaches the sinks' gates through xc5 and xc6, and their DC level comes from xm7a and
+* xm7b, copies of the two sinks, through 4.4 Mohm. Each sink therefore carries half the replica's
+* current whatever share of the folding current the SC sinks leave, and the SC path alone sets the
+* DC common mode. The corner lies near 17 kHz (about 9 us), so within a microsecond of reset the CT
+* path still holds the common mode as a DC loop.
+xc5 drive cmc_ct cap_cmim w={cmct_couple_w} l={cmct_couple_l}   ; 1 pF each, a mirrored pair
 xc6 drive cmc_ct cap_cmim w={cmct_couple_w} l={cmct_couple_l}
-xm6a vbc ib vdda vdda sg13_lv_pmos w={cmct_pdio_w} l={cmct_pdio_l} ng={cmct_pdio_ng} as={cmct_pdio_a} ad={cmct_pdio_a} ps={cmct_pdio_p} pd={cmct_pdio_p}   ; 2:1, 10 uA
-xm6b vbc ib vdda vdda sg13_lv_pmos w={cmct_pdio_w} l={cmct_pdio_l} ng={cmct_pdio_ng} as={cmct_pdio_a} ad={cmct_pdio_a} ps={cmct_pdio_p} pd={cmct_pdio_p}
+xm6a vbc ib vdda vdda sg13_lv_pmos w={cmct_pdio_w} l={cmct_pdio_l} ng={cmct_pdio_ng} as={cmct_pdio_a} ad={cmct_pdio_a} ps={cmct_pdio_p} pd={cmct_pdio_p}   ; 1:1, 5 uA
 xm7a vbc vbc vssa vssa sg13_lv_nmos w={ota_sink_ct_w} l={ota_sink_ct_l} ng={ota_sink_ct_ng} as={ota_sink_ct_a} ad={ota_sink_ct_a} ps={ota_sink_ct_p} pd={ota_sink_ct_p}   ; copies of the two sinks, drawn beside them, 5 uA each
 xm7b vbc vbc vssa vssa sg13_lv_nmos w={ota_sink_ct_w} l={ota_sink_ct_l} ng={ota_sink_ct_ng} as={ota_sink_ct_a} ad={ota_sink_ct_a} ps={ota_sink_ct_p} pd={ota_sink_ct_p}
 xr21 vbc sb1 vssa rhigh w={cmct_bias_w} l={cmct_bias_l}
