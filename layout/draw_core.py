@@ -1295,7 +1295,12 @@ def draw(sizes, work):
     bridge(canvas, x_pad, trunks.x["L:cmc_ct"], y_mid)
     trunks.ends["L:cmc_ct"].append(y_mid)
     trunks.join("L:cmc_ct", ct["cmc_ct"])
-    trunks.join("L:x2_vbc", ct["vbc"])
+    # the replica line climbs clear of the sink rows' tracks before it meets its corridor trunk
+    x_jog, y_jog = snap(x_drive + 0.6), snap(ct["top"] + 1.0)
+    canvas.tap(ct["vbc"], "x2_vbc", x_jog)
+    canvas.trunk(x_jog, [ct["vbc"], y_jog])
+    canvas.tap(y_jog, "x2_vbc", x_jog)
+    trunks.join("L:x2_vbc", y_jog)
 
     # bias resistor ends: cmc_ct from the top row, vbc from the eighth row through a Metal1 step left
     (x_b, y_b0), (_, y_b7) = heads["bias"]

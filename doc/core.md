@@ -1,6 +1,6 @@
 # TIA core
 
-The core is a resistive-feedback TIA on a fully differential folded-cascode OTA with a PMOS input pair and hybrid common-mode feedback. Rf is 100 kohm of rppd on each side (inp to outn, inn to outp) with Cf = 66 fF of cap_cmim across it. The NMOS sinks of the folded cascode are split 75/10 uA. The switched-capacitor path (cmfb_sc) drives the larger sinks through cmc_sc and holds the output common mode to the 0.45 V reference. The continuous-time path (cmfb_ct) senses the outputs through two 4.4 Mohm rhigh legs and drives the smaller sinks through cmc_ct with a 200 uS gm cell, with the 10 kohm damping resistor in series with 2 pF from cmc_ct to vssa. The technique follows "Overview of fully differential op-amp circuit design", sections 2.1 (PMOS-input folded cascode) and 2.2 (dual-mode switched-capacitor and continuous-time CMFB), carried to 1.2 V. That section starts from a 70/30 weighting. We moved to a smaller CT share for the reason given under the common-mode loop.
+The core is a resistive-feedback TIA on a fully differential folded-cascode OTA with a PMOS input pair and hybrid common-mode feedback. Rf is 100 kohm of rppd on each side (inp to outn, inn to outp) with Cf = 66 fF of cap_cmim across it. The NMOS sinks of the folded cascode are split 75/10 uA. The switched-capacitor path (cmfb_sc) drives the larger sinks through cmc_sc and holds the output common mode to the 0.45 V reference. The continuous-time path (cmfb_ct) senses the outputs through two 4.4 Mohm rhigh legs with a 200 uS gm cell, whose output (drive) carries the 10 kohm damping resistor in series with 2 pF to vssa and reaches the smaller sinks' gates (cmc_ct) through a pair of 1 pF capacitors. A replica of the smaller sinks sets their DC level through 4.4 Mohm, so they carry a designed 2.5 uA each (section Continuous-time path share). The technique follows "Overview of fully differential op-amp circuit design", sections 2.1 (PMOS-input folded cascode) and 2.2 (dual-mode switched-capacitor and continuous-time CMFB), carried to 1.2 V. That section starts from a 70/30 weighting. We moved to a smaller CT share for the reason given under the common-mode loop.
 
 The OTA and the CT cell take their references from the bias block's flat outputs (ib_ota and ib_cm, PTAT plus CTAT, 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast). The core is drawn (section Layout), and every receiver bench that uses it simulates the extraction. With these currents the extracted core meets every row at tt, slow and fast: cm_settle, cm_loop, ota_gain, tia_loop, noise, and cm_mismatch at tt, with the margins that we aimed for before drawing (OTA gain at least 53 dB, common-mode margin at least 60 deg, TIA margin at least 55 deg, output common-mode error within 15 mV).
 
@@ -11,12 +11,12 @@ Every block has `vdda vssa pd` first, pd high = power down. The ports are those 
 | Subcircuit | Ports after `vdda vssa pd` | Notes |
 |---|---|---|
 | ota | `inp inn outp outn cmc_sc cmc_ct vbn ib` | inp rising moves outn down. vbn is an output: a cascoded diode replica of the SC sinks at their current density, fed from ib. ib is a 5 uA reference sunk by the bias block out of the pin. |
-| cmfb_ct | `outp outn vref cmc_ct ib` | ib is the 5 uA ib_cm reference, sunk as above. cmc_ct rises with the output common mode. |
+| cmfb_ct | `outp outn vref cmc_ct ib cmrst` | ib is the 5 uA ib_cm reference, sunk as above. cmc_ct is the gate line of the CT sinks, AC-coupled to the gm cell's output and held at its replica level at DC. It rises with the output common mode. cmrst high shorts the coupling pair. |
 | cmfb_sc | `outp outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst` | phi1 precharges the sampling capacitors to vref and vbn, and phi2 puts them across the hold capacitors. Reset (cmrst or pd high) drives every capacitor plate to its nominal level: output side and both outputs to vref, cmc side and cmc_sc to vbn. |
 | tia_core | `inp inn outp outn vref vbn phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm` | A single instance of tia_core_open with the OTA pins tied back to inp, inn, outp and outn. |
 | tia_core_open | `inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm` | ota + cmfb_ct + cmfb_sc + Rf/Cf + input reset, with the OTA pins and cmc_sc brought out. The ota_gain, tia_loop and cm_loop testbenches break the loops on this subcircuit, so they can no longer drift from tia_core. |
 
-In power down every PMOS gate line goes to vdda and every NMOS gate line to vssa (including vbn, so cmc_sc goes to 0 V through the reset switch). The outputs and inputs are held at vref by the reset switches, which the sequencer keeps on during pd and for 120 ns after release.
+In power down every PMOS gate line goes to vdda and every NMOS gate line to vssa (including vbn, so cmc_sc goes to 0 V through the reset switch, and cmc_ct through xk4). The outputs and inputs are held at vref by the reset switches, which the sequencer keeps on during pd and for 120 ns after release.
 
 ## Operating point
 
@@ -49,10 +49,13 @@ The lit NMOS cascode on the low output is the tightest point of the OTA: 16 mV a
 - Tail and top sources: gm/ID 14, L 0.5 um, mirrored 26:1 and 4:1 from the ib diode (130 and 20 uA at 5 uA).
 - SC sinks: gm/ID 12, L 4 um, 75 uA per side in 15 fingers of 5.67 um. L 4 um gives the folding node about half the conductance of L 2 um, which is most of the OTA gain that we gained at fast.
 - vbn replica: 10 uA at the SC sink density, L 4 um in two fingers of exactly the sinks' finger width, under a cascode at the main cascode density (xm17). At L 4 um the narrow-width effect alone changed the current density by 8% between 8.7 um and 11.3 um fingers, so the replica must repeat the sinks' finger (see Common-mode loop).
-- CT sinks: gm/ID 12, L 1 um, 10 uA per side in two fingers of 1.5 um. They stay at L 1 um because the cmc_ct node carries little gate capacitance against the 10 kohm damping resistor.
+- CT sinks: L 1 um, two fingers of 1.5 um (sized at gm/ID 12 for 10 uA), which carry the 2.5 uA share at gm/ID about 20. They stay at L 1 um to keep their own pole far above the crossover.
+- CT sink replica: xm7a and xm7b, copies of the two sinks, diode-connected and fed with 5 uA by xm6a, a copy of the cmfb_ct reference diode. The bias resistor from the replica to cmc_ct is 4.4 Mohm of rhigh in eight segments, the sense legs' segment, and the coupling pair is 2 x 1 pF of cap_cmim, so the corner lies near 17 kHz.
+- Reset pair: xk5 and xk6 (0.5/0.13 um) short the coupling pair while cmrst is high, with xinv2 for cmrstb.
 - NMOS cascodes: gm/ID 20, L 1 um, 20 uA, four fingers of 7.21 um. PMOS cascodes: gm/ID 16, L 0.5 um, four fingers of 6.72 um.
 - Cascode gate lines: the NMOS diode xm14 at gm/ID 8 and the PMOS diode xm16 at gm/ID 6.
-- cmfb_ct: 4.4 Mohm rhigh legs in eight segments each (2.9 Mohm at fast, 85 C), 200 fF shunt capacitor across each leg, gm cell xm1/xm2 at gm/ID 16 and 12.5 uA (0.2 mS), L 0.25 um, NMOS mirror load at the CT sink density. The damping network is 10 kohm in series with 2 pF, and the 1 pF kick capacitor from pdb adds to it, so the zero lies near 5 MHz.
+- cmfb_ct: 4.4 Mohm rhigh legs in eight segments each (2.9 Mohm at fast, 85 C), 200 fF shunt capacitor across each leg, gm cell xm1/xm2 at gm/ID 16 and 12.5 uA (0.2 mS), L 0.25 um, NMOS mirror load at gm/ID 8 and L 2 um. The damping network is 10 kohm in series with 2 pF, and the 1 pF kick capacitor from pdb adds to it, so the zero lies near 5 MHz.
+- The load no longer needs the CT sinks' density, because the drive's DC level does not reach them. At gm/ID 8 its level sits about 0.1 V higher, nearer where the drive has to stand after reset while the SC sink gates are still low (section Continuous-time path share), and at L 2 um it doubles the cell's output resistance and halves its share of the cell's offset.
 - cmfb_sc: Cs = 5 fF and Ch = 25 fF, transmission gates of 0.3/0.13 um NMOS with 0.6/0.13 um PMOS.
 - Cf = 66 fF, which keeps the TIA margin above 55 deg after extraction (60 fF gave 56.4 deg at fast on the schematic).
 
@@ -60,9 +63,25 @@ The lit NMOS cascode on the low output is the tightest point of the OTA: 16 mV a
 
 The measures of the first cut are kept:
 
-- The OTA gate lines are kicked from pd and pdb at release (200 fF on ib, vcp and vbn). The zero capacitor of cmfb_ct is kicked from pdb with 1 pF, a third of the damp node, which puts it near the CT sink gate level.
+- The OTA gate lines are kicked from pd and pdb at release (200 fF on ib, vcp and vbn). The zero capacitor of cmfb_ct is kicked from pdb with 1 pF, a third of the damp node, which puts it near the drive's level.
+- While cmrst is high the coupling pair is shorted, so the CT path works as a DC loop through the reset and leaves it with no charge on the pair. The SC sink gates reach vbn only about 100 ns after the bias comes up (5 pF charged by the 10 uA replica), so during reset the CT sinks carry most of the folding current. A sink gate pinned to its replica in reset instead let the outputs rise 0.3 V past the reset switches.
 - While reset is asserted the TIA inputs are held at vref, so that the tail node rising at release cannot drag them up through the input pair's gate capacitance.
 - The cmfb_ct gm cell uses small input devices and 200 fF shunt capacitors, because any capacitance on the sense node turns a common-mode step into an error that decays with half a sense leg times that capacitance.
+
+## Continuous-time path share
+
+The CT sinks carry a fixed share of the folding current, set by design. Their gate line cmc_ct takes its DC level from xm7a and xm7b, diode-connected copies of the two sinks drawn between them, which xm6a feeds with one unit of the CT reference, through 4.4 Mohm. The gm cell's drive reaches cmc_ct through the 2 pF coupling pair, so the CT path acts above a corner near 17 kHz and the SC path alone sets the DC common mode.
+
+Before this change the CT sinks carried whatever the SC sinks and their vbn replica left of the folding current: 3.9, 0.4 and 7.2 uA of a nominal 10 uA at tt, slow and fast, and about 1 uA more or less at one sigma of mismatch. The common-mode crossover followed that current, and at slow the CT path on its own did not cross 0 dB in 8 of 30 mismatch samples.
+
+We considered two ways to make the share a designed one:
+
+- a current-mode CT output added to a fixed share of sink current;
+- the CT drive AC-coupled to its sinks with the DC level from a replica.
+
+We chose the second. After reset the SC path needs several microseconds to refresh cmc_sc, so within the first microsecond the CT path alone must absorb every error between the folding current and what the SC sinks carry (the SC gates still tens of mV below vbn, and the spread of the split). A current-mode output absorbs it only through its own transconductance of about 0.1 mS, so a few uA would move the output common mode by tens of mV. A voltage-mode drive keeps the gm cell's DC gain for that window, and the coupling pair takes the share's spread out of the loop margin, which is set at the DC operating point. The cost is that the DC common mode now depends on the SC path and the vbn replica alone, with cm_error_op_mv of cm_loop as its figure (about -2 to +4 mV nominal, within about 8 mV at 3 sigma).
+
+The share is 2.5 uA a sink (2.7 uA with the 5.05 uA reference at tt), a quarter of the first cut's nominal 10 uA. With 5 uA a sink the extracted margin at slow was 57.7 deg with 6.8 kohm of damping, and 10 kohm with 5 uA was lower still.
 
 ## Common-mode loop
 
@@ -120,7 +139,7 @@ The extraction moves cm_settle by up to 6 mV (at slow), because the wiring on th
 
 - cm_settle: pd falls at 100 ns, cmrst 120 ns later, both through kit buffers, and the bias block is released by the same pd. The figure is the output common mode minus 0.45 V at 400 ns, once with the photodiode model at 2 uA p-p on a 1 uA mean and once dark, and the worse is printed as cm_error_mv.
 - ota_gain: the loop is opened at the OTA inputs of tia_core_open and a differential voltage of +2 mV and then -2 mV is placed in series with the gates at 1 uA mean photocurrent, clocks running. Minus the ratio of the returned differential voltage at inp/inn to that at the gates is the DC loop gain with Rf ending on the photodiode's current source, averaged over ten clock periods. The difference of the two runs removes common-mode drift. The tail's Vds comes from node voltages (0 and 2 uA from one run with the mean current stepped at 250 ns, 1 uA from the +2 mV run). Its Vdsat is a device figure, which the extraction does not carry, so `--schematic --at probe=1` prints it.
-- tia_loop and cm_loop: Middlebrook double injection (T = (Tv Ti - 1)/(Tv + Ti + 2)) at the OTA inputs for the differential loop and at the OTA outputs, common mode, for the CM loop, on tia_core_open. The clock sources start low, so the AC analyses see the SC path in hold, with cmc_sc held as described under Measurement. pm_no_sc_deg comes from a second copy whose cmc_sc is driven by a voltage source at the held level. bw_mhz is the -3 dB point of the differential transimpedance.
+- tia_loop and cm_loop: Middlebrook double injection (T = (Tv Ti - 1)/(Tv + Ti + 2)) at the OTA inputs for the differential loop and at the OTA outputs, common mode, for the CM loop, on tia_core_open. The clock sources start low, so the AC analyses see the SC path in hold, with cmc_sc held as described under Measurement. pm_no_sc_deg comes from a second copy whose cmc_sc is tied to its own held level by a choke and grounded for AC by 1 mF. A source at the first copy's level would leave the second copy without any DC common-mode feedback, because its CT path is AC-coupled, and under mismatch its outputs would run to a rail. cm_loop prints nothing, and the sample fails, when either copy's loop gain never crosses 0 dB. bw_mhz is the -3 dB point of the differential transimpedance.
 - cm_mismatch: starts from the reset state, releases cmrst at 20 ns, and averages the output common mode over 800 to 1000 ns with clocks running.
 - noise: .noise of tia_core with the SC path in hold, input-referred to a current source on inp, integrated over 1 to 20 MHz. ngspice has no periodic noise analysis, so this is an estimate.
 - op_core (`make op`, outside CI): the operating point above.
@@ -137,10 +156,12 @@ The extraction moves cm_settle by up to 6 mV (at slow), because the wiring on th
 - NMOS cascodes and the replica cascode at gm/ID 20 instead of 16, and the vcn diode at gm/ID 8 instead of 6.
 - Sense legs of 4.4 Mohm instead of 2.2 Mohm. At fast, 85 C the 2.2 Mohm legs fell to 1.4 Mohm and were the largest load on the outputs after the OTA itself.
 - Cf 66 fF instead of 60 fF.
+- The CT drive AC-coupled to the CT sinks through 2 pF, with their DC level from a replica of them, so they carry 2.5 uA each by design instead of what the SC sinks leave (section Continuous-time path share). cmfb_ct gained the cmrst pin.
 
 ## Open issues
 
-- The CT sinks' share of the folding current is whatever the SC sinks leave, and it runs from 0.4 uA (slow) to 7.2 uA (fast) of a nominal 10 uA (Operating point). At slow the CT path adds little, and the common-mode loop crosses at 17 to 22 MHz with 87 to 90 deg. Mismatch moves the share too, and no row judges the margin under mismatch. A replica whose feed sits at the top sources' Vds (a cascoded feed) brought the mean output common-mode error under mismatch from -2.7 to +0.8 mV, but put the CT share above nominal and the margin at 47.6 deg (the Design failures note), so the feed was left as it is. A CT path whose DC current does not depend on the split, for example one coupled to the CT sink gates through a capacitor with its DC level from a replica, would remove the spread. That is a change to the drawn core, and it has not been tried.
+- The DC output common mode is now set by the SC path and the vbn replica alone, so the spread of the split between the PMOS sources and the SC sinks appears there, divided by the SC sinks' transconductance (cm_error_op_mv of cm_loop). The CT path still holds the common mode within the first microseconds, which is where cm_settle and cm_mismatch look.
+- For about a microsecond after reset the CT sinks carry most of the folding current, because the SC sink gates start tens of mV below vbn (Start-up and reset). A faster precharge of cmc_sc would cut the window error further. A 2 pF kick from pdb onto vbn left the outputs about 0.3 V low at 400 ns on the schematic, so it was not kept.
 - The SC refresh of cmc_sc now has a time constant of several microseconds, because the SC sink gates at L 4 um hold about 5 pF. cm_settle and cm_mismatch pass because the reset starts cmc_sc at vbn, and within the awake window the CT path holds the common mode.
 - The TIA's closed-loop bandwidth at slow is 20.3 MHz on the extraction, at the plan's 20 MHz.
 
@@ -165,6 +186,10 @@ The extraction moves cm_settle by up to 6 mV (at slow), because the wiring on th
 | ota_gain 51.2 dB at fast with 1 uA of mean photocurrent | The low output put the NMOS cascode 30 mV below its Vdsat with the PTAT reference at 7.8 uA | Flat references, SC sinks at L 4 um, 4.4 Mohm sense legs: 53.9 dB on the schematic |
 | cm_loop crossover from 36 to 70 MHz with the SC sink's finger count | Replica fingers of another width than the sinks' (narrow-width effect, 8% in current density) | Replica of two fingers of the sinks' width, 75/10 uA split |
 | ota_gain 3 dB lower on the extraction than on the schematic | 13 fF of wiring between the plates of each 5 fF sampling capacitor, so the SC path loaded each output with about 1.1 Mohm | SC block redrawn with 0.6 fF between the plates |
+| Outputs 0.3 V high at the end of reset, cm_settle 155 mV at tt | The CT sink gates pinned to their replica during cmrst, while the SC sink gates were still charging, left the CT path no way to carry the folding current | cmrst shorts the coupling pair instead, so the CT path stays a DC loop through reset |
+| cm_settle 10.2 mV at slow on the schematic with an NMOS reset switch across the coupling pair | The drive stands at 0.7 V in reset at slow, where the NMOS left 40 mV across the pair | Complementary switch (xk5, xk6) |
+| cm_settle 12.2 mV at slow, extracted, with the gm cell's load at the CT sinks' density | After reset the drive must stand 0.3 V above its balanced level while the SC sink gates are low, and the cell's gain at slow is about 30 | Load at gm/ID 8 and L 2 um: 5.5 mV |
+| cm_loop 57.7 deg at slow, extracted, with 5 uA a CT sink | The designed share set the crossover near 40 MHz at slow | Share of 2.5 uA a sink, 66.6 deg |
 | Extracted core 2.4 times slower than the schematic in a receiver transient | Magic extracts every finger as its own device (257 instead of 88) | make extract merges parallel fingers into one instance with m, for the receiver's benches |
 
 ## Layout
@@ -180,8 +205,8 @@ The picture is generated from the GDS by layout/plot_core.py (`make core-png`) a
 From the bottom up:
 
 - The feedback network sits on the core's vertical axis, with the input reset switches and their gates at the bottom, the Cf pair over them and the Rf array on top. The two shunt capacitors of the sense legs sit at the left and right edges, and the sense node's line runs under everything.
-- The sense array spans the whole width, 16 rhigh segments of 169.75 um.
-- The OTA band holds the OTA on the axis (from the bottom: NMOS bias row, the two sink rows, NMOS cascodes, the input pair in its ring, PMOS mirrors and cascodes), the CT block on the left (load mirror, gm pair, tail and reference, damping resistor, inverter) and the 2 pF and 1 pF damping capacitors on the right.
+- The sense array spans the whole width, 24 rhigh segments of 169.75 um: the eight of the CT sinks' bias resistor on top, then the two sense legs interleaved.
+- The OTA band holds the OTA on the axis (from the bottom: NMOS bias row, the two sink rows, NMOS cascodes, the input pair in its ring, PMOS mirrors and cascodes), the CT block on the left (load mirror and switches, gm pair, tail, reference and the replica's feed, damping resistor, two inverters) with the coupling pair stacked above it, and the 2 pF and 1 pF damping capacitors on the right.
 - The top band holds the SC block (its switch bank with the Cs pair below it, the Ch pair above it and the reset gates below its left end), then the three OTA kick capacitors and the OTA's pd inverter.
 
 Metal4 trunks run in a corridor on each side of the OTA, and the outp, vref, pd and cmrst buses run left of the left corridor, outn right of the right one. The buses are 1.2 um apart, except that outp keeps 2.4 um from vref, which runs beside it over the whole height of the core. Metal1 is used inside the devices and for the tap rails, Metal2 for risers, Metal3 for horizontal tracks, Metal4 for trunks and buses, Metal5 for the supply straps and long horizontal links, and TopMetal1 for the capacitor top plates. The links from the sense array's ends to the sense node's risers are in Metal5 as well, so the right corridor can pass the array's right end without touching them when the OTA is the wider of the two. vssa and vdda each have three Metal5 straps (under the feedback band, between the sense array and the OTA band, over the OTA band), joined at the left edge for vssa and the right edge for vdda. vssa is the only substrate net.
@@ -191,13 +216,17 @@ Every port is labelled on metal in the top cell. The loop-break pins are labelle
 ### Matching
 
 - Input pair: ABBA over BAAB, each unit a quarter of xm1 or xm2 (10 fingers of 9.655 um), with a one-finger dummy at both ends of both rows. The two rows are mirrored about one src rail, which ties the pair's own NWell (bulk on source), and a ptap ring surrounds the well.
-- SC and CT sinks: two NMOS rows mirrored about one shared ptap rail, each with its tracks on its outer side. Each SC sink (15 fingers of 5.67 um at L 4 um) is split into two outer units, two inner units and a centre unit. In the upper row xm23 has its outer units and its centre unit and xm33 its inner units, and the lower row has the reverse, so every row is symmetric about the axis. With 15 fingers the upper row reads xm23, xm33, xm24, xm23, xm34, xm33, xm23 (3, 4, 1, 1, 1, 4 and 3 fingers) and the lower row xm33, xm23, xm34, xm33, xm24, xm23, xm33. xm23 then has 7 fingers in the upper row and 8 in the lower, and xm33 the reverse. The CT sinks have one unit in each row, on either side of the centre unit, which makes them a cross-coupled quad.
+- SC and CT sinks: two NMOS rows mirrored about one shared ptap rail, each with its tracks on its outer side. Each SC sink (15 fingers of 5.67 um at L 4 um) is split into two outer units, two inner units and a centre unit. In the upper row xm23 has its outer units and its centre unit and xm33 its inner units, and the lower row has the reverse, so every row is symmetric about the axis. With 15 fingers the upper row reads xm23, xm33, xm7, xm24, xm23, xm34, xm7, xm33, xm23 (3, 4, 1, 1, 1, 1, 1, 4 and 3 fingers) and the lower row xm33, xm23, xm7, xm34, xm33, xm24, xm7, xm23, xm33. xm23 then has 7 fingers in the upper row and 8 in the lower, and xm33 the reverse. The CT sinks have one unit in each row, on either side of the centre unit, which makes them a cross-coupled quad.
+- CT sink replica: xm7a and xm7b of cmfb_ct are four one-finger tiles of the CT sinks' finger, one outside each CT sink unit in both rows (xm7 above), so the replica surrounds the quad it copies, drawn the same way round. Its gate and drain share one track (x2_vbc) in each row's band, and a trunk in the left corridor takes it to the CT block.
+- Replica feed: xm6a sits in the CT block's PMOS row beside the reference diode xm10 it copies and the tail.
 - Replica: xm12 (2 fingers of 5.67 um at L 4 um) sits at the right end of the lower sink row and its copy xm15 at the right end of the upper row, next to the sinks and drawn the same way round, so their fingers match the sinks' fingers in width, length and orientation. Both sink rows have a one-finger dummy at each end.
 - NMOS cascodes: xm22, xm32, xm32, xm22 between dummies.
 - CT gm pair: xm1 and xm2 of cmfb_ct as ABBA with dummies, in a well of their own tied to the tail node.
 - Rf: the four segments of both sides interleaved ABBA in one array with a dummy row at each end. inp and outn leave on the right, inn and outp on the left, so the two sides are mirror images.
 - Sense legs: the eight segments of both legs interleaved the same way. outp enters on the left and outn on the right, each next to its shunt capacitor.
 - Cf: a mirrored pair with a dummy at both ends.
+- Coupling pair (xc5, xc6): stacked left of the OTA and mirrored about the gap between them, so the bottom plates (cmc_ct) face each other and meet on a short Metal4 line, and the top plates (drive) leave at the outer ends to one Metal4 trunk right of the CT block's jumpers.
+- CT sink bias resistor: its eight segments are the top rows of the sense array, the sense legs' own PCell, with the array's top dummy row beyond them. Both ends leave on the left, to cmc_ct and x2_vbc.
 - Cs and Ch: each a pair mirrored about xr4, every cap at its own side's switches with a dummy on its outer side (see SC block).
 - The B side of the OTA (ota_inn, foldp, ota_outp) has its trunks on the left and the A side the mirror positions on the right. Both folding nodes and both OTA outputs have the same track neighbours. In each sink row's tracks, foldp and foldn lie between two vssa lines, and vcn runs between the outputs.
 - The clocks run only in the SC bank, phi1 and phi2 below its NMOS row and phi1b and phi2b above its PMOS row, each group between its row and a supply line (vssa below, vdda above). Apart from the supplies, only the SC block's own Metal4 lines to its capacitors cross them: the four plate nodes on the NMOS side, outp, outn and cmc_sc on the PMOS side. The OTA's PMOS rows lie between them and the input pair's gate tracks, 26 um below, and inp and inn are more than 130 um away.
