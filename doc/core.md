@@ -20,28 +20,28 @@ In power down every PMOS gate line goes to vdda and every NMOS gate line to vssa
 
 ## Operating point
 
-From `make op` (bench op_core: the closed core with its loads and the bias block's references, cmc_sc held at its settled level as in the loop benches, `.op` on the schematic). Dark is no photocurrent. Lit is 1 uA of mean photocurrent, which moves outp down and outn up by about 50 mV.
+From the op_core bench of `make op` (the closed core with its loads and the bias block's references, cmc_sc held at its settled level as in the loop benches, `.op` on the schematic), run as `signoff sim build/op/op.toml op_core --corner tt,slow,fast --schematic --samples 0 -j 1` at commit 3746188. Dark is no photocurrent. Lit is 1 uA of mean photocurrent, which moves outp down and outn up by about 50 mV.
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
 | Tail (xm5) current | 130.4 uA | 105.7 uA | 160.9 uA |
 | Input pair, each, and its gm | 65.2 uA, 1.58 mS | 52.9 uA, 1.67 mS | 80.5 uA, 1.60 mS |
 | Top source (xm20) | 19.1 uA | 16.1 uA | 23.3 uA |
-| SC sink (xm23), CT sink (xm24) | 80.4, 3.9 uA | 68.5, 0.4 uA | 96.6, 7.2 uA |
+| SC sink (xm23), CT sink (xm24) | 81.9, 2.4 uA | 67.2, 1.8 uA | 100.6, 3.1 uA |
 | Replica (xm12) | 10.7 uA | 9.2 uA | 12.8 uA |
-| Tail drain (src), dark | 0.812 V | 0.890 V | 0.729 V |
-| Tail Vds against Vdsat, dark | 388 / 149 mV | 190 / 120 mV | 591 / 176 mV |
+| Tail drain (src), dark | 0.813 V | 0.888 V | 0.733 V |
+| Tail Vds against Vdsat, dark | 387 / 149 mV | 192 / 120 mV | 587 / 176 mV |
 | Top source Vds against Vdsat | 213 / 149 mV | 172 / 120 mV | 253 / 176 mV |
 | Folding nodes, dark | 0.207 V | 0.181 V | 0.239 V |
-| SC sink Vds against Vdsat | 207 / 172 mV | 181 / 135 mV | 239 / 211 mV |
-| NMOS cascode Vds against Vdsat, dark | 243 / 124 mV | 268 / 97 mV | 210 / 150 mV |
-| NMOS cascode on the low output, lit | 195 / 125 mV | 216 / 98 mV | 167 / 151 mV |
+| SC sink Vds against Vdsat | 207 / 173 mV | 181 / 134 mV | 239 / 214 mV |
+| NMOS cascode Vds against Vdsat, dark | 244 / 124 mV | 267 / 97 mV | 215 / 150 mV |
+| NMOS cascode on the low output, lit | 197 / 125 mV | 215 / 98 mV | 172 / 151 mV |
 | vcn, vcp | 0.495, 0.516 V | 0.542, 0.380 V | 0.465, 0.657 V |
-| vbn, cmc_sc, cmc_ct | 0.343, 0.344, 0.326 V | 0.390, 0.389, 0.326 V | 0.308, 0.308, 0.293 V |
-| Output common mode, dark | 0.4502 V | 0.4493 V | 0.4496 V |
-| vdda current of the core (references included) | 231 uA | 190 uA | 284 uA |
+| vbn, cmc_sc, cmc_ct | 0.343, 0.345, 0.299 V | 0.390, 0.387, 0.375 V | 0.308, 0.313, 0.230 V |
+| Output common mode, dark | 0.4517 V | 0.4480 V | 0.4541 V |
+| vdda current of the core (references included) | 236 uA | 195 uA | 290 uA |
 
-The lit NMOS cascode on the low output is the tightest point of the OTA: 16 mV above its Vdsat at fast. The tail's Vds at slow is 190 mV dark and 245 mV lit (ota_gain's tail_vds figures, which the bench takes from node voltages so that it runs on the extraction too). The replica cascode (xm17) sits in triode at fast (87 mV against 157 mV), where it still sets the replica's drain near the folding-node level.
+The lit NMOS cascode on the low output is the tightest point of the OTA: 21 mV above its Vdsat at fast. The tail's Vds at slow is 190 mV dark and 245 mV lit (ota_gain's tail_vds figures, which the bench takes from node voltages so that it runs on the extraction too). The replica cascode (xm17) sits in triode at fast (87 mV against 157 mV), where it still sets the replica's drain near the folding-node level. The CT sinks follow the CT reference (4.45 to 5.99 uA) and carry 10 to 20% less than half their replica's current, because they sit at the folding-node level while the replica sits at its Vgs. The output common mode is now the SC path's, 2 to 4 mV off vref.
 
 ## Sizing
 
@@ -81,7 +81,7 @@ We considered two ways to make the share a designed one:
 
 We chose the second. After reset the SC path needs several microseconds to refresh cmc_sc, so within the first microsecond the CT path alone must absorb every error between the folding current and what the SC sinks carry (the SC gates still tens of mV below vbn, and the spread of the split). A current-mode output absorbs it only through its own transconductance of about 0.1 mS, so a few uA would move the output common mode by tens of mV. A voltage-mode drive keeps the gm cell's DC gain for that window, and the coupling pair takes the share's spread out of the loop margin, which is set at the DC operating point. The cost is that the DC common mode now depends on the SC path and the vbn replica alone, with cm_error_op_mv of cm_loop as its figure (about -2 to +4 mV nominal, within about 8 mV at 3 sigma).
 
-The share is 2.5 uA a sink (2.7 uA with the 5.05 uA reference at tt), a quarter of the first cut's nominal 10 uA. With 5 uA a sink the extracted margin at slow was 57.7 deg with 6.8 kohm of damping, and 10 kohm with 5 uA was lower still.
+The share is nominally 2.5 uA a sink, a quarter of the first cut's nominal 10 uA, and op_core reads 2.4, 1.8 and 3.1 uA at tt, slow and fast (Operating point). With 5 uA a sink and 10 kohm of damping the extracted margin at slow was 57.7 deg. 6.8 kohm brought it to 67.9 deg, but slowed the recovery from reset, and cm_settle at slow rose to 10.8 mV.
 
 ## Common-mode loop
 
@@ -104,36 +104,59 @@ tia_loop and noise hold cmc_sc the same way.
 
 | Path | DC gain | Gain at the crossover |
 |---|---|---|
-| CT, out CM to cmc_ct | gm times the gm cell output resistance, about 10 | gm times 10 kohm = 2, into the CT sinks |
+| CT, out CM through drive and the coupling pair to cmc_ct | none below the 17 kHz corner, above it gm times the gm cell's output resistance | gm times 10 kohm = 2, into the CT sinks |
 | SC, out CM to cmc_sc | 1 with clocks running (Ch refreshed to vref - vbn) | Ch divider against the SC sink gates (about 5 pF at L 4 um), so little |
 
-The crossover is set by the CT path, so it follows the current that the CT sinks actually carry. That current is not fixed by design. The SC sinks carry what vbn gives them, and the CT sinks carry the rest of the folding current. The PMOS tail and top sources sit at 0.17 to 0.39 V of Vds while their diode sits at its Vgs, so they deliver 2 to 10% less than their ratio, and the two PMOS units that feed the replica sit near 0.8 V and deliver a few percent more. The CT sinks therefore carry 3.9, 0.4 and 7.2 uA of their nominal 10 uA at tt, slow and fast, and the crossover moves from 54 MHz (tt) to 22 MHz (slow) on the schematic. With the CT sinks at their nominal 10 uA the loop crosses near 77 MHz and keeps only 55 deg (a sink of 14 fingers, which gives that split, read 54.9 deg at tt). We kept the split that gives the margin, and list the spread under Open issues.
+The crossover is set by the CT path, so it follows the current that the CT sinks carry, which is now the replica's 2.5 uA a sink at every corner. At fixed damping the crossover then moves only with the sinks' gm/ID over temperature, and is highest at slow (-40 C). The copy without the SC path crosses 0 dB in every sample, because its loop gain no longer rests on a remainder. Below the corner the CT path's loop gain falls, and the last 0 dB crossing that cm_loop reads is the one near 20 to 30 MHz.
 
-| Corner | pm_deg | crossover | pm_no_sc_deg | loop gain at 10 kHz | run |
-|---|---|---|---|---|---|
-| tt | 68.3 | 54.4 MHz | 65.6 | 54.9 dB | schematic |
-| slow | 90.4 | 21.5 MHz | 90.4 | 45.3 dB | schematic |
-| fast | 67.1 | 61.5 MHz | 62.4 | 54.2 dB | schematic |
-| tt | 68.8 | 36.7 MHz | 66.9 | 54.9 dB | extracted |
-| slow | 87.1 | 16.8 MHz | 88.0 | 46.8 dB | extracted |
-| fast | 68.1 | 40.3 MHz | 64.4 | 54.2 dB | extracted |
+From `signoff sim signoff/receiver.toml cm_loop --corner tt,slow,fast --samples 0 -j 2`, with `--schematic` for the schematic rows, at commit e70273c:
+
+| Corner | pm_deg | crossover | pm_no_sc_deg | crossover_no_sc | loop gain at 10 kHz | cm_error_op_mv | run |
+|---|---|---|---|---|---|---|---|
+| tt | 74.5 | 39.7 MHz | 72.2 | 38.4 MHz | 48.3 dB | 1.7 | schematic |
+| slow | 69.3 | 45.2 MHz | 68.2 | 42.5 MHz | 53.2 dB | -2.0 | schematic |
+| fast | 81.2 | 34.6 MHz | 76.9 | 34.8 MHz | 40.8 dB | 4.1 | schematic |
+| tt | 72.0 | 25.7 MHz | 71.0 | 22.8 MHz | 48.6 dB | 1.7 | extracted |
+| slow | 66.6 | 29.7 MHz | 66.9 | 25.6 MHz | 53.4 dB | -2.0 | extracted |
+| fast | 77.8 | 22.3 MHz | 75.0 | 20.7 MHz | 41.4 dB | 4.1 | extracted |
+
+Over mismatch, `signoff sim signoff/receiver.toml cm_loop --corner slow,fast --samples 30 -j 1` on the extracted core (rows cm_loop_mismatch) printed:
+
+| Figure, 30 samples | slow: mean, sigma, 3 sigma | fast: mean, sigma, 3 sigma |
+|---|---|---|
+| pm_deg | 67.1, 2.2, 60.6 deg | 78.0, 1.3, 74.2 deg |
+| pm_no_sc_deg | 67.3, 2.6, 59.4 deg | 75.4, 1.7, 70.4 deg |
+| crossover_no_sc_mhz, lowest sample | 17.3 MHz | 14.8 MHz |
+| cm_error_op_mv | -2.2, 1.4, -6.5 to 2.2 mV | 3.9, 1.7, -1.3 to 9.2 mV |
+
+Before the change the same command gave 53.7 deg at 3 sigma at fast, and at slow 8 of 30 samples had no crossover without the SC path.
 
 ## Results
 
-Every core row at every corner, on the schematic beside the extracted core. Each output is loaded by the rectifier stand-in (benches/core_load.spice), and the references come from the bias block through benches/bias_feed.spice. The extracted figures come from `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 6da650b (the receiver's core benches simulate build/extracted/tia_core_open_reduced.spice; signoff's table labels them schematic, see the pending row tool-extraction-label). The schematic figures come from `make datasheet`, which runs `signoff sim signoff/receiver.toml cm_settle cm_loop ota_gain tia_loop noise --corner tt,slow,fast --schematic` and `signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 --schematic` on the same circuits.
+Every core row at every corner, on the schematic beside the extracted core. Each output is loaded by the rectifier stand-in (benches/core_load.spice), and the references come from the bias block through benches/bias_feed.spice. The extracted figures come from `signoff sim signoff/receiver.toml BENCH --corner tt,slow,fast --samples 0` (the receiver's core benches simulate build/extracted/tia_core_open_reduced.spice from `make extract`) and the schematic ones from the same command with `--schematic`. cm_settle, ota_gain and cm_mismatch ran on the extraction of commit e70273c, whose layout differs from 3746188 only in the route of the replica line x2_vbc; cm_loop, tia_loop and noise ran on 3746188. ota_gain was not rerun on the schematic.
 
 | Figure | Limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|---|
-| cm_settle.cm_error_mv (worse of lit and dark) | -20 to 20 | -2.66 | 3.11 | 2.37 | 7.56 | -1.17 | 3.43 |
-| cm_loop.pm_deg | at least 55 | 68.3 | 68.8 | 90.4 | 87.1 | 67.1 | 68.1 |
-| ota_gain.dc_gain_db | at least 50 | 56.07 | 55.60 | 58.19 | 57.70 | 53.89 | 53.49 |
-| ota_gain.dc_gain_voltage_driven_db | information | 41.24 | 41.13 | 42.70 | 42.58 | 40.30 | 40.20 |
-| tia_loop.pm_deg | at least 50 | 61.2 | 60.4 | 64.0 | 63.3 | 59.1 | 58.1 |
-| tia_loop.bw_mhz | at least 20 (plan) | 24.8 | 22.4 | 22.4 | 20.3 | 27.8 | 24.9 |
-| noise.in_rms_na, a .noise estimate | at most 20 (stretch) | 3.89 | 4.00 | 3.26 | 3.36 | 4.39 | 4.50 |
-| cm_mismatch.cm_error_mv, 3 sigma band of 30 samples | -15 to 15 | -11.57 to 7.09 | -9.64 to 6.31 | | | | |
+| cm_settle.cm_error_mv (worse of lit and dark) | -20 to 20 | -8.90 | -4.06 | -2.40 | 5.47 | -8.42 | -5.17 |
+| cm_loop.pm_deg | at least 55 | 74.5 | 72.0 | 69.3 | 66.6 | 81.2 | 77.8 |
+| ota_gain.dc_gain_db | at least 50 | | 55.58 | | 57.66 | | 53.40 |
+| ota_gain.dc_gain_voltage_driven_db | information | | 41.13 | | 42.58 | | 40.20 |
+| tia_loop.pm_deg | at least 50 | 61.2 | 60.6 | 64.0 | 63.6 | 59.0 | 58.3 |
+| tia_loop.bw_mhz | at least 20 (plan) | 24.8 | 22.2 | 22.3 | 20.1 | 27.8 | 24.7 |
+| noise.in_rms_na, a .noise estimate | at most 20 (stretch) | 3.89 | 4.00 | 3.27 | 3.37 | 4.39 | 4.51 |
+| cm_mismatch.cm_error_mv, 3 sigma band of 30 samples | -15 to 15 | | -7.99 to 0.98 | | | | |
 
-The extraction moves cm_settle by up to 6 mV (at slow), because the wiring on the sense node and the folding nodes slows the common-mode recovery after reset. The OTA gain loses 0.4 to 0.5 dB. The first drawing lost 3 dB here, because 13 fF of wiring between the plates of each 5 fF sampling capacitor made the SC path a load of about 1.1 Mohm on each output, and the SC block was redrawn (section Layout). The TIA bandwidth at slow is 20.3 MHz on the extraction, at the plan's floor of 20 MHz. cm_mismatch in CI simulates the extracted core under mismatch, and the schematic run above gives the schematic figure that the specification names. Its mean (-1.7 mV extracted) is mostly the CT cell's systematic offset, because the SC path, whose sampling capacitors now work against 5 pF of sink gates, settles with a time constant of several microseconds and has barely moved from its reset level in the 800 to 1000 ns window.
+Over mismatch on the extraction (project rows cm_settle_mismatch_slow and cm_settle_mismatch_fast, and the locked row cm_mismatch):
+
+| Run | Samples | Mean, sigma | Least, greatest | 3 sigma band |
+|---|---|---|---|---|
+| `signoff sim signoff/receiver.toml cm_settle --corner slow --samples 24 -j 2` | 24 | 5.89, 2.80 mV | -1.44, 11.31 mV | -2.51 to 14.29 mV |
+| `signoff sim signoff/receiver.toml cm_settle --corner fast --samples 8 -j 1` | 8 | -5.95, 1.45 mV | -8.15, -4.16 mV | -10.29 to -1.60 mV |
+| `signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 -j 1` | 30 | -3.51, 1.50 mV | -6.81, -0.73 mV | -7.99 to 0.98 mV |
+
+Before the change cm_settle at slow over 30 samples had a sigma of 4.1 mV and reached about 19.5 mV at 3 sigma. The gm cell's load at L 2 um and gm/ID 8 cut its part of the cell's offset, and the drive's higher balanced level halved the systematic error after reset (12.2 to 5.5 mV at slow, extracted).
+
+The extraction moves cm_settle by up to 8 mV (at slow), because the wiring on the sense node and the folding nodes slows the common-mode recovery after reset, and it lowers the CM loop's crossover by about a third. The OTA gain and the TIA loop are unchanged by the new CT path within 0.2 dB and 0.3 deg. The TIA bandwidth at slow is 20.1 MHz on the extraction, at the plan's floor of 20 MHz. cm_mismatch's window (800 to 1000 ns) lies well inside the coupling pair's 9 us, so there the CT path still acts as a DC loop and its offset sets most of the spread.
 
 ## Testbenches
 
@@ -266,65 +289,51 @@ Wiring capacitance of the plate nodes in fF, summed per net pair from build/extr
 
 | Node | Total | To its partner | Largest to the other side | To vssa | To the clocks and resets |
 |---|---|---|---|---|---|
-| x3_ap | 3.21 | 0.64 | 0.13 (x3_an) | 1.03 | 0.45 |
+| x3_ap | 3.21 | 0.64 | 0.13 (x3_an) | 1.04 | 0.45 |
 | x3_bp | 3.18 | 0.64 | 0.24 (x3_bn) | 1.01 | 0.42 |
-| x3_an | 3.25 | 0.64 | 0.13 (x3_ap) | 1.11 | 0.44 |
-| x3_bn | 3.19 | 0.64 | 0.24 (x3_bp) | 1.02 | 0.42 |
+| x3_an | 3.25 | 0.64 | 0.13 (x3_ap) | 1.12 | 0.44 |
+| x3_bn | 3.18 | 0.64 | 0.24 (x3_bp) | 1.02 | 0.42 |
 
 Sharing the diffusion also leaves each node two drain columns in each row instead of three, so the extracted switches put less junction area on it.
 
 ### Results
 
-From `signoff run signoff/core.toml -j 2`, which ended in SIGNOFF PASS:
+From `signoff run signoff/core.toml -j 1` at commit 3746188 with the patch below refreshed, which ended in SIGNOFF PASS (29.4 CPU-s):
 
 | Check or figure | Result |
 |---|---|
 | drc (kit main and maximal decks) | no violation |
-| lvs | 123 devices and 21 ports match |
-| tia_core_open.area_um2 | 42949 (203 x 212 um), against 62500 |
-| tia_core_open.wiring_fF | 1807.8 |
-| cm_loop_pm, extracted, tt / slow / fast | 69.3 / 87.9 / 68.4 deg, at least 55 |
-| fault input_nwell_tie | caught by lvs (the well becomes a net of its own) |
+| lvs | 141 devices and 21 ports match |
+| tia_core_open.area_um2 | 48421 (205.8 x 235.3 um), against 62500 |
+| tia_core_open.wiring_fF | 2142 |
+| cm_loop_pm, extracted, tt / slow / fast | 72.2 / 67.0 / 77.9 deg, at least 55 |
+| fault input_nwell_tie | caught by lvs (the pair's well becomes a net of its own) |
 
-The cm_loop row uses benches/core_cm_loop.spice, which instantiates no other block and feeds ib_ota and ib_cm from bench sources at what the bias block's flat outputs deliver: 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast (i_thr_ua of the startup bench in the Bias note, section Testbench). The deck is not told its corner, so it picks the current from vdd (`iref_ota`, `iref_cm` at the top of the deck). `signoff sim signoff/core.toml cm_loop --corner tt,slow,fast -j 2` printed:
+The cm_loop row uses benches/core_cm_loop.spice, which instantiates no other block and feeds ib_ota and ib_cm from bench sources at what the bias block's flat outputs deliver: 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast (i_thr_ua of the startup bench in the Bias note, section Testbench). The deck is not told its corner, so it picks the current from vdd (`iref_ota`, `iref_cm` at the top of the deck). That run printed:
 
 | Corner | pm_deg | crossover_mhz | pm_no_sc_deg | crossover_no_sc_mhz | loop_gain_10k_db |
 |---|---|---|---|---|---|
-| tt | 69.3 | 36.1 | 67.4 | 33.9 | 54.8 |
-| slow | 87.9 | 16.1 | 88.9 | 10.9 | 46.3 |
-| fast | 68.4 | 39.9 | 64.7 | 39.1 | 54.1 |
+| tt | 72.2 | 25.4 | 71.2 | 22.5 | 48.6 |
+| slow | 67.0 | 29.2 | 67.4 | 25.1 | 53.4 |
+| fast | 77.9 | 22.1 | 75.1 | 20.5 | 41.3 |
 
-The same command with `--schematic` printed pm_deg 68.5, 90.6 and 67.3 at crossovers of 53.9, 21.3 and 61.0 MHz. The low crossover at slow is therefore the circuit's at these sizes and currents. The wiring lowers the crossover at every corner, adds 0.8 and 1.1 deg of margin at tt and fast, and takes 2.7 deg at slow.
+The wiring lowers the crossover by about a third at every corner (Common-mode loop) and adds 2.5 to 3.4 deg of margin.
 
-The same fault also trips LU.a in drc (12 markers from `signoff run signoff/core.toml --only drc` on a copy with the patch applied), because the pair's P+ diffusion is then more than 20 um from any NWell tie. The whole run took 27.6 s of wall time and 47.9 s of CPU on two cores, and `make gds` 0.9 s of wall time.
+The kit's DRC deck on one thread (`run_drc.py --mp=1 --no_density`) found M3.b and V3.b at the first drawing, where the replica line met its corridor trunk 0.15 um from the sink rows' cmc_ct and x2_vbc tracks. The line now climbs above the CT block before it joins the trunk.
 
-Wiring capacitance of each port, to ground and to every other net, summed from the netlist that `signoff extract signoff/core.toml tia_core_open` writes to build/extracted/tia_core_open.spice with `awk '/^\.subckt/ {for (i = 3; i <= NF; i++) p[$i] = 1} /^Cw/ {t[$2] += $4; t[$3] += $4} END {for (n in p) printf "%s %.1f\n", n, t[n] * 1e15}' build/extracted/tia_core_open.spice`:
+Wiring capacitance of each port, to ground and to every other net, summed from the netlist that `signoff extract signoff/core.toml tia_core_open` writes to build/extracted/tia_core_open.spice (`make extract` at 3746188) with `awk '/^\.subckt/ {for (i = 3; i <= NF; i++) p[$i] = 1} /^Cw/ {t[$2] += $4; t[$3] += $4} END {for (n in p) printf "%s %.1f\n", n, t[n] * 1e15}' build/extracted/tia_core_open.spice`:
 
 | Port | fF | Port | fF | Port | fF |
 |---|---|---|---|---|---|
-| inp | 17.2 | ota_inp | 97.5 | vref | 47.4 |
-| inn | 17.2 | ota_inn | 102.6 | vbn | 94.5 |
-| outp | 38.5 | ota_outp | 50.9 | cmc_sc | 176.7 |
-| outn | 41.5 | ota_outn | 44.5 | ib_ota | 59.3 |
-| phi1 | 9.0 | phi1b | 8.8 | ib_cm | 6.4 |
-| phi2 | 8.4 | phi2b | 8.2 | pd | 102.0 |
-| cmrst | 33.5 | vdda | 263.7 | vssa | 1037.8 |
+| inp | 17.4 | ota_inp | 99.9 | vref | 51.4 |
+| inn | 17.5 | ota_inn | 105.0 | vbn | 99.1 |
+| outp | 40.1 | ota_outp | 53.0 | cmc_sc | 184.1 |
+| outn | 43.5 | ota_outn | 46.2 | ib_ota | 61.8 |
+| phi1 | 9.0 | phi1b | 8.8 | ib_cm | 8.0 |
+| phi2 | 8.4 | phi2b | 8.2 | pd | 113.8 |
+| cmrst | 48.5 | vdda | 280.0 | vssa | 1238.2 |
 
-About 43 fF of ota_inp and 41 fF of ota_inn is the track of the same device's drain next to it (foldn and foldp), and 30 fF of each is to src. ota_inn also carries 10.8 fF to x1_vcn, whose trunk runs beside it in the left corridor, while ota_inp has no such neighbour on the right. cmc_sc carries 108 fF to vssa, because its tracks cross both sink rows next to vssa lines and its trunk climbs the left corridor to the SC bank, and 22 fF to cmc_ct, whose tracks and trunk run beside it. outp carries 7.3 fF to vref, most of it from the two buses. The folding nodes carry 157.5 fF (foldp) and 153.9 fF (foldn). The internal sense node of the CT path carries 46.4 fF, most of it the line that joins the two legs' ends across the width, and the damping node 35.4 fF beside its 2 pF capacitor.
-
-signoff/receiver.toml simulates the tia_core_open cell from this layout. The core benches inside the receiver, with the bias block's references, printed these figures from `signoff sim signoff/receiver.toml ota_gain --corner tt,fast -j 2` and `signoff sim signoff/receiver.toml cm_loop tia_loop cm_settle --corner tt,slow,fast -j 2`. The figures in parentheses are from the same commands with `--schematic`, and ota_gain was not run at slow.
-
-| Bench | Figure | tt | slow | fast |
-|---|---|---|---|---|
-| ota_gain | dc_gain_db | 55.6 (56.1) | | 53.5 (53.9) |
-| cm_loop | pm_deg | 69.1 (68.3) | 87.7 (90.4) | 68.2 (67.1) |
-| cm_loop | crossover_mhz | 36.4 (54.4) | 16.3 (21.5) | 40.2 (61.5) |
-| tia_loop | pm_deg | 60.5 (61.2) | 63.4 (64.0) | 58.2 (59.1) |
-| tia_loop | bw_mhz | 22.3 (24.8) | 20.3 (22.4) | 24.9 (27.8) |
-| cm_settle | cm_error_lit_mv | 2.5 (-2.6) | 9.1 (1.7) | 2.5 (-1.1) |
-| cm_settle | cm_error_dark_mv | 3.4 (-1.7) | 9.6 (2.5) | 3.4 (-0.2) |
-
-The extraction costs the OTA 0.5 dB of DC gain at tt and 0.4 dB at fast, 0.6 to 0.9 deg of TIA margin and about 10% of bandwidth at every corner, and it moves the output common mode at 400 ns by 3.6 to 7.4 mV, to 9.6 mV at slow. ota_gain took 14 CPU-minutes a corner on the extraction and 3 on the schematic.
+cmc_sc carries 107 fF to vssa, because its tracks cross both sink rows next to vssa lines and its trunk climbs the left corridor to the SC bank, and 30 fF to cmc_ct, whose tracks and trunk run beside it. outp carries 8.0 fF to vref, most of it from the two buses. The folding nodes carry 163.7 fF (foldp) and 160.0 fF (foldn). Of the CT path's inner nets, cmc_ct carries 114 fF (against the coupling pair's 2 pF), the replica line x2_vbc 69 fF, the drive 48 fF, the sense node 48 fF and the damping node 37 fF. cmrst gained 15 fF from its new branch to the CT block.
 
 ### Kit notes
 
