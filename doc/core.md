@@ -79,9 +79,9 @@ We considered two ways to make the share a designed one:
 - a current-mode CT output added to a fixed share of sink current;
 - the CT drive AC-coupled to its sinks with the DC level from a replica.
 
-We chose the second. After reset the SC path needs several microseconds to refresh cmc_sc, so within the first microsecond the CT path alone must absorb every error between the folding current and what the SC sinks carry (the SC gates still tens of mV below vbn, and the spread of the split). A current-mode output absorbs it only through its own transconductance of about 0.1 mS, so a few uA would move the output common mode by tens of mV. A voltage-mode drive keeps the gm cell's DC gain for that window, and the coupling pair takes the share's spread out of the loop margin, which is set at the DC operating point. The cost is that the DC common mode now depends on the SC path and the vbn replica alone, with cm_error_op_mv of cm_loop as its figure (about -2 to +4 mV nominal, within about 8 mV at 3 sigma).
+We chose the second. After reset the SC path needs several microseconds to refresh cmc_sc, so within the first microsecond the CT path alone must absorb every error between the folding current and what the SC sinks carry (the SC gates still tens of mV below vbn, and the spread of the split). A current-mode output absorbs it only through its own transconductance of about 0.1 mS, so a few uA would move the output common mode by tens of mV. A voltage-mode drive keeps the gm cell's DC gain for that window, and the coupling pair takes the share's spread out of the loop margin, which is set at the DC operating point. The cost is that the DC common mode now depends on the SC path and the vbn replica alone, with cm_error_op_mv of cm_loop as its figure (about -2 to +4 mV nominal, within 9.2 mV at 3 sigma over 30 samples at slow and fast).
 
-The share is nominally 2.5 uA a sink, a quarter of the first cut's nominal 10 uA, and op_core reads 2.4, 1.8 and 3.1 uA at tt, slow and fast (Operating point). With 5 uA a sink and 10 kohm of damping the extracted margin at slow was 57.7 deg. 6.8 kohm brought it to 67.9 deg, but slowed the recovery from reset, and cm_settle at slow rose to 10.8 mV.
+The share is nominally 2.5 uA a sink, a quarter of the first cut's nominal 10 uA, and op_core reads 2.4, 1.8 and 3.1 uA at tt, slow and fast (Operating point). With 5 uA a sink and 10 kohm of damping the extracted margin at slow was 57.7 deg. 6.8 kohm brought it to 67.9 deg. We kept 10 kohm and halved the share instead, which gives 66.6 deg with the damping zero where it was.
 
 ## Common-mode loop
 
