@@ -1,6 +1,6 @@
 # TIA core
 
-The core is a resistive-feedback TIA on a fully differential folded-cascode OTA with a PMOS input pair and hybrid common-mode feedback. Rf is 100 kohm of rppd on each side (inp to outn, inn to outp) with Cf = 66 fF of cap_cmim across it. The NMOS sinks of the folded cascode are split 75/10 uA. The switched-capacitor path (cmfb_sc) drives the larger sinks through cmc_sc and holds the output common mode to the 0.45 V reference. The continuous-time path (cmfb_ct) senses the outputs through two 4.4 Mohm rhigh legs and drives the smaller sinks through cmc_ct with a 200 uS gm cell, with the 10 kohm damping resistor in series with 2 pF from cmc_ct to vssa. The technique follows "Overview of fully differential op-amp circuit design", sections 2.1 (PMOS-input folded cascode) and 2.2 (dual-mode switched-capacitor and continuous-time CMFB), carried to 1.2 V. That section starts from a 70/30 weighting. We moved to a smaller CT share for the reason given under the common-mode loop.
+The core is a resistive-feedback TIA on a fully differential folded-cascode OTA with a PMOS input pair and hybrid common-mode feedback. Rf is 100 kohm of rppd on each side (inp to outn, inn to outp) with Cf = 66 fF of cap_cmim across it. The NMOS sinks of the folded cascode are split 75/10 uA. The switched-capacitor path (cmfb_sc) drives the larger sinks through cmc_sc and holds the output common mode to the 0.45 V reference. The continuous-time path (cmfb_ct) senses the outputs through two 4.4 Mohm rhigh legs with a 200 uS gm cell, whose output (drive) carries the 10 kohm damping resistor in series with 2 pF to vssa and reaches the smaller sinks' gates (cmc_ct) through a pair of 1 pF capacitors. A replica of the smaller sinks sets their DC level through 4.4 Mohm, so they carry a designed 2.5 uA each (section Continuous-time path share). The technique follows "Overview of fully differential op-amp circuit design", sections 2.1 (PMOS-input folded cascode) and 2.2 (dual-mode switched-capacitor and continuous-time CMFB), carried to 1.2 V. That section starts from a 70/30 weighting. We moved to a smaller CT share for the reason given under the common-mode loop.
 
 The OTA and the CT cell take their references from the bias block's flat outputs (ib_ota and ib_cm, PTAT plus CTAT, 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast). The core is drawn (section Layout), and every receiver bench that uses it simulates the extraction. With these currents the extracted core meets every row at tt, slow and fast: cm_settle, cm_loop, ota_gain, tia_loop, noise, and cm_mismatch at tt, with the margins that we aimed for before drawing (OTA gain at least 53 dB, common-mode margin at least 60 deg, TIA margin at least 55 deg, output common-mode error within 15 mV).
 
@@ -11,37 +11,37 @@ Every block has `vdda vssa pd` first, pd high = power down. The ports are those 
 | Subcircuit | Ports after `vdda vssa pd` | Notes |
 |---|---|---|
 | ota | `inp inn outp outn cmc_sc cmc_ct vbn ib` | inp rising moves outn down. vbn is an output: a cascoded diode replica of the SC sinks at their current density, fed from ib. ib is a 5 uA reference sunk by the bias block out of the pin. |
-| cmfb_ct | `outp outn vref cmc_ct ib` | ib is the 5 uA ib_cm reference, sunk as above. cmc_ct rises with the output common mode. |
+| cmfb_ct | `outp outn vref cmc_ct ib cmrst` | ib is the 5 uA ib_cm reference, sunk as above. cmc_ct is the gate line of the CT sinks, AC-coupled to the gm cell's output and held at its replica level at DC. It rises with the output common mode. cmrst high shorts the coupling pair. |
 | cmfb_sc | `outp outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst` | phi1 precharges the sampling capacitors to vref and vbn, and phi2 puts them across the hold capacitors. Reset (cmrst or pd high) drives every capacitor plate to its nominal level: output side and both outputs to vref, cmc side and cmc_sc to vbn. |
 | tia_core | `inp inn outp outn vref vbn phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm` | A single instance of tia_core_open with the OTA pins tied back to inp, inn, outp and outn. |
 | tia_core_open | `inp inn outp outn ota_inp ota_inn ota_outp ota_outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm` | ota + cmfb_ct + cmfb_sc + Rf/Cf + input reset, with the OTA pins and cmc_sc brought out. The ota_gain, tia_loop and cm_loop testbenches break the loops on this subcircuit, so they can no longer drift from tia_core. |
 
-In power down every PMOS gate line goes to vdda and every NMOS gate line to vssa (including vbn, so cmc_sc goes to 0 V through the reset switch). The outputs and inputs are held at vref by the reset switches, which the sequencer keeps on during pd and for 120 ns after release.
+In power down every PMOS gate line goes to vdda and every NMOS gate line to vssa (including vbn, so cmc_sc goes to 0 V through the reset switch, and cmc_ct through xk4). The outputs and inputs are held at vref by the reset switches, which the sequencer keeps on during pd and for 120 ns after release.
 
 ## Operating point
 
-From `make op` (bench op_core: the closed core with its loads and the bias block's references, cmc_sc held at its settled level as in the loop benches, `.op` on the schematic). Dark is no photocurrent. Lit is 1 uA of mean photocurrent, which moves outp down and outn up by about 50 mV.
+From the op_core bench of `make op` (the closed core with its loads and the bias block's references, cmc_sc held at its settled level as in the loop benches, `.op` on the schematic), run as `signoff sim build/op/op.toml op_core --corner tt,slow,fast --schematic --samples 0 -j 1` at commit 3746188. Dark is no photocurrent. Lit is 1 uA of mean photocurrent, which moves outp down and outn up by about 50 mV.
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
 | Tail (xm5) current | 130.4 uA | 105.7 uA | 160.9 uA |
 | Input pair, each, and its gm | 65.2 uA, 1.58 mS | 52.9 uA, 1.67 mS | 80.5 uA, 1.60 mS |
 | Top source (xm20) | 19.1 uA | 16.1 uA | 23.3 uA |
-| SC sink (xm23), CT sink (xm24) | 80.4, 3.9 uA | 68.5, 0.4 uA | 96.6, 7.2 uA |
+| SC sink (xm23), CT sink (xm24) | 81.9, 2.4 uA | 67.2, 1.8 uA | 100.6, 3.1 uA |
 | Replica (xm12) | 10.7 uA | 9.2 uA | 12.8 uA |
-| Tail drain (src), dark | 0.812 V | 0.890 V | 0.729 V |
-| Tail Vds against Vdsat, dark | 388 / 149 mV | 190 / 120 mV | 591 / 176 mV |
+| Tail drain (src), dark | 0.813 V | 0.888 V | 0.733 V |
+| Tail Vds against Vdsat, dark | 387 / 149 mV | 192 / 120 mV | 587 / 176 mV |
 | Top source Vds against Vdsat | 213 / 149 mV | 172 / 120 mV | 253 / 176 mV |
 | Folding nodes, dark | 0.207 V | 0.181 V | 0.239 V |
-| SC sink Vds against Vdsat | 207 / 172 mV | 181 / 135 mV | 239 / 211 mV |
-| NMOS cascode Vds against Vdsat, dark | 243 / 124 mV | 268 / 97 mV | 210 / 150 mV |
-| NMOS cascode on the low output, lit | 195 / 125 mV | 216 / 98 mV | 167 / 151 mV |
+| SC sink Vds against Vdsat | 207 / 173 mV | 181 / 134 mV | 239 / 214 mV |
+| NMOS cascode Vds against Vdsat, dark | 244 / 124 mV | 267 / 97 mV | 215 / 150 mV |
+| NMOS cascode on the low output, lit | 197 / 125 mV | 215 / 98 mV | 172 / 151 mV |
 | vcn, vcp | 0.495, 0.516 V | 0.542, 0.380 V | 0.465, 0.657 V |
-| vbn, cmc_sc, cmc_ct | 0.343, 0.344, 0.326 V | 0.390, 0.389, 0.326 V | 0.308, 0.308, 0.293 V |
-| Output common mode, dark | 0.4502 V | 0.4493 V | 0.4496 V |
-| vdda current of the core (references included) | 231 uA | 190 uA | 284 uA |
+| vbn, cmc_sc, cmc_ct | 0.343, 0.345, 0.299 V | 0.390, 0.387, 0.375 V | 0.308, 0.313, 0.230 V |
+| Output common mode, dark | 0.4517 V | 0.4480 V | 0.4541 V |
+| vdda current of the core (references included) | 236 uA | 195 uA | 290 uA |
 
-The lit NMOS cascode on the low output is the tightest point of the OTA: 16 mV above its Vdsat at fast. The tail's Vds at slow is 190 mV dark and 245 mV lit (ota_gain's tail_vds figures, which the bench takes from node voltages so that it runs on the extraction too). The replica cascode (xm17) sits in triode at fast (87 mV against 157 mV), where it still sets the replica's drain near the folding-node level.
+The lit NMOS cascode on the low output is the tightest point of the OTA: 21 mV above its Vdsat at fast. The tail's Vds at slow is 190 mV dark and 245 mV lit (ota_gain's tail_vds figures, which the bench takes from node voltages so that it runs on the extraction too). The replica cascode (xm17) sits in triode at fast (87 mV against 157 mV), where it still sets the replica's drain near the folding-node level. The CT sinks follow the CT reference (4.45 to 5.99 uA) and carry 10 to 20% less than half their replica's current, because they sit at the folding-node level while the replica sits at its Vgs. The output common mode is now the SC path's, 2 to 4 mV off vref.
 
 ## Sizing
 
@@ -49,10 +49,13 @@ The lit NMOS cascode on the low output is the tightest point of the OTA: 16 mV a
 - Tail and top sources: gm/ID 14, L 0.5 um, mirrored 26:1 and 4:1 from the ib diode (130 and 20 uA at 5 uA).
 - SC sinks: gm/ID 12, L 4 um, 75 uA per side in 15 fingers of 5.67 um. L 4 um gives the folding node about half the conductance of L 2 um, which is most of the OTA gain that we gained at fast.
 - vbn replica: 10 uA at the SC sink density, L 4 um in two fingers of exactly the sinks' finger width, under a cascode at the main cascode density (xm17). At L 4 um the narrow-width effect alone changed the current density by 8% between 8.7 um and 11.3 um fingers, so the replica must repeat the sinks' finger (see Common-mode loop).
-- CT sinks: gm/ID 12, L 1 um, 10 uA per side in two fingers of 1.5 um. They stay at L 1 um because the cmc_ct node carries little gate capacitance against the 10 kohm damping resistor.
+- CT sinks: L 1 um, two fingers of 1.5 um (sized at gm/ID 12 for 10 uA), which now carry the 2.5 uA share. They stay at L 1 um to keep their own pole far above the crossover.
+- CT sink replica: xm7a and xm7b, copies of the two sinks, diode-connected and fed with 5 uA by xm6a, a copy of the cmfb_ct reference diode. The bias resistor from the replica to cmc_ct is 4.4 Mohm of rhigh in eight segments, the sense legs' segment, and the coupling pair is 2 x 1 pF of cap_cmim, so the corner lies near 17 kHz.
+- Reset pair: xk5 and xk6 (0.5/0.13 um) short the coupling pair while cmrst is high, with xinv2 for cmrstb.
 - NMOS cascodes: gm/ID 20, L 1 um, 20 uA, four fingers of 7.21 um. PMOS cascodes: gm/ID 16, L 0.5 um, four fingers of 6.72 um.
 - Cascode gate lines: the NMOS diode xm14 at gm/ID 8 and the PMOS diode xm16 at gm/ID 6.
-- cmfb_ct: 4.4 Mohm rhigh legs in eight segments each (2.9 Mohm at fast, 85 C), 200 fF shunt capacitor across each leg, gm cell xm1/xm2 at gm/ID 16 and 12.5 uA (0.2 mS), L 0.25 um, NMOS mirror load at the CT sink density. The damping network is 10 kohm in series with 2 pF, and the 1 pF kick capacitor from pdb adds to it, so the zero lies near 5 MHz.
+- cmfb_ct: 4.4 Mohm rhigh legs in eight segments each (2.9 Mohm at fast, 85 C), 200 fF shunt capacitor across each leg, gm cell xm1/xm2 at gm/ID 16 and 12.5 uA (0.2 mS), L 0.25 um, NMOS mirror load at gm/ID 8 and L 2 um. The damping network is 10 kohm in series with 2 pF, and the 1 pF kick capacitor from pdb adds to it, so the zero lies near 5 MHz.
+- The load no longer needs the CT sinks' density, because the drive's DC level does not reach them. At gm/ID 8 its level sits about 0.1 V higher, nearer where the drive has to stand after reset while the SC sink gates are still low (section Continuous-time path share), and at L 2 um it doubles the cell's output resistance and halves its share of the cell's offset.
 - cmfb_sc: Cs = 5 fF and Ch = 25 fF, transmission gates of 0.3/0.13 um NMOS with 0.6/0.13 um PMOS.
 - Cf = 66 fF, which keeps the TIA margin above 55 deg after extraction (60 fF gave 56.4 deg at fast on the schematic).
 
@@ -60,9 +63,25 @@ The lit NMOS cascode on the low output is the tightest point of the OTA: 16 mV a
 
 The measures of the first cut are kept:
 
-- The OTA gate lines are kicked from pd and pdb at release (200 fF on ib, vcp and vbn). The zero capacitor of cmfb_ct is kicked from pdb with 1 pF, a third of the damp node, which puts it near the CT sink gate level.
+- The OTA gate lines are kicked from pd and pdb at release (200 fF on ib, vcp and vbn). The zero capacitor of cmfb_ct is kicked from pdb with 1 pF, a third of the damp node, which puts it near the drive's level.
+- While cmrst is high the coupling pair is shorted, so the CT path works as a DC loop through the reset and leaves it with no charge on the pair. The SC sink gates reach vbn only about 100 ns after the bias comes up (5 pF charged by the 10 uA replica), so during reset the CT sinks carry most of the folding current. A sink gate pinned to its replica in reset instead let the outputs rise 0.3 V past the reset switches.
 - While reset is asserted the TIA inputs are held at vref, so that the tail node rising at release cannot drag them up through the input pair's gate capacitance.
 - The cmfb_ct gm cell uses small input devices and 200 fF shunt capacitors, because any capacitance on the sense node turns a common-mode step into an error that decays with half a sense leg times that capacitance.
+
+## Continuous-time path share
+
+The CT sinks carry a fixed share of the folding current, set by design. Their gate line cmc_ct takes its DC level from xm7a and xm7b, diode-connected copies of the two sinks drawn between them, which xm6a feeds with one unit of the CT reference, through 4.4 Mohm. The gm cell's drive reaches cmc_ct through the 2 pF coupling pair, so the CT path acts above a corner near 17 kHz and the SC path alone sets the DC common mode.
+
+Before this change the CT sinks carried whatever the SC sinks and their vbn replica left of the folding current: 3.9, 0.4 and 7.2 uA of a nominal 10 uA at tt, slow and fast, and about 1 uA more or less at one sigma of mismatch. The common-mode crossover followed that current, and at slow the CT path on its own did not cross 0 dB in 8 of 30 mismatch samples.
+
+We considered two ways to make the share a designed one:
+
+- a current-mode CT output added to a fixed share of sink current;
+- the CT drive AC-coupled to its sinks with the DC level from a replica.
+
+We chose the second. After reset the SC path needs several microseconds to refresh cmc_sc, so within the first microsecond the CT path alone must absorb every error between the folding current and what the SC sinks carry (the SC gates still tens of mV below vbn, and the spread of the split). A current-mode output absorbs it only through its own transconductance of about 0.1 mS, so a few uA would move the output common mode by tens of mV. A voltage-mode drive keeps the gm cell's DC gain for that window, and the coupling pair takes the share's spread out of the loop margin, which is set at the DC operating point. The cost is that the DC common mode now depends on the SC path and the vbn replica alone, with cm_error_op_mv of cm_loop as its figure (about -2 to +4 mV nominal, within 9.2 mV at 3 sigma over 30 samples at slow and fast).
+
+The share is nominally 2.5 uA a sink, a quarter of the first cut's nominal 10 uA, and op_core reads 2.4, 1.8 and 3.1 uA at tt, slow and fast (Operating point). With 5 uA a sink and 10 kohm of damping the extracted margin at slow was 57.7 deg. 6.8 kohm brought it to 67.9 deg. We kept 10 kohm and halved the share instead, which gives 66.6 deg with the damping zero where it was.
 
 ## Common-mode loop
 
@@ -85,42 +104,67 @@ tia_loop and noise hold cmc_sc the same way.
 
 | Path | DC gain | Gain at the crossover |
 |---|---|---|
-| CT, out CM to cmc_ct | gm times the gm cell output resistance, about 10 | gm times 10 kohm = 2, into the CT sinks |
+| CT, out CM through drive and the coupling pair to cmc_ct | none below the 17 kHz corner, above it gm times the gm cell's output resistance | gm times 10 kohm = 2, into the CT sinks |
 | SC, out CM to cmc_sc | 1 with clocks running (Ch refreshed to vref - vbn) | Ch divider against the SC sink gates (about 5 pF at L 4 um), so little |
 
-The crossover is set by the CT path, so it follows the current that the CT sinks actually carry. That current is not fixed by design. The SC sinks carry what vbn gives them, and the CT sinks carry the rest of the folding current. The PMOS tail and top sources sit at 0.17 to 0.39 V of Vds while their diode sits at its Vgs, so they deliver 2 to 10% less than their ratio, and the two PMOS units that feed the replica sit near 0.8 V and deliver a few percent more. The CT sinks therefore carry 3.9, 0.4 and 7.2 uA of their nominal 10 uA at tt, slow and fast, and the crossover moves from 54 MHz (tt) to 22 MHz (slow) on the schematic. With the CT sinks at their nominal 10 uA the loop crosses near 77 MHz and keeps only 55 deg (a sink of 14 fingers, which gives that split, read 54.9 deg at tt). We kept the split that gives the margin, and list the spread under Open issues.
+The crossover is set by the CT path, so it follows the current that the CT sinks carry, which is now the replica's 2.5 uA a sink at every corner. At fixed damping the crossover then moves only with the sinks' gm/ID over temperature, and is highest at slow (-40 C). The copy without the SC path crosses 0 dB in every sample, because its loop gain no longer rests on a remainder. Below the corner the CT path's loop gain falls, and the last 0 dB crossing that cm_loop reads is the one near 20 to 30 MHz.
 
-| Corner | pm_deg | crossover | pm_no_sc_deg | loop gain at 10 kHz | run |
-|---|---|---|---|---|---|
-| tt | 68.3 | 54.4 MHz | 65.6 | 54.9 dB | schematic |
-| slow | 90.4 | 21.5 MHz | 90.4 | 45.3 dB | schematic |
-| fast | 67.1 | 61.5 MHz | 62.4 | 54.2 dB | schematic |
-| tt | 68.8 | 36.7 MHz | 66.9 | 54.9 dB | extracted |
-| slow | 87.1 | 16.8 MHz | 88.0 | 46.8 dB | extracted |
-| fast | 68.1 | 40.3 MHz | 64.4 | 54.2 dB | extracted |
+From `signoff sim signoff/receiver.toml cm_loop --corner tt,slow,fast --samples 0 -j 2`, with `--schematic` for the schematic rows, at commit e70273c:
+
+| Corner | pm_deg | crossover | pm_no_sc_deg | crossover_no_sc | loop gain at 10 kHz | cm_error_op_mv | run |
+|---|---|---|---|---|---|---|---|
+| tt | 74.5 | 39.7 MHz | 72.2 | 38.4 MHz | 48.3 dB | 1.7 | schematic |
+| slow | 69.3 | 45.2 MHz | 68.2 | 42.5 MHz | 53.2 dB | -2.0 | schematic |
+| fast | 81.2 | 34.6 MHz | 76.9 | 34.8 MHz | 40.8 dB | 4.1 | schematic |
+| tt | 72.0 | 25.7 MHz | 71.0 | 22.8 MHz | 48.6 dB | 1.7 | extracted |
+| slow | 66.6 | 29.7 MHz | 66.9 | 25.6 MHz | 53.4 dB | -2.0 | extracted |
+| fast | 77.8 | 22.3 MHz | 75.0 | 20.7 MHz | 41.4 dB | 4.1 | extracted |
+
+Over mismatch, `signoff sim signoff/receiver.toml cm_loop --corner slow,fast --samples 30 -j 1` on the extracted core (rows cm_loop_mismatch) printed:
+
+| Figure, 30 samples | slow: mean, sigma, 3 sigma | fast: mean, sigma, 3 sigma |
+|---|---|---|
+| pm_deg | 67.1, 2.2, 60.6 deg | 78.0, 1.3, 74.2 deg |
+| pm_no_sc_deg | 67.3, 2.6, 59.4 deg | 75.4, 1.7, 70.4 deg |
+| crossover_no_sc_mhz, lowest sample | 17.3 MHz | 14.8 MHz |
+| cm_error_op_mv | -2.2, 1.4, -6.5 to 2.2 mV | 3.9, 1.7, -1.3 to 9.2 mV |
+
+Before the change the same command gave 53.7 deg at 3 sigma at fast, and at slow 8 of 30 samples had no crossover without the SC path.
 
 ## Results
 
-Every core row at every corner, on the schematic beside the extracted core. Each output is loaded by the rectifier stand-in (benches/core_load.spice), and the references come from the bias block through benches/bias_feed.spice. The extracted figures come from `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 6da650b (the receiver's core benches simulate build/extracted/tia_core_open_reduced.spice; signoff's table labels them schematic, see the pending row tool-extraction-label). The schematic figures come from `make datasheet`, which runs `signoff sim signoff/receiver.toml cm_settle cm_loop ota_gain tia_loop noise --corner tt,slow,fast --schematic` and `signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 --schematic` on the same circuits.
+Every core row at every corner, on the schematic beside the extracted core. Each output is loaded by the rectifier stand-in (benches/core_load.spice), and the references come from the bias block through benches/bias_feed.spice. The extracted figures come from `signoff sim signoff/receiver.toml BENCH --corner tt,slow,fast --samples 0` (the receiver's core benches simulate build/extracted/tia_core_open_reduced.spice from `make extract`) and the schematic ones from the same command with `--schematic`. cm_settle, ota_gain and cm_mismatch ran on the extraction of commit e70273c, whose layout differs from 3746188 only in the route of the replica line x2_vbc; cm_loop, tia_loop and noise ran on 3746188. ota_gain was not rerun on the schematic.
 
 | Figure | Limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|---|
-| cm_settle.cm_error_mv (worse of lit and dark) | -20 to 20 | -2.66 | 3.11 | 2.37 | 7.56 | -1.17 | 3.43 |
-| cm_loop.pm_deg | at least 55 | 68.3 | 68.8 | 90.4 | 87.1 | 67.1 | 68.1 |
-| ota_gain.dc_gain_db | at least 50 | 56.07 | 55.60 | 58.19 | 57.70 | 53.89 | 53.49 |
-| ota_gain.dc_gain_voltage_driven_db | information | 41.24 | 41.13 | 42.70 | 42.58 | 40.30 | 40.20 |
-| tia_loop.pm_deg | at least 50 | 61.2 | 60.4 | 64.0 | 63.3 | 59.1 | 58.1 |
-| tia_loop.bw_mhz | at least 20 (plan) | 24.8 | 22.4 | 22.4 | 20.3 | 27.8 | 24.9 |
-| noise.in_rms_na, a .noise estimate | at most 20 (stretch) | 3.89 | 4.00 | 3.26 | 3.36 | 4.39 | 4.50 |
-| cm_mismatch.cm_error_mv, 3 sigma band of 30 samples | -15 to 15 | -11.57 to 7.09 | -9.64 to 6.31 | | | | |
+| cm_settle.cm_error_mv (worse of lit and dark) | -20 to 20 | -8.90 | -4.06 | -2.40 | 5.47 | -8.42 | -5.17 |
+| cm_loop.pm_deg | at least 55 | 74.5 | 72.0 | 69.3 | 66.6 | 81.2 | 77.8 |
+| ota_gain.dc_gain_db | at least 50 | | 55.58 | | 57.66 | | 53.40 |
+| ota_gain.dc_gain_voltage_driven_db | information | | 41.13 | | 42.58 | | 40.20 |
+| tia_loop.pm_deg | at least 50 | 61.2 | 60.6 | 64.0 | 63.6 | 59.0 | 58.3 |
+| tia_loop.bw_mhz | at least 20 (plan) | 24.8 | 22.2 | 22.3 | 20.1 | 27.8 | 24.7 |
+| noise.in_rms_na, a .noise estimate | at most 20 (stretch) | 3.89 | 4.00 | 3.27 | 3.37 | 4.39 | 4.51 |
+| cm_mismatch.cm_error_mv, 3 sigma band of 30 samples | -15 to 15 | | -7.99 to 0.98 | | | | |
 
-The extraction moves cm_settle by up to 6 mV (at slow), because the wiring on the sense node and the folding nodes slows the common-mode recovery after reset. The OTA gain loses 0.4 to 0.5 dB. The first drawing lost 3 dB here, because 13 fF of wiring between the plates of each 5 fF sampling capacitor made the SC path a load of about 1.1 Mohm on each output, and the SC block was redrawn (section Layout). The TIA bandwidth at slow is 20.3 MHz on the extraction, at the plan's floor of 20 MHz. cm_mismatch in CI simulates the extracted core under mismatch, and the schematic run above gives the schematic figure that the specification names. Its mean (-1.7 mV extracted) is mostly the CT cell's systematic offset, because the SC path, whose sampling capacitors now work against 5 pF of sink gates, settles with a time constant of several microseconds and has barely moved from its reset level in the 800 to 1000 ns window.
+Over mismatch on the extraction (project rows cm_settle_mismatch_slow and cm_settle_mismatch_fast, and the locked row cm_mismatch):
+
+| Run | Samples | Mean, sigma | Least, greatest | 3 sigma band |
+|---|---|---|---|---|
+| `signoff sim signoff/receiver.toml cm_settle --corner slow --samples 24 -j 2` | 24 | 5.89, 2.80 mV | -1.44, 11.31 mV | -2.51 to 14.29 mV |
+| `signoff sim signoff/receiver.toml cm_settle --corner fast --samples 8 -j 1` | 8 | -5.95, 1.45 mV | -8.15, -4.16 mV | -10.29 to -1.60 mV |
+| `signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 -j 1` | 30 | -3.51, 1.50 mV | -6.81, -0.73 mV | -7.99 to 0.98 mV |
+
+Before the change cm_settle at slow over 30 samples had a sigma of 4.1 mV and reached about 19.5 mV at 3 sigma. The gm cell's load at L 2 um and gm/ID 8 cut its part of the cell's offset, and the drive's higher balanced level halved the systematic error after reset (12.2 to 5.5 mV at slow, extracted).
+
+The whole receiver at tt (`signoff sim signoff/receiver.toml wake --corner tt`, extraction of e70273c) meets its rows, but wakes later than before: the burst present at power-up at 815.8 ns and the later burst 222.3 ns after its start, against 575.8 and 162.3 ns from the same command on commit 3fbca78. It does not wake on 0.5 uA, and the active current is 0.316 mA (0.308 before). The outputs start about 0.3 V low after reset, so the early burst misses the first counted strobe and is caught 12 clock cycles later (Open issues).
+
+The extraction moves cm_settle by up to 8 mV (at slow), because the wiring on the sense node and the folding nodes slows the common-mode recovery after reset, and it lowers the CM loop's crossover by about a third. The OTA gain and the TIA loop are unchanged by the new CT path within 0.2 dB and 0.3 deg. The TIA bandwidth at slow is 20.1 MHz on the extraction, at the plan's floor of 20 MHz. cm_mismatch's window (800 to 1000 ns) lies well inside the coupling pair's 9 us, so there the CT path still acts as a DC loop and its offset sets most of the spread.
 
 ## Testbenches
 
 - cm_settle: pd falls at 100 ns, cmrst 120 ns later, both through kit buffers, and the bias block is released by the same pd. The figure is the output common mode minus 0.45 V at 400 ns, once with the photodiode model at 2 uA p-p on a 1 uA mean and once dark, and the worse is printed as cm_error_mv.
 - ota_gain: the loop is opened at the OTA inputs of tia_core_open and a differential voltage of +2 mV and then -2 mV is placed in series with the gates at 1 uA mean photocurrent, clocks running. Minus the ratio of the returned differential voltage at inp/inn to that at the gates is the DC loop gain with Rf ending on the photodiode's current source, averaged over ten clock periods. The difference of the two runs removes common-mode drift. The tail's Vds comes from node voltages (0 and 2 uA from one run with the mean current stepped at 250 ns, 1 uA from the +2 mV run). Its Vdsat is a device figure, which the extraction does not carry, so `--schematic --at probe=1` prints it.
-- tia_loop and cm_loop: Middlebrook double injection (T = (Tv Ti - 1)/(Tv + Ti + 2)) at the OTA inputs for the differential loop and at the OTA outputs, common mode, for the CM loop, on tia_core_open. The clock sources start low, so the AC analyses see the SC path in hold, with cmc_sc held as described under Measurement. pm_no_sc_deg comes from a second copy whose cmc_sc is driven by a voltage source at the held level. bw_mhz is the -3 dB point of the differential transimpedance.
+- tia_loop and cm_loop: Middlebrook double injection (T = (Tv Ti - 1)/(Tv + Ti + 2)) at the OTA inputs for the differential loop and at the OTA outputs, common mode, for the CM loop, on tia_core_open. The clock sources start low, so the AC analyses see the SC path in hold, with cmc_sc held as described under Measurement. pm_no_sc_deg comes from a second copy whose cmc_sc is tied to its own held level by a choke and grounded for AC by 1 mF. A source at the first copy's level would leave the second copy without any DC common-mode feedback, because its CT path is AC-coupled, and under mismatch its outputs would run to a rail. cm_loop prints nothing, and the sample fails, when either copy's loop gain never crosses 0 dB. bw_mhz is the -3 dB point of the differential transimpedance.
 - cm_mismatch: starts from the reset state, releases cmrst at 20 ns, and averages the output common mode over 800 to 1000 ns with clocks running.
 - noise: .noise of tia_core with the SC path in hold, input-referred to a current source on inp, integrated over 1 to 20 MHz. ngspice has no periodic noise analysis, so this is an estimate.
 - op_core (`make op`, outside CI): the operating point above.
@@ -137,11 +181,14 @@ The extraction moves cm_settle by up to 6 mV (at slow), because the wiring on th
 - NMOS cascodes and the replica cascode at gm/ID 20 instead of 16, and the vcn diode at gm/ID 8 instead of 6.
 - Sense legs of 4.4 Mohm instead of 2.2 Mohm. At fast, 85 C the 2.2 Mohm legs fell to 1.4 Mohm and were the largest load on the outputs after the OTA itself.
 - Cf 66 fF instead of 60 fF.
+- The CT drive AC-coupled to the CT sinks through 2 pF, with their DC level from a replica of them, so they carry 2.5 uA each by design instead of what the SC sinks leave (section Continuous-time path share). cmfb_ct gained the cmrst pin.
 
 ## Open issues
 
-- The CT sinks' share of the folding current is whatever the SC sinks leave, and it runs from 0.4 uA (slow) to 7.2 uA (fast) of a nominal 10 uA (Operating point). At slow the CT path adds little, and the common-mode loop crosses at 17 to 22 MHz with 87 to 90 deg. Mismatch moves the share too, and no row judges the margin under mismatch. A replica whose feed sits at the top sources' Vds (a cascoded feed) brought the mean output common-mode error under mismatch from -2.7 to +0.8 mV, but put the CT share above nominal and the margin at 47.6 deg (the Design failures note), so the feed was left as it is. A CT path whose DC current does not depend on the split, for example one coupled to the CT sink gates through a capacitor with its DC level from a replica, would remove the spread. That is a change to the drawn core, and it has not been tried.
-- The SC refresh of cmc_sc now has a time constant of several microseconds, because the SC sink gates at L 4 um hold about 5 pF. cm_settle and cm_mismatch pass because the reset starts cmc_sc at vbn, and within the awake window the CT path holds the common mode.
+- The DC output common mode is now set by the SC path and the vbn replica alone, so the spread of the split between the PMOS sources and the SC sinks appears there, divided by the SC sinks' transconductance (cm_error_op_mv of cm_loop). The CT path still holds the common mode within the first microseconds, which is where cm_settle and cm_mismatch look.
+- For about a microsecond after reset the CT sinks carry most of the folding current, because the SC sink gates start tens of mV below vbn (Start-up and reset). A faster precharge of cmc_sc would cut the window error further. A 2 pF kick from pdb onto vbn left the outputs about 0.3 V low at 400 ns on the schematic, so it was not kept.
+- The whole receiver wakes 240 ns later on the burst present at power-up (815.8 against 575.8 ns at tt) and 60 ns later on the burst after settling, within the 2000 ns row, because the outputs start about 0.3 V low. In the wake bench the receiver starts asleep with the outputs near 1.19 V, so the CT sense node starts high. During reset the gm cell drives its output to 0.9 V, the CT sinks pull the outputs down past the reset switches to 0.13 V, and the sense node, which follows them only through the shunt capacitors and the 4.4 Mohm legs, still reads 0.43 V when cmrst falls. The CT path then holds the drive high and the output common mode recovers with the legs' time constant (0.15 V at 300 ns, 0.44 V after 2.7 us, in late_0u5 at tt). cm_settle starts awake and does not show it. The candidate fix is to hold the sense node at vref while cmrst is high, as the outputs and inputs are held, and to give cm_settle a sleeping start.
+- The SC refresh of cmc_sc now has a time constant of several microseconds, because the SC sink gates at L 4 um hold about 5 pF. cm_settle and cm_mismatch pass because within the awake window the CT path holds the common mode.
 - The TIA's closed-loop bandwidth at slow is 20.3 MHz on the extraction, at the plan's 20 MHz.
 
 ## Failures
@@ -165,6 +212,10 @@ The extraction moves cm_settle by up to 6 mV (at slow), because the wiring on th
 | ota_gain 51.2 dB at fast with 1 uA of mean photocurrent | The low output put the NMOS cascode 30 mV below its Vdsat with the PTAT reference at 7.8 uA | Flat references, SC sinks at L 4 um, 4.4 Mohm sense legs: 53.9 dB on the schematic |
 | cm_loop crossover from 36 to 70 MHz with the SC sink's finger count | Replica fingers of another width than the sinks' (narrow-width effect, 8% in current density) | Replica of two fingers of the sinks' width, 75/10 uA split |
 | ota_gain 3 dB lower on the extraction than on the schematic | 13 fF of wiring between the plates of each 5 fF sampling capacitor, so the SC path loaded each output with about 1.1 Mohm | SC block redrawn with 0.6 fF between the plates |
+| Outputs 0.3 V high at the end of reset, cm_settle 155 mV at tt | The CT sink gates pinned to their replica during cmrst, while the SC sink gates were still charging, left the CT path no way to carry the folding current | cmrst shorts the coupling pair instead, so the CT path stays a DC loop through reset |
+| cm_settle 10.2 mV at slow on the schematic with an NMOS reset switch across the coupling pair | The drive stands at 0.7 V in reset at slow, where the NMOS left 40 mV across the pair | Complementary switch (xk5, xk6) |
+| cm_settle 12.2 mV at slow, extracted, with the gm cell's load at the CT sinks' density | After reset the drive must stand 0.3 V above its balanced level while the SC sink gates are low, and the cell's gain at slow is about 30 | Load at gm/ID 8 and L 2 um: 5.5 mV |
+| cm_loop 57.7 deg at slow, extracted, with 5 uA a CT sink | The designed share set the crossover near 40 MHz at slow | Share of 2.5 uA a sink, 66.6 deg |
 | Extracted core 2.4 times slower than the schematic in a receiver transient | Magic extracts every finger as its own device (257 instead of 88) | make extract merges parallel fingers into one instance with m, for the receiver's benches |
 
 ## Layout
@@ -180,8 +231,8 @@ The picture is generated from the GDS by layout/plot_core.py (`make core-png`) a
 From the bottom up:
 
 - The feedback network sits on the core's vertical axis, with the input reset switches and their gates at the bottom, the Cf pair over them and the Rf array on top. The two shunt capacitors of the sense legs sit at the left and right edges, and the sense node's line runs under everything.
-- The sense array spans the whole width, 16 rhigh segments of 169.75 um.
-- The OTA band holds the OTA on the axis (from the bottom: NMOS bias row, the two sink rows, NMOS cascodes, the input pair in its ring, PMOS mirrors and cascodes), the CT block on the left (load mirror, gm pair, tail and reference, damping resistor, inverter) and the 2 pF and 1 pF damping capacitors on the right.
+- The sense array spans the whole width, 24 rhigh segments of 169.75 um: the eight of the CT sinks' bias resistor on top, then the two sense legs interleaved.
+- The OTA band holds the OTA on the axis (from the bottom: NMOS bias row, the two sink rows, NMOS cascodes, the input pair in its ring, PMOS mirrors and cascodes), the CT block on the left (load mirror and switches, gm pair, tail, reference and the replica's feed, damping resistor, two inverters) with the coupling pair stacked above it, and the 2 pF and 1 pF damping capacitors on the right.
 - The top band holds the SC block (its switch bank with the Cs pair below it, the Ch pair above it and the reset gates below its left end), then the three OTA kick capacitors and the OTA's pd inverter.
 
 Metal4 trunks run in a corridor on each side of the OTA, and the outp, vref, pd and cmrst buses run left of the left corridor, outn right of the right one. The buses are 1.2 um apart, except that outp keeps 2.4 um from vref, which runs beside it over the whole height of the core. Metal1 is used inside the devices and for the tap rails, Metal2 for risers, Metal3 for horizontal tracks, Metal4 for trunks and buses, Metal5 for the supply straps and long horizontal links, and TopMetal1 for the capacitor top plates. The links from the sense array's ends to the sense node's risers are in Metal5 as well, so the right corridor can pass the array's right end without touching them when the OTA is the wider of the two. vssa and vdda each have three Metal5 straps (under the feedback band, between the sense array and the OTA band, over the OTA band), joined at the left edge for vssa and the right edge for vdda. vssa is the only substrate net.
@@ -191,13 +242,17 @@ Every port is labelled on metal in the top cell. The loop-break pins are labelle
 ### Matching
 
 - Input pair: ABBA over BAAB, each unit a quarter of xm1 or xm2 (10 fingers of 9.655 um), with a one-finger dummy at both ends of both rows. The two rows are mirrored about one src rail, which ties the pair's own NWell (bulk on source), and a ptap ring surrounds the well.
-- SC and CT sinks: two NMOS rows mirrored about one shared ptap rail, each with its tracks on its outer side. Each SC sink (15 fingers of 5.67 um at L 4 um) is split into two outer units, two inner units and a centre unit. In the upper row xm23 has its outer units and its centre unit and xm33 its inner units, and the lower row has the reverse, so every row is symmetric about the axis. With 15 fingers the upper row reads xm23, xm33, xm24, xm23, xm34, xm33, xm23 (3, 4, 1, 1, 1, 4 and 3 fingers) and the lower row xm33, xm23, xm34, xm33, xm24, xm23, xm33. xm23 then has 7 fingers in the upper row and 8 in the lower, and xm33 the reverse. The CT sinks have one unit in each row, on either side of the centre unit, which makes them a cross-coupled quad.
+- SC and CT sinks: two NMOS rows mirrored about one shared ptap rail, each with its tracks on its outer side. Each SC sink (15 fingers of 5.67 um at L 4 um) is split into two outer units, two inner units and a centre unit. In the upper row xm23 has its outer units and its centre unit and xm33 its inner units, and the lower row has the reverse, so every row is symmetric about the axis. With 15 fingers the upper row reads xm23, xm33, xm7, xm24, xm23, xm34, xm7, xm33, xm23 (3, 4, 1, 1, 1, 1, 1, 4 and 3 fingers) and the lower row xm33, xm23, xm7, xm34, xm33, xm24, xm7, xm23, xm33. xm23 then has 7 fingers in the upper row and 8 in the lower, and xm33 the reverse. The CT sinks have one unit in each row, on either side of the centre unit, which makes them a cross-coupled quad.
+- CT sink replica: xm7a and xm7b of cmfb_ct are four one-finger tiles of the CT sinks' finger, one outside each CT sink unit in both rows (xm7 above), so the replica surrounds the quad it copies, drawn the same way round. Its gate and drain share one track (x2_vbc) in each row's band, and a trunk in the left corridor takes it to the CT block.
+- Replica feed: xm6a sits in the CT block's PMOS row beside the reference diode xm10 it copies and the tail.
 - Replica: xm12 (2 fingers of 5.67 um at L 4 um) sits at the right end of the lower sink row and its copy xm15 at the right end of the upper row, next to the sinks and drawn the same way round, so their fingers match the sinks' fingers in width, length and orientation. Both sink rows have a one-finger dummy at each end.
 - NMOS cascodes: xm22, xm32, xm32, xm22 between dummies.
 - CT gm pair: xm1 and xm2 of cmfb_ct as ABBA with dummies, in a well of their own tied to the tail node.
 - Rf: the four segments of both sides interleaved ABBA in one array with a dummy row at each end. inp and outn leave on the right, inn and outp on the left, so the two sides are mirror images.
 - Sense legs: the eight segments of both legs interleaved the same way. outp enters on the left and outn on the right, each next to its shunt capacitor.
 - Cf: a mirrored pair with a dummy at both ends.
+- Coupling pair (xc5, xc6): stacked left of the OTA and mirrored about the gap between them, so the bottom plates (cmc_ct) face each other and meet on a short Metal4 line, and the top plates (drive) leave at the outer ends to one Metal4 trunk right of the CT block's jumpers.
+- CT sink bias resistor: its eight segments are the top rows of the sense array, the sense legs' own PCell, with the array's top dummy row beyond them. Both ends leave on the left, to cmc_ct and x2_vbc.
 - Cs and Ch: each a pair mirrored about xr4, every cap at its own side's switches with a dummy on its outer side (see SC block).
 - The B side of the OTA (ota_inn, foldp, ota_outp) has its trunks on the left and the A side the mirror positions on the right. Both folding nodes and both OTA outputs have the same track neighbours. In each sink row's tracks, foldp and foldn lie between two vssa lines, and vcn runs between the outputs.
 - The clocks run only in the SC bank, phi1 and phi2 below its NMOS row and phi1b and phi2b above its PMOS row, each group between its row and a supply line (vssa below, vdda above). Apart from the supplies, only the SC block's own Metal4 lines to its capacitors cross them: the four plate nodes on the NMOS side, outp, outn and cmc_sc on the PMOS side. The OTA's PMOS rows lie between them and the input pair's gate tracks, 26 um below, and inp and inn are more than 130 um away.
@@ -237,65 +292,51 @@ Wiring capacitance of the plate nodes in fF, summed per net pair from build/extr
 
 | Node | Total | To its partner | Largest to the other side | To vssa | To the clocks and resets |
 |---|---|---|---|---|---|
-| x3_ap | 3.21 | 0.64 | 0.13 (x3_an) | 1.03 | 0.45 |
+| x3_ap | 3.21 | 0.64 | 0.13 (x3_an) | 1.04 | 0.45 |
 | x3_bp | 3.18 | 0.64 | 0.24 (x3_bn) | 1.01 | 0.42 |
-| x3_an | 3.25 | 0.64 | 0.13 (x3_ap) | 1.11 | 0.44 |
-| x3_bn | 3.19 | 0.64 | 0.24 (x3_bp) | 1.02 | 0.42 |
+| x3_an | 3.25 | 0.64 | 0.13 (x3_ap) | 1.12 | 0.44 |
+| x3_bn | 3.18 | 0.64 | 0.24 (x3_bp) | 1.02 | 0.42 |
 
 Sharing the diffusion also leaves each node two drain columns in each row instead of three, so the extracted switches put less junction area on it.
 
 ### Results
 
-From `signoff run signoff/core.toml -j 2`, which ended in SIGNOFF PASS:
+From `signoff run signoff/core.toml -j 1` at commit 3746188 with the patch below refreshed, which ended in SIGNOFF PASS (29.4 CPU-s):
 
 | Check or figure | Result |
 |---|---|
 | drc (kit main and maximal decks) | no violation |
-| lvs | 123 devices and 21 ports match |
-| tia_core_open.area_um2 | 42949 (203 x 212 um), against 62500 |
-| tia_core_open.wiring_fF | 1807.8 |
-| cm_loop_pm, extracted, tt / slow / fast | 69.3 / 87.9 / 68.4 deg, at least 55 |
-| fault input_nwell_tie | caught by lvs (the well becomes a net of its own) |
+| lvs | 141 devices and 21 ports match |
+| tia_core_open.area_um2 | 48421 (205.8 x 235.3 um), against 62500 |
+| tia_core_open.wiring_fF | 2142 |
+| cm_loop_pm, extracted, tt / slow / fast | 72.2 / 67.0 / 77.9 deg, at least 55 |
+| fault input_nwell_tie | caught by lvs (the pair's well becomes a net of its own) |
 
-The cm_loop row uses benches/core_cm_loop.spice, which instantiates no other block and feeds ib_ota and ib_cm from bench sources at what the bias block's flat outputs deliver: 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast (i_thr_ua of the startup bench in the Bias note, section Testbench). The deck is not told its corner, so it picks the current from vdd (`iref_ota`, `iref_cm` at the top of the deck). `signoff sim signoff/core.toml cm_loop --corner tt,slow,fast -j 2` printed:
+The cm_loop row uses benches/core_cm_loop.spice, which instantiates no other block and feeds ib_ota and ib_cm from bench sources at what the bias block's flat outputs deliver: 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast (i_thr_ua of the startup bench in the Bias note, section Testbench). The deck is not told its corner, so it picks the current from vdd (`iref_ota`, `iref_cm` at the top of the deck). That run printed:
 
 | Corner | pm_deg | crossover_mhz | pm_no_sc_deg | crossover_no_sc_mhz | loop_gain_10k_db |
 |---|---|---|---|---|---|
-| tt | 69.3 | 36.1 | 67.4 | 33.9 | 54.8 |
-| slow | 87.9 | 16.1 | 88.9 | 10.9 | 46.3 |
-| fast | 68.4 | 39.9 | 64.7 | 39.1 | 54.1 |
+| tt | 72.2 | 25.4 | 71.2 | 22.5 | 48.6 |
+| slow | 67.0 | 29.2 | 67.4 | 25.1 | 53.4 |
+| fast | 77.9 | 22.1 | 75.1 | 20.5 | 41.3 |
 
-The same command with `--schematic` printed pm_deg 68.5, 90.6 and 67.3 at crossovers of 53.9, 21.3 and 61.0 MHz. The low crossover at slow is therefore the circuit's at these sizes and currents. The wiring lowers the crossover at every corner, adds 0.8 and 1.1 deg of margin at tt and fast, and takes 2.7 deg at slow.
+The wiring lowers the crossover by about a third at every corner (Common-mode loop) and adds 2.5 to 3.4 deg of margin.
 
-The same fault also trips LU.a in drc (12 markers from `signoff run signoff/core.toml --only drc` on a copy with the patch applied), because the pair's P+ diffusion is then more than 20 um from any NWell tie. The whole run took 27.6 s of wall time and 47.9 s of CPU on two cores, and `make gds` 0.9 s of wall time.
+The kit's DRC deck on one thread (`run_drc.py --mp=1 --no_density`) found M3.b and V3.b at the first drawing, where the replica line met its corridor trunk 0.15 um from the sink rows' cmc_ct and x2_vbc tracks. The line now climbs above the CT block before it joins the trunk.
 
-Wiring capacitance of each port, to ground and to every other net, summed from the netlist that `signoff extract signoff/core.toml tia_core_open` writes to build/extracted/tia_core_open.spice with `awk '/^\.subckt/ {for (i = 3; i <= NF; i++) p[$i] = 1} /^Cw/ {t[$2] += $4; t[$3] += $4} END {for (n in p) printf "%s %.1f\n", n, t[n] * 1e15}' build/extracted/tia_core_open.spice`:
+Wiring capacitance of each port, to ground and to every other net, summed from the netlist that `signoff extract signoff/core.toml tia_core_open` writes to build/extracted/tia_core_open.spice (`make extract` at 3746188) with `awk '/^\.subckt/ {for (i = 3; i <= NF; i++) p[$i] = 1} /^Cw/ {t[$2] += $4; t[$3] += $4} END {for (n in p) printf "%s %.1f\n", n, t[n] * 1e15}' build/extracted/tia_core_open.spice`:
 
 | Port | fF | Port | fF | Port | fF |
 |---|---|---|---|---|---|
-| inp | 17.2 | ota_inp | 97.5 | vref | 47.4 |
-| inn | 17.2 | ota_inn | 102.6 | vbn | 94.5 |
-| outp | 38.5 | ota_outp | 50.9 | cmc_sc | 176.7 |
-| outn | 41.5 | ota_outn | 44.5 | ib_ota | 59.3 |
-| phi1 | 9.0 | phi1b | 8.8 | ib_cm | 6.4 |
-| phi2 | 8.4 | phi2b | 8.2 | pd | 102.0 |
-| cmrst | 33.5 | vdda | 263.7 | vssa | 1037.8 |
+| inp | 17.4 | ota_inp | 99.9 | vref | 51.4 |
+| inn | 17.5 | ota_inn | 105.0 | vbn | 99.1 |
+| outp | 40.1 | ota_outp | 53.0 | cmc_sc | 184.1 |
+| outn | 43.5 | ota_outn | 46.2 | ib_ota | 61.8 |
+| phi1 | 9.0 | phi1b | 8.8 | ib_cm | 8.0 |
+| phi2 | 8.4 | phi2b | 8.2 | pd | 113.8 |
+| cmrst | 48.5 | vdda | 280.0 | vssa | 1238.2 |
 
-About 43 fF of ota_inp and 41 fF of ota_inn is the track of the same device's drain next to it (foldn and foldp), and 30 fF of each is to src. ota_inn also carries 10.8 fF to x1_vcn, whose trunk runs beside it in the left corridor, while ota_inp has no such neighbour on the right. cmc_sc carries 108 fF to vssa, because its tracks cross both sink rows next to vssa lines and its trunk climbs the left corridor to the SC bank, and 22 fF to cmc_ct, whose tracks and trunk run beside it. outp carries 7.3 fF to vref, most of it from the two buses. The folding nodes carry 157.5 fF (foldp) and 153.9 fF (foldn). The internal sense node of the CT path carries 46.4 fF, most of it the line that joins the two legs' ends across the width, and the damping node 35.4 fF beside its 2 pF capacitor.
-
-signoff/receiver.toml simulates the tia_core_open cell from this layout. The core benches inside the receiver, with the bias block's references, printed these figures from `signoff sim signoff/receiver.toml ota_gain --corner tt,fast -j 2` and `signoff sim signoff/receiver.toml cm_loop tia_loop cm_settle --corner tt,slow,fast -j 2`. The figures in parentheses are from the same commands with `--schematic`, and ota_gain was not run at slow.
-
-| Bench | Figure | tt | slow | fast |
-|---|---|---|---|---|
-| ota_gain | dc_gain_db | 55.6 (56.1) | | 53.5 (53.9) |
-| cm_loop | pm_deg | 69.1 (68.3) | 87.7 (90.4) | 68.2 (67.1) |
-| cm_loop | crossover_mhz | 36.4 (54.4) | 16.3 (21.5) | 40.2 (61.5) |
-| tia_loop | pm_deg | 60.5 (61.2) | 63.4 (64.0) | 58.2 (59.1) |
-| tia_loop | bw_mhz | 22.3 (24.8) | 20.3 (22.4) | 24.9 (27.8) |
-| cm_settle | cm_error_lit_mv | 2.5 (-2.6) | 9.1 (1.7) | 2.5 (-1.1) |
-| cm_settle | cm_error_dark_mv | 3.4 (-1.7) | 9.6 (2.5) | 3.4 (-0.2) |
-
-The extraction costs the OTA 0.5 dB of DC gain at tt and 0.4 dB at fast, 0.6 to 0.9 deg of TIA margin and about 10% of bandwidth at every corner, and it moves the output common mode at 400 ns by 3.6 to 7.4 mV, to 9.6 mV at slow. ota_gain took 14 CPU-minutes a corner on the extraction and 3 on the schematic.
+cmc_sc carries 107 fF to vssa, because its tracks cross both sink rows next to vssa lines and its trunk climbs the left corridor to the SC bank, and 30 fF to cmc_ct, whose tracks and trunk run beside it. outp carries 8.0 fF to vref, most of it from the two buses. The folding nodes carry 163.7 fF (foldp) and 160.0 fF (foldn). Of the CT path's inner nets, cmc_ct carries 114 fF (against the coupling pair's 2 pF), the replica line x2_vbc 69 fF, the drive 48 fF, the sense node 48 fF and the damping node 37 fF. cmrst gained 15 fF from its new branch to the CT block.
 
 ### Kit notes
 
