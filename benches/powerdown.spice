@@ -9,7 +9,7 @@ vsupply vdda 0 {vdd}
 xlight inp inn 0 photodiode amp=0 t0=0
 
 * RECEIVER ON ITS BENCH
-* duty falls at 600 ns, so pd rises on the clock edge at 653.5 ns.
+* The operating point is asleep (receiver_harness). duty falls at 600 ns and pd rises with it.
 xharness vdda inp inn wake receiver_harness duty_on=20n duty_off=600n
 
 .control

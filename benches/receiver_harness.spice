@@ -4,7 +4,7 @@
 .include benches/clocks.spice
 .include benches/vref.spice
 
-.subckt receiver_harness vdda inp inn wake duty_on=20n duty_off=1
+.subckt receiver_harness vdda inp inn wake duty_on=20n duty_off=1 duty_on2=2 duty_off2=3 duty_on3=4
 
 * SUPPLY AND BENCH SOURCES
 vdigital vddd 0 {vddd}
@@ -14,7 +14,10 @@ xref vref 0 vref_source
 * CONTROL PINS THROUGH KIT CELLS
 * d_cosim passes no edge for an input that starts low, so the reset pulse starts from high.
 vrst_src rst_src 0 pwl(0 {vddd} 0.2n {vddd} 0.4n 0 5n 0 5.2n {vddd})
-vduty_src duty_src 0 pwl(0 0 {duty_on} 0 {duty_on + 0.2e-9} {vddd} {duty_off} {vddd} {duty_off + 0.2e-9} 0)
+* Sleep at the start: duty is low in the operating point, and the receiver's own gates then hold pd,
+* cmrst and settle high there, as after a long sleep. d_cosim alone would start every sequencer output low.
+vduty_src duty_src 0 pwl(0 0 {duty_on} 0 {duty_on + 0.2e-9} {vddd} {duty_off} {vddd} {duty_off + 0.2e-9} 0
++ {duty_on2} 0 {duty_on2 + 0.2e-9} {vddd} {duty_off2} {vddd} {duty_off2 + 0.2e-9} 0 {duty_on3} 0 {duty_on3 + 0.2e-9} {vddd})
 xrst rst_n rst_src vddd 0 sg13g2_buf_1
 xduty duty duty_src vddd 0 sg13g2_buf_1
 xthr0 thr0 vddd 0 sg13g2_tielo

@@ -30,6 +30,21 @@ WATCH_NS = 2000.0
 TONE_PERIOD_NS = 100.0
 THRESHOLD = 0.5          # fraction of vddd taken as a logic edge
 
+# FIRST COUNTED STROBE
+# settle falls with the sequencer's entry into BLANK, and the eighth strobe after it is the first one counted.
+BLANK_STROBES = 8
+STROBE_PERIOD_NS = 20.0
+SAMPLE_LEAD_NS = 0.3     # env - env_ref is read this long before the strobe rises
+SETTLED_AFTER_NS = 1500.0
+
+# TWO DUTY CYCLES
+# A dark cycle, a sleep of 1.07 us, a cycle with a 2 uA burst from 20 ns before its duty rise, and a
+# third duty rise that must clear wake. Rises stay on the 20 ns grid, so every release falls 53.5 ns after one.
+CYCLE_DUTY_NS = (DUTY_NS, 2060.0, 3080.0, 3080.0 + WATCH_NS - DUTY_NS, 3080.0 + WATCH_NS + 80.0)
+CYCLE_BURST_NS = CYCLE_DUTY_NS[2] - DUTY_NS
+CYCLE_STOP_NS = CYCLE_DUTY_NS[4] + 100.0
+MIN_SLEEP_NS = 1000.0
+
 
 @dataclass(frozen=True)
 class Run:
@@ -37,9 +52,13 @@ class Run:
     amp: float
     t0_ns: float
     ends_at_wake: bool = False     # only its wake time is used
+    duty_ns: tuple = (DUTY_NS,)    # duty edges, rising first
+    end_ns: float = None
 
     @property
     def stop_ns(self):
+        if self.end_ns is not None:
+            return self.end_ns
         return max(self.t0_ns, PD_RELEASE_NS) + WATCH_NS
 
 
@@ -49,21 +68,30 @@ def settle_crest_start():
     return offset if offset < PD_RELEASE_NS else offset - TONE_PERIOD_NS
 
 
+CYCLES = Run("cycles", 2e-6, CYCLE_BURST_NS, duty_ns=CYCLE_DUTY_NS, end_ns=CYCLE_STOP_NS)
 RUNS = [
     Run("early_2u", 2e-6, 0.0),
     Run("late_2u", 2e-6, LATE_BURST_NS, ends_at_wake=True),
     Run("crest_0u5", 0.5e-6, settle_crest_start()),
     Run("late_0u5", 0.5e-6, LATE_BURST_NS),
+    CYCLES,
 ]
 
 RECEIVER = "xharness.xrx"
-SAVED = ["v(wake)", *(f"v({RECEIVER}.{node})" for node in ("outp", "outn", "env", "env_ref", "strobe_a", "pd_a")), "i(vsupply)"]
+DUTY = "v(xharness.duty)"
+SAVED = ["v(wake)", *(f"v({RECEIVER}.{node})" for node in ("outp", "outn", "env", "env_ref", "strobe_a", "pd_a", "settle_a")),
+         "i(vsupply)"]
+CYCLE_SAVED = ["v(wake)", DUTY, *(f"v({RECEIVER}.{node})" for node in ("env", "env_ref", "strobe_a", "pd_a", "settle_a"))]
+DUTY_PARAMETERS = ("duty_on", "duty_off", "duty_on2", "duty_off2", "duty_on3")
 
 
 def deck(run, header, netlist, sequencer, data, stop_ns=None, saved=SAVED, stop_level=None):
     start = max(run.t0_ns, 0.0)
     stop_ns = run.stop_ns if stop_ns is None else stop_ns
     stop_on_wake = "" if stop_level is None else f"stop when v(wake) > {stop_level:g}\n"
+    if len(run.duty_ns) > len(DUTY_PARAMETERS):
+        raise ValueError(f"{run.name}: the harness takes at most {len(DUTY_PARAMETERS)} duty edges")
+    duty = " ".join(f"{name}={edge:g}n" for name, edge in zip(DUTY_PARAMETERS, run.duty_ns))
     return f"""* cumulus-wake receiver, {run.name}
 .include {header}
 .include {netlist}
@@ -77,7 +105,7 @@ vsupply vdda 0 {{vdd}}
 xlight inp inn 0 photodiode amp={run.amp:g} t0={start * 1e-9:g}
 
 * RECEIVER ON ITS BENCH
-xharness vdda inp inn wake receiver_harness duty_on={DUTY_NS:g}n
+xharness vdda inp inn wake receiver_harness {duty}
 
 .control
 set num_threads=1
@@ -126,6 +154,17 @@ def first_fall(times, values, level, after=0.0):
     return first_rise(times, negated, -level, after)
 
 
+def all_rises(times, values, level, after=0.0):
+    """Every upward crossing of level later than a given time, interpolated."""
+    found = []
+    for k in range(1, len(times)):
+        if values[k - 1] < level <= values[k]:
+            at = times[k - 1] + (level - values[k - 1]) * (times[k] - times[k - 1]) / (values[k] - values[k - 1])
+            if at > after:
+                found.append(at)
+    return found
+
+
 def mean_between(times, values, start, stop):
     """Time average of a piecewise-linear waveform over [start, stop]."""
     if not start < stop or start < times[0] or stop > times[-1] * (1 + 1e-9):
@@ -142,8 +181,42 @@ def mean_between(times, values, start, stop):
     return area / (stop - start)
 
 
+def value_at(times, values, at):
+    """Value of a piecewise-linear waveform at a time inside the run."""
+    if not times[0] <= at <= times[-1]:
+        raise ValueError(f"no sample at {at * 1e9:.1f} ns")
+    for k in range(1, len(times)):
+        if times[k] >= at:
+            share = (at - times[k - 1]) / (times[k] - times[k - 1])
+            return values[k - 1] + share * (values[k] - values[k - 1])
+
+
+def first_counted_strobe(columns, release, level):
+    """Rise of the first strobe that the sequencer counts after a pd release (s)."""
+    times = columns["time"]
+    settle_fall = first_fall(times, columns[f"v({RECEIVER}.settle_a)"], level, after=release)
+    if settle_fall is None:
+        raise ValueError(f"settle never falls after the release at {release * 1e9:.1f} ns")
+    rises = all_rises(times, columns[f"v({RECEIVER}.strobe_a)"], level, after=settle_fall)[:BLANK_STROBES]
+    for count, (earlier, rise) in enumerate(zip([settle_fall, *rises], rises + [None] * BLANK_STROBES), 1):
+        if rise is None or rise - earlier > 1.5 * STROBE_PERIOD_NS * 1e-9:
+            raise ValueError(f"strobe {count} after the fall of settle at {settle_fall * 1e9:.1f} ns is missing")
+        if count == BLANK_STROBES:
+            return rise
+
+
+def margin_at(columns, at):
+    """env - env_ref just before a strobe rise (mV)."""
+    times = columns["time"]
+    sample = at - SAMPLE_LEAD_NS * 1e-9
+    env = value_at(times, columns[f"v({RECEIVER}.env)"], sample)
+    env_ref = value_at(times, columns[f"v({RECEIVER}.env_ref)"], sample)
+    return (env - env_ref) * 1e3
+
+
 def measure(columns, run, vddd):
-    """Wake time from burst start (ns, or None), and the mean supply current while powered (mA)."""
+    """Wake time from burst start (ns, or None), the mean supply current while powered (mA), and
+    env - env_ref at the first counted strobe (mV)."""
     times = columns["time"]
     level = THRESHOLD * vddd
     release = first_fall(times, columns[f"v({RECEIVER}.pd_a)"], level)
@@ -152,11 +225,64 @@ def measure(columns, run, vddd):
     woke = first_rise(times, columns["v(wake)"], level, after=release)
     t_wake = None if woke is None else woke * 1e9 - run.t0_ns
     current = -mean_between(times, columns["i(vsupply)"], release, times[-1]) * 1e3
-    return {"t_wake_ns": t_wake, "i_active_ma": current, "pd_release_ns": release * 1e9}
+    first_margin = margin_at(columns, first_counted_strobe(columns, release, level))
+    return {"t_wake_ns": t_wake, "i_active_ma": current, "pd_release_ns": release * 1e9, "margin_first_mv": first_margin}
+
+
+def high_between(times, values, level, start, stop):
+    """Whether a waveform reaches level anywhere in [start, stop]."""
+    inside = [v for t, v in zip(times, values) if start <= t <= stop]
+    inside += [value_at(times, values, start), value_at(times, values, stop)]
+    return max(inside) >= level
+
+
+def measure_cycles(columns, run, vddd):
+    """The two-cycle run: the dark cycle's settling, the sleep, the second cycle's wake and its clearing."""
+    times = columns["time"]
+    level = THRESHOLD * vddd
+    pd, wake_flag = columns[f"v({RECEIVER}.pd_a)"], columns["v(wake)"]
+
+    release = first_fall(times, pd, level)
+    if release is None:
+        raise ValueError(f"{run.name}: pd never released")
+    asleep = first_rise(times, pd, level, after=release)
+    second = None if asleep is None else first_fall(times, pd, level, after=asleep)
+    if second is None:
+        raise ValueError(f"{run.name}: no second release of pd")
+
+    # DARK CYCLE
+    first = first_counted_strobe(columns, release, level)
+    settled = first + SETTLED_AFTER_NS * 1e-9
+    if settled > asleep:
+        raise ValueError(f"{run.name}: the dark cycle ends before {SETTLED_AFTER_NS:g} ns after its first counted strobe")
+    dark_first, dark_settled = margin_at(columns, first), margin_at(columns, settled)
+    dark_woke = high_between(times, wake_flag, level, release, second)
+
+    # SECOND CYCLE AND THE CLEARING RISE
+    woke = first_rise(times, wake_flag, level, after=second)
+    t_wake = None if woke is None else woke * 1e9 - run.t0_ns
+    rises = all_rises(times, columns[DUTY], level)
+    cleared = False
+    if woke is not None and len(rises) >= 3 and rises[2] > woke:
+        fall = first_fall(times, wake_flag, level, after=woke)
+        cleared = (fall is not None and fall > rises[2] and wake_flag[-1] < level
+                   and first_rise(times, wake_flag, level, after=fall) is None)
+    second_ok = t_wake is not None and t_wake <= WATCH_NS
+    sleep_ns = (second - asleep) * 1e9
+    return {
+        "settle_dark_mv": abs(dark_first - dark_settled),
+        "margin_dark_first_mv": dark_first,
+        "margin_dark_settled_mv": dark_settled,
+        "sleep_ns": sleep_ns,
+        "t_wake_second_ns": t_wake,
+        "margin_second_mv": margin_at(columns, first_counted_strobe(columns, second, level)),
+        "cycles_ok": int(not dark_woke and sleep_ns >= MIN_SLEEP_NS and second_ok and cleared),
+    }
 
 
 def combine(results):
-    """Figures of the four runs: the worse 2 uA wake time, any 0.5 uA wake, the current of the early 2 uA run."""
+    """Figures of the runs: the worse 2 uA wake time, any 0.5 uA wake, the current and first-strobe margin of
+    the early 2 uA run, and the two-cycle run's figures."""
     missing = {run.name for run in RUNS} - set(results)
     if missing:
         raise ValueError(f"runs missing: {', '.join(sorted(missing))}")
@@ -168,9 +294,16 @@ def combine(results):
     figures["woke_0u5"] = int(any(results[name]["t_wake_ns"] is not None and results[name]["t_wake_ns"] <= WATCH_NS
                                   for name in ("crest_0u5", "late_0u5")))
     figures["i_active_ma"] = results["early_2u"]["i_active_ma"]
+    figures["margin_2u_mv"] = results["early_2u"]["margin_first_mv"]
     for name, result in results.items():
-        if result["t_wake_ns"] is not None:
+        if name != CYCLES.name and result["t_wake_ns"] is not None:
             figures[f"t_wake_{name}_ns"] = result["t_wake_ns"]
+    cycles = results[CYCLES.name]
+    for name in ("settle_dark_mv", "margin_dark_first_mv", "margin_dark_settled_mv", "sleep_ns", "margin_second_mv",
+                 "cycles_ok"):
+        figures[name] = cycles[name]
+    if cycles["t_wake_second_ns"] is not None:
+        figures["t_wake_second_ns"] = cycles["t_wake_second_ns"]
     return figures
 
 
@@ -219,8 +352,10 @@ def simulate(run, folder, header, netlist, vddd):
     data = folder / f"{run.name}.dat"
     # The early 2 uA run keeps going past its wake, because it gives the supply current.
     stop_level = 0.8 * vddd if run.ends_at_wake else None
-    run_deck(run.name, deck(run, header, netlist, sequencer_binary(), data, stop_level=stop_level), folder)
-    return measure(read_data(data), run, vddd), data
+    saved = CYCLE_SAVED if run is CYCLES else SAVED
+    run_deck(run.name, deck(run, header, netlist, sequencer_binary(), data, saved=saved, stop_level=stop_level), folder)
+    columns = read_data(data)
+    return (measure_cycles if run is CYCLES else measure)(columns, run, vddd), data
 
 
 def plot(data, run, path):

@@ -25,9 +25,11 @@ abridge_out [pd_d cmrst_d settle_d strobe_en_d wake_d] [pd_l cmrst_l settle_l st
 
 * INTERFACE CELLS ON VDDD
 * Each logic output reaches the analog blocks through a kit cell, so the blocks see real edges and drive.
-xbuf_pd pd_a pd_l vddd vssa sg13g2_buf_2
-xbuf_cmrst cmrst_a cmrst_l vddd vssa sg13g2_buf_1
-xbuf_settle settle_a settle_l vddd vssa sg13g2_buf_1
+* pd, cmrst and settle are also asserted while duty is low, before the clock can do it. d_cosim drives
+* every sequencer output low in the operating point, and without these gates the receiver would start awake.
+xgate_pd pd_a pd_l duty vddd vssa sg13g2_nand2b_2
+xgate_cmrst cmrst_a cmrst_l duty vddd vssa sg13g2_nand2b_1
+xgate_settle settle_a settle_l duty vddd vssa sg13g2_nand2b_1
 xand_strobe strobe_a clk strobe_en_l vddd vssa sg13g2_and2_1
 xbuf_wake wake wake_l vddd vssa sg13g2_buf_1
 

@@ -3,6 +3,9 @@
 * CONTROL
 xinv_pd pdb pd vdda vssa sg13g2_inv_1
 xinv_settle settleb settle vdda vssa sg13g2_inv_1
+* settle is also high through the whole sleep, so the precharge takes pd as well
+xnor_pre pre pd settleb vdda vssa sg13g2_nor2_1
+xinv_pre preb pre vdda vssa sg13g2_inv_1
 
 * BIAS
 * ib is sunk by the bias block, so the diode is a PMOS and every current is mirrored from it
@@ -58,6 +61,34 @@ xms1 cp settle vb vssa sg13_lv_nmos w={rect_sw_n_w} l={rect_sw_n_l} ng={rect_sw_
 xms2 cp settleb vb vdda sg13_lv_pmos w={rect_sw_p_w} l={rect_sw_p_l} ng={rect_sw_p_ng} as={rect_sw_p_a} ad={rect_sw_p_a} ps={rect_sw_p_p} pd={rect_sw_p_p}
 xms3 cn settle vb vssa sg13_lv_nmos w={rect_sw_n_w} l={rect_sw_n_l} ng={rect_sw_n_ng} as={rect_sw_n_a} ad={rect_sw_n_a} ps={rect_sw_n_p} pd={rect_sw_n_p}
 xms4 cn settleb vb vdda sg13_lv_pmos w={rect_sw_p_w} l={rect_sw_p_l} ng={rect_sw_p_ng} as={rect_sw_p_a} ad={rect_sw_p_a} ps={rect_sw_p_p} pd={rect_sw_p_p}
+
+* PRECHARGE
+* A stronger copy of the vb leg, on only while settle is high and pd low, drives the mean node, vb and the
+* replica's inputs to their awake levels, which otherwise take microseconds through the 100 kohm ties.
+* vthp and vthn go to their own taps, V_T / 2 above and below, each through 30 kohm, so the string still
+* sets V_T and the replica's filter starts from its settled level.
+xmpp1 pre_m ib vdda vdda sg13_lv_pmos w={rect_mirror_w} l={rect_mirror_l} ng={rect_mirror_ng} as={rect_mirror_a} ad={rect_mirror_a} ps={rect_mirror_p} pd={rect_mirror_p}
+xmpp2 pre_m ib vdda vdda sg13_lv_pmos w={rect_mirror_w} l={rect_mirror_l} ng={rect_mirror_ng} as={rect_mirror_a} ad={rect_mirror_a} ps={rect_mirror_p} pd={rect_mirror_p}
+xmpp3 pre_m ib vdda vdda sg13_lv_pmos w={rect_mirror_w} l={rect_mirror_l} ng={rect_mirror_ng} as={rect_mirror_a} ad={rect_mirror_a} ps={rect_mirror_p} pd={rect_mirror_p}
+xmpp4 pre_m ib vdda vdda sg13_lv_pmos w={rect_mirror_w} l={rect_mirror_l} ng={rect_mirror_ng} as={rect_mirror_a} ad={rect_mirror_a} ps={rect_mirror_p} pd={rect_mirror_p}
+xmpg pre_m preb pre_p vdda sg13_lv_pmos w={rect_charge_gate_w} l={rect_charge_gate_l} ng={rect_charge_gate_ng} as={rect_charge_gate_a} ad={rect_charge_gate_a} ps={rect_charge_gate_p} pd={rect_charge_gate_p}
+xrpt pre_p pre_c vssa rppd w={rect_charge_tap_w} l={rect_charge_tap_l}
+xrpn pre_c pre_n vssa rppd w={rect_charge_tap_w} l={rect_charge_tap_l}
+xrpl pre_n pre_d vssa rppd w={rect_charge_leg_w} l={rect_charge_leg_l}    ; with the tap, 12.5 kohm at twice the current of vb
+xmnp1 pre_d pre_d vssa vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
+xmnp2 pre_d pre_d vssa vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
+xmnp3 pre_d pre_d vssa vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
+xmnp4 pre_d pre_d vssa vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
+xmpm1 mid pre pre_c vssa sg13_lv_nmos w={rect_charge_sw_n_w} l={rect_charge_sw_n_l} ng={rect_charge_sw_n_ng} as={rect_charge_sw_n_a} ad={rect_charge_sw_n_a} ps={rect_charge_sw_n_p} pd={rect_charge_sw_n_p}
+xmpm2 mid preb pre_c vdda sg13_lv_pmos w={rect_charge_sw_p_w} l={rect_charge_sw_p_l} ng={rect_charge_sw_p_ng} as={rect_charge_sw_p_a} ad={rect_charge_sw_p_a} ps={rect_charge_sw_p_p} pd={rect_charge_sw_p_p}
+xmpb1 vb pre pre_c vssa sg13_lv_nmos w={rect_charge_sw_n_w} l={rect_charge_sw_n_l} ng={rect_charge_sw_n_ng} as={rect_charge_sw_n_a} ad={rect_charge_sw_n_a} ps={rect_charge_sw_n_p} pd={rect_charge_sw_n_p}
+xmpb2 vb preb pre_c vdda sg13_lv_pmos w={rect_charge_sw_p_w} l={rect_charge_sw_p_l} ng={rect_charge_sw_p_ng} as={rect_charge_sw_p_a} ad={rect_charge_sw_p_a} ps={rect_charge_sw_p_p} pd={rect_charge_sw_p_p}
+xrsp vthp pre_sp vssa rppd w={rect_charge_series_w} l={rect_charge_series_l}
+xmpp5 pre_sp pre pre_p vssa sg13_lv_nmos w={rect_charge_sw_n_w} l={rect_charge_sw_n_l} ng={rect_charge_sw_n_ng} as={rect_charge_sw_n_a} ad={rect_charge_sw_n_a} ps={rect_charge_sw_n_p} pd={rect_charge_sw_n_p}
+xmpp6 pre_sp preb pre_p vdda sg13_lv_pmos w={rect_charge_sw_p_w} l={rect_charge_sw_p_l} ng={rect_charge_sw_p_ng} as={rect_charge_sw_p_a} ad={rect_charge_sw_p_a} ps={rect_charge_sw_p_p} pd={rect_charge_sw_p_p}
+xrsn vthn pre_sn vssa rppd w={rect_charge_series_w} l={rect_charge_series_l}
+xmpn5 pre_sn pre pre_n vssa sg13_lv_nmos w={rect_charge_sw_n_w} l={rect_charge_sw_n_l} ng={rect_charge_sw_n_ng} as={rect_charge_sw_n_a} ad={rect_charge_sw_n_a} ps={rect_charge_sw_n_p} pd={rect_charge_sw_n_p}
+xmpn6 pre_sn preb pre_n vdda sg13_lv_pmos w={rect_charge_sw_p_w} l={rect_charge_sw_p_l} ng={rect_charge_sw_p_ng} as={rect_charge_sw_p_a} ad={rect_charge_sw_p_a} ps={rect_charge_sw_p_p} pd={rect_charge_sw_p_p}
 
 * SIGNAL PREAMP
 xmsa sig_on cp sig_t vssa sg13_lv_nmos w={rect_pre_in_w} l={rect_pre_in_l} ng={rect_pre_in_ng} as={rect_pre_in_a} ad={rect_pre_in_a} ps={rect_pre_in_p} pd={rect_pre_in_p}    ; gm/ID 24 target at 5 uA (weak inversion), 16.7 dB with 80 kohm at tt
