@@ -341,10 +341,17 @@ def run_deck(name, text, folder):
     deck_path.write_text(text)
     environment = dict(os.environ)
     environment.setdefault("SPICE_USERINIT_DIR", str(folder))
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=ROOT, env=environment, capture_output=True, text=True)
     log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small", done.stdout + done.stderr):
+    # The run's own CPU time goes at the end of its log, taken from wait4 because two runs share the process.
+    with log.open("w") as output:
+        child = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=ROOT, env=environment, stdout=output,
+                                 stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text()
+    with log.open("a") as output:
+        output.write(f"\nrun cpu seconds = {usage.ru_utime + usage.ru_stime:.1f}\n")
+    if child.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small", text):
         raise RuntimeError(f"{name}: ngspice failed, see {log}")
 
 

@@ -65,28 +65,32 @@ xms4 cn settleb vb vdda sg13_lv_pmos w={rect_sw_p_w} l={rect_sw_p_l} ng={rect_sw
 * PRECHARGE
 * A stronger copy of the vb leg, on only while settle is high and pd low, drives the mean node, vb and the
 * replica's inputs to their awake levels, which otherwise take microseconds through the 100 kohm ties.
-* vthp and vthn go to their own taps, V_T / 2 above and below, each through 30 kohm, so the string still
-* sets V_T and the replica's filter starts from its settled level.
 xmpp1 pre_m ib vdda vdda sg13_lv_pmos w={rect_mirror_w} l={rect_mirror_l} ng={rect_mirror_ng} as={rect_mirror_a} ad={rect_mirror_a} ps={rect_mirror_p} pd={rect_mirror_p}
 xmpp2 pre_m ib vdda vdda sg13_lv_pmos w={rect_mirror_w} l={rect_mirror_l} ng={rect_mirror_ng} as={rect_mirror_a} ad={rect_mirror_a} ps={rect_mirror_p} pd={rect_mirror_p}
 xmpp3 pre_m ib vdda vdda sg13_lv_pmos w={rect_mirror_w} l={rect_mirror_l} ng={rect_mirror_ng} as={rect_mirror_a} ad={rect_mirror_a} ps={rect_mirror_p} pd={rect_mirror_p}
 xmpp4 pre_m ib vdda vdda sg13_lv_pmos w={rect_mirror_w} l={rect_mirror_l} ng={rect_mirror_ng} as={rect_mirror_a} ad={rect_mirror_a} ps={rect_mirror_p} pd={rect_mirror_p}
-xmpg pre_m preb pre_p vdda sg13_lv_pmos w={rect_charge_gate_w} l={rect_charge_gate_l} ng={rect_charge_gate_ng} as={rect_charge_gate_a} ad={rect_charge_gate_a} ps={rect_charge_gate_p} pd={rect_charge_gate_p}
-xrpt pre_p pre_c vssa rppd w={rect_charge_tap_w} l={rect_charge_tap_l}
+xrpt pre_m pre_c vssa rppd w={rect_charge_tap_w} l={rect_charge_tap_l}
 xrpn pre_c pre_n vssa rppd w={rect_charge_tap_w} l={rect_charge_tap_l}
-xrpl pre_n pre_d vssa rppd w={rect_charge_leg_w} l={rect_charge_leg_l}    ; with the tap, 12.5 kohm at twice the current of vb
-xmnp1 pre_d pre_d vssa vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
-xmnp2 pre_d pre_d vssa vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
-xmnp3 pre_d pre_d vssa vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
-xmnp4 pre_d pre_d vssa vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
-xmpm1 mid pre pre_c vssa sg13_lv_nmos w={rect_charge_sw_n_w} l={rect_charge_sw_n_l} ng={rect_charge_sw_n_ng} as={rect_charge_sw_n_a} ad={rect_charge_sw_n_a} ps={rect_charge_sw_n_p} pd={rect_charge_sw_n_p}
-xmpm2 mid preb pre_c vdda sg13_lv_pmos w={rect_charge_sw_p_w} l={rect_charge_sw_p_l} ng={rect_charge_sw_p_ng} as={rect_charge_sw_p_a} ad={rect_charge_sw_p_a} ps={rect_charge_sw_p_p} pd={rect_charge_sw_p_p}
-xmpb1 vb pre pre_c vssa sg13_lv_nmos w={rect_charge_sw_n_w} l={rect_charge_sw_n_l} ng={rect_charge_sw_n_ng} as={rect_charge_sw_n_a} ad={rect_charge_sw_n_a} ps={rect_charge_sw_n_p} pd={rect_charge_sw_n_p}
-xmpb2 vb preb pre_c vdda sg13_lv_pmos w={rect_charge_sw_p_w} l={rect_charge_sw_p_l} ng={rect_charge_sw_p_ng} as={rect_charge_sw_p_a} ad={rect_charge_sw_p_a} ps={rect_charge_sw_p_p} pd={rect_charge_sw_p_p}
-xrsp vthp pre_sp vssa rppd w={rect_charge_series_w} l={rect_charge_series_l}
-xmpp5 pre_sp pre pre_p vssa sg13_lv_nmos w={rect_charge_sw_n_w} l={rect_charge_sw_n_l} ng={rect_charge_sw_n_ng} as={rect_charge_sw_n_a} ad={rect_charge_sw_n_a} ps={rect_charge_sw_n_p} pd={rect_charge_sw_n_p}
-xmpp6 pre_sp preb pre_p vdda sg13_lv_pmos w={rect_charge_sw_p_w} l={rect_charge_sw_p_l} ng={rect_charge_sw_p_ng} as={rect_charge_sw_p_a} ad={rect_charge_sw_p_a} ps={rect_charge_sw_p_p} pd={rect_charge_sw_p_p}
-xrsn vthn pre_sn vssa rppd w={rect_charge_series_w} l={rect_charge_series_l}
+xrpl pre_n pre_d vssa rppd w={rect_charge_leg_w} l={rect_charge_leg_l}    ; 12.5 kohm below pre_c at twice the current of vb
+xmnp1 pre_d pre_d pre_s vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
+xmnp2 pre_d pre_d pre_s vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
+xmnp3 pre_d pre_d pre_s vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
+xmnp4 pre_d pre_d pre_s vssa sg13_lv_nmos w={rect_vb_diode_w} l={rect_vb_diode_l} ng={rect_vb_diode_ng} as={rect_vb_diode_a} ad={rect_vb_diode_a} ps={rect_vb_diode_p} pd={rect_vb_diode_p}
+* The leg is switched at its foot, where the NMOS has the whole supply as gate drive. A PMOS switch at
+* the mirror's drain had about 0.5 V of drive and starved the leg at slow.
+xmng pre_s pre vssa vssa sg13_lv_nmos w={rect_charge_gate_w} l={rect_charge_gate_l} ng={rect_charge_gate_ng} as={rect_charge_gate_a} ad={rect_charge_gate_a} ps={rect_charge_gate_p} pd={rect_charge_gate_p}
+xmpm1 mid pre pre_c vssa sg13_lv_nmos w={rect_charge_bypass_n_w} l={rect_charge_bypass_n_l} ng={rect_charge_bypass_n_ng} as={rect_charge_bypass_n_a} ad={rect_charge_bypass_n_a} ps={rect_charge_bypass_n_p} pd={rect_charge_bypass_n_p}
+xmpm2 mid preb pre_c vdda sg13_lv_pmos w={rect_charge_bypass_p_w} l={rect_charge_bypass_p_l} ng={rect_charge_bypass_p_ng} as={rect_charge_bypass_p_a} ad={rect_charge_bypass_p_a} ps={rect_charge_bypass_p_p} pd={rect_charge_bypass_p_p}
+xmpb1 vb pre pre_c vssa sg13_lv_nmos w={rect_charge_bypass_n_w} l={rect_charge_bypass_n_l} ng={rect_charge_bypass_n_ng} as={rect_charge_bypass_n_a} ad={rect_charge_bypass_n_a} ps={rect_charge_bypass_n_p} pd={rect_charge_bypass_n_p}
+xmpb2 vb preb pre_c vdda sg13_lv_pmos w={rect_charge_bypass_p_w} l={rect_charge_bypass_p_l} ng={rect_charge_bypass_p_ng} as={rect_charge_bypass_p_a} ad={rect_charge_bypass_p_a} ps={rect_charge_bypass_p_p} pd={rect_charge_bypass_p_p}
+* vthp and vthn go to their own taps, about V_T / 2 above and below pre_c, never to each other. The taps
+* follow the PTAT ib and not I_thr, so 60 kohm a side leaves V_T mostly to the 30 kohm string.
+xrcp1 vthp rcp_c vssa rppd w={rect_charge_series_w} l={rect_charge_series_l}
+xrcp2 rcp_c pre_sp vssa rppd w={rect_charge_series_w} l={rect_charge_series_l}
+xmpp5 pre_sp pre pre_m vssa sg13_lv_nmos w={rect_charge_sw_n_w} l={rect_charge_sw_n_l} ng={rect_charge_sw_n_ng} as={rect_charge_sw_n_a} ad={rect_charge_sw_n_a} ps={rect_charge_sw_n_p} pd={rect_charge_sw_n_p}
+xmpp6 pre_sp preb pre_m vdda sg13_lv_pmos w={rect_charge_sw_p_w} l={rect_charge_sw_p_l} ng={rect_charge_sw_p_ng} as={rect_charge_sw_p_a} ad={rect_charge_sw_p_a} ps={rect_charge_sw_p_p} pd={rect_charge_sw_p_p}
+xrcn1 vthn rcn_c vssa rppd w={rect_charge_series_w} l={rect_charge_series_l}
+xrcn2 rcn_c pre_sn vssa rppd w={rect_charge_series_w} l={rect_charge_series_l}
 xmpn5 pre_sn pre pre_n vssa sg13_lv_nmos w={rect_charge_sw_n_w} l={rect_charge_sw_n_l} ng={rect_charge_sw_n_ng} as={rect_charge_sw_n_a} ad={rect_charge_sw_n_a} ps={rect_charge_sw_n_p} pd={rect_charge_sw_n_p}
 xmpn6 pre_sn preb pre_n vdda sg13_lv_pmos w={rect_charge_sw_p_w} l={rect_charge_sw_p_l} ng={rect_charge_sw_p_ng} as={rect_charge_sw_p_a} ad={rect_charge_sw_p_a} ps={rect_charge_sw_p_p} pd={rect_charge_sw_p_p}
 
@@ -117,6 +121,9 @@ xcsf env vssa cap_cmim w={rect_hold_w} l={rect_hold_l}
 * Filter bypass while settling; a transmission gate, because env_ref sits too high for an NMOS alone
 xmsb1 sig_s settle env vssa sg13_lv_nmos w={rect_sw_n_w} l={rect_sw_n_l} ng={rect_sw_n_ng} as={rect_sw_n_a} ad={rect_sw_n_a} ps={rect_sw_n_p} pd={rect_sw_n_p}
 xmsb2 sig_s settleb env vdda sg13_lv_pmos w={rect_sw_p_w} l={rect_sw_p_l} ng={rect_sw_p_ng} as={rect_sw_p_a} ad={rect_sw_p_a} ps={rect_sw_p_p} pd={rect_sw_p_p}
+* wider bypass while precharging, because env starts at vdda and the 1 um gate alone is still 20 mV off at slow
+xmsb3 sig_s pre env vssa sg13_lv_nmos w={rect_charge_bypass_n_w} l={rect_charge_bypass_n_l} ng={rect_charge_bypass_n_ng} as={rect_charge_bypass_n_a} ad={rect_charge_bypass_n_a} ps={rect_charge_bypass_n_p} pd={rect_charge_bypass_n_p}
+xmsb4 sig_s preb env vdda sg13_lv_pmos w={rect_charge_bypass_p_w} l={rect_charge_bypass_p_l} ng={rect_charge_bypass_p_ng} as={rect_charge_bypass_p_a} ad={rect_charge_bypass_p_a} ps={rect_charge_bypass_p_p} pd={rect_charge_bypass_p_p}
 
 * REPLICA PREAMP
 xmra ref_on vthp ref_t vssa sg13_lv_nmos w={rect_pre_in_w} l={rect_pre_in_l} ng={rect_pre_in_ng} as={rect_pre_in_a} ad={rect_pre_in_a} ps={rect_pre_in_p} pd={rect_pre_in_p}    ; copy of the signal preamp
@@ -144,6 +151,8 @@ xrrf5 rrf4 env_ref vssa rppd w={rect_filter_w} l={rect_filter_l}
 xcrf env_ref vssa cap_cmim w={rect_hold_w} l={rect_hold_l}
 xmrb1 ref_s settle env_ref vssa sg13_lv_nmos w={rect_sw_n_w} l={rect_sw_n_l} ng={rect_sw_n_ng} as={rect_sw_n_a} ad={rect_sw_n_a} ps={rect_sw_n_p} pd={rect_sw_n_p}
 xmrb2 ref_s settleb env_ref vdda sg13_lv_pmos w={rect_sw_p_w} l={rect_sw_p_l} ng={rect_sw_p_ng} as={rect_sw_p_a} ad={rect_sw_p_a} ps={rect_sw_p_p} pd={rect_sw_p_p}
+xmrb3 ref_s pre env_ref vssa sg13_lv_nmos w={rect_charge_bypass_n_w} l={rect_charge_bypass_n_l} ng={rect_charge_bypass_n_ng} as={rect_charge_bypass_n_a} ad={rect_charge_bypass_n_a} ps={rect_charge_bypass_n_p} pd={rect_charge_bypass_n_p}
+xmrb4 ref_s preb env_ref vdda sg13_lv_pmos w={rect_charge_bypass_p_w} l={rect_charge_bypass_p_l} ng={rect_charge_bypass_p_ng} as={rect_charge_bypass_p_a} ad={rect_charge_bypass_p_a} ps={rect_charge_bypass_p_p} pd={rect_charge_bypass_p_p}
 
 * WIRE LOADS
 xw1 cp vssa cparasitic c=5f

@@ -18,15 +18,15 @@ netlist/receiver.spice connects the blocks and runs the sequencer RTL inside the
 
 ## Interface to the logic
 
-The sequencer runs in Icarus through d_cosim. Its inputs pass through an adc_bridge with a single 0.6 V threshold, and its outputs through a dac_bridge with 200 ps edges. Each output then reaches the analog blocks through a kit cell on `vddd`: sg13g2_buf_2 for `pd`, sg13g2_buf_1 for `cmrst`, `settle` and `wake`, and sg13g2_and2_1 for `strobe = clk & strobe_en`. Estimated wire loads sit on `pd`, the strobe and the envelope nodes.
+The sequencer runs in Icarus through d_cosim. Its inputs pass through an adc_bridge with a single 0.6 V threshold, and its outputs through a dac_bridge with 200 ps edges. Each output then reaches the analog blocks through a kit cell on `vddd`: sg13g2_nand2b_2 for `pd`, sg13g2_nand2b_1 for `cmrst` and `settle`, sg13g2_buf_1 for `wake`, and sg13g2_and2_1 for `strobe = clk & strobe_en`. The three nand2b cells take the sequencer's output on their inverted input and `duty` on the other, so `pd`, `cmrst` and `settle` are also asserted whenever `duty` is low. In the silicon this only asserts them up to three clocks early when `duty` falls (the synchroniser and the output register), and the comparator's output is held low in power-down, so no strobe of those clocks can count. In simulation it makes the operating point a sleeping one, because d_cosim drives every sequencer output low at its initial step. Estimated wire loads sit on `pd`, the strobe and the envelope nodes.
 
 The benches must provide the model `sequencer_rtl` (`.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer"]`), so that the netlist names no path.
 
 ## Whole-receiver runs
 
-Both receiver benches place the receiver through one bench part, benches/receiver_harness.spice. It holds the vddd source, the bench clocks, `vref`, the reset and duty pulses through kit buffers, the tie cells for code 4 and the receiver itself (instance `xharness`, so the receiver's nets are probed as `xharness.xrx.NET`). Each deck keeps the vdda source whose current it measures and the photodiode model. The harness parameters `duty_on` and `duty_off` set the duty edges (20 ns and 1 s by default).
+Every receiver bench places the receiver through one bench part, benches/receiver_harness.spice. It holds the vddd source, the bench clocks, `vref`, the reset and duty pulses through kit buffers, the tie cells for code 4 and the receiver itself (instance `xharness`, so the receiver's nets are probed as `xharness.xrx.NET`). Each deck keeps the vdda source whose current it measures and the photodiode model. The harness parameters `duty_on`, `duty_off`, `duty_on2`, `duty_off2` and `duty_on3` set up to three duty pulses (by default one rise at 20 ns). `duty` is low in the operating point, so every run starts from the state of a long sleep: the bias off, the coupled nodes, the mean node and the threshold string near vssa, the envelopes at vdda. This costs nothing in the transient. A 10 us transient sleep before the duty pulse would cost about 10 CPU-minutes a run.
 
-benches/wake.py writes four decks a corner from the same netlists and models as signoff and runs them two at a time. `duty` rises at 20 ns, so `pd` falls on the clock edge at 73.5 ns, `settle` at 373.5 ns and the first counted strobe is at 533.5 ns.
+benches/wake.py writes five decks a corner from the same netlists and models as signoff and runs them two at a time. `duty` rises at 20 ns, so `pd` falls on the clock edge at 73.5 ns, `settle` at 373.5 ns and the first counted strobe is at 533.5 ns.
 
 | Run | Burst | Start |
 |---|---|---|
@@ -34,7 +34,22 @@ benches/wake.py writes four decks a corner from the same netlists and models as 
 | late_2u | 2 uA p-p | 733.5 ns, 200 ns after the first counted strobe |
 | crest_0u5 | 0.5 uA p-p | 23.5 ns, so a tone crest falls on the fall of `settle` |
 | late_0u5 | 0.5 uA p-p | 733.5 ns, with its mean step |
+| cycles | none, then 2 uA p-p | 3060 ns, 20 ns before the second duty rise |
 
-Each run is watched for 2 us from its burst start, or from `pd` release for the runs that start before it. `t_wake_2u_ns` is counted from burst start and is the worse of the two 2 uA runs, `woke_0u5` is 1 if either 0.5 uA run woke, and `i_active_ma` is the mean vdda current from `pd` release to the end of the early 2 uA run. `make wake AMP=2u CORNER=tt` runs the early case alone at one amplitude and corner and writes build/wake_CORNER_AMP.png.
+The cycles run has three duty rises. The first cycle (20 to 2060 ns) is dark. `pd` is then high for 1.08 us, the second cycle runs from 3080 to 5060 ns with the burst, and `duty` rises a third time at 5160 ns. The run stops at 5260 ns.
 
-The powerdown bench lets `duty` fall at 600 ns and averages the vdda current from 0.9 to 1.0 us after `pd` rises.
+Each run is watched for 2 us from its burst start, or from `pd` release for the runs that start before it. `t_wake_2u_ns` is counted from burst start and is the worse of the two 2 uA runs, `woke_0u5` is 1 if either 0.5 uA run woke, and `i_active_ma` is the mean vdda current from `pd` release to the end of the early 2 uA run. The first counted strobe of a cycle is the eighth strobe after `settle` falls, and `env - env_ref` is read 0.3 ns before it rises. The bench prints these figures besides the four above:
+
+| Figure | Run | Definition |
+|---|---|---|
+| `margin_2u_mv` | early_2u | `env - env_ref` at the first counted strobe |
+| `settle_dark_mv` | cycles | magnitude of the change in `env - env_ref` from the first counted strobe of the dark cycle to 1.5 us later |
+| `cycles_ok` | cycles | 1 when the dark cycle gave no wake, `pd` was high for at least 1 us between the cycles, the second cycle woke within 2 us of burst start, and `wake`, still high at the third duty rise, fell after it and stayed low |
+| `margin_dark_first_mv`, `margin_dark_settled_mv` | cycles | the two readings behind `settle_dark_mv` |
+| `sleep_ns`, `t_wake_second_ns`, `margin_second_mv` | cycles | length of the sleep, wake time of the second cycle from burst start, `env - env_ref` at its first counted strobe |
+
+The project rows settle_dark (at most 5 mV), first_strobe_margin_2u (at least 8 mV, above the comparator's 3 sigma offset) and two_duty_cycles (exactly 1) judge them at every corner. The averaging filter takes about 200 ns, so with a burst present `env - env_ref` has reached only about half of its settled value at the first counted strobe, which is why the 5 mV row is a dark one.
+
+`make wake AMP=2u CORNER=tt` runs the early case alone at one amplitude and corner and writes build/wake_CORNER_AMP.png.
+
+The powerdown bench lets `duty` fall at 600 ns, which raises `pd` at once, and averages the vdda current from 0.9 to 1.0 us after `pd` rises. The agreement bench writes its decks with the wake bench's deck writer, so it also starts asleep.

@@ -12,7 +12,7 @@ Each chain has a resistively loaded NMOS preamp, an NMOS source-coupled pair use
 | `pd` | in | logic on vdda | high: no current, `env` and `env_ref` pulled to vdda |
 | `inp`, `inn` | in | TIA outputs, CM 0.45 V | 0.5 pF coupling cap plus about 25 fF of wiring and gate per side |
 | `vthp`, `vthn` | in | mean node +/- V_T/2 | threshold current enters `vthp` and leaves `vthn`; this block sets their common mode |
-| `settle` | in | logic on vdda | high: coupled nodes shorted to `vb`, averaging resistors bypassed |
+| `settle` | in | logic on vdda | high: coupled nodes shorted to `vb`, averaging resistors bypassed, and with `pd` low the precharge on |
 | `env`, `env_ref` | out | 0.29 to 0.72 V | 0.8 pF hold capacitor on each, drives the comparator gates |
 | `ib` | in | PMOS diode, about 0.72 V at tt | 5 uA sunk by the bias block |
 
@@ -25,6 +25,7 @@ Each chain has a resistively loaded NMOS preamp, an NMOS source-coupled pair use
 - Maximum detector: NMOS followers, L 0.5 um, W 4.02 um, on a 5 uA tail. At the threshold the preamp output swings about 10 nUT, so the pair follows the larger gate.
 - Filter: 250 kohm rppd into 0.8 pF (200 ns, 3.8 times the coupling time constant). Transmission gates bypass the 250 kohm while `settle` is high, so both filters start from their zero-signal levels when `settle` falls.
 - Bias: PMOS diode on `ib` (L 1 um) mirrored 1:1 into the NMOS tail reference and 2:1 into `vb`. The active current is 50.7 uA at tt, including the 5 uA of the diode itself.
+- Precharge: while `settle` is high and `pd` is low, a second `vb` leg drives the mean node, `vb` and the replica's inputs to their awake levels (Settling from sleep).
 - Power down: the mirror gates are pulled to their off rails. `env` and `env_ref` are pulled up to vdda rather than down, because a pull-down would draw current through the followers.
 
 The gain is `(gm/ID) x I RL`, so it is a ratio of resistors only when the bias current is PTAT in the way a weak-inversion beta multiplier makes it (gm = I / (n UT)). The benches use a flat 5 uA bench current, so the gain falls with temperature (18.1 dB at slow, 15.6 dB at fast). The threshold does not depend on the gain because both chains share it, but the comparator's offset does, through the envelope slope.
@@ -57,6 +58,29 @@ The law is not exactly `(2/pi) a = V_T`. Near the tone's zero crossings the dete
 - The two 100 kohm ties are 200 kohm across `vthp` and `vthn` and take 2.7% of the threshold current. At 5 uA the threshold string must be 5.55 kohm for 27 mV. The threshold stand-in uses exactly that.
 
 The bench converts photocurrent with an ideal 100 kohm while the stand-in's `V_T` follows the rppd corner (29.4 mV at slow, 24.6 mV at fast). The receiver's Rf is rppd as well, which removes most of the spread seen below (scaled by the rppd corner the threshold is 1.02 uA at slow and 0.99 uA at fast).
+
+## Settling from sleep
+
+After a long sleep every node of the chain sits near vssa, apart from `env` and `env_ref`, which the power-down pull-ups hold at vdda. Most nodes come up within the 300 ns of `settle`. The exception is the common mode of the mean node and the threshold string. The string's segment switches put about 2 pF on `vthp` and `vthn`, and that capacitance charges through the 100 kohm ties and the 360 kohm mean resistors, with a time constant near 1 us. While the replica's inputs are low its tail has no headroom, so `env_ref` sits high and `env - env_ref` is far below its settled value at the first counted strobe (the Design review, M3).
+
+The precharge is a copy of the `vb` leg at twice its current: four mirror units into 640 ohm, 640 ohm and 11.86 kohm of rppd over four diode-connected pair devices, switched at their foot by an 8/0.13 um NMOS. The node between the two 640 ohm taps (`pre_c`) therefore has the current density and resistor drop of `vb` itself and sits at its level, so nothing moves when the precharge lets go. While it is on:
+
+- `mid` and `vb` are joined to `pre_c` through 4/0.13 um transmission gates. `vb` then no longer feeds the mean network's charge through 25 kohm, and the coupled nodes follow it through the settle switches as before.
+- `vthp` goes through 150 kohm and a 1/0.13 um transmission gate to the upper tap, and `vthn` likewise to the lower tap, 13.5 mV above and below `pre_c` at tt. The two are never joined. Their differential load during settle is about 300 kohm against the 30 kohm string at code 4, so the taps, which follow the PTAT `ib` rather than I_thr, set less than a tenth of V_T, and the replica's filter is bypassed to nearly the settled V_T. The common mode still charges in about 60 ns, through the taps and the ties to the held mean node.
+- `env` and `env_ref` get a second bypass of 4/0.13 um transmission gates, in parallel with the 1 um settle bypass. They start at vdda, and at slow the 1 um gates alone left `env_ref` 18 mV above `ref_s` when `settle` fell. Both chains get the same gates, so their charge injection cancels in `env - env_ref`.
+- The gate is sg13g2_nor2_1 of `pd` and `settleb`, with an sg13g2_inv_1 for the PMOS halves. `settle` is high through the whole sleep, so the precharge must also follow `pd`. In sleep the switches are open and the leg's mirror gate is at vdda, so it adds no power-down current.
+
+The leg draws about 21 uA at tt, but only for the 300 ns of `settle`.
+
+| Device (sizing/rectifier.toml) | Size |
+|---|---|
+| `rect_charge_sw_n`, `rect_charge_sw_p` | transmission gates to the taps, W 1 um, L 0.13 um |
+| `rect_charge_gate` | leg switch, NMOS W 8 um, L 0.13 um |
+| `rect_charge_bypass_n`, `rect_charge_bypass_p` | gates to `mid` and `vb`, and the filter bypass while precharging, W 4 um, L 0.13 um |
+| `rect_charge_tap` | rppd 640 ohm, one a side of `pre_c` |
+| `rect_charge_leg` | rppd 11.86 kohm, 12.5 kohm with a tap |
+| `rect_charge_series` | rppd 150 kohm in two segments, one each to `vthp` and `vthn` |
+| mirror units and diodes | `rect_mirror` and `rect_vb_diode`, four of each |
 
 ## Results
 
@@ -94,7 +118,7 @@ CPU time on one core, at each corner: detector 95 s, mean_step 34 s, rectifier_c
 - The preamp gain at fast is 15.6 dB with the flat bench current, 0.6 dB over its floor. With the bias block's PTAT current it should hold better. That has not been run.
 - The settle bypass is not perfect. The tone current through the coupling capacitors leaves a residue across the 1 um switches, and at slow a 2 uA tone is detected while `settle` is still high. The sequencer ignores those strobes. Wider switches would reduce the residue at the cost of more charge injection.
 - The threshold's spread under mismatch is split by block in the mismatch note. At slow the preamps set 72% of its variance. No noise run has been made with the rectifier as the TIA's load.
-- The replica chain settles slowly after power-up. In the whole receiver with no tone, `env - env_ref` drifted from -56.6 to -54.2 mV over the 1.5 us after `settle` fell (an exploratory run of the agreement bench's deck), and the model's operating point gives -53.6 mV at tt. The threshold of a burst therefore depends slightly on when it arrives. The agreement bench takes its bursts 10 ns after `settle` falls.
+- The model's rectifier decks tie `settle` low, so they never turn the precharge on and still see the chain without it.
 - The threshold block's capacitance on `vthp` and `vthn` is unknown. It sets the lag between the mean node and the replica's gates, which matters for the 50 MHz ripple.
 
 ## Failures
