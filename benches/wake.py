@@ -69,12 +69,13 @@ def settle_crest_start():
 
 
 CYCLES = Run("cycles", 2e-6, CYCLE_BURST_NS, duty_ns=CYCLE_DUTY_NS, end_ns=CYCLE_STOP_NS)
+# The long cycles run goes first, so the other four share the second worker with it.
 RUNS = [
+    CYCLES,
     Run("early_2u", 2e-6, 0.0),
     Run("late_2u", 2e-6, LATE_BURST_NS, ends_at_wake=True),
     Run("crest_0u5", 0.5e-6, settle_crest_start()),
     Run("late_0u5", 0.5e-6, LATE_BURST_NS),
-    CYCLES,
 ]
 
 RECEIVER = "xharness.xrx"

@@ -61,25 +61,25 @@ The bench converts photocurrent with an ideal 100 kohm while the stand-in's `V_T
 
 ## Settling from sleep
 
-After a long sleep every node of the chain sits near vssa, apart from `env` and `env_ref`, which the power-down pull-ups hold at vdda. Most nodes come up within the 300 ns of `settle`. The exception is the common mode of the mean node and the threshold string. The string's segment switches put about 2 pF on `vthp` and `vthn`, and that capacitance charges through the 100 kohm ties and the 360 kohm mean resistors, with a time constant near 1 us. While the replica's inputs are low its tail has no headroom, so `env_ref` sits high and `env - env_ref` is far below its settled value at the first counted strobe (the Design review, M3).
+After a long sleep every node of the chain sits near vssa, apart from `env` and `env_ref`, which the power-down pull-ups hold at vdda. Most nodes come up within the 300 ns of `settle`. The exception is the common mode of the mean node and the threshold string. The string's segment switches and their wells put a few pF on the common mode of `vthp` and `vthn`, and that capacitance charges through the 100 kohm ties and the 360 kohm mean resistors, with a time constant near 1 us. While the replica's inputs are low its tail has no headroom, so `env_ref` sits high and `env - env_ref` is far below its settled value at the first counted strobe (the Design review, M3).
 
-The precharge is a copy of the `vb` leg at twice its current: four mirror units into 640 ohm, 640 ohm and 11.86 kohm of rppd over four diode-connected pair devices, switched at their foot by an 8/0.13 um NMOS. The node between the two 640 ohm taps (`pre_c`) therefore has the current density and resistor drop of `vb` itself and sits at its level, so nothing moves when the precharge lets go. While it is on:
+The precharge is a copy of the `vb` leg at twice its current: four mirror units into 560 ohm, 560 ohm and 11.94 kohm of rppd over four diode-connected pair devices, switched at their foot by an 8/0.13 um NMOS. The node between the two 560 ohm taps (`pre_c`) therefore has the current density and resistor drop of `vb` itself and sits at its level, so nothing moves when the precharge lets go. While it is on:
 
 - `mid` and `vb` are joined to `pre_c` through 4/0.13 um transmission gates. `vb` then no longer feeds the mean network's charge through 25 kohm, and the coupled nodes follow it through the settle switches as before.
-- `vthp` goes through 150 kohm and a 1/0.13 um transmission gate to the upper tap, and `vthn` likewise to the lower tap, 13.5 mV above and below `pre_c` at tt. The two are never joined. Their differential load during settle is about 300 kohm against the 30 kohm string at code 4, so the taps, which follow the PTAT `ib` rather than I_thr, set less than a tenth of V_T, and the replica's filter is bypassed to nearly the settled V_T. The common mode still charges in about 60 ns, through the taps and the ties to the held mean node.
-- `env` and `env_ref` get a second bypass of 4/0.13 um transmission gates, in parallel with the 1 um settle bypass. They start at vdda, and at slow the 1 um gates alone left `env_ref` 18 mV above `ref_s` when `settle` fell. Both chains get the same gates, so their charge injection cancels in `env - env_ref`.
+- `vthp` goes through 60 kohm and a 1/0.13 um transmission gate to the upper tap, and `vthn` likewise to the lower tap, 11.8 mV above and below `pre_c` at tt. The two are never joined. Against the 30 kohm string at code 4 the taps set about a fifth of V_T while settling, and the string the rest. The taps follow the PTAT `ib` and not I_thr, so they are low at slow and high at fast, and 560 ohm (a little under V_T / 2 at tt) splits that error between the two corners. A larger resistor left the string's common mode low when `settle` fell, and a smaller one let the taps move V_T by millivolts at fast.
+- `env` and `env_ref` get a second bypass of 4/0.13 um transmission gates, in parallel with the 1 um settle bypass. They start at vdda, and at slow the 1 um gates alone left `env_ref` well above `ref_s` when `settle` fell. Both chains get the same gates, so their charge injection cancels in `env - env_ref`.
 - The gate is sg13g2_nor2_1 of `pd` and `settleb`, with an sg13g2_inv_1 for the PMOS halves. `settle` is high through the whole sleep, so the precharge must also follow `pd`. In sleep the switches are open and the leg's mirror gate is at vdda, so it adds no power-down current.
 
-The leg draws about 21 uA at tt, but only for the 300 ns of `settle`.
+The leg draws four times `ib` (about 21 uA at tt), but only for the 300 ns of `settle`.
 
 | Device (sizing/rectifier.toml) | Size |
 |---|---|
 | `rect_charge_sw_n`, `rect_charge_sw_p` | transmission gates to the taps, W 1 um, L 0.13 um |
 | `rect_charge_gate` | leg switch, NMOS W 8 um, L 0.13 um |
 | `rect_charge_bypass_n`, `rect_charge_bypass_p` | gates to `mid` and `vb`, and the filter bypass while precharging, W 4 um, L 0.13 um |
-| `rect_charge_tap` | rppd 640 ohm, one a side of `pre_c` |
-| `rect_charge_leg` | rppd 11.86 kohm, 12.5 kohm with a tap |
-| `rect_charge_series` | rppd 150 kohm in two segments, one each to `vthp` and `vthn` |
+| `rect_charge_tap` | rppd 560 ohm, one a side of `pre_c` |
+| `rect_charge_leg` | rppd 11.94 kohm, 12.5 kohm with a tap |
+| `rect_charge_series` | rppd 60 kohm in two segments, one each to `vthp` and `vthn` |
 | mirror units and diodes | `rect_mirror` and `rect_vb_diode`, four of each |
 
 ## Results
