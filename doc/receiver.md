@@ -50,6 +50,24 @@ Each run is watched for 2 us from its burst start, or from `pd` release for the 
 
 The project rows settle_dark (at most 5 mV), first_strobe_margin_2u (at least 8 mV, above the comparator's 3 sigma offset) and two_duty_cycles (exactly 1) judge them at every corner. The averaging filter takes about 200 ns, so with a burst present `env - env_ref` has reached only about half of its settled value at the first counted strobe, which is why the 5 mV row is a dark one.
 
+Results from a sleeping operating point, with the extracted core (`signoff sim signoff/receiver.toml wake --corner tt` at commit 90f486a, and `--corner slow` and `--corner fast` at commit 734aac7, which only reorders the runs):
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| `t_wake_2u_ns` | 575.8 | 575.8 | 575.7 | at most 2000 |
+| `woke_0u5` | 0 | 0 | 0 | 0 |
+| `i_active_ma` | 0.309 | 0.237 | 0.399 | at most 0.46 at tt |
+| `margin_2u_mv` | 23.0 | 66.7 | 17.3 | at least 8 |
+| `settle_dark_mv` | 0.74 | 1.85 | 2.65 | at most 5 |
+| `cycles_ok` | 1 | 1 | 1 | 1 |
+| `sleep_ns` | 1075.9 | 1076.3 | 1075.9 | |
+| `t_wake_second_ns` | 575.8 | 575.8 | 575.7 | |
+| `margin_second_mv` | 23.5 | 67.1 | 17.5 | |
+
+The wake times equal those of the earlier benches, which started awake, to within 0.1 ns. After its 1.08 us sleep the second cycle wakes at the same time as the early_2u run. The agreement bench at tt (`signoff sim signoff/receiver.toml agreement --corner tt`, commit 734aac7) gave a transistor threshold of 0.990 uA p-p and `threshold_error_pct` = 1.46, and the powerdown bench at fast (`signoff sim signoff/receiver.toml powerdown --corner fast`, commit 734aac7) gave `i_pd_ua` = 0.670.
+
+CPU time of each wake run at tt, from the line that the bench writes at the end of each run's log (commit 90f486a, other workers' jobs sharing the machine): cycles 346 s, early_2u 144 s, late_2u 59 s, crest_0u5 146 s, late_0u5 192 s, 886 s for the whole command. The four older runs took 539 s together, against 477 s when they started awake (the CPU time note), and part of that difference is the load of the shared machine.
+
 `make wake AMP=2u CORNER=tt` runs the early case alone at one amplitude and corner and writes build/wake_CORNER_AMP.png.
 
 The powerdown bench lets `duty` fall at 600 ns, which raises `pd` at once, and averages the vdda current from 0.9 to 1.0 us after `pd` rises. The agreement bench writes its decks with the wake bench's deck writer, so it also starts asleep.

@@ -113,6 +113,19 @@ A private run with a 0.5 uA tone present from power-up and `settle` falling at a
 
 CPU time on one core, at each corner: detector 95 s, mean_step 34 s, rectifier_cm 19 s.
 
+### From sleep, in the whole receiver
+
+Commands: `signoff sim signoff/receiver.toml wake --corner tt` at commit 90f486a, and the same with `--corner slow` and `--corner fast` at commit 734aac7, which only changes the order of the runs. The core is extracted, and every run starts from a sleeping operating point, because the receiver holds `pd`, `cmrst` and `settle` high while `duty` is low (Receiver top note). The dark figures come from the first cycle of the wake bench's cycles run, and the 2 uA figure from its early_2u run (Receiver top note).
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| `wake.settle_dark_mv` | 0.74 | 1.85 | 2.65 | at most 5 |
+| `wake.margin_dark_first_mv` | -53.4 | -51.4 | -52.1 | |
+| `wake.margin_dark_settled_mv` | -54.1 | -53.3 | -49.5 | |
+| `wake.margin_2u_mv` | 23.0 | 66.7 | 17.3 | at least 8 |
+
+The rectifier's own benches run the precharge during their settle phase. At tt (commit 734aac7) mean_step still gave `detections_0u5` = 0 and a worst margin of -33.5 mV, and rectifier_cm gave `cm_gain` = 0.043.
+
 ## Open points
 
 - The preamp gain at fast is 15.6 dB with the flat bench current, 0.6 dB over its floor. With the bias block's PTAT current it should hold better. That has not been run.
