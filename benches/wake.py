@@ -86,6 +86,7 @@ CYCLE_SAVED = ["v(wake)", DUTY, *(f"v({RECEIVER}.{node})" for node in ("env", "e
 DUTY_PARAMETERS = ("duty_on", "duty_off", "duty_on2", "duty_off2", "duty_on3")
 
 
+# Every deck starts asleep: duty is low in the operating point, and the receiver then holds pd high there.
 def deck(run, header, netlist, sequencer, data, stop_ns=None, saved=SAVED, stop_level=None):
     start = max(run.t0_ns, 0.0)
     stop_ns = run.stop_ns if stop_ns is None else stop_ns
