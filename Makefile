@@ -45,7 +45,7 @@ flow-png:
 wake:
 	@case "$(AMP)" in 2u|0u5) ;; *) echo "make wake: AMP=$(AMP) is not accepted; use AMP=2u or AMP=0u5" >&2; exit 2;; esac
 	@case "$(CORNER)" in tt|slow|fast) ;; *) echo "make wake: CORNER=$(CORNER) is not accepted; use CORNER=tt, slow or fast" >&2; exit 2;; esac
-	$(MAKE) --no-print-directory sequencer
+	$(MAKE) --no-print-directory sequencer extract
 	$(PYTHON) benches/wake.py --amp $(AMP) --corner $(CORNER)
 
 # MODEL OF ERRORS AND NOISE

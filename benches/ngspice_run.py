@@ -34,11 +34,20 @@ def run_deck(name, text, folder, errors=ERRORS):
     deck.write_text(text)
     environment = dict(os.environ)
     environment.setdefault("SPICE_USERINIT_DIR", str(folder))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, env=environment, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    if done.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+
+    # The run's own CPU time goes at the end of its log, taken from wait4 because a bench may run
+    # two decks at once from one process.
+    with log.open("w") as output:
+        child = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=ROOT, env=environment, stdout=output,
+                                 stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(child.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    output = log.read_text()
+    with log.open("a") as tail:
+        tail.write(f"\nrun cpu seconds = {usage.ru_utime + usage.ru_stime:.1f}\n")
+
+    if code != 0:
+        raise SpiceError(f"{name}: ngspice exited with {code}, see {log}")
     pattern = failed(output, errors)
     if pattern is not None:
         raise SpiceError(f"{name}: ngspice log matches '{pattern}', see {log}")

@@ -3,12 +3,12 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from ngspice_run import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_BLOCKS = ["bias", "ota", "cmfb_ct", "cmfb_sc", "tia_core_open", "rectifier", "threshold", "comparator"]
@@ -310,6 +310,15 @@ def combine(results):
 
 
 # HEADER FOR RUNS OUTSIDE SIGNOFF
+CORE_BLOCKS = ["ota", "cmfb_ct", "cmfb_sc", "tia_core_open"]
+EXTRACTED_CORE = ROOT / "build/extracted/tia_core_open_reduced.spice"
+
+
+def core_netlist():
+    """The extracted core that make extract built, or None when there is none."""
+    return EXTRACTED_CORE if EXTRACTED_CORE.exists() else None
+
+
 def standalone_files(corner, folder):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     c = CORNERS[corner]
@@ -321,7 +330,11 @@ def standalone_files(corner, folder):
                f".param vdd={c['vdd']}", f".param vddd={c['vdd']}",
                f".include {models.parent.parent.parent}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
-    cells = [(ROOT / "netlist/sizes.spice").read_text()] + [(ROOT / f"netlist/{block}.spice").read_text() for block in LEAF_BLOCKS]
+    core = core_netlist()
+    blocks = [block for block in LEAF_BLOCKS if core is None or block not in CORE_BLOCKS]
+    cells = [(ROOT / "netlist/sizes.spice").read_text()] + [(ROOT / f"netlist/{block}.spice").read_text() for block in blocks]
+    if core is not None:
+        cells.append(core.read_text())
     (folder / "cells.spice").write_text("\n".join(cells))
     osdi = models.parent / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
@@ -335,26 +348,6 @@ def sequencer_binary():
     if not sequencer.exists():
         raise FileNotFoundError(f"{sequencer} is missing: run make sequencer")
     return sequencer
-
-
-def run_deck(name, text, folder):
-    """Runs one deck through ngspice in folder, keeping its log, and raises on any ngspice error."""
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(text)
-    environment = dict(os.environ)
-    environment.setdefault("SPICE_USERINIT_DIR", str(folder))
-    log = folder / f"{name}.log"
-    # The run's own CPU time goes at the end of its log, taken from wait4 because two runs share the process.
-    with log.open("w") as output:
-        child = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=ROOT, env=environment, stdout=output,
-                                 stderr=subprocess.STDOUT, text=True)
-        _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text()
-    with log.open("a") as output:
-        output.write(f"\nrun cpu seconds = {usage.ru_utime + usage.ru_stime:.1f}\n")
-    if child.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small", text):
-        raise RuntimeError(f"{name}: ngspice failed, see {log}")
 
 
 def simulate(run, folder, header, netlist, vddd):
@@ -410,7 +403,9 @@ def main():
         picture = ROOT / "build" / f"wake_{args.corner}_{args.amp}.png"
         plot(data, run, picture)
         woke = result["t_wake_ns"] is not None and result["t_wake_ns"] <= WATCH_NS
+        core = core_netlist()
         print(f"corner {args.corner}, burst {args.amp} A p-p from power-up")
+        print(f"core: {'extracted, ' + str(core.relative_to(ROOT)) if core else 'schematic, netlist/' + ', netlist/'.join(f'{b}.spice' for b in CORE_BLOCKS)}")
         print(f"woke = {int(woke)}")
         if result["t_wake_ns"] is not None:
             print(f"t_wake_ns = {result['t_wake_ns']:.1f}")
