@@ -1,7 +1,7 @@
 * detector: rectifier, threshold stand-in and comparator on a slow amplitude triangle
 .include benches/detector_parts.spice
 .options method=gear reltol=1e-4
-.param t0=500n amax=2u ramp=3.6u vt_r=5.55k
+.param t0=500n amax=2u ramp=3.6u vt_r=5.55k cmp_offset=8m    ; the comparator_offset row's 3 sigma limit
 
 * SUPPLIES AND CONTROL
 vdda vdda 0 {vdd}
@@ -21,8 +21,8 @@ xra vdda 0 pd tpa tna vthpa vthna settle enva refa iba rectifier
 xca vdda 0 pd enva refa strobe qa comparator
 xla qla qa vddd 0 sg13g2_inv_1
 
-* SECOND COMPARATOR ON THE SAME ENVELOPE, 3 MV IN SERIES WITH INP
-vos envbo enva 3m
+* SECOND COMPARATOR ON THE SAME ENVELOPE, ITS 3 SIGMA OFFSET IN SERIES WITH INP
+vos envbo enva {cmp_offset}
 xcb vdda 0 pd envbo refa strobe qb comparator
 xlb qlb qb vddd 0 sg13g2_inv_1
 
