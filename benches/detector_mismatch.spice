@@ -17,8 +17,8 @@ xthr1 thr1 vddd 0 sg13g2_tielo
 xthr2 thr2 vddd 0 sg13g2_tiehi
 
 * DETECTOR ON THE RECEIVER'S OWN BIAS AND THRESHOLD
-* The photocurrent is referred to the TIA output through the nominal 100 kohm.
-xsrc tp tn 0 tia_source amp={amax} t0={t0} mean=0 ramp={ramp}
+* benches/detector_mismatch.py sets zt to the extracted core's |Z_T| at 10 MHz in the same sample.
+xsrc tp tn 0 tia_source amp={amax} t0={t0} mean=0 ramp={ramp} rt={zt}
 xbias vdda 0 pd ib_ota ib_cm ib_rect ib_thr bias
 xota ib_ota ib_ota vdda vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcm ib_cm ib_cm vdda vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -15,6 +15,7 @@ import samples  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = "detector_mismatch"
+BODY = ROOT / "benches/detector_mismatch.spice"
 FIGURE = "threshold_ua_pp"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MISMATCHED = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim"}
@@ -98,14 +99,24 @@ def write_block(block, folder):
             copy.parent.mkdir(parents=True, exist_ok=True)
             copy.write_text(text)
             copies.append(str(copy.relative_to(ROOT)))
-        cells.append({"name": cell["name"], "schematic": copies})
+        copied = {"name": cell["name"], "schematic": copies}
+        # A drawn cell is simulated from its extraction, which is quieted like a schematic. Its devices
+        # belong to no block, so their mismatch stays on only in "rest".
+        if "extracted" in cell:
+            text, kept, quiet = quieted((ROOT / cell["extracted"]).read_text(), lambda instance: block == "rest")
+            counts[cell["name"]] = [kept, quiet]
+            copy = folder / "cells" / cell["name"] / Path(cell["extracted"]).name
+            copy.write_text(text)
+            copied |= {"layout": cell["layout"], "extracted": str(copy.relative_to(ROOT))}
+        cells.append(copied)
 
     bench = next(entry for entry in configuration["bench"] if entry["name"] == BENCH)
-    text, kept, quiet = quieted((ROOT / bench["deck"]).read_text(), lambda instance: block == "rest")
+    text, kept, quiet = quieted(BODY.read_text(), lambda instance: block == "rest")
     counts["bench"] = [kept, quiet]
     used = {word.lower() for word in re.findall(r"(?m)^x.*\s(\w+)\s*$", re.sub(r"\s\w+=\S+", "", text))}
+    used |= set(bench["cell"])
     counts = {name: count for name, count in counts.items() if name in used or name == "bench"}
-    deck = folder / Path(bench["deck"]).name
+    deck = folder / BODY.name
     deck.write_text(text)
     for part in re.findall(r"(?im)^\.include\s+(\S+)", text):
         if (ROOT / part).exists() and any(map(split_device, (ROOT / part).read_text().split("\n"))):
@@ -129,7 +140,7 @@ def write_block(block, folder):
         lines += toml_table("[[corner]]", corner)
     for cell in cells:
         lines += toml_table("[[cell]]", cell)
-    lines += toml_table("[[bench]]", bench | {"deck": str(deck.relative_to(ROOT))})
+    lines += toml_table("[[bench]]", bench | {"command": f"{bench['command']} --body {deck.relative_to(ROOT)}"})
     path = folder / f"budget_{block}.toml"
     path.write_text("\n".join(lines))
     return path, counts
