@@ -1,6 +1,6 @@
 # Mismatch
 
-Two figures of the receiver depend mostly on device matching. The detection threshold is set by comparing the signal chain of the rectifier with its replica, so any offset between the two chains, in the threshold string or in the comparator moves it. The output common mode of the TIA core is held by the hybrid CMFB, whose offset appears directly as a common-mode error. Both have rows with a few samples (detector_mismatch at every corner with 10, cm_mismatch at tt with 30). Here we draw more samples, at slow for the threshold, where its 10-sample band reaches lowest, and split the threshold's spread by block.
+Two figures of the receiver depend mostly on device matching. The detection threshold is set by comparing the signal chain of the rectifier with its replica, so any offset between the two chains, in the threshold string or in the comparator moves it. The output common mode of the TIA core is held by the hybrid CMFB, whose offset appears directly as a common-mode error. The threshold has two rows over mismatch at every corner: detector_mismatch on the detector's transistors with 10 samples, and the model's own threshold with 30 samples (model_threshold_mismatch). The comparator's offset has its own row (comparator_offset, 30 samples, Comparator note), and cm_mismatch judges the core at tt with 30. Here we draw more samples, at slow for the threshold, where its 10-sample band reaches lowest, and split the threshold's spread by block.
 
 Every run uses the kit's mismatch models and signoff's fixed seeds (samples 1 to N of the default draw), so each figure below repeats exactly. The threshold figures come from the schematics with estimated wire loads, since none of the blocks that set the threshold is drawn. The common-mode figures come from the extracted core.
 
@@ -27,6 +27,26 @@ The same runs give `vt_mv`, the threshold string's voltage before the burst: 26.
 ### The failed samples
 
 Samples 25 and 51 did not finish. Both transients stopped on the falling half of the amplitude ramp (at 3.735 us and 4.096 us) with "doAnalyses: TRAN: Timestep too small ... trouble with node "pd"". They printed no threshold, so signoff reports the 100-sample row as not measured, and the statistics above leave both out. A copy of each sample's deck was run again in plain ngspice with the largest transient step held to 0.1 ns (`tran 0.5n 4.6u 0 0.1n`, 131 and 141 s of CPU). Both then finished, with 1.040 and 0.760 uA p-p, ordinary values, so the stops are time-step failures of the bench and not faults of the circuit. The bench itself is unchanged. An earlier stop of this kind is recorded under Testbenches in the design failures note, and `reltol=1e-4` removed it then.
+
+The same stop came back with attempt 3's tails (sample 30 at slow, and a plain deck of the bench with those sizes, seed 30 and the slow corner's mismatch sections stopped at 4.19 us) and on the comparator alone (the comparator_offset bench, sample 9 at slow, at 1.055 us, 1 run in 90). Every stop fell in a decision on an input within a few mV of the comparator's offset, while the latch regenerated slowly. The node named is the comparator's `pd` pin, which had no capacitance to ground except the gates of its inverter and of the SR latch's third inputs, so its voltage was set by those gate capacitances as `q` and the latch's nodes moved. The comparator now carries an estimated 2 fF wire load on `pd`, like its other nets. With it, both failing decks finish with the default step (the plain deck of attempt 3 with 0.630 uA p-p), and 90 comparator_offset runs at tt, slow and fast all finished. No step cap was needed.
+
+## Threshold through the core's transimpedance
+
+detector_mismatch is a command bench (benches/detector_mismatch.py). At each corner and sample it first runs the extracted core with the rectifier, threshold and comparator as its load through `.op` and `.ac` at 10 MHz, with the SC path held as in the model's front-end run, and takes `|Z_T|` from it. It then runs the detector deck (benches/detector_mismatch.spice) with the tone referred through that transimpedance instead of a fixed 100 kohm, and prints `zt_10meg_kohm` with the threshold. Each deck draws its own sample from the same seed, so the core's draw in the AC run is independent of the detector's draws, as in the model. The script fails the run when `|Z_T|` lies outside 50 to 200 kohm or no threshold is found on the ramp.
+
+With 2 samples at tt (`signoff sim signoff/receiver.toml detector_mismatch --corner tt --samples 2 -j 2`, commit d153cce), `|Z_T|` was 103.94 and 103.95 kohm, and the run took 74 CPU-seconds a sample. The core's own mismatch moves `|Z_T|` by far less than its corner does (97 kohm at fast, 109 at slow in the model), so the transimpedance mostly shifts each corner's band as a whole.
+
+## Threshold from the model
+
+The model (Model of errors and noise note) draws every block's mismatch in its own block runs, with `|Z_T|` from the extracted core, so its threshold over samples covers the core, both chains, the string, the bias and the comparator together. The project row model_threshold_mismatch holds its 3 sigma band within 0.5 to 2 uA p-p at every corner over 30 samples.
+
+| Corner | Mean | Sigma | 3 sigma band | Lowest | Highest |
+|---|---|---|---|---|---|
+| slow | 0.901 | 0.152 | 0.445 to 1.357 | 0.579 | 1.236 |
+
+Threshold in uA p-p, with the landed tails and comparator. Command: `signoff sim signoff/receiver.toml model --corner slow --samples 30 -j 1` on commit d153cce (547 CPU-seconds for the nominal run and the 30 samples, 17.6 s a run).
+
+Over these samples the chain offset has a sigma of 3.4 mV and the comparator's offset one of 2.1 mV. What is left follows the preamp gain that the model fits from the replica preamp's output at V_T (sigma 14%, correlation 0.82 with the threshold) and the tone gain fitted on the signal preamp (correlation -0.84). An input offset of the replica preamp moves its output as a gain would, so the preamps' input offset against a V_T of 25 mV still sets most of the spread. The band's lower edge also sits low because the model's mean at slow is 0.90 uA p-p, against 1.00 on the detector bench with its stand-in V_T. The row is not met at slow and is listed in signoff/pending.
 
 ## Budget by block
 
@@ -103,7 +123,17 @@ The rectifier's tail units (`rect_tail`, which also feed the detector pairs and 
 | `signoff sim signoff/receiver.toml detector --corner tt,slow,fast` | threshold 0.994, 1.106 and 0.900 uA p-p, the same as before |
 | `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 100 -j 6` (7646 s of CPU) | 99 of 100 finished (sample 30 stopped on a time step), mean 1.001, sigma 0.124, 3 sigma band 0.628 to 1.374 uA p-p |
 
-This meets the row with 100 samples and leaves the nominal threshold where it was, which confirms the tail mismatch as the cause. The change is not landed yet, because the whole receiver has not been run through `bash .ci/run` with it. The larger tails add gate and drain capacitance to the bias mirror and the tail nodes, so the rectifier's settling after `settle` falls and the whole receiver's rows still have to be shown with them.
+This meets the row with 100 samples and leaves the nominal threshold where it was, which confirms the tail mismatch as the cause. The tails are now landed (commit f0524a3). The larger tails add gate and drain capacitance to the bias mirror and the tail nodes, so the rectifier's settling after `settle` falls was run again with them and with the resized comparator (commit c0a7cc6):
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| `detector.threshold_ua_pp`, tails alone | 0.994 | 1.106 | 0.900 |
+| `detector.threshold_ua_pp`, tails and comparator | 1.006 | 1.122 | 0.911 |
+| `mean_step.detections_0u5` (row 0) | 0 | 0 | 0 |
+| `mean_step.detections_2u` | 74 | 70 | 76 |
+| `rectifier_cm.cm_gain` (row at most 0.1) | 0.050 | 0.072 | 0.071 |
+
+Commands: `signoff sim signoff/receiver.toml detector --corner tt,slow,fast -j 1` on commit f0524a3, and `signoff sim signoff/receiver.toml detector rectifier_cm mean_step --corner tt,slow,fast -j 2` on commit c0a7cc6. The 0.5 uA burst that arrives 700 ns after `settle` falls is never detected, so the chains still settle in time. The whole receiver's rows (wake, reject and the model's agreement) have not been run with the new tails.
 
 ### Kit resistors under mismatch
 
