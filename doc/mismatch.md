@@ -36,6 +36,14 @@ detector_mismatch is a command bench (benches/detector_mismatch.py). At each cor
 
 With 2 samples at tt (`signoff sim signoff/receiver.toml detector_mismatch --corner tt --samples 2 -j 2`, commit d153cce), `|Z_T|` was 103.94 and 103.95 kohm, and the run took 74 CPU-seconds a sample. The core's own mismatch moves `|Z_T|` by far less than its corner does (97 kohm at fast, 109 at slow in the model), so the transimpedance mostly shifts each corner's band as a whole.
 
+The row's own run at slow, with the landed tails and comparator:
+
+| Corner | Samples | Runs failed | Mean | Sigma | 3 sigma band | `zt_10meg_kohm` |
+|---|---|---|---|---|---|---|
+| slow | 10 | 0 | 0.955 | 0.115 | 0.611 to 1.299 | 107.98 to 109.59 |
+
+Threshold in uA p-p. Command: `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 10 -j 2` on commit d153cce (796 CPU-seconds, 80 s a sample). The former bench gave 0.58 to 1.54 uA p-p over the same 10 samples with the former tails and comparator and a fixed 100 kohm.
+
 ## Threshold from the model
 
 The model (Model of errors and noise note) draws every block's mismatch in its own block runs, with `|Z_T|` from the extracted core, so its threshold over samples covers the core, both chains, the string, the bias and the comparator together. The project row model_threshold_mismatch holds its 3 sigma band within 0.5 to 2 uA p-p at every corner over 30 samples.
@@ -43,10 +51,11 @@ The model (Model of errors and noise note) draws every block's mismatch in its o
 | Corner | Mean | Sigma | 3 sigma band | Lowest | Highest |
 |---|---|---|---|---|---|
 | slow | 0.901 | 0.152 | 0.445 to 1.357 | 0.579 | 1.236 |
+| fast | 1.152 | 0.182 | 0.607 to 1.698 | 0.776 | 1.497 |
 
-Threshold in uA p-p, with the landed tails and comparator. Command: `signoff sim signoff/receiver.toml model --corner slow --samples 30 -j 1` on commit d153cce (547 CPU-seconds for the nominal run and the 30 samples, 17.6 s a run).
+Threshold in uA p-p, with the landed tails and comparator. Command: `signoff sim signoff/receiver.toml model --corner CORNER --samples 30 -j 1` on commit d153cce, with CORNER slow and fast (547 and 534 CPU-seconds for the nominal run and the 30 samples, 17 to 18 s a run). The model runs its law and comparator decks in two threads, so `-j 1` keeps two ngspice processes.
 
-Over these samples the chain offset has a sigma of 3.4 mV and the comparator's offset one of 2.1 mV. What is left follows the preamp gain that the model fits from the replica preamp's output at V_T (sigma 14%, correlation 0.82 with the threshold) and the tone gain fitted on the signal preamp (correlation -0.84). An input offset of the replica preamp moves its output as a gain would, so the preamps' input offset against a V_T of 25 mV still sets most of the spread. The band's lower edge also sits low because the model's mean at slow is 0.90 uA p-p, against 1.00 on the detector bench with its stand-in V_T. The row is not met at slow and is listed in signoff/pending.
+Over these samples the chain offset has a sigma of 3.4 mV at slow and 3.8 mV at fast, and the comparator's offset one of 2.1 and 2.4 mV. The row is met at fast and missed at slow. At fast the band also reaches above 1.6 uA p-p. What is left follows the preamp gain that the model fits from the replica preamp's output at V_T (sigma 14%, correlation 0.82 with the threshold) and the tone gain fitted on the signal preamp (correlation -0.84). An input offset of the replica preamp moves its output as a gain would, so the preamps' input offset against a V_T of 25 mV still sets most of the spread. The band's lower edge at slow also sits low because the model's mean there is 0.90 uA p-p, against 1.00 on the detector bench with its stand-in V_T. signoff/pending lists the row at slow.
 
 ## Budget by block
 

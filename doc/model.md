@@ -90,6 +90,8 @@ The no-light margin is about 50 mV and the noise about 0.5 mV, so no strobe dete
 
 With the false_wake row's 8 mismatch samples a corner (`signoff sim signoff/receiver.toml model --corner CORNER -j 1`), `false_wakes_ppm` is 0 in every sample at every corner. The no-light margin spans -71 to -32 mV and the comparator's offset -8.0 to 9.6 mV, which leaves the nearest sample 53 sigma from a detection (fast). The threshold has a sigma of 0.21, 0.17 and 0.30 uA p-p at tt, slow and fast over those samples, which no row judges. A mismatch run took 158 to 170 CPU-seconds a corner for 9 model runs.
 
+The project row model_threshold_mismatch judges the threshold's 3 sigma band over 30 samples at every corner (0.5 to 2 uA p-p), because 8 samples bound the sigma only to about 0.56 to 1.42 of its estimate. The results with the resized preamp tails and comparator are in the Mismatch note (Threshold from the model). The model needs no change for it: every block run already draws its sample, and the comparator run finds the sample's own offset.
+
 The fast corner's threshold is the highest because `I_thr` moves with process and supply (V_T is 8.5% above tt) while `|Z_T|` and the coupling are lower. The detector bench's 0.90 uA p-p at fast uses an ideal 100 kohm and a stand-in V_T of 24.6 mV.
 
 One model run takes 23 to 27 CPU-seconds (user and system time of the whole `signoff sim` command in `make model`: 23.1 at tt, 27.4 at slow, 24.9 at fast). Rerunning the decks of the tt run one by one gave 8.7 s for the law run, 4.4 and 2.1 s for the two comparator runs and 2.2 s for the frontend run. The frontend runs first, then the law and the comparator runs in two threads.
