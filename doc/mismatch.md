@@ -166,4 +166,4 @@ The distribution is close to normal (skewness -0.08), and both extreme samples l
 
 ## Running it again
 
-`make mismatch JOBS=4` runs the whole-circuit threshold run, the budget, the core run and the histograms in that order. Each step runs even when an earlier one fails, and the target then fails. A run that stops on an ngspice error is named in the budget table and in the histogram's title and left out of the statistics. `DETECTOR_SAMPLES`, `BUDGET_SAMPLES` and `CORE_SAMPLES` set the sample counts (100, 15 and 200). scripts/mismatch_plot.py draws both histograms, and `make mismatch-plots` copies them to doc/.
+`make mismatch JOBS=4` runs the whole-circuit threshold run, the budget, the core run and the histograms in that order. Since detector_mismatch takes the core's `|Z_T|` in each run, the budget's copies hold the extracted core too, quieted like the other cells, and its devices count under rest. The budget above was run before that change. Each step runs even when an earlier one fails, and the target then fails. A run that stops on an ngspice error is named in the budget table and in the histogram's title and left out of the statistics. `DETECTOR_SAMPLES`, `BUDGET_SAMPLES` and `CORE_SAMPLES` set the sample counts (100, 15 and 200). scripts/mismatch_plot.py draws both histograms, and `make mismatch-plots` copies them to doc/.
