@@ -50,12 +50,13 @@ The model (Model of errors and noise note) draws every block's mismatch in its o
 
 | Corner | Mean | Sigma | 3 sigma band | Lowest | Highest |
 |---|---|---|---|---|---|
+| tt | 0.978 | 0.156 | 0.509 to 1.447 | 0.653 | 1.300 |
 | slow | 0.901 | 0.152 | 0.445 to 1.357 | 0.579 | 1.236 |
 | fast | 1.152 | 0.182 | 0.607 to 1.698 | 0.776 | 1.497 |
 
-Threshold in uA p-p, with the landed tails and comparator. Command: `signoff sim signoff/receiver.toml model --corner CORNER --samples 30 -j 1` on commit d153cce, with CORNER slow and fast (547 and 534 CPU-seconds for the nominal run and the 30 samples, 17 to 18 s a run). The model runs its law and comparator decks in two threads, so `-j 1` keeps two ngspice processes.
+Threshold in uA p-p, with the landed tails and comparator. Command: `signoff sim signoff/receiver.toml model --corner CORNER --samples 30 -j 1` on commit d153cce, with CORNER slow, fast and tt (547, 534 and 539 CPU-seconds for the nominal run and the 30 samples, 17 to 18 s a run). The model runs its law and comparator decks in two threads, so `-j 1` keeps two ngspice processes.
 
-Over these samples the chain offset has a sigma of 3.4 mV at slow and 3.8 mV at fast, and the comparator's offset one of 2.1 and 2.4 mV. The row is met at fast and missed at slow. At fast the band also reaches above 1.6 uA p-p. What is left follows the preamp gain that the model fits from the replica preamp's output at V_T (sigma 14%, correlation 0.82 with the threshold) and the tone gain fitted on the signal preamp (correlation -0.84). An input offset of the replica preamp moves its output as a gain would, so the preamps' input offset against a V_T of 25 mV still sets most of the spread. The band's lower edge at slow also sits low because the model's mean there is 0.90 uA p-p, against 1.00 on the detector bench with its stand-in V_T. signoff/pending lists the row at slow.
+Over these samples the chain offset has a sigma of 3.4 mV at slow and 3.8 mV at fast, and the comparator's offset one of 2.1 and 2.4 mV. The row is met at tt (by 9 nA) and fast and missed at slow, and no corner keeps the band within 0.6 to 1.6 uA p-p. What is left follows the preamp gain that the model fits from the replica preamp's output at V_T (sigma 14%, correlation 0.82 with the threshold) and the tone gain fitted on the signal preamp (correlation -0.84). An input offset of the replica preamp moves its output as a gain would, so the preamps' input offset against a V_T of 25 mV still sets most of the spread. The band's lower edge at slow also sits low because the model's mean there is 0.90 uA p-p, against 1.00 on the detector bench with its stand-in V_T. signoff/pending lists the row at slow.
 
 ## Budget by block
 
