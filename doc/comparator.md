@@ -27,7 +27,7 @@ A `sg13g2_nand2_1` of `strobe` and the inverted `pd` drives the tail and the res
 
 ## Offset
 
-The offset is measured on the comparator alone by the comparator_offset bench (benches/comparator_offset.spice). `inn` sits at 0.53 V, within 25 mV of `env_ref` at every corner, and `inp` runs from 25 mV below it to 25 mV above and back over 150 strobes each way (0.33 mV a strobe) with kit-cell edges on `strobe`. The offset is the mean of the input at the first high decision on the way up and at the last low decision on the way down, so the strobe's step and any hysteresis cancel. The figure is signed, and the project row comparator_offset holds its 3 sigma band over 30 samples within -8 to 8 mV at tt, slow and fast.
+The offset is measured on the comparator alone by the comparator_offset bench (benches/comparator_offset.spice). `inn` sits at 0.53 V, within 25 mV of `env_ref` at every corner, and `inp` runs from 25 mV below it to 25 mV above and back over 75 strobes each way (0.67 mV a strobe) with kit-cell edges on `strobe`. The offset is the mean of the input at the first high decision on the way up and at the last low decision on the way down, so the strobe's step and any hysteresis cancel. The figure is signed, and the project row comparator_offset holds its 3 sigma band over 30 samples within -8 to 8 mV at tt, slow and fast.
 
 | Corner | Mean (mV) | Sigma (mV) | 3 sigma band (mV) |
 |---|---|---|---|
