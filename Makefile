@@ -94,7 +94,7 @@ pytest:
 
 # signoff's table calls the receiver's core rows schematic although their runs simulate the extracted
 # core (pending row tool-extraction-label), so the recipe checks each core bench's netlist itself.
-CORE_BENCHES := cm_settle cm_loop cm_mismatch ota_gain tia_loop noise wake powerdown model agreement
+CORE_BENCHES := cm_settle cm_loop cm_mismatch ota_gain tia_loop noise wake powerdown model agreement detector_mismatch
 
 signoff: rebuild sequencer extract
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

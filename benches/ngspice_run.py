@@ -47,8 +47,8 @@ def run_deck(name, text, folder, errors=ERRORS):
         tail.write(f"\nrun cpu seconds = {usage.ru_utime + usage.ru_stime:.1f}\n")
 
     if code != 0:
-        raise SpiceError(f"{name}: ngspice exited with {code}, see {log}")
+        raise SpiceError(f"{name}: ngspice failed with exit code {code}, see {log}")
     pattern = failed(output, errors)
     if pattern is not None:
-        raise SpiceError(f"{name}: ngspice log matches '{pattern}', see {log}")
+        raise SpiceError(f"{name}: ngspice failed, its log matches '{pattern}', see {log}")
     return output

@@ -1,9 +1,11 @@
-import os
 import re
-import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ngspice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TONE_HZ = 10e6
@@ -196,17 +198,10 @@ def ramp_input(time, ramp):
 # RUNS
 def simulate(name, text, folder):
     """Writes a deck into folder and runs ngspice on it from the project root; fails on any error."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    environment = dict(os.environ)
-    environment.setdefault("SPICE_USERINIT_DIR", str(folder))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, env=environment, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|[Tt]imestep too small|simulation interrupted|no convergence", output):
-        raise BlockRunError(f"{name}: ngspice failed, see {log}")
-    return output
+    try:
+        return ngspice_run.run_deck(name, text, folder, errors=ngspice_run.BLOCK_ERRORS)
+    except ngspice_run.SpiceError as error:
+        raise BlockRunError(str(error)) from None
 
 
 # PARSERS
