@@ -36,15 +36,17 @@ def run_deck(name, text, folder, errors=ERRORS):
     environment.setdefault("SPICE_USERINIT_DIR", str(folder))
 
     # The run's own CPU time goes at the end of its log, taken from wait4 because a bench may run
-    # two decks at once from one process.
-    with log.open("w") as output:
+    # two decks at once from one process. stdout and stderr go to files of their own, because
+    # ngspice writes its notes to stderr in the middle of printed lines.
+    errors_path = folder / f"{name}.stderr"
+    with log.open("w") as output, errors_path.open("w") as error_output:
         child = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=ROOT, env=environment, stdout=output,
-                                 stderr=subprocess.STDOUT, text=True)
+                                 stderr=error_output, text=True)
         _, status, usage = os.wait4(child.pid, 0)
     code = os.waitstatus_to_exitcode(status)
-    output = log.read_text()
-    with log.open("a") as tail:
-        tail.write(f"\nrun cpu seconds = {usage.ru_utime + usage.ru_stime:.1f}\n")
+    output = log.read_text() + errors_path.read_text()
+    errors_path.unlink()
+    log.write_text(output + f"\nrun cpu seconds = {usage.ru_utime + usage.ru_stime:.1f}\n")
 
     if code != 0:
         raise SpiceError(f"{name}: ngspice failed with exit code {code}, see {log}")

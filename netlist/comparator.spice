@@ -30,6 +30,10 @@ xw1 x1 vssa cparasitic c=2f
 xw2 x2 vssa cparasitic c=2f
 xw3 outp vssa cparasitic c=3f
 xw4 outn vssa cparasitic c=3f
-xw5 pd vssa cparasitic c=2f    ; without it pd has only gate loads and stops ngspice in slow decisions
+xw5 pd vssa cparasitic c=2f
+* After a near-balanced decision both latch outputs rise part way and fall together at reset, and the
+* SR latch then races. Without wire loads on q and qb that race stopped ngspice on a time step.
+xw6 q vssa cparasitic c=2f
+xw7 qb vssa cparasitic c=2f
 
 .ends comparator

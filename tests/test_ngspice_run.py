@@ -37,3 +37,17 @@ def test_real_run_and_failing_run(tmp_path):
     bad = "* broken\nv1 a 0 1\n.include /nonexistent/part.spice\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(ngspice_run.SpiceError):
         ngspice_run.run_deck("bad", bad, tmp_path)
+
+
+def test_stderr_notes_do_not_split_printed_lines(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\nprintf 'zt_10meg = 9.66'\nprintf 'Note: Starting dynamic gmin stepping\\n' >&2\nprintf '1e+04\\n'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    output = ngspice_run.run_deck("split", "* fake\n.end\n", tmp_path)
+    assert "zt_10meg = 9.661e+04\n" in output
+    assert "Note: Starting dynamic gmin stepping" in output
+    assert "run cpu seconds = " in (tmp_path / "split.log").read_text()
+    assert not (tmp_path / "split.stderr").exists()

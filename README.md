@@ -57,6 +57,10 @@ The plot is the early 2 uA run of the wake bench at tt in that CI run, with the 
 - `vbn` comes from a cascoded replica of the SC-side sink inside the OTA, and the sequencer has a new output `cmrst` that keeps the hold capacitors reset for 6 cycles after `pd` falls, while the bias comes up.
 - The threshold is 27 mV at the nominal code, not the ideal 32 mV, because the soft maximum of the detector pair and the preamp's compression make a tone's envelope smaller than (2/pi) of its amplitude.
 - Every sequencer output also follows the level of `rst_n`, so the outputs are known while reset is asserted even before the first clock.
+- The CT sinks carry a designed 2.5 uA each. The CT drive reaches their gates through a 2 pF coupling pair, and their DC level comes from diode copies of the sinks, so the SC path alone sets the DC common mode and mismatch no longer moves the CT share (the TIA core note, Continuous-time path share).
+- `pd`, `cmrst` and `settle` reach the analog blocks through kit NAND cells that also assert them while `duty` is low, so the receiver sleeps from its operating point and from the instant that `duty` falls.
+- The rectifier precharges its mean node, `vb`, each end of the threshold string and both filters from a gated second `vb` leg while `settle` is high and `pd` is low, so both chains start from their settled levels after a long sleep (the rectifier note).
+- The rectifier's tail units are L 4 um in four fingers and the comparator's input pair is 1.5 um2 a side behind a narrow tail, to cut the offsets that set the detection threshold (the Mismatch note and the comparator note).
 
 Block notes in doc/ give the operating points and the figures behind each size, the Design failures note the failures met on the way, the Design review the review findings and the runs that cover them, the Mismatch note the threshold and common-mode spread with a budget by block, the Crossings note the runs at crossed conditions, the Model of errors and noise note the model and its block runs, the Model agreement note the transistor threshold search of the model agreement bench, the CPU time note the CPU time of each bench, and the datasheet (doc/datasheet.md, generated) every row with its margin and the main curves.
 
@@ -69,7 +73,7 @@ make wake AMP=2u CORNER=tt      # one whole-receiver burst (AMP 2u or 0u5, CORNE
 make test                       # the project's tests, then signoff run on every configuration in signoff/
 ```
 
-`make wake` runs the schematic core (it builds its own netlists without signoff), prints the wake time, whether the receiver woke and the active current, and writes a plot of the TIA output, the envelope, the strobe and `wake` to build/wake_CORNER_AMP.png. `make test` rebuilds the design tables, the sizes and the sequencer first. Only a last line of SIGNOFF PASS from `signoff` signs the design off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+`make wake` draws and extracts the core (`make extract`) and simulates that extraction with the other blocks' schematics (it builds its own netlists without signoff). It prints which core netlist it ran, the wake time, whether the receiver woke and the active current, and writes a plot of the TIA output, the envelope, the strobe and `wake` to build/wake_CORNER_AMP.png. `make test` rebuilds the design tables, the sizes and the sequencer first. Only a last line of SIGNOFF PASS from `signoff` signs the design off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Other targets: `make tables` sweeps the sg13_lv devices and the kit inverter and rewrites tables/, and `make size` turns each block's targets in sizing/ into netlist/sizes.spice. Both files are generated and committed, and signoff checks that they equal a fresh build. `make gds` draws the core into build/gds/tia_core_open.gds from the current sizes, `make extract` has signoff extract it and merges the parallel fingers of each device into build/extracted/tia_core_open_reduced.spice, which the receiver's benches simulate, `make core-gds` adds the kit's DRC and LVS decks and a Magic extraction under build/core/, and `make core-png` redraws doc/core_layout.png. `make flow` runs the sequencer through the stock ORFS flow in `$FLOW_HOME` under build/flow and prints the `flow` bench's figures and its CPU time, and `make flow-png` redraws doc/sequencer_layout.png from that run. `make model` runs the model of errors and noise at tt, slow and fast without mismatch samples and prints the parameters that it took from its block runs with its figures (the Model of errors and noise note).
 

@@ -30,6 +30,11 @@ Each entry gives the symptom, its cause and the fix.
 - **Preamp gain short.** 15.3 dB at tt instead of 18 dB, because the pair's sources sit 0.2 V above the substrate while the table holds the source at the bulk. A gm/ID target of 24 gives 16.7 dB at tt and 15.6 dB at fast.
 - **Threshold high.** 1.195 uA p-p at tt with V_T = 32 mV, because the soft maximum and the preamp's compression make the tone's envelope smaller than the ideal (2/pi) a. V_T is now 27 mV.
 - **Envelope still settling after settle.** `env - env_ref` drifted with a 300 ns time constant after `settle` fell. `env_ref` starts at vdda after power down, and a minimum NMOS bypass had too little gate drive at 0.55 V. A decoupling capacitor on `vb` also slowed it. The bypass is now a transmission gate, `vb` has no capacitor and takes 10 uA.
+- **Mean node precharged alone.** From a sleeping operating point the dark first-strobe margin was -72.4 mV and still drifting at tt. The threshold string's common mode charges only through the 100 kohm ties, and the 10 uA leg of `vb` cannot carry the extra load. A second leg at twice the current of `vb` now drives `mid`, `vb` and one tap for each of `vthp` and `vthn`.
+- **PMOS switch starved the precharge leg at slow.** A PMOS at the mirror's drain had about 0.5 V of gate drive, `mid` and `vb` came up 15 to 20 mV low and settle_dark read 7.79 mV at slow. An 8 um NMOS at the leg's foot switches it now.
+- **Filter bypass too weak at slow.** `env_ref` stood 18 mV above `ref_s` when settle fell, because the 1 um bypass has little drive at 1.08 V and -40 C. A 4 um bypass gated by the precharge runs beside it.
+- **Precharge taps off the string's level.** The taps follow the PTAT `ib`, not I_thr. With 30 kohm to each string end they moved V_T by 2.3 mV at fast, and with 150 kohm the string's common mode stayed about 30 mV low (settle_dark 7.3 mV at fast). Driving `vthn` alone left `vthp` behind. Each end now takes 60 kohm, with 560 ohm taps that split the PTAT error between slow and fast.
+- **Duplicate instance name.** A new `xrsp1` clashed with a preamp load resistor and ngspice stopped with "incomplete or empty netlist". The precharge resistors are `xrcp` and `xrcn`.
 
 ## TIA core
 
@@ -46,14 +51,26 @@ Each entry gives the symptom, its cause and the fix.
 - **Cascoding the replica's feed cost 20 deg of common-mode margin.** The two PMOS units that feed the vbn replica sit at 0.87 V of Vds against 0.22 V for the top sources, so the replica current is about 6% high. A cascode at the top-source density moved the mean output common-mode error under mismatch from -2.7 to +0.8 mV, but the SC sinks then supplied less than the CT split assumes, the CT sinks carried more, and the common-mode margin fell to 47.6 deg at tt. It was not kept.
 - **OTA gain 3 dB lower on the extracted core.** The first drawing of the SC block ran the two plate nodes of each 5 fF sampling capacitor side by side, with 13 fF of wiring between them, so the capacitor switched at 50 MHz was 18 fF and loaded each output with about 1.1 Mohm. The block was redrawn with the switches of each plate node on one shared diffusion and the plates reaching their capacitor from opposite sides. The plate nodes now carry 3.2 fF each and 0.6 fF between them, and the extracted gain is within 0.5 dB of the schematic.
 - **Extracted core too slow to simulate.** Magic extracts every finger as its own device, 257 where the schematic has 88, and a whole-receiver transient took 5.5 CPU-minutes for 2.4 us against the budget of 3. `make extract` merges the parallel fingers of each device into one instance with m, which multiplies a finger exactly, and the receiver's benches simulate that netlist. A merge into one wider device with ng fingers was tried first and moved the common-mode margin by 2.5 deg, because the model then treats the junction edges and the finger width differently.
+- **CT sink gates pinned to their replica during reset.** While the SC path's reset charges the SC sink gates, the CT path must carry the folding current. With the CT gates held at the replica's level cm_settle read 155 mV at tt. `cmrst` now shorts the coupling pair instead, so the CT path keeps its DC loop through the reset.
+- **NMOS switch across the coupling pair.** The drive sits near 0.7 V in reset at slow, where an NMOS alone left 40 mV across the pair. The switch is a complementary pair.
+- **gm-cell load at the CT sinks' density.** After reset the drive had to stand 0.3 V above its balanced level, and cm_settle read 12.2 mV at slow. The load is now gm/ID 8 at L 2 um, which gives 5.5 mV.
+- **5 uA a CT sink.** The extracted common-mode margin at slow was 57.7 deg. A share of 2.5 uA a sink gives 66.6 deg.
+- **Replica line too close to the sink rows.** Joining the CT replica's line to its trunk left 0.15 um to the sink rows' tracks (M3.b, V3.b). The line now climbs above the CT block first.
 
 ## Testbenches
 
 - **Mismatch sample aborted.** One detector_mismatch sample stopped with a time step too small on `pd` at the default tolerance. The bench now runs at `reltol=1e-4` like the other detector benches.
 
 - **Power-down current measured while awake.** The powerdown bench timed its window from the first rise of `pd`, which is the power-on reset at 2.5 ns, so it averaged 250 to 350 ns after the real power-down edge. The measure now looks for the rise after 300 ns.
-- **Mismatch samples still stop now and then.** In `make mismatch`, samples 25 and 51 of the 100 at slow and sample 15 of the preamps' budget block stopped with a time step too small on `pd` during the amplitude ramp, 3 of 190 runs at `reltol=1e-4`. Each finished with an ordinary threshold when run again with the largest step held to 0.1 ns, which costs about 60% more CPU. The bench is unchanged, because the row's own 30 samples finish, and the Mismatch note lists the three runs.
+- **Mismatch samples still stop now and then.** In `make mismatch`, samples 25 and 51 of the 100 at slow and sample 15 of the preamps' budget block stopped with a time step too small on `pd` during the amplitude ramp, 3 of 190 runs at `reltol=1e-4`. Each finished with an ordinary threshold when run again with the largest step held to 0.1 ns, which costs about 60% more CPU. The cause was the comparator's `pd` net, which had no capacitance to ground (Comparator, below).
 - **The late wake run simulated long past its wake.** The late 2 uA run simulated 2 us after its burst although the receiver woke 140 to 200 ns in. It now ends once `wake` crosses 80% of vddd, which saves about a fifth of the wake bench's CPU. The early run still runs its full window, since its supply current is the active-current row's figure and ending at the wake would drop the strobed part of the window and read 0.29 instead of 0.31 mA at tt.
+- **Bench loop that never ended.** The two-cycle run's measure looked for the next duty rise after the previous crossing and found the same crossing again, until the process ran out of memory. Every crossing is now collected in one pass.
+
+## Comparator
+
+- **Stops on node pd.** About one run in fifty stopped on a time step during a slow, nearly balanced decision ("trouble with node pd"), three times in detector_mismatch and once in 90 comparator_offset runs. The comparator's `pd` net carried gate loads only and no capacitance to ground. It now has the 2 fF wire load that its other nets have, and both failing decks (slow, seeds 9 and 30) finish. The rate over 100 samples has not been measured again.
+- **Kickback grows with the input pair.** A pair of W 8/L 0.5 um gave rectifier_cm 0.134, and W 4/L 1 um gave 0.169. A narrow tail (W 0.5, L 0.25 um) limits the current into a 1.5 um2 pair, which gives 0.050 to 0.072.
+- **Dummy pair on strobeb.** A dummy pair meant to cancel the kickback raised rectifier_cm to 0.186, and it was dropped.
 
 ## Model
 
