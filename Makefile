@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size rebuild sequencer flow flow-png wake model datasheet gds extract core-gds core-png test pytest signoff cpu op mismatch mismatch-detector mismatch-budget mismatch-core mismatch-plots crossings clean
+.PHONY: all tables size rebuild sequencer flow flow-png wake model datasheet gds extract core-gds core-png test pytest signoff cpu op mismatch mismatch-detector mismatch-detector-fast mismatch-budget mismatch-core mismatch-plots crossings clean
 
 all: rebuild sequencer
 
@@ -120,18 +120,23 @@ DETECTOR_SAMPLES ?= 100
 CORE_SAMPLES ?= 200
 BUDGET_SAMPLES ?= 15
 DETECTOR_RUN = signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples $(DETECTOR_SAMPLES) -j $(JOBS) --out build/mismatch/detector
+DETECTOR_FAST_RUN = signoff sim signoff/receiver.toml detector_mismatch --corner fast --samples $(DETECTOR_SAMPLES) -j $(JOBS) --out build/mismatch/detector_fast
 CORE_RUN = signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples $(CORE_SAMPLES) -j $(JOBS) --out build/mismatch/core
 TIMED = /usr/bin/time -f "%U %S %e"
 
 # Every step runs even when an earlier one fails, and the target then fails.
 mismatch:
-	@status=0; for step in mismatch-detector mismatch-budget mismatch-core mismatch-plots; do \
+	@status=0; for step in mismatch-detector mismatch-detector-fast mismatch-budget mismatch-core mismatch-plots; do \
 	    $(MAKE) --no-print-directory $$step || status=1; \
 	done; exit $$status
 
 mismatch-detector:
 	@mkdir -p build/mismatch
 	$(TIMED) -o build/mismatch/cpu_detector.txt $(DETECTOR_RUN) > build/mismatch/detector.txt; status=$$?; cat build/mismatch/detector.txt; exit $$status
+
+mismatch-detector-fast:
+	@mkdir -p build/mismatch
+	$(TIMED) -o build/mismatch/cpu_detector_fast.txt $(DETECTOR_FAST_RUN) > build/mismatch/detector_fast.txt; status=$$?; cat build/mismatch/detector_fast.txt; exit $$status
 
 mismatch-budget:
 	@mkdir -p build/mismatch
@@ -148,7 +153,7 @@ mismatch-plots:
 	$(PYTHON) scripts/mismatch_plot.py --run build/mismatch/core --bench cm_mismatch --figure cm_error_mv \
 	    --label "output common-mode error (mV)" --title "cm_mismatch at tt" --out build/mismatch/mismatch_cm_error.png
 	cp build/mismatch/mismatch_threshold.png build/mismatch/mismatch_cm_error.png doc/
-	@for step in detector budget core; do \
+	@for step in detector detector_fast budget core; do \
 	    test -f build/mismatch/cpu_$$step.txt && awk -v step=$$step 'NF == 3 && $$1 ~ /^[0-9.]+$$/ {printf "mismatch %-9s %8.0f s CPU, %6.0f s wall\n", step, $$1 + $$2, $$3}' build/mismatch/cpu_$$step.txt; \
 	done; true
 

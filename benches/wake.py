@@ -100,7 +100,9 @@ def deck(run, header, netlist, sequencer, data, stop_ns=None, saved=SAVED, stop_
 .include benches/receiver_harness.spice
 .include benches/photodiode.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["{sequencer}"]
-.options method=gear
+* A 1 Tohm shunt on every node: without it the two-cycle run at fast stopped on a time step at an inner
+* node of the replica filter while settle was high. It draws about 1 nA from the whole receiver.
+.options method=gear rshunt=1e12
 
 * SUPPLY AND LIGHT
 vsupply vdda 0 {{vdd}}

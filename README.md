@@ -79,7 +79,7 @@ Other targets: `make tables` sweeps the sg13_lv devices and the kit inverter and
 
 `make datasheet`, after `make signoff`, runs the core benches on the schematic and writes doc/datasheet.md and its curves from both runs.
 
-Three targets run outside CI, with `JOBS` cores. `make op` prints the operating points of the core, the bias and the rectifier on the schematic. `make mismatch` runs detector_mismatch at slow and cm_mismatch at tt with more samples than their rows draw, splits the threshold's spread by block and redraws the histograms in doc/. `make crossings` runs the whole receiver and the core benches at crossed supply, temperature and passive corners and writes one table to build/crossings/table.md.
+Three targets run outside CI, with `JOBS` cores. `make op` prints the operating points of the core, the bias and the rectifier on the schematic. `make mismatch` runs detector_mismatch at slow and at fast and cm_mismatch at tt with more samples than their rows draw, splits the threshold's spread by block and redraws the histograms in doc/. `make crossings` runs the whole receiver and the core benches at crossed supply, temperature and passive corners and writes one table to build/crossings/table.md.
 
 ## Layout of the repository
 

@@ -64,4 +64,4 @@ The threshold moves by more than 10% for the row's 8 mV at tt and fast, which si
 
 ## Failures
 
-- Stops of ngspice on node `pd`. Symptom: about one transient in fifty stopped with "Timestep too small ... trouble with node pd", always while the latch resolved an input within a few mV of its offset. Cause: the `pd` net had no capacitance to ground except gate loads, so its voltage was set by the gate capacitances of the SR latch's `pd` devices as `q` moved. Fix: the 2 fF wire load on `pd`.
+- Stops of ngspice on node `pd`. Symptom: about one transient in fifty stopped with "Timestep too small ... trouble with node pd", always while the latch resolved an input within a few mV of its offset. Cause: the `pd` net had no capacitance to ground except gate loads, so its voltage was set by the gate capacitances of the SR latch's `pd` devices as `q` moved. Fix: the 2 fF wire load on `pd`, which was not enough. Two more stops in a CI run (detector_mismatch at slow, the model's comparator deck at fast) named other nodes, and with the SR latch replaced by inverters the deck finished. The real cause is the SR latch's race after a near-balanced decision, when both latch outputs fall together at reset and `q` and `qb` carried only gate capacitance. Both now have a 2 fF wire load, and both stopped decks finish (the Mismatch note, The failed samples).

@@ -156,7 +156,7 @@ Over mismatch on the extraction (project rows cm_settle_mismatch_slow and cm_set
 
 Before the change cm_settle at slow over 30 samples had a sigma of 4.1 mV and reached about 19.5 mV at 3 sigma. The gm cell's load at L 2 um and gm/ID 8 cut its part of the cell's offset, and the drive's higher balanced level halved the systematic error after reset (12.2 to 5.5 mV at slow, extracted).
 
-The whole receiver at tt (`signoff sim signoff/receiver.toml wake --corner tt`, extraction of e70273c) meets its rows, but wakes later than before: the burst present at power-up at 815.8 ns and the later burst 222.3 ns after its start, against 575.8 and 162.3 ns from the same command on commit 3fbca78. It does not wake on 0.5 uA, and the active current is 0.316 mA (0.308 before). The outputs start about 0.3 V low after reset, so the early burst misses the first counted strobe and is caught 12 clock cycles later (Open issues).
+The whole receiver at tt on the old harness, which solved its operating point awake and then held pd for 73 ns (`signoff sim signoff/receiver.toml wake --corner tt`, extraction of e70273c), woke later than before: the burst present at power-up at 815.8 ns and the later burst 222.3 ns after its start, against 575.8 and 162.3 ns on commit 3fbca78. In that short sleep the outputs rose towards vdda, the CT sense node started high, and the CT sinks pulled the outputs to 0.13 V through reset. With the receiver asleep in its operating point (the receiver note), the reset switches hold the outputs at vref through the sleep, and the same command on the merged design gave 575.8 and 162.3 ns again at tt (CI figures at every corner are in the README).
 
 The extraction moves cm_settle by up to 8 mV (at slow), because the wiring on the sense node and the folding nodes slows the common-mode recovery after reset, and it lowers the CM loop's crossover by about a third. The OTA gain and the TIA loop are unchanged by the new CT path within 0.2 dB and 0.3 deg. The TIA bandwidth at slow is 20.1 MHz on the extraction, at the plan's floor of 20 MHz. cm_mismatch's window (800 to 1000 ns) lies well inside the coupling pair's 9 us, so there the CT path still acts as a DC loop and its offset sets most of the spread.
 
@@ -187,7 +187,7 @@ The extraction moves cm_settle by up to 8 mV (at slow), because the wiring on th
 
 - The DC output common mode is now set by the SC path and the vbn replica alone, so the spread of the split between the PMOS sources and the SC sinks appears there, divided by the SC sinks' transconductance (cm_error_op_mv of cm_loop). The CT path still holds the common mode within the first microseconds, which is where cm_settle and cm_mismatch look.
 - For about a microsecond after reset the CT sinks carry most of the folding current, because the SC sink gates start tens of mV below vbn (Start-up and reset). A faster precharge of cmc_sc would cut the window error further. A 2 pF kick from pdb onto vbn left the outputs about 0.3 V low at 400 ns on the schematic, so it was not kept.
-- The whole receiver wakes 240 ns later on the burst present at power-up (815.8 against 575.8 ns at tt) and 60 ns later on the burst after settling, within the 2000 ns row, because the outputs start about 0.3 V low. In the wake bench the receiver starts asleep with the outputs near 1.19 V, so the CT sense node starts high. During reset the gm cell drives its output to 0.9 V, the CT sinks pull the outputs down past the reset switches to 0.13 V, and the sense node, which follows them only through the shunt capacitors and the 4.4 Mohm legs, still reads 0.43 V when cmrst falls. The CT path then holds the drive high and the output common mode recovers with the legs' time constant (0.15 V at 300 ns, 0.44 V after 2.7 us, in late_0u5 at tt). cm_settle starts awake and does not show it. The candidate fix is to hold the sense node at vref while cmrst is high, as the outputs and inputs are held, and to give cm_settle a sleeping start.
+- From a short sleep after an awake operating point the outputs start about 0.3 V low after reset, because the CT sense node starts high and the CT sinks pull the outputs past the reset switches. No bench starts that way now, since every whole-receiver bench starts asleep with the outputs held at vref. A switch holding the sense node at vref during reset would remove the case, but it was not tried.
 - The SC refresh of cmc_sc now has a time constant of several microseconds, because the SC sink gates at L 4 um hold about 5 pF. cm_settle and cm_mismatch pass because within the awake window the CT path holds the common mode.
 - The TIA's closed-loop bandwidth at slow is 20.3 MHz on the extraction, at the plan's 20 MHz.
 

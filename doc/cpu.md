@@ -1,30 +1,31 @@
 # CPU time
 
-Each bench was timed at the typical corner with `/usr/bin/time` around `signoff sim signoff/receiver.toml BENCH --corner tt`, one after another on the benches and circuits of commit 6da650b, while at most three other single-thread jobs ran on the eight cores (`make cpu` repeats this for the plain benches). The figures are user plus system seconds of the whole command, so they include signoff's own start-up of about a second. The wake bench ran its four transients one at a time (`WAKE_JOBS=1`), and its figure is the sum of the four. Every core bench, the wake and powerdown benches, the model and the agreement bench simulate the extracted core.
+Each bench was timed at the typical corner with `/usr/bin/time` around `signoff sim signoff/receiver.toml BENCH --corner tt`, one after another, while other single-thread jobs shared the eight cores (`make cpu` repeats this for the plain benches). The figures are user plus system seconds of the whole command, so they include signoff's own start-up of about a second. Rows marked 6da650b were timed on that commit and have not been timed again since. The others were timed on the designs that commits 3746188 (core), 734aac7 (wake) and d153cce (comparator, detector_mismatch, model) left, and the wake, model, agreement and detector_mismatch runs also write their own CPU time at the end of each ngspice log (`run cpu seconds`). Every core bench, the whole-receiver benches, the model, detector_mismatch and the agreement bench simulate the extracted core.
 
 | Bench | CPU at tt (s) | Runs in a full sign-off | CPU in a full sign-off (s) |
 |---|---|---|---|
-| wake (four receiver transients) | 477 | 3 corners | about 1431 |
-| powerdown | 92 | 1 (fast) | 92 |
-| detector | 125 | 3 | 375 |
-| detector_mismatch, a sample | 75 | 10 samples at 3 corners | about 2250 |
-| mean_step | 42 | 3 | 126 |
-| rectifier_cm | 24 | 3 | 72 |
-| cm_settle | 34 | 3 | 102 |
-| cm_loop | 6 | 3 | 18 |
-| ota_gain | 134 | 3 | 402 |
-| tia_loop | 4 | 3 | 12 |
-| noise | 3 | 3 | 9 |
+| wake (five receiver transients from a sleeping operating point) | 886 (cycles 346, early_2u 144, late_2u 59, crest_0u5 146, late_0u5 192) | 3 corners | 2908 (886, 1066 and 952 at tt, slow and fast) |
+| powerdown | 92 (6da650b) | 1 (fast) | 92 |
+| detector | 125 (6da650b) | 3 | 375 |
+| detector_mismatch, a sample (AC run of the core and the detector transient) | 74 (80 at slow) | 10 samples at 3 corners | about 2400 |
+| comparator_offset, a sample | 11.6 | 30 samples at 3 corners | about 1040 |
+| mean_step | 42 (6da650b) | 3 | 126 |
+| rectifier_cm | 24 (6da650b) | 3 | 72 |
+| cm_settle | 35 | 3, and 24 samples at slow and 8 at fast | about 1230 |
+| cm_loop | 2.9 | 3, and 30 samples at slow and at fast | about 180 |
+| ota_gain | 152 | 3 | 456 |
+| tia_loop | 4 (6da650b) | 3 | 12 |
+| noise | 3 (6da650b) | 3 | 9 |
 | cm_mismatch, a sample | 33 | 30 samples at tt | about 990 |
-| startup | 6 | 3, and 3 more for the bias_startup fault | 36 |
-| threshold | 8 | 3 | 24 |
-| model, a run | 18 | 3 nominal, 8 samples at 3 corners, and 3 more for the threshold_order fault | 540 |
-| agreement (two transistor runs and a model run) | 200 | 1 | 200 |
-| flow (ORFS, both Liberty corners) | 65 | 1 | 65 |
-| sequencer (Verilator build and Icarus) | 45 | 1, and 1 more for the one_detection_wake fault | 90 |
-| Total | | | about 6834 (114 CPU-minutes) |
+| startup | 6 (6da650b) | 3, and 3 more for the bias_startup fault | 36 |
+| threshold | 8 (6da650b) | 3 | 24 |
+| model, a run | 17 to 18 | 3 nominal, 30 samples at 3 corners (the false_wake row reads the same samples), and 3 more for the threshold_order fault | about 1700 |
+| agreement (two transistor runs and a model run) | 200 (6da650b) | 1 | 200 |
+| flow (ORFS, both Liberty corners) | 65 (6da650b) | 1 | 65 |
+| sequencer (Verilator build and Icarus) | 45 (6da650b) | 1, and 1 more for the one_detection_wake fault | 90 |
+| Total | | | about 11900 (198 CPU-minutes) |
 
-The four wake transients simulate 7.8 us in all: the runs that start at power-up 2.07 us each, the late 0.5 uA run 2.73 us, and the late 2 uA run about 0.94 us, because it now ends once `wake` is up. That is 61 s of CPU per simulated microsecond with the extracted core, or 147 s for 2.4 us, inside the 3 CPU-minute budget, and the wake bench takes about 8 CPU-minutes a corner against the budget of 12. The model ran its nominal run and the false_wake row's 8 samples at tt in parallel, 159 s in all, or about 18 s a run (23 to 27 s a run alone, Model of errors and noise note). The agreement bench stays inside its 10 CPU-minutes with two transistor runs, and four runs, its limit, would take about 7 minutes.
+The five wake transients simulate 13.1 us in all: the two-cycle run 5.26 us, the runs that start at power-up 2.07 us each, the late 0.5 uA run 2.73 us, and the late 2 uA run about 0.94 us, because it ends once `wake` is up. The sleeping operating point and the precharge cost about 8% on one run (early_2u at tt, 150.4 s against 139.3 s with the awake operating point). The model runs its law and comparator decks in two threads, so a model sample holds two ngspice processes.
 
 ## Whole runs
 

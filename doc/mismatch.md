@@ -28,7 +28,7 @@ The same runs give `vt_mv`, the threshold string's voltage before the burst: 26.
 
 Samples 25 and 51 did not finish. Both transients stopped on the falling half of the amplitude ramp (at 3.735 us and 4.096 us) with "doAnalyses: TRAN: Timestep too small ... trouble with node "pd"". They printed no threshold, so signoff reports the 100-sample row as not measured, and the statistics above leave both out. A copy of each sample's deck was run again in plain ngspice with the largest transient step held to 0.1 ns (`tran 0.5n 4.6u 0 0.1n`, 131 and 141 s of CPU). Both then finished, with 1.040 and 0.760 uA p-p, ordinary values, so the stops are time-step failures of the bench and not faults of the circuit. The bench itself is unchanged. An earlier stop of this kind is recorded under Testbenches in the design failures note, and `reltol=1e-4` removed it then.
 
-The same stop came back with attempt 3's tails (sample 30 at slow, and a plain deck of the bench with those sizes, seed 30 and the slow corner's mismatch sections stopped at 4.19 us) and on the comparator alone (the comparator_offset bench, sample 9 at slow, at 1.055 us, 1 run in 90). Every stop fell in a decision on an input within a few mV of the comparator's offset, while the latch regenerated slowly. The node named is the comparator's `pd` pin, which had no capacitance to ground except the gates of its inverter and of the SR latch's third inputs, so its voltage was set by those gate capacitances as `q` and the latch's nodes moved. The comparator now carries an estimated 2 fF wire load on `pd`, like its other nets. With it, both failing decks finish with the default step (the plain deck of attempt 3 with 0.630 uA p-p), and 90 comparator_offset runs at tt, slow and fast all finished. No step cap was needed.
+The same stop came back with attempt 3's tails (sample 30 at slow, and a plain deck of the bench with those sizes, seed 30 and the slow corner's mismatch sections stopped at 4.19 us) and on the comparator alone (the comparator_offset bench, sample 9 at slow, at 1.055 us, 1 run in 90). Every stop fell in a decision on an input within a few mV of the comparator's offset, while the latch regenerated slowly. The node named is the comparator's `pd` pin, which had no capacitance to ground except the gates of its inverter and of the SR latch's third inputs, so its voltage was set by those gate capacitances as `q` and the latch's nodes moved. The comparator then got an estimated 2 fF wire load on `pd`, like its other nets, and both of those decks finished with the default step (the plain deck of attempt 3 with 0.630 uA p-p). The stop was not gone, though. A whole CI run on commit f12211e stopped twice more, detector_mismatch at slow sample 4 (3.714 us, "trouble with node xrect.rmn4") and the model's comparator deck at fast (334.5 ns, node `xbpd.net1`), each 0.1 to 1 ns after a strobe rose on an input within a fraction of a mV of balance. With the SR latch replaced by two inverters the comparator deck finished, so the cause is the latch's race: after a near-balanced decision both StrongARM outputs rise part way, both NOR inputs are high, and when the reset pulls both outputs low together the latch's two outputs, which had only gate capacitance, race from the same state. The comparator now carries 2 fF wire loads on `q` and `qb` too, and both decks finish with the default step (detector_mismatch at slow sample 4 gives 0.910 uA p-p). `signoff sim signoff/receiver.toml comparator_offset --corner fast --samples 30 -j 3` and `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 4 -j 4` on commit 8358177 finished every run. No step cap was needed. The rate over 100 samples has not been measured again.
 
 ## Threshold through the core's transimpedance
 
