@@ -64,7 +64,7 @@ Each entry gives the symptom, its cause and the fix.
 - **Power-down current measured while awake.** The powerdown bench timed its window from the first rise of `pd`, which is the power-on reset at 2.5 ns, so it averaged 250 to 350 ns after the real power-down edge. The measure now looks for the rise after 300 ns.
 - **Mismatch samples still stop now and then.** In `make mismatch`, samples 25 and 51 of the 100 at slow and sample 15 of the preamps' budget block stopped with a time step too small on `pd` during the amplitude ramp, 3 of 190 runs at `reltol=1e-4`. Each finished with an ordinary threshold when run again with the largest step held to 0.1 ns, which costs about 60% more CPU. The cause was the comparator's `pd` net, which had no capacitance to ground (Comparator, below).
 - **The late wake run simulated long past its wake.** The late 2 uA run simulated 2 us after its burst although the receiver woke 140 to 200 ns in. It now ends once `wake` crosses 80% of vddd, which saves about a fifth of the wake bench's CPU. The early run still runs its full window, since its supply current is the active-current row's figure and ending at the wake would drop the strobed part of the window and read 0.29 instead of 0.31 mA at tt.
-- **Two-cycle run stopped at fast.** In a CI run on commit 8358177 the wake bench's two-cycle run at fast stopped on a time step at 360.6 ns, while settle was high, at `xrect.rrf1`, an inner node of the replica filter's rppd chain. The same deck finished with `reltol=1e-4` at twice the CPU, and with `rshunt=1e12` at the same CPU. The whole-receiver decks now carry the 1 Tohm shunt, which draws about 1 nA in all, and the wake bench at tt, slow and fast gave the same figures as before to the last printed digit at tt and fast.
+- **Two-cycle run stopped at fast.** In a CI run on commit 8358177 the wake bench's two-cycle run at fast stopped on a time step at 360.6 ns, while settle was high, at `xrect.rrf1`, an inner node of the replica filter's rppd chain. The same deck finished with `reltol=1e-4` at twice the CPU, and with `rshunt=1e12` at the same CPU. The whole-receiver decks now carry the 1 Tohm shunt, which draws about 1 nA in all, and with it settle_dark and margin_2u of the wake bench at tt, slow and fast read within 0.1 mV of the CI run on commit f12211e, which had no shunt.
 - **Bench loop that never ended.** The two-cycle run's measure looked for the next duty rise after the previous crossing and found the same crossing again, until the process ran out of memory. Every crossing is now collected in one pass.
 
 ## Comparator
