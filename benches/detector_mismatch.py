@@ -16,45 +16,8 @@ FIGURES = ["threshold_ua_pp", "vt_mv"]
 
 
 def transimpedance_deck(header, netlist):
-    return f"""* detector_mismatch: |Z_T| of the core at 10 MHz with the rectifier, threshold and comparator as its load
-.include {header}
-.include {netlist}
-.include {ROOT}/netlist/tia_core.spice
-.include {ROOT}/benches/photodiode.spice
-.include {ROOT}/benches/vref.spice
-.include {ROOT}/benches/clocks.spice
-.options rshunt=1e10
-
-* SUPPLIES AND CONTROLS
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-xref vref 0 vref_source
-xclk phi1 phi1b phi2 phi2b clk vddd 0 bench_clocks
-vlow low 0 0
-xbpd pd low vddd 0 sg13g2_buf_1
-xbrst cmrst low vddd 0 sg13g2_buf_1
-xbset settle low vddd 0 sg13g2_buf_1
-xbstr strobe low vddd 0 sg13g2_buf_1
-xthr0 thr0 vddd 0 sg13g2_tielo
-xthr1 thr1 vddd 0 sg13g2_tielo
-xthr2 thr2 vddd 0 sg13g2_tiehi
-
-* HELD NODE
-* The clocks start low, so the SC path is in hold. A 1 MH choke ties cmc_sc at DC to the level that
-* the running SC path settles to, as in the model's front-end run.
-bhold hold 0 v = v(vbn) + (v(outp) + v(outn)) / 2 - v(vref)
-lhold xcore.cmc_sc hold 1meg
-
-* RECEIVER BLOCKS
-xbias vdda 0 pd ib_ota ib_cm ib_rect ib_thr bias
-xpd inp inn 0 photodiode amp=0
-iin inp 0 dc 0 ac 1
-xcore vdda 0 pd inp inn outp outn vref vbn phi1 phi1b phi2 phi2b cmrst ib_ota ib_cm tia_core
-xrect vdda 0 pd outp outn vthp vthn settle env env_ref ib_rect rectifier
-xthr vdda 0 pd thr0 thr1 thr2 vthp vthn ib_thr threshold
-xcmp vdda 0 pd env env_ref strobe q comparator
-
-.control
+    title = "detector_mismatch: |Z_T| of the core at 10 MHz with the rectifier, threshold and comparator as its load"
+    return blocks.frontend_circuit(title, header, netlist) + """.control
 set num_threads=1
 op
 ac lin 1 10meg 10meg

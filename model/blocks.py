@@ -33,8 +33,9 @@ class BlockRunError(RuntimeError):
 
 
 # DECKS
-def frontend_deck(header, netlist, spectrum):
-    return f"""* model front end: core, rectifier, threshold, comparator and bias with no light
+def frontend_circuit(title, header, netlist):
+    """The core with the rectifier, threshold, comparator and bias as its load, no light, SC path held."""
+    return f"""* {title}
 .include {header}
 .include {netlist}
 .include {ROOT}/netlist/tia_core.spice
@@ -72,7 +73,11 @@ xrect vdda 0 pd outp outn vthp vthn settle env env_ref ib_rect rectifier
 xthr vdda 0 pd thr0 thr1 thr2 vthp vthn ib_thr threshold
 xcmp vdda 0 pd env env_ref strobe q comparator
 
-.control
+"""
+
+
+def frontend_deck(header, netlist, spectrum):
+    return frontend_circuit("model front end: core, rectifier, threshold, comparator and bias with no light", header, netlist) + f""".control
 set num_threads=1
 op
 let vt_op = v(vthp) - v(vthn)
