@@ -44,6 +44,8 @@ The row's own run at slow, with the landed tails and comparator:
 
 Threshold in uA p-p. Command: `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 10 -j 2` on commit d153cce (796 CPU-seconds, 80 s a sample). The former bench gave 0.58 to 1.54 uA p-p over the same 10 samples with the former tails and comparator and a fixed 100 kohm.
 
+With the redrawn core and the rectifier's precharge the row is missed. CI on commit 8358177 gave 0.500 to 1.424 (tt), 0.422 to 1.351 (slow) and 0.596 to 1.658 uA p-p (fast). The 10 samples at slow were run again with the precharge switched off (its enable gate tied off in a scratch copy, `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 10 -j 4`), and each sample's threshold rose by 0.03 to 0.08 uA p-p, to a band of 0.508 to 1.369. The precharge leaves V_T a few percent low when settle falls, and the string relaxes to its own level through the 100 kohm ties over the bench's 4 us ramp. The precharge taps follow the PTAT `ib`, not I_thr (the rectifier note). The spread itself, a sigma of 0.14 to 0.16 uA p-p at slow, is what the tails and the comparator left, and the 10-sample band at slow of commit d153cce came from other draws. signoff/pending lists the row at tt and slow.
+
 ## Threshold from the model
 
 The model (Model of errors and noise note) draws every block's mismatch in its own block runs, with `|Z_T|` from the extracted core, so its threshold over samples covers the core, both chains, the string, the bias and the comparator together. The project row model_threshold_mismatch holds its 3 sigma band within 0.5 to 2 uA p-p at every corner over 30 samples.
@@ -56,7 +58,9 @@ The model (Model of errors and noise note) draws every block's mismatch in its o
 
 Threshold in uA p-p, with the landed tails and comparator. Command: `signoff sim signoff/receiver.toml model --corner CORNER --samples 30 -j 1` on commit d153cce, with CORNER slow, fast and tt (547, 534 and 539 CPU-seconds for the nominal run and the 30 samples, 17 to 18 s a run). The model runs its law and comparator decks in two threads, so `-j 1` keeps two ngspice processes.
 
-Over these samples the chain offset has a sigma of 3.4 mV at slow and 3.8 mV at fast, and the comparator's offset one of 2.1 and 2.4 mV. The row is met at tt (by 9 nA) and fast and missed at slow, and no corner keeps the band within 0.6 to 1.6 uA p-p. What is left follows the preamp gain that the model fits from the replica preamp's output at V_T (sigma 14%, correlation 0.82 with the threshold) and the tone gain fitted on the signal preamp (correlation -0.84). An input offset of the replica preamp moves its output as a gain would, so the preamps' input offset against a V_T of 25 mV still sets most of the spread. The band's lower edge at slow also sits low because the model's mean there is 0.90 uA p-p, against 1.00 on the detector bench with its stand-in V_T. signoff/pending lists the row at slow.
+Over these samples the chain offset has a sigma of 3.4 mV at slow and 3.8 mV at fast, and the comparator's offset one of 2.1 and 2.4 mV. The row is met at tt (by 9 nA) and fast and missed at slow, and no corner keeps the band within 0.6 to 1.6 uA p-p. What is left follows the preamp gain that the model fits from the replica preamp's output at V_T (sigma 14%, correlation 0.82 with the threshold) and the tone gain fitted on the signal preamp (correlation -0.84). An input offset of the replica preamp moves its output as a gain would, so the preamps' input offset against a V_T of 25 mV still sets most of the spread. The band's lower edge at slow also sits low because the model's mean there is 0.90 uA p-p, against 1.00 on the detector bench with its stand-in V_T.
+
+In CI on commit 8358177, with the redrawn core and the rectifier's precharge, the same row gave 0.578 to 1.371 (tt), 0.504 to 1.302 (slow) and 0.686 to 1.585 uA p-p (fast), so it is met at every corner, by 4 nA at slow. The samples are not the same draws as above, because every added device moves the draws of the devices after it in the netlist.
 
 ## Budget by block
 
