@@ -141,17 +141,17 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - The CT sinks carried whatever the SC sinks and their vbn replica left of the folding current (3.9, 0.4 and 7.2 uA of a nominal 10 uA at tt, slow and fast), so mismatch of the replica moved that share by about 1 uA at one sigma. Over 30 samples the common-mode margin at fast was 53.7 deg at 3 sigma, at slow 8 of 30 copies without the SC path never crossed 0 dB, and cm_settle at slow reached about 19.5 mV at 3 sigma.
      - high
      - The CT drive reaches the CT sink gates through a mirrored pair of 1 pF capacitors, and their DC level comes through 4.4 Mohm from diode copies of the sinks, so each sink carries a designed 2.5 uA and the SC path alone sets the DC common mode (TIA core note, Continuous-time path share). ``cmrst`` shorts the coupling pair. The core was redrawn. Project rows cm_loop_mismatch (slow and fast, 30 samples) and cm_settle_mismatch_slow and _fast.
-     - Extracted core, ``cm_loop --corner slow,fast --samples 30``: 3 sigma margin 60.6 and 74.2 deg, and the copy without the SC path crosses 0 dB in every sample (lowest 17.3 and 14.8 MHz). ``cm_settle --corner slow --samples 24``: -2.5 to 14.3 mV, and 8 samples at fast: -10.3 to -1.6 mV. ``cm_mismatch --corner tt --samples 30``: -8.0 to 1.0 mV. ``signoff run signoff/core.toml``: SIGNOFF PASS with the layout fault caught. CI figures: CI_M1.
+     - Extracted core, ``cm_loop --corner slow,fast --samples 30``: 3 sigma margin 60.6 and 74.2 deg, and the copy without the SC path crosses 0 dB in every sample (lowest 17.3 and 14.8 MHz). ``cm_settle --corner slow --samples 24``: -2.5 to 14.3 mV, and 8 samples at fast: -10.3 to -1.6 mV. ``cm_mismatch --corner tt --samples 30``: -8.0 to 1.0 mV. ``signoff run signoff/core.toml``: SIGNOFF PASS with the layout fault caught. ``bash .ci/run`` on a clean clone of commit 5cacc4f: cm_loop_mismatch 60.6 to 73.6 deg (slow) and 74.1 to 81.8 deg (fast), cm_settle_mismatch -2.5 to 14.3 mV (slow) and -10.3 to -1.6 mV (fast), cm_loop 72.0, 66.6 and 77.8 deg, cm_settle -4.1, 5.5 and -5.2 mV, ota_gain 55.6, 57.7 and 53.4 dB at tt, slow and fast, cm_mismatch -8.0 to 1.0 mV, and signoff/core.toml at SIGNOFF PASS.
    * - M2
      - The model's own mismatch samples put the detection threshold's 3 sigma band at 0.36 to 1.94 uA p-p at fast and 0.37 to 1.42 at slow. The CI row drove the rectifier through a fixed 100 kohm with 10 samples, and the offset row injected 3 mV where the comparator's own sigma was 4.5 to 6.6 mV.
      - high
      - The rectifier's tail units are 15 times larger (L 4 um in four fingers), the comparator's pair is 1.5 um2 a side behind a narrow tail, and a comparator_offset row holds its 3 sigma offset to 8 mV. detector_mismatch takes the extracted core's abs(Z_T) at 10 MHz from an AC run of the same sample. detector_offset_shift injects 8 mV. The model's threshold is judged over 30 samples at every corner (model_threshold_mismatch).
-     - ``comparator_offset --samples 30``: 3 sigma within 5.6, 5.6 and 7.0 mV at tt, slow and fast. ``detector_mismatch --corner slow --samples 10``: 0.611 to 1.299 uA p-p. ``model --samples 30``: 0.509 to 1.447, 0.445 to 1.357 and 0.607 to 1.698 uA p-p at tt, slow and fast, so the row fails at slow. detector_offset_shift with 8 mV: 11.1, 9.9 and 18.3%, so the row fails at tt and fast. Both stay in signoff/pending with their best figures. CI figures: CI_M2.
+     - ``comparator_offset --samples 30``: 3 sigma within 5.6, 5.6 and 7.0 mV at tt, slow and fast. ``detector_mismatch --corner slow --samples 10``: 0.611 to 1.299 uA p-p. ``model --samples 30`` on commit d153cce, before the core's redraw and the precharge: 0.509 to 1.447, 0.445 to 1.357 and 0.607 to 1.698 uA p-p at tt, slow and fast. ``bash .ci/run`` on a clean clone of commit 5cacc4f: comparator_offset -5.6 to 5.9, -5.0 to 5.6 and -7.0 to 7.0 mV, model_threshold_mismatch 0.578 to 1.371, 0.504 to 1.302 and 0.686 to 1.585 uA p-p, so the model row is met at every corner. detector_offset_shift 12.2, 9.9 and 17.3%, and threshold_mismatch 0.4998 to 1.424, 0.422 to 1.351 and 0.596 to 1.658 uA p-p, which misses at tt and slow since the precharge (the Mismatch note). Both stay in signoff/pending.
    * - M3
      - Every whole-receiver bench solved its operating point awake and slept 73 ns. From a 10 us sleep at tt the dark env - env_ref was -176 mV at the first counted strobe instead of -56 mV, and the 2 uA burst woke 800 ns after release instead of 502 ns.
      - high
      - The receiver holds ``pd``, ``cmrst`` and ``settle`` high while ``duty`` is low, through kit cells, so every bench starts from a sleeping operating point. The rectifier precharges ``mid``, ``vb``, each end of the threshold string to its own tap and both filters from a gated second ``vb`` leg while ``settle`` is high and ``pd`` low (the rectifier note). The wake bench gains a dark two-cycle run. Project rows settle_dark, first_strobe_margin_2u and two_duty_cycles.
-     - Extracted core, ``wake`` at tt, slow and fast: settle_dark 0.74, 1.85 and 2.65 mV (at most 5), margin_2u 23.0, 66.7 and 17.3 mV (at least 8, the comparator's 3 sigma), cycles_ok 1 at every corner, wake_2u 575.8 ns, no wake by 0.5 uA. Without the precharge the dark first-strobe reading was -183 mV against -62 mV 1.5 us later. CI figures: CI_M3.
+     - Extracted core, ``wake`` at tt, slow and fast: settle_dark 0.74, 1.85 and 2.65 mV (at most 5), margin_2u 23.0, 66.7 and 17.3 mV (at least 8, the comparator's 3 sigma), cycles_ok 1 at every corner, wake_2u 575.8 ns, no wake by 0.5 uA. Without the precharge the dark first-strobe reading was -183 mV against -62 mV 1.5 us later. ``bash .ci/run`` on a clean clone of commit 5cacc4f: settle_dark 0.89, 2.30 and 2.34 mV, margin_2u 23.7, 75.9 and 17.5 mV, cycles_ok 1, wake_2u 575.8, 575.8 and 575.7 ns, no wake by 0.5 uA, active current 0.315 mA at tt, power-down current 0.80 uA at fast.
    * - M4
      - With steady light besides the tone, 100 kohm turns 11 uA into 1.1 V of differential output and the TIA rails. A 2 uA p-p burst on 10 or 20 uA of steady light did not wake the receiver at tt.
      - medium

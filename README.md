@@ -16,36 +16,45 @@ The signal path is a resistive-feedback TIA on a fully differential PMOS-input f
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 6da650b (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core and the whole receiver simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each core bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml. Both configurations end in SIGNOFF PASS. The datasheet (doc/datasheet.md, from `make datasheet`) gives every row at every corner with its margin, and the core's rows on the schematic beside the extraction.
+Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 5cacc4f (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core, the whole receiver, the model and detector_mismatch simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each such bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads. Every whole-receiver bench starts from a sleeping operating point. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml, which ends in SIGNOFF PASS. The receiver ends in SIGNOFF OPEN: every locked row is met, and two project rows are not, both listed in signoff/pending. The comparator's own 3 sigma offset of 8 mV moves the detection threshold by more than 10% at tt and fast, and the threshold's 3 sigma band over 10 samples reaches below 0.5 uA p-p at tt and slow.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Wake of a 2 uA p-p burst, worse of two timings, from burst start (wake.t_wake_2u_ns) | at most 2000 ns | 575.8 | 575.8 | 575.7 |
+| Wake of a 2 uA p-p burst, worse of two timings, from burst start, from a sleeping operating point (wake.t_wake_2u_ns) | at most 2000 ns | 575.8 | 575.8 | 575.7 |
 | Wake by a 0.5 uA p-p burst in either of two runs (wake.woke_0u5) | 0 | 0 | 0 | 0 |
-| Active vdda current of the analog blocks (wake.i_active_ma) | at most 0.46 mA at tt | 0.308 | 0.238 | 0.396 |
-| vdda current 1 us into power-down (powerdown.i_pd_ua) | at most 2 uA at fast | - | - | 0.65 |
-| Output common-mode error 300 ns after release, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV | 3.1 | 7.6 | 3.4 |
-| Common-mode loop phase margin, SC path in hold, extracted core (cm_loop.pm_deg) | at least 55 deg | 68.8 | 87.1 | 68.1 |
-| Output common-mode error under mismatch, 3 sigma band of 30 samples, extracted core (cm_mismatch.cm_error_mv) | -15 to 15 mV | -9.6 to 6.3 | - | - |
-| OTA DC loop gain with clocks and photodiode, extracted core (ota_gain.dc_gain_db) | at least 50 dB | 55.6 | 57.7 | 53.5 |
-| Differential TIA loop phase margin, extracted core (tia_loop.pm_deg) | at least 50 deg | 60.4 | 63.3 | 58.1 |
+| Active vdda current of the analog blocks (wake.i_active_ma) | at most 0.46 mA at tt | 0.315 | - | - |
+| vdda current 1 us into power-down (powerdown.i_pd_ua) | at most 2 uA at fast | - | - | 0.801 |
+| Output common-mode error 300 ns after release, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV | -4.059 | 5.47 | -5.168 |
+| Common-mode loop phase margin, SC path in hold, extracted core (cm_loop.pm_deg) | at least 55 deg | 72.0 | 66.6 | 77.8 |
+| Output common-mode error under mismatch, 3 sigma band of 30 samples, extracted core (cm_mismatch.cm_error_mv) | -15 to 15 mV | -7.993 to 0.98 | - | - |
+| OTA DC loop gain with clocks and photodiode, extracted core (ota_gain.dc_gain_db) | at least 50 dB | 55.6 | 57.7 | 53.4 |
+| Differential TIA loop phase margin, extracted core (tia_loop.pm_deg) | at least 50 deg | 60.6 | 63.6 | 58.3 |
 | Bias start-up, worst of four cases (startup.t_start_ns) | at most 100 ns | 31.8 | 48.2 | 28.6 |
-| Input noise over 1 to 20 MHz, a .noise estimate with the SC path held, extracted core (noise.in_rms_na) | at most 20 nA, stretch | 4.00 | 3.36 | 4.50 |
-| Sequencer bench: checks, failures, unknown outputs after reset (sequencer) | at least 200, 0, 0 | 249290, 0, 0 | - | - |
-| Threshold shift for a 3 mV comparator offset (detector.threshold_shift_pct) | at most 10% (project row) | 3.9 | 3.5 | 6.2 |
-| Common mode into env - env_ref (rectifier_cm.cm_gain) | at most 0.1 (project row) | 0.043 | 0.040 | 0.064 |
-| Detections of a 0.5 uA p-p burst after settling, no blanking (mean_step.detections_0u5) | 0 (project row) | 0 | 0 | 0 |
-| Detection threshold under mismatch, 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | 0.65 to 1.55 | 0.58 to 1.54 | 0.71 to 1.67 |
-| Model detection threshold at the nominal code, from block runs (model.threshold_ua_pp) | 0.71 to 1.41 uA p-p (project row) | 0.976 | 0.894 | 1.146 |
-| Model against the whole receiver's threshold on transistors, 0.990 uA p-p (agreement.threshold_error_pct) | at most 15% at tt | 1.45 | - | - |
+| Input noise over 1 to 20 MHz, a .noise estimate with the SC path held, extracted core (noise.in_rms_na) | at most 20 nA, stretch | 4.004 | 3.371 | 4.505 |
+| Model against the whole receiver's threshold on transistors (agreement.threshold_error_pct) | at most 15% at tt | 1.236 | - | - |
 | Model false wakes with no light, 8 mismatch samples a corner (model.false_wakes_ppm) | at most 1 per million strobes, stretch | 0 | 0 | 0 |
+| Common-mode loop margin under mismatch, 3 sigma band of 30 samples, extracted core (cm_loop.pm_deg) | at least 55 deg (project row) | - | 60.6 to 73.6 | 74.1 to 81.8 |
+| Output common-mode error under mismatch, 3 sigma band of 24 samples at slow and 8 at fast, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV (project row) | - | -2.508 to 14.3 | -10.3 to -1.598 |
+| Dark env - env_ref at the first counted strobe after a long sleep, against 1.5 us later (wake.settle_dark_mv) | at most 5 mV (project row) | 0.886 | 2.304 | 2.341 |
+| env - env_ref at the first counted strobe, 2 uA p-p from a long sleep (wake.margin_2u_mv) | at least 8 mV (project row) | 23.7 | 75.9 | 17.5 |
+| Dark cycle, sleep, 2 uA p-p cycle that wakes, duty rise that clears wake (wake.cycles_ok) | 1 (project row) | 1 | 1 | 1 |
+| Comparator offset alone, 3 sigma band of 30 samples (comparator_offset.offset_mv) | -8 to 8 mV (project row) | -5.568 to 5.863 | -4.964 to 5.617 | -7.044 to 7.025 |
+| Threshold shift for the comparator's 3 sigma offset of 8 mV (detector.threshold_shift_pct) | at most 10% (project row, unmet) | 12.2 | 9.893 | 17.3 |
+| Common mode into env - env_ref (rectifier_cm.cm_gain) | at most 0.1 (project row) | 0.0498 | 0.0712 | 0.0706 |
+| Detections of a 0.5 uA p-p burst after settling, no blanking (mean_step.detections_0u5) | 0 (project row) | 0 | 0 | 0 |
+| Detection threshold under mismatch through the extracted core's abs(Z_T), 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row, unmet) | 0.4998 to 1.424 | 0.422 to 1.351 | 0.596 to 1.658 |
+| Model detection threshold at the nominal code, from block runs (model.threshold_ua_pp) | 0.71 to 1.41 uA p-p (project row) | 0.978 | 0.897 | 1.141 |
+| Model detection threshold under mismatch, 3 sigma band of 30 samples (model.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | 0.578 to 1.371 | 0.504 to 1.302 | 0.686 to 1.585 |
+| Threshold switch error at code 0 (threshold.vt_switch_error_pct) | at most 3% (project row) | 0.776 | 1.954 | 0.113 |
+| Threshold spread over string common modes (threshold.vt_cm_spread_pct) | at most 2% (project row) | 0.123 | 0.809 | 0.303 |
+| Sequencer bench: checks, failures, unknown outputs after reset (sequencer) | at least 200, 0, 0 | 249290, 0, 0 | - | - |
 | Sequencer through the stock flow: violations, worst setup and hold slack over slow and fast, derate (flow) | 0, at least 0 ns, at least 0 ns, at least 5% | 0, 1.645, 0.102, 5 | - | - |
 
-A dash marks a corner at which the row is not judged and the bench is not run. The core's rows on the schematic beside the extraction are in the TIA core note (Results). With 100 samples at slow, outside CI, the detection threshold's 3 sigma band reaches below 0.5 uA p-p (0.485 to 1.524 uA p-p, the Mismatch note), which signoff/pending lists.
+A dash marks a corner at which the row is not judged and the bench is not run. The core's rows on the schematic beside the extraction are in the TIA core note (Results). The datasheet (doc/datasheet.md, from `make datasheet`) was last generated from CI on commit 6da650b and has not been generated again for this design. With 100 samples at slow, outside CI, the former design's threshold band reached below 0.5 uA p-p (0.485 to 1.524 uA p-p, the Mismatch note), and `make mismatch` has not been run on this design.
 
 ![Early 2 uA p-p burst at tt: TIA output, envelopes, strobe and wake](doc/datasheet_wake.png)
 
-The plot is the early 2 uA run of the wake bench at tt in that CI run, with the extracted core, drawn by `make datasheet`. The TIA output stays near its reset level while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. What is not met is listed in signoff/pending with its reason, and CI prints that list.
+The plot is the early 2 uA run of the wake bench at tt in CI on commit 6da650b, with the extracted core of that commit and an awake operating point, drawn by `make datasheet`. The TIA output stays near its reset level while `cmrst` holds the inputs at `vref`, the envelopes start from vdda after power-down, and `wake` rises on the 25th clock after `pd` falls, the first cycle the sequencer allows. What is not met is listed in signoff/pending with its reason, and CI prints that list.
 
 ![Drawn TIA core](doc/core_layout.png)
 

@@ -29,9 +29,9 @@ The five wake transients simulate 13.1 us in all: the two-cycle run 5.26 us, the
 
 ## Whole runs
 
-`bash .ci/run` on a clean clone of commit 6da650b with an empty HOME took 17 min 9 s on 8 cores, of which `make test` took 1024 s, with 131.5 CPU-minutes of user and system time in all. Both configurations ended in SIGNOFF PASS. The machine ran nothing else during that run. The sum of the table above is below the whole, because the whole also holds the table sweeps, the sizing, the Verilator build, the core's drawing, extraction, DRC and LVS, the model's fault reruns, and the contention of eight jobs on a machine whose cores share their caches.
+`bash .ci/run` on a clean clone of commit 5cacc4f with an empty HOME took 26 min 29 s on 8 cores, of which `make test` took 1586 s, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the receiver. Two short runs of detector_mismatch and the model at tt shared the machine for about 2 minutes of it. Its CPU time was not recorded. The run before it, on commit f12211e, took 34 min 8 s and 246 CPU-minutes of user and system time (`/usr/bin/time` around `.ci/run`), with three benches that stopped early. The ngspice runs that log their own CPU time added up there to 3933 s for wake, 3118 s for detector_mismatch, 1807 s for the model and 294 s for the agreement bench. These are higher than the table above, because eight jobs and the model's second threads shared the cores and their caches.
 
-On 2 cores we estimate about 70 minutes (131.5 CPU-minutes shared by two cores, plus the serial table build and the Verilator build), inside the 90-minute budget. That estimate was not run.
+The 30-minute aim on 8 cores is met, with little margin. On 2 cores we estimate about 125 minutes (about 246 CPU-minutes shared by two cores, plus the serial table build and the Verilator build), past the 90 minutes that the last estimate allowed. That estimate was not run. The largest shares are the wake bench, detector_mismatch and the model.
 
 ## Outside CI
 
