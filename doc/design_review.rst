@@ -157,3 +157,8 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - medium
      - Not built yet: a DC-restore block at the TIA input with its own loop-margin and settling rows, drawn as its own block, after every analog block is drawn.
      - None yet. signoff/pending lists it (steady-light).
+   * - S1
+     - At fast the SC path settled up to 16.5 mV above vref at 3 sigma (row 15 mV).
+     - high
+     - Sampling capacitors of 15 fF, not 5 fF. Project rows cm_steady_mismatch.
+     - ``cm_steady --corner fast --samples 30``: 0.1 to 10.9 mV.

@@ -1196,7 +1196,9 @@ def draw(sizes, work):
 
     # SWITCHED-CAPACITOR CMFB AND THE OTA KICK CAPACITORS
     y_straps = snap(max(top_ota, ct["top"], kick[0][1] + 1.5, couple_high[0][1] + 2.0) + 1.2)
-    y_sc = snap(y_straps + 8.2)
+    # Each Cs hangs below the switch bank, so the bank rises with its height to keep the Cs dummies'
+    # Metal5 pads above the vdda strap.
+    y_sc = snap(y_straps + 6.45 + sizes["cmsc_cs_l"])
     # The reset gates at the block's left end drop to the straps in Metal4, so the block is kept right
     # of the OTA's left corridor, whose trunks reach the same straps.
     x_sc = snap(max(xc - 36.0, trunks.x["L:vssa"] + 1.0))

@@ -1,7 +1,7 @@
 .subckt cmfb_sc vdda vssa pd outp outn vref vbn cmc_sc phi1 phi1b phi2 phi2b cmrst
 
 * SAMPLING, OUTP SIDE
-xs1pn ap phi1 vref vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}   ; complementary pair, equal channel charge to cancel injection
+xs1pn ap phi1 vref vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}   ; complementary pair
 xs1pp ap phi1b vref vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
 xs2pn bp phi1 vbn vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
 xs2pp bp phi1b vbn vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
@@ -9,8 +9,10 @@ xs3pn ap phi2 outp vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_
 xs3pp ap phi2b outp vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
 xs4pn bp phi2 cmc_sc vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}
 xs4pp bp phi2b cmc_sc vdda sg13_lv_pmos w={cmsc_tgp_w} l={cmsc_tgp_l} ng={cmsc_tgp_ng} as={cmsc_tgp_a} ad={cmsc_tgp_a} ps={cmsc_tgp_p} pd={cmsc_tgp_p}
-xcsp ap bp cap_cmim w={cmsc_cs_w} l={cmsc_cs_l}   ; 5 fF, 4 Mohm at 50 MHz on each output
-xchp outp cmc_sc cap_cmim w={cmsc_ch_w} l={cmsc_ch_l}   ; 25 fF, five clock periods of averaging
+* The SC path returns whatever charge a period leaves on cmc_sc (the SC sinks' gate leakage, the
+* switches' charge) through the two Cs, at an output common-mode error of that charge over 2 Cs.
+xcsp ap bp cap_cmim w={cmsc_cs_w} l={cmsc_cs_l}   ; 15 fF holds that error to about 2 mV at fast, 85 C, and loads each output with 1.3 Mohm at 50 MHz
+xchp outp cmc_sc cap_cmim w={cmsc_ch_w} l={cmsc_ch_l}
 
 * SAMPLING, OUTN SIDE
 xs1nn an phi1 vref vssa sg13_lv_nmos w={cmsc_tgn_w} l={cmsc_tgn_l} ng={cmsc_tgn_ng} as={cmsc_tgn_a} ad={cmsc_tgn_a} ps={cmsc_tgn_p} pd={cmsc_tgn_p}

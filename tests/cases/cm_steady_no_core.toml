@@ -1,0 +1,3 @@
+[[cell]]
+name = "bias"
+schematic = ["netlist/sizes.spice", "netlist/bias.spice"]

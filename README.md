@@ -62,7 +62,7 @@ The plot is the early 2 uA run of the wake bench at tt in CI on commit 6da650b, 
 
 - The sinks of the folded cascode are split 75/10 uA between the switched-capacitor and continuous-time paths, not 70/30. With 70/30 the CT path (200 uS into 10 kohm) crossed near 170 MHz, beyond the folding-node and `cmc_ct` poles.
 - The OTA and the CT cell take flat (PTAT plus CTAT) references, the SC sinks are L 4 um, and the common-mode sense legs are 4.4 Mohm. With PTAT references the OTA's NMOS cascode left saturation at fast, 85 C with 1 uA of mean photocurrent, and the gain fell to 50.5 dB (the TIA core note).
-- The switched-capacitor path samples on 5 fF, not 500 fF, because a 500 fF capacitor refreshed at 50 MHz loads each output with 40 kohm.
+- The switched-capacitor path samples on 15 fF, not 500 fF, because a 500 fF capacitor refreshed at 50 MHz loads each output with 40 kohm. 15 fF holds the path's own steady-state error to about 2 mV at fast, where 5 fF left 5.4 mV and put the 3 sigma band under mismatch above the 15 mV row (the TIA core note, Switched-capacitor path steady state).
 - `vbn` comes from a cascoded replica of the SC-side sink inside the OTA, and the sequencer has a new output `cmrst` that keeps the hold capacitors reset for 6 cycles after `pd` falls, while the bias comes up.
 - The threshold is 27 mV at the nominal code, not the ideal 32 mV, because the soft maximum of the detector pair and the preamp's compression make a tone's envelope smaller than (2/pi) of its amplitude.
 - Every sequencer output also follows the level of `rst_n`, so the outputs are known while reset is asserted even before the first clock.

@@ -56,7 +56,7 @@ The lit NMOS cascode on the low output is the tightest point of the OTA: 21 mV a
 - Cascode gate lines: the NMOS diode xm14 at gm/ID 8 and the PMOS diode xm16 at gm/ID 6.
 - cmfb_ct: 4.4 Mohm rhigh legs in eight segments each (2.9 Mohm at fast, 85 C), 200 fF shunt capacitor across each leg, gm cell xm1/xm2 at gm/ID 16 and 12.5 uA (0.2 mS), L 0.25 um, NMOS mirror load at gm/ID 8 and L 2 um. The damping network is 10 kohm in series with 2 pF, and the 1 pF kick capacitor from pdb adds to it, so the zero lies near 5 MHz.
 - The load no longer needs the CT sinks' density, because the drive's DC level does not reach them. At gm/ID 8 its level sits about 0.1 V higher, nearer where the drive has to stand after reset while the SC sink gates are still low (section Continuous-time path share), and at L 2 um it doubles the cell's output resistance and halves its share of the cell's offset.
-- cmfb_sc: Cs = 5 fF and Ch = 25 fF, transmission gates of 0.3/0.13 um NMOS with 0.6/0.13 um PMOS.
+- cmfb_sc: Cs = 15 fF and Ch = 25 fF, transmission gates of 0.3/0.13 um NMOS with 0.6/0.13 um PMOS. Cs sets the SC path's own error (section Switched-capacitor path steady state), and each Cs loads its output like 1.3 Mohm at 50 MHz.
 - Cf = 66 fF, which keeps the TIA margin above 55 deg after extraction (60 fF gave 56.4 deg at fast on the schematic).
 
 ## Start-up and reset
@@ -93,7 +93,7 @@ We checked the corrected testbench against a transient of the closed core with t
 
 The testbench now works as follows:
 
-- A 1 MH choke ties cmc_sc at DC to a behavioural source at vbn plus the output common-mode error, which is the level the running SC path settles to (gain 1 from the output error to cmc_sc - vbn). For the AC analyses the choke is open, so the SC path is in hold with its capacitive divider intact. The first cut took the held level from an 800 ns transient, which had not settled, because the SC refresh works against the sink gate capacitance and takes about 1 us.
+- A 1 MH choke ties cmc_sc at DC to a behavioural source at vbn plus the output common-mode error, which is the SC path's ideal balance (gain 1 from the output error to cmc_sc - vbn). The running path settles about 2 mV above it at fast and within 1 mV at tt and slow (section Switched-capacitor path steady state). For the AC analyses the choke is open, so the SC path is in hold with its capacitive divider intact. The first cut took the held level from an 800 ns transient, which had not settled, because the SC refresh works against the sink gate capacitance and takes microseconds.
 - The copy without the SC path has cmc_sc on a voltage source, set after the `.op` to the held level of the main copy.
 - `rshunt=1e10` lets the `.op` converge at every corner. Without it gmin and source stepping fail at slow (and at tt with the replica cascode), and the transient fallback leaves the choke far from its DC solution.
 - The testbench fails when cmc_sc - vbn differs from the output common-mode error by more than 0.1 mV, which catches an operating point that did not converge.
