@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import os
 import sys
 import tomllib
 from pathlib import Path
@@ -61,11 +60,7 @@ def main():
     parser.add_argument("--core", choices=["schematic", "extracted"], default="schematic",
                         help="extracted: the core comes in signoff's netlist, whose bench lists it as a cell")
     args = parser.parse_args()
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    if missing := [name for name in names if not os.environ.get(name)]:
-        sys.exit(f"cm_steady: not set: {', '.join(missing)}; run it through signoff")
-    header, netlist, folder = (Path(os.environ[name]) for name in names)
-    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, folder = blocks.command_paths("cm_steady")
     try:
         core = core_files() if args.core == "schematic" else []
         runs = read_runs(blocks.simulate("cm_steady", deck(header, netlist, BODY.read_text(), core), folder))

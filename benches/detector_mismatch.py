@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -59,11 +58,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--body", type=Path, default=BODY, help="the detector deck's body, for the mismatch budget's copies")
     args = parser.parse_args()
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    if missing := [name for name in names if not os.environ.get(name)]:
-        sys.exit(f"detector_mismatch: not set: {', '.join(missing)}; run it through signoff")
-    header, netlist, folder = (Path(os.environ[name]) for name in names)
-    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, folder = blocks.command_paths("detector_mismatch")
     try:
         transimpedance = read_transimpedance(blocks.simulate("transimpedance", transimpedance_deck(header, netlist), folder))
         deck = detector_deck(header, netlist, args.body.read_text(), transimpedance)

@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -201,6 +202,16 @@ def ramp_input(time, ramp):
 
 
 # RUNS
+def command_paths(bench):
+    """Header, netlist and run folder that signoff hands a command bench; exits when it did not start the bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    if missing := [name for name in names if not os.environ.get(name)]:
+        sys.exit(f"{bench}: not set: {', '.join(missing)}; run it through signoff")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
 def simulate(name, text, folder):
     """Writes a deck into folder and runs ngspice on it from the project root; fails on any error."""
     try:

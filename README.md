@@ -16,7 +16,7 @@ The signal path is a resistive-feedback TIA on a fully differential PMOS-input f
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 5cacc4f (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core, the whole receiver, the model and detector_mismatch simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each such bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads. Every whole-receiver bench starts from a sleeping operating point. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml, which ends in SIGNOFF PASS. The receiver ends in SIGNOFF OPEN: every locked row is met, and two project rows are not, both listed in signoff/pending. The comparator's own 3 sigma offset of 8 mV moves the detection threshold by more than 10% at tt and fast, and the threshold's 3 sigma band over 10 samples reaches below 0.5 uA p-p at tt and slow.
+Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 5cacc4f (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core, the whole receiver, the model and detector_mismatch simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each such bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads, and cm_steady simulates the core's schematic, as the specification's mismatch row names it (`make steady` runs it on the extraction, the TIA core note). Every whole-receiver bench starts from a sleeping operating point. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml, which ends in SIGNOFF PASS. The receiver ends in SIGNOFF OPEN: every locked row is met, and two project rows are not, both listed in signoff/pending. The comparator's own 3 sigma offset of 8 mV moves the detection threshold by more than 10% at tt and fast, and the threshold's 3 sigma band over 10 samples reaches below 0.5 uA p-p at slow.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -24,27 +24,28 @@ Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .
 | Wake by a 0.5 uA p-p burst in either of two runs (wake.woke_0u5) | 0 | 0 | 0 | 0 |
 | Active vdda current of the analog blocks (wake.i_active_ma) | at most 0.46 mA at tt | 0.315 | - | - |
 | vdda current 1 us into power-down (powerdown.i_pd_ua) | at most 2 uA at fast | - | - | 0.801 |
-| Output common-mode error 300 ns after release, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV | -4.059 | 5.47 | -5.168 |
+| Output common-mode error 300 ns after release, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV | -4.635 | 5.239 | -5.845 |
 | Common-mode loop phase margin, SC path in hold, extracted core (cm_loop.pm_deg) | at least 55 deg | 72.0 | 66.6 | 77.8 |
-| Output common-mode error under mismatch, 3 sigma band of 30 samples, extracted core (cm_mismatch.cm_error_mv) | -15 to 15 mV | -7.993 to 0.98 | - | - |
-| OTA DC loop gain with clocks and photodiode, extracted core (ota_gain.dc_gain_db) | at least 50 dB | 55.6 | 57.7 | 53.4 |
+| Output common-mode error under mismatch, 3 sigma band of 30 samples, extracted core (cm_mismatch.cm_error_mv) | -15 to 15 mV | -8.298 to 1.28 | - | - |
+| OTA DC loop gain with clocks and photodiode, extracted core (ota_gain.dc_gain_db) | at least 50 dB | 53.9 | 56.3 | 52.2 |
 | Differential TIA loop phase margin, extracted core (tia_loop.pm_deg) | at least 50 deg | 60.6 | 63.6 | 58.3 |
 | Bias start-up, worst of four cases (startup.t_start_ns) | at most 100 ns | 31.8 | 48.2 | 28.6 |
 | Input noise over 1 to 20 MHz, a .noise estimate with the SC path held, extracted core (noise.in_rms_na) | at most 20 nA, stretch | 4.004 | 3.371 | 4.505 |
-| Model against the whole receiver's threshold on transistors (agreement.threshold_error_pct) | at most 15% at tt | 1.236 | - | - |
+| Model against the whole receiver's threshold on transistors (agreement.threshold_error_pct) | at most 15% at tt | 1.244 | - | - |
 | Model false wakes with no light, 8 mismatch samples a corner (model.false_wakes_ppm) | at most 1 per million strobes, stretch | 0 | 0 | 0 |
-| Common-mode loop margin under mismatch, 3 sigma band of 30 samples, extracted core (cm_loop.pm_deg) | at least 55 deg (project row) | - | 60.6 to 73.6 | 74.1 to 81.8 |
-| Output common-mode error under mismatch, 3 sigma band of 24 samples at slow and 8 at fast, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV (project row) | - | -2.508 to 14.3 | -10.3 to -1.598 |
-| Dark env - env_ref at the first counted strobe after a long sleep, against 1.5 us later (wake.settle_dark_mv) | at most 5 mV (project row) | 0.886 | 2.304 | 2.341 |
-| env - env_ref at the first counted strobe, 2 uA p-p from a long sleep (wake.margin_2u_mv) | at least 8 mV (project row) | 23.7 | 75.9 | 17.5 |
+| Common-mode loop margin under mismatch, 3 sigma band of 30 samples, extracted core (cm_loop.pm_deg) | at least 55 deg (project row) | - | 60.4 to 72.6 | 73.3 to 82.1 |
+| Output common-mode error under mismatch, 3 sigma band of 24 samples at slow and 8 at fast, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV (project row) | - | -3.587 to 13.35 | -17.49 to 5.23 |
+| Dark env - env_ref at the first counted strobe after a long sleep, against 1.5 us later (wake.settle_dark_mv) | at most 5 mV (project row) | 0.904 | 2.327 | 2.330 |
+| env - env_ref at the first counted strobe, 2 uA p-p from a long sleep (wake.margin_2u_mv) | at least 8 mV (project row) | 23.7 | 75.8 | 17.3 |
 | Dark cycle, sleep, 2 uA p-p cycle that wakes, duty rise that clears wake (wake.cycles_ok) | 1 (project row) | 1 | 1 | 1 |
+| Output common-mode error with the SC path at its own steady state, schematic core under mismatch, 3 sigma band of 8 samples at tt and slow and 30 at fast (cm_steady.cm_error_mv) | -15 to 15 mV (project rows) | -1.268 to 2.958 | -5.404 to -1.746 | 0.088 to 10.93 |
 | Comparator offset alone, 3 sigma band of 30 samples (comparator_offset.offset_mv) | -8 to 8 mV (project row) | -5.568 to 5.863 | -4.964 to 5.617 | -7.044 to 7.025 |
 | Threshold shift for the comparator's 3 sigma offset of 8 mV (detector.threshold_shift_pct) | at most 10% (project row, unmet) | 12.2 | 9.893 | 17.3 |
 | Common mode into env - env_ref (rectifier_cm.cm_gain) | at most 0.1 (project row) | 0.0498 | 0.0712 | 0.0706 |
 | Detections of a 0.5 uA p-p burst after settling, no blanking (mean_step.detections_0u5) | 0 (project row) | 0 | 0 | 0 |
-| Detection threshold under mismatch through the extracted core's abs(Z_T), 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row, unmet) | 0.4998 to 1.424 | 0.422 to 1.351 | 0.596 to 1.658 |
+| Detection threshold under mismatch through the extracted core's abs(Z_T), 3 sigma band of 10 samples (detector_mismatch.threshold_ua_pp) | 0.5 to 2 uA p-p (project row, unmet at slow) | 0.509 to 1.414 | 0.432 to 1.353 | 0.595 to 1.657 |
 | Model detection threshold at the nominal code, from block runs (model.threshold_ua_pp) | 0.71 to 1.41 uA p-p (project row) | 0.978 | 0.897 | 1.141 |
-| Model detection threshold under mismatch, 3 sigma band of 30 samples (model.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | 0.578 to 1.371 | 0.504 to 1.302 | 0.686 to 1.585 |
+| Model detection threshold under mismatch, 3 sigma band of 30 samples (model.threshold_ua_pp) | 0.5 to 2 uA p-p (project row) | 0.580 to 1.368 | 0.505 to 1.300 | 0.689 to 1.581 |
 | Threshold switch error at code 0 (threshold.vt_switch_error_pct) | at most 3% (project row) | 0.776 | 1.954 | 0.113 |
 | Threshold spread over string common modes (threshold.vt_cm_spread_pct) | at most 2% (project row) | 0.123 | 0.809 | 0.303 |
 | Sequencer bench: checks, failures, unknown outputs after reset (sequencer) | at least 200, 0, 0 | 249290, 0, 0 | - | - |
@@ -88,7 +89,7 @@ Other targets: `make tables` sweeps the sg13_lv devices and the kit inverter and
 
 `make datasheet`, after `make signoff`, runs the core benches on the schematic and writes doc/datasheet.md and its curves from both runs.
 
-Three targets run outside CI, with `JOBS` cores. `make op` prints the operating points of the core, the bias and the rectifier on the schematic. `make mismatch` runs detector_mismatch at slow and at fast and cm_mismatch at tt with more samples than their rows draw, splits the threshold's spread by block and redraws the histograms in doc/. `make crossings` runs the whole receiver and the core benches at crossed supply, temperature and passive corners and writes one table to build/crossings/table.md.
+Four targets run outside CI, with `JOBS` cores. `make op` prints the operating points of the core, the bias and the rectifier on the schematic. `make steady` runs cm_steady on the extracted core with the samples of its rows. `make mismatch` runs detector_mismatch at slow and at fast and cm_mismatch at tt with more samples than their rows draw, splits the threshold's spread by block and redraws the histograms in doc/. `make crossings` runs the whole receiver and the core benches at crossed supply, temperature and passive corners and writes one table to build/crossings/table.md.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 The core is a resistive-feedback TIA on a fully differential folded-cascode OTA with a PMOS input pair and hybrid common-mode feedback. Rf is 100 kohm of rppd on each side (inp to outn, inn to outp) with Cf = 66 fF of cap_cmim across it. The NMOS sinks of the folded cascode are split 75/10 uA. The switched-capacitor path (cmfb_sc) drives the larger sinks through cmc_sc and holds the output common mode to the 0.45 V reference. The continuous-time path (cmfb_ct) senses the outputs through two 4.4 Mohm rhigh legs with a 200 uS gm cell, whose output (drive) carries the 10 kohm damping resistor in series with 2 pF to vssa and reaches the smaller sinks' gates (cmc_ct) through a pair of 1 pF capacitors. A replica of the smaller sinks sets their DC level through 4.4 Mohm, so they carry a designed 2.5 uA each (section Continuous-time path share). The technique follows "Overview of fully differential op-amp circuit design", sections 2.1 (PMOS-input folded cascode) and 2.2 (dual-mode switched-capacitor and continuous-time CMFB), carried to 1.2 V. That section starts from a 70/30 weighting. We moved to a smaller CT share for the reason given under the common-mode loop.
 
-The OTA and the CT cell take their references from the bias block's flat outputs (ib_ota and ib_cm, PTAT plus CTAT, 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast). The core is drawn (section Layout), and every receiver bench that uses it simulates the extraction. With these currents the extracted core meets every row at tt, slow and fast: cm_settle, cm_loop, ota_gain, tia_loop, noise, and cm_mismatch at tt, with the margins that we aimed for before drawing (OTA gain at least 53 dB, common-mode margin at least 60 deg, TIA margin at least 55 deg, output common-mode error within 15 mV).
+The OTA and the CT cell take their references from the bias block's flat outputs (ib_ota and ib_cm, PTAT plus CTAT, 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast). The core is drawn (section Layout), and every receiver bench that uses it simulates the extraction, except cm_steady, which judges the schematic. With these currents the extracted core meets every row at tt, slow and fast: cm_settle, cm_loop, ota_gain, tia_loop, noise, and cm_mismatch at tt. The margins that we aimed for before drawing (OTA gain at least 53 dB, common-mode margin at least 60 deg, TIA margin at least 55 deg, output common-mode error within 15 mV) hold, except the OTA gain at fast, which is 52.2 dB since the sampling capacitors grew to 15 fF (section Switched-capacitor path steady state).
 
 ## Blocks and ports
 
@@ -79,9 +79,37 @@ We considered two ways to make the share a designed one:
 - a current-mode CT output added to a fixed share of sink current;
 - the CT drive AC-coupled to its sinks with the DC level from a replica.
 
-We chose the second. After reset the SC path needs several microseconds to refresh cmc_sc, so within the first microsecond the CT path alone must absorb every error between the folding current and what the SC sinks carry (the SC gates still tens of mV below vbn, and the spread of the split). A current-mode output absorbs it only through its own transconductance of about 0.1 mS, so a few uA would move the output common mode by tens of mV. A voltage-mode drive keeps the gm cell's DC gain for that window, and the coupling pair takes the share's spread out of the loop margin, which is set at the DC operating point. The cost is that the DC common mode now depends on the SC path and the vbn replica alone, with cm_error_op_mv of cm_loop as its figure (about -2 to +4 mV nominal, within 9.2 mV at 3 sigma over 30 samples at slow and fast).
+We chose the second. After reset the SC path needs several microseconds to refresh cmc_sc, so within the first microsecond the CT path alone must absorb every error between the folding current and what the SC sinks carry (the SC gates still tens of mV below vbn, and the spread of the split). A current-mode output absorbs it only through its own transconductance of about 0.1 mS, so a few uA would move the output common mode by tens of mV. A voltage-mode drive keeps the gm cell's DC gain for that window, and the coupling pair takes the share's spread out of the loop margin, which is set at the DC operating point. The cost is that the DC common mode now depends on the SC path and the vbn replica alone. cm_error_op_mv of cm_loop gives its ideal balance (about -2 to +4 mV nominal, within 8.2 mV at 3 sigma over 30 samples at slow and fast), and cm_steady the level at which the running SC path settles (section Switched-capacitor path steady state).
 
 The share is nominally 2.5 uA a sink, a quarter of the first cut's nominal 10 uA, and op_core reads 2.4, 1.8 and 3.1 uA at tt, slow and fast (Operating point). With 5 uA a sink and 10 kohm of damping the extracted margin at slow was 57.7 deg. 6.8 kohm brought it to 67.9 deg. We kept 10 kohm and halved the share instead, which gives 66.6 deg with the damping zero where it was.
+
+## Switched-capacitor path steady state
+
+The SC path alone sets the DC output common mode, and it reaches its own steady state slowly, because two Cs at 50 MHz must recharge the SC sink gates on cmc_sc. With 5 fF a transient from the ideal balance at fast came within 0.1 mV of its end only after 30 us. In that steady state each clock period must return the charge that the period takes from cmc_sc, and the path can return it only through Cs. The output common mode therefore settles above the ideal balance of cm_loop (vref plus cmc_sc - vbn) by that charge over 2 Cs, or by I / (2 f Cs) for a steady current I. Three sources add up:
+
+- the gate current of the SC sinks (xm23 and xm33, 340 um2 each at L 4 um), 1.4 nA at fast, 85 C, which alone was worth 3.2 mV with 5 fF;
+- the plate parasitics of x3_bp and x3_bn, which phi1 charges to vbn and phi2 to cmc_sc, so they move charge in proportion to cmc_sc - vbn;
+- the switches' channel charge and clock feedthrough at the phase edges. The PMOS halves of the cmc-side switches barely conduct near 0.3 V, so they cancel little of it.
+
+With 5 fF the SC path's own error was 5.2 mV at fast, and over 30 samples the steady state reached 16.5 mV at 3 sigma, past the 15 mV row. Two changes inside the 5 fF path moved the error by less than 0.4 mV (the Design failures note), so Cs is now 15 fF. The price is the differential load: each Cs loads its output like 1/(f Cs), 1.3 Mohm at 50 MHz, and the extracted OTA gain at fast falls from 53.4 to 52.2 dB.
+
+cm_steady (section Testbenches) on the schematic, `signoff sim signoff/receiver.toml cm_steady --corner tt,slow,fast --samples 0` on the design of commit 77f0a34:
+
+| Corner | Ideal balance (cm_error_balance_mv) | SC path's own error (sc_error_mv) | Steady state (cm_error_mv) |
+|---|---|---|---|
+| tt | 1.74 | 0.34 | 2.08 mV |
+| slow | -2.02 | -0.12 | -2.14 mV |
+| fast | 4.11 | 1.82 | 5.93 mV |
+
+Over mismatch, 3 sigma bands of cm_error_mv (rows cm_steady_mismatch_fast and cm_steady_mismatch), from `signoff run signoff/receiver.toml -j 8` on the schematic and from `make steady` on the extraction, both on the design of commit 77f0a34:
+
+| Corner, samples | Schematic | Extracted |
+|---|---|---|
+| fast, 30 | 0.09 to 10.93 mV (mean 5.51, sigma 1.81) | -0.32 to 12.56 mV (mean 6.12, sigma 2.15) |
+| tt, 8 | -1.27 to 2.96 mV | -5.48 to 10.46 mV |
+| slow, 8 | -5.40 to -1.75 mV | -9.69 to 5.58 mV |
+
+At fast the SC path's own share is 1.69 mV on average (sigma 0.52) on the schematic and 2.62 mV (sigma 0.72) on the extraction, where the plate nodes carry about 3.5 fF of wiring each. The rest of the spread is the ideal balance, which the vbn replica's match to the SC sinks sets (cm_loop's cm_error_op_mv). The extracted samples at tt and slow spread wider in that balance than the schematic's (sigma 1.95 against 0.54 mV at tt).
 
 ## Common-mode loop
 
@@ -120,45 +148,47 @@ From `signoff sim signoff/receiver.toml cm_loop --corner tt,slow,fast --samples 
 | slow | 66.6 | 29.7 MHz | 66.9 | 25.6 MHz | 53.4 dB | -2.0 | extracted |
 | fast | 77.8 | 22.3 MHz | 75.0 | 20.7 MHz | 41.4 dB | 4.1 | extracted |
 
-Over mismatch, `signoff sim signoff/receiver.toml cm_loop --corner slow,fast --samples 30 -j 1` on the extracted core (rows cm_loop_mismatch) printed:
+Over mismatch, `signoff run signoff/receiver.toml -j 8` on the design of commit 77f0a34 printed on the extracted core (rows cm_loop_mismatch):
 
 | Figure, 30 samples | slow: mean, sigma, 3 sigma | fast: mean, sigma, 3 sigma |
 |---|---|---|
-| pm_deg | 67.1, 2.2, 60.6 deg | 78.0, 1.3, 74.2 deg |
-| pm_no_sc_deg | 67.3, 2.6, 59.4 deg | 75.4, 1.7, 70.4 deg |
-| crossover_no_sc_mhz, lowest sample | 17.3 MHz | 14.8 MHz |
-| cm_error_op_mv | -2.2, 1.4, -6.5 to 2.2 mV | 3.9, 1.7, -1.3 to 9.2 mV |
+| pm_deg | 66.5, 2.0, 60.4 deg | 77.7, 1.5, 73.3 deg |
+| pm_no_sc_deg | 67.1, 2.3, 60.1 deg | 75.1, 1.5, 70.5 deg |
+| crossover_no_sc_mhz, lowest sample | 18.4 MHz | 15.4 MHz |
+| cm_error_op_mv | -2.1, 1.1, -5.5 to 1.3 mV | 4.0, 1.4, -0.2 to 8.2 mV |
 
 Before the change the same command gave 53.7 deg at 3 sigma at fast, and at slow 8 of 30 samples had no crossover without the SC path.
 
 ## Results
 
-Every core row at every corner, on the schematic beside the extracted core. Each output is loaded by the rectifier stand-in (benches/core_load.spice), and the references come from the bias block through benches/bias_feed.spice. The extracted figures come from `signoff sim signoff/receiver.toml BENCH --corner tt,slow,fast --samples 0` (the receiver's core benches simulate build/extracted/tia_core_open_reduced.spice from `make extract`) and the schematic ones from the same command with `--schematic`. cm_settle, ota_gain and cm_mismatch ran on the extraction of commit e70273c, whose layout differs from 3746188 only in the route of the replica line x2_vbc; cm_loop, tia_loop and noise ran on 3746188. ota_gain was not rerun on the schematic.
+Every core row at every corner, on the schematic beside the extracted core. Each output is loaded by the rectifier stand-in (benches/core_load.spice), and the references come from the bias block through benches/bias_feed.spice. The extracted figures come from `signoff run signoff/receiver.toml -j 8` (the receiver's core benches simulate build/extracted/tia_core_open_reduced.spice from `make extract`) and the schematic ones from `signoff sim signoff/receiver.toml cm_settle cm_loop ota_gain tia_loop noise --corner tt,slow,fast --schematic --samples 0`, both on the design of commit 77f0a34.
 
 | Figure | Limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|---|
-| cm_settle.cm_error_mv (worse of lit and dark) | -20 to 20 | -8.90 | -4.06 | -2.40 | 5.47 | -8.42 | -5.17 |
+| cm_settle.cm_error_mv (worse of lit and dark) | -20 to 20 | -9.69 | -4.63 | -3.27 | 5.24 | -9.12 | -5.85 |
 | cm_loop.pm_deg | at least 55 | 74.5 | 72.0 | 69.3 | 66.6 | 81.2 | 77.8 |
-| ota_gain.dc_gain_db | at least 50 | | 55.58 | | 57.66 | | 53.40 |
-| ota_gain.dc_gain_voltage_driven_db | information | | 41.13 | | 42.58 | | 40.20 |
+| ota_gain.dc_gain_db | at least 50 | 54.33 | 53.87 | 56.62 | 56.35 | 52.55 | 52.17 |
+| ota_gain.dc_gain_voltage_driven_db | information | 40.90 | 40.79 | 42.33 | 42.23 | 40.01 | 39.91 |
 | tia_loop.pm_deg | at least 50 | 61.2 | 60.6 | 64.0 | 63.6 | 59.0 | 58.3 |
 | tia_loop.bw_mhz | at least 20 (plan) | 24.8 | 22.2 | 22.3 | 20.1 | 27.8 | 24.7 |
 | noise.in_rms_na, a .noise estimate | at most 20 (stretch) | 3.89 | 4.00 | 3.27 | 3.37 | 4.39 | 4.51 |
-| cm_mismatch.cm_error_mv, 3 sigma band of 30 samples | -15 to 15 | | -7.99 to 0.98 | | | | |
+| cm_mismatch.cm_error_mv, 3 sigma band of 30 samples | -15 to 15 | | -8.30 to 1.28 | | | | |
 
 Over mismatch on the extraction (project rows cm_settle_mismatch_slow and cm_settle_mismatch_fast, and the locked row cm_mismatch):
 
-| Run | Samples | Mean, sigma | Least, greatest | 3 sigma band |
+| Figure | Samples | Mean, sigma | Least, greatest | 3 sigma band |
 |---|---|---|---|---|
-| `signoff sim signoff/receiver.toml cm_settle --corner slow --samples 24 -j 2` | 24 | 5.89, 2.80 mV | -1.44, 11.31 mV | -2.51 to 14.29 mV |
-| `signoff sim signoff/receiver.toml cm_settle --corner fast --samples 8 -j 1` | 8 | -5.95, 1.45 mV | -8.15, -4.16 mV | -10.29 to -1.60 mV |
-| `signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 -j 1` | 30 | -3.51, 1.50 mV | -6.81, -0.73 mV | -7.99 to 0.98 mV |
+| cm_settle at slow, row cm_settle_mismatch_slow | 24 | 4.88, 2.82 mV | -1.85, 10.54 mV | -3.59 to 13.35 mV |
+| cm_settle at fast, row cm_settle_mismatch_fast | 8 | -6.13, 3.79 mV | -11.80, -1.81 mV | -17.49 to 5.23 mV |
+| cm_mismatch at tt | 30 | -3.51, 1.60 mV | -7.51, -0.77 mV | -8.30 to 1.28 mV |
+
+These come from the same `signoff run`. The 8 samples at fast are other draws than those of the 5 fF design, because the extraction numbers its devices anew, and they spread wider than the 8 before (-10.29 to -1.60 mV). Over 24 samples at fast, `signoff sim signoff/receiver.toml cm_settle --corner fast --samples 24` gave -13.57 to 1.58 mV on this design and -12.82 to 3.05 mV on the 5 fF one.
 
 Before the change cm_settle at slow over 30 samples had a sigma of 4.1 mV and reached about 19.5 mV at 3 sigma. The gm cell's load at L 2 um and gm/ID 8 cut its part of the cell's offset, and the drive's higher balanced level halved the systematic error after reset (12.2 to 5.5 mV at slow, extracted).
 
 The whole receiver at tt on the old harness, which solved its operating point awake and then held pd for 73 ns (`signoff sim signoff/receiver.toml wake --corner tt`, extraction of e70273c), woke later than before: the burst present at power-up at 815.8 ns and the later burst 222.3 ns after its start, against 575.8 and 162.3 ns on commit 3fbca78. In that short sleep the outputs rose towards vdda, the CT sense node started high, and the CT sinks pulled the outputs to 0.13 V through reset. With the receiver asleep in its operating point (the receiver note), the reset switches hold the outputs at vref through the sleep, and the same command on the merged design gave 575.8 and 162.3 ns again at tt (CI figures at every corner are in the README).
 
-The extraction moves cm_settle by up to 8 mV (at slow), because the wiring on the sense node and the folding nodes slows the common-mode recovery after reset, and it lowers the CM loop's crossover by about a third. The OTA gain and the TIA loop are unchanged by the new CT path within 0.2 dB and 0.3 deg. The TIA bandwidth at slow is 20.1 MHz on the extraction, at the plan's floor of 20 MHz. cm_mismatch's window (800 to 1000 ns) lies well inside the coupling pair's 9 us, so there the CT path still acts as a DC loop and its offset sets most of the spread.
+The extraction moves cm_settle by up to 8.5 mV (at slow), because the wiring on the sense node and the folding nodes slows the common-mode recovery after reset, and it lowers the CM loop's crossover by about a third. The OTA gain and the TIA loop are unchanged by the new CT path within 0.2 dB and 0.3 deg. The TIA bandwidth at slow is 20.1 MHz on the extraction, at the plan's floor of 20 MHz. cm_mismatch's window (800 to 1000 ns) lies well inside the coupling pair's 9 us, so there the CT path still acts as a DC loop and its offset sets most of the spread.
 
 ## Testbenches
 
@@ -166,6 +196,7 @@ The extraction moves cm_settle by up to 8 mV (at slow), because the wiring on th
 - ota_gain: the loop is opened at the OTA inputs of tia_core_open and a differential voltage of +2 mV and then -2 mV is placed in series with the gates at 1 uA mean photocurrent, clocks running. Minus the ratio of the returned differential voltage at inp/inn to that at the gates is the DC loop gain with Rf ending on the photodiode's current source, averaged over ten clock periods. The difference of the two runs removes common-mode drift. The tail's Vds comes from node voltages (0 and 2 uA from one run with the mean current stepped at 250 ns, 1 uA from the +2 mV run). Its Vdsat is a device figure, which the extraction does not carry, so `--schematic --at probe=1` prints it.
 - tia_loop and cm_loop: Middlebrook double injection (T = (Tv Ti - 1)/(Tv + Ti + 2)) at the OTA inputs for the differential loop and at the OTA outputs, common mode, for the CM loop, on tia_core_open. The clock sources start low, so the AC analyses see the SC path in hold, with cmc_sc held as described under Measurement. pm_no_sc_deg comes from a second copy whose cmc_sc is tied to its own held level by a choke and grounded for AC by 1 mF. A source at the first copy's level would leave the second copy without any DC common-mode feedback, because its CT path is AC-coupled, and under mismatch its outputs would run to a rail. cm_loop prints nothing, and the sample fails, when either copy's loop gain never crosses 0 dB. bw_mhz is the -3 dB point of the differential transimpedance.
 - cm_mismatch: starts from the reset state, releases cmrst at 20 ns, and averages the output common mode over 800 to 1000 ns with clocks running.
+- cm_steady: the output common mode with the SC path at its own steady state, dark, clocks running. Each of two runs starts from an operating point in which the hold capacitors carry vref - vbn plus 0 or 10 mV, imposed on cmc_sc through 1 mS that is cut at the first time step, and runs the clocked core for 240 ns. The drift of cmc_sc from 40 to 60 ns to 220 to 240 ns (each level averaged over one clock period) is linear in the start error, and its zero is the steady state, cm_error_mv. A drift slope that is not positive fails the run. The bench adds the core's schematic files itself, so signoff's run judges the schematic; `make steady` runs it on the extraction (`--core extracted`). At fast with 5 fF it gave 9.35 mV, and a 40 us transient from the ideal balance read 9.28 mV over 30 to 31 us and 9.35 mV over 39 to 40 us.
 - noise: .noise of tia_core with the SC path in hold, input-referred to a current source on inp, integrated over 1 to 20 MHz. ngspice has no periodic noise analysis, so this is an estimate.
 - op_core (`make op`, outside CI): the operating point above.
 
@@ -188,7 +219,7 @@ The extraction moves cm_settle by up to 8 mV (at slow), because the wiring on th
 - The DC output common mode is now set by the SC path and the vbn replica alone, so the spread of the split between the PMOS sources and the SC sinks appears there, divided by the SC sinks' transconductance (cm_error_op_mv of cm_loop). The CT path still holds the common mode within the first microseconds, which is where cm_settle and cm_mismatch look.
 - For about a microsecond after reset the CT sinks carry most of the folding current, because the SC sink gates start tens of mV below vbn (Start-up and reset). A faster precharge of cmc_sc would cut the window error further. A 2 pF kick from pdb onto vbn left the outputs about 0.3 V low at 400 ns on the schematic, so it was not kept.
 - From a short sleep after an awake operating point the outputs start about 0.3 V low after reset, because the CT sense node starts high and the CT sinks pull the outputs past the reset switches. No bench starts that way now, since every whole-receiver bench starts asleep with the outputs held at vref. A switch holding the sense node at vref during reset would remove the case, but it was not tried.
-- The SC refresh of cmc_sc now has a time constant of several microseconds, because the SC sink gates at L 4 um hold about 5 pF. cm_settle and cm_mismatch pass because within the awake window the CT path holds the common mode.
+- The SC refresh of cmc_sc has a time constant of microseconds, because the SC sink gates at L 4 um hold several picofarads (section Switched-capacitor path steady state). cm_settle and cm_mismatch pass because within the awake window the CT path holds the common mode.
 - The TIA's closed-loop bandwidth at slow is 20.3 MHz on the extraction, at the plan's 20 MHz.
 
 ## Failures
@@ -284,32 +315,32 @@ Each sampling capacitor is switched at 50 MHz, so every femtofarad on its plate 
 - The three switches of each plate node share one diffusion in each row. The PCell has three fingers, its columns read outp, ap, vref, ap for the ap group and cmc_sc, bp, vbn, bp for the bp group, and every finger has a gate contact of its own. xr3 and xr4 are single fingers. From the left end the NMOS row reads xr3p, the ap group, the bp group and xr4, then the n side mirrored, and the PMOS row above repeats it.
 - The two node columns of a group meet on a Metal2 bar at mid-finger, which ends in the gap towards xr4. There a Metal4 line joins the NMOS and PMOS bars across the track band, clear of the source risers on both sides.
 - Every source runs in Metal2 straight from its NMOS to its PMOS column through one band of Metal3 tracks: vbn, cmc_sc, vref, an empty track, then outp on the left half and outn on the right.
-- Each Cs lies under the NMOS gate tracks midway between its two nodes. The top plate climbs to the a node on one side and the bottom plate leaves the cap's inner edge and climbs to the b node on the other, 3 um away, so the two nodes never run side by side. The dummy on the outer side carries its TopMetal1 strip away from the bank.
+- Each Cs lies under the NMOS gate tracks midway between its two nodes. The top plate climbs to the a node on one side and the bottom plate leaves the cap's inner edge and climbs to the b node on the other, 3 um away, so the two nodes never run side by side. The dummy on the outer side carries its TopMetal1 strip away from the bank. The switch bank stands higher by the height of Cs, so that the dummies' Metal5 pads clear the vdda strap under the block.
 - Each Ch lies over the PMOS gate tracks above its side's xr3. The top plate drops onto xr3's output column and the bottom plate onto the cmc_sc track, both under the cap.
 - xr4 has 2.2 um gaps on both sides, which keeps the bp and bn lines 4 um apart.
 
-Wiring capacitance of the plate nodes in fF, summed per net pair from build/extracted/tia_core_open.spice (see Results). The partner is the node on Cs's other plate, and the drawn Cs itself is the cap_cmim device, not wiring.
+Wiring capacitance of the plate nodes in fF, summed per net pair from build/extracted/tia_core_open.spice (`make extract` on commit 77f0a34). The partner is the node on Cs's other plate, and the drawn Cs itself is the cap_cmim device, not wiring.
 
 | Node | Total | To its partner | Largest to the other side | To vssa | To the clocks and resets |
 |---|---|---|---|---|---|
-| x3_ap | 3.21 | 0.64 | 0.13 (x3_an) | 1.04 | 0.45 |
-| x3_bp | 3.18 | 0.64 | 0.24 (x3_bn) | 1.01 | 0.42 |
-| x3_an | 3.25 | 0.64 | 0.13 (x3_ap) | 1.12 | 0.44 |
-| x3_bn | 3.18 | 0.64 | 0.24 (x3_bp) | 1.02 | 0.42 |
+| x3_ap | 3.48 | 0.73 | 0.18 (x3_an) | 1.16 | 0.45 |
+| x3_bp | 3.61 | 0.73 | 0.30 (x3_bn) | 1.25 | 0.42 |
+| x3_an | 3.53 | 0.73 | 0.18 (x3_ap) | 1.24 | 0.44 |
+| x3_bn | 3.61 | 0.73 | 0.30 (x3_bp) | 1.26 | 0.42 |
 
 Sharing the diffusion also leaves each node two drain columns in each row instead of three, so the extracted switches put less junction area on it.
 
 ### Results
 
-From `signoff run signoff/core.toml -j 1` at commit 3746188 with the patch below refreshed, which ended in SIGNOFF PASS (29.4 CPU-s):
+From `signoff run signoff/core.toml -j 2` on commit 77f0a34, which ended in SIGNOFF PASS (46.3 CPU-s):
 
 | Check or figure | Result |
 |---|---|
 | drc (kit main and maximal decks) | no violation |
 | lvs | 141 devices and 21 ports match |
 | tia_core_open.area_um2 | 48421 (205.8 x 235.3 um), against 62500 |
-| tia_core_open.wiring_fF | 2142 |
-| cm_loop_pm, extracted, tt / slow / fast | 72.2 / 67.0 / 77.9 deg, at least 55 |
+| tia_core_open.wiring_fF | 2144 |
+| cm_loop_pm, extracted, tt / slow / fast | 72.2 / 67.1 / 77.9 deg, at least 55 |
 | fault input_nwell_tie | caught by lvs (the pair's well becomes a net of its own) |
 
 The cm_loop row uses benches/core_cm_loop.spice, which instantiates no other block and feeds ib_ota and ib_cm from bench sources at what the bias block's flat outputs deliver: 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast (i_thr_ua of the startup bench in the Bias note, section Testbench). The deck is not told its corner, so it picks the current from vdd (`iref_ota`, `iref_cm` at the top of the deck). That run printed:
@@ -317,30 +348,30 @@ The cm_loop row uses benches/core_cm_loop.spice, which instantiates no other blo
 | Corner | pm_deg | crossover_mhz | pm_no_sc_deg | crossover_no_sc_mhz | loop_gain_10k_db |
 |---|---|---|---|---|---|
 | tt | 72.2 | 25.4 | 71.2 | 22.5 | 48.6 |
-| slow | 67.0 | 29.2 | 67.4 | 25.1 | 53.4 |
-| fast | 77.9 | 22.1 | 75.1 | 20.5 | 41.3 |
+| slow | 67.1 | 29.2 | 67.4 | 25.1 | 53.4 |
+| fast | 77.9 | 22.1 | 75.1 | 20.4 | 41.3 |
 
 The wiring lowers the crossover by about a third at every corner (Common-mode loop) and adds 2.5 to 3.4 deg of margin.
 
 The kit's DRC deck on one thread (`run_drc.py --mp=1 --no_density`) found M3.b and V3.b at the first drawing, where the replica line met its corridor trunk 0.15 um from the sink rows' cmc_ct and x2_vbc tracks. The line now climbs above the CT block before it joins the trunk.
 
-Wiring capacitance of each port, to ground and to every other net, summed from the netlist that `signoff extract signoff/core.toml tia_core_open` writes to build/extracted/tia_core_open.spice (`make extract` at 3746188) with `awk '/^\.subckt/ {for (i = 3; i <= NF; i++) p[$i] = 1} /^Cw/ {t[$2] += $4; t[$3] += $4} END {for (n in p) printf "%s %.1f\n", n, t[n] * 1e15}' build/extracted/tia_core_open.spice`:
+Wiring capacitance of each port, to ground and to every other net, summed from the netlist that `signoff extract signoff/core.toml tia_core_open` writes to build/extracted/tia_core_open.spice (`make extract` on commit 77f0a34) with `awk '/^\.subckt/ {for (i = 3; i <= NF; i++) p[$i] = 1} /^Cw/ {t[$2] += $4; t[$3] += $4} END {for (n in p) printf "%s %.1f\n", n, t[n] * 1e15}' build/extracted/tia_core_open.spice`:
 
 | Port | fF | Port | fF | Port | fF |
 |---|---|---|---|---|---|
-| inp | 17.4 | ota_inp | 99.9 | vref | 51.4 |
+| inp | 17.4 | ota_inp | 99.9 | vref | 51.5 |
 | inn | 17.5 | ota_inn | 105.0 | vbn | 99.1 |
-| outp | 40.1 | ota_outp | 53.0 | cmc_sc | 184.1 |
-| outn | 43.5 | ota_outn | 46.2 | ib_ota | 61.8 |
+| outp | 40.2 | ota_outp | 53.0 | cmc_sc | 184.2 |
+| outn | 43.8 | ota_outn | 46.2 | ib_ota | 61.8 |
 | phi1 | 9.0 | phi1b | 8.8 | ib_cm | 8.0 |
-| phi2 | 8.4 | phi2b | 8.2 | pd | 113.8 |
-| cmrst | 48.5 | vdda | 280.0 | vssa | 1238.2 |
+| phi2 | 8.4 | phi2b | 8.2 | pd | 113.9 |
+| cmrst | 48.5 | vdda | 280.5 | vssa | 1239.5 |
 
 cmc_sc carries 107 fF to vssa, because its tracks cross both sink rows next to vssa lines and its trunk climbs the left corridor to the SC bank, and 30 fF to cmc_ct, whose tracks and trunk run beside it. outp carries 8.0 fF to vref, most of it from the two buses. The folding nodes carry 163.7 fF (foldp) and 160.0 fF (foldn). Of the CT path's inner nets, cmc_ct carries 114 fF (against the coupling pair's 2 pF), the replica line x2_vbc 69 fF, the drive 48 fF, the sense node 48 fF and the damping node 37 fF. cmrst gained 15 fF from its new branch to the CT block.
 
 ### Kit notes
 
-- The cmim PCell draws its TopMetal1 only 1.26 um wide on the 1.77 um Cs, which fails TM1.a. The script covers every top plate with a TopMetal1 strip 1.64 um wide that also carries it out of the capacitor.
+- The cmim PCell draws its TopMetal1 narrower than TM1.a allows on small caps (1.26 um wide on a 1.77 um cap). The script covers every top plate with a TopMetal1 strip 1.64 um wide that also carries it out of the capacitor.
 - The ntap1 PCell draws nBuLay around the tap, so every NWell tie is drawn 1 um wide and wells of different nets are kept more than 2.2 um apart.
 - KLayout's SPICE reader in the kit's LVS deck does not apply the global .param values of netlist/sizes.spice inside subcircuits, so `make core-gds` runs that deck in extraction mode only. The comparison of record is signoff's lvs.
 - The latch-up rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules are judged by the kit's main and maximal decks inside signoff's drc, which passes. The project keeps no DRC script of its own for them, so no figure of ours measures those two rules separately.

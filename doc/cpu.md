@@ -1,6 +1,6 @@
 # CPU time
 
-Each bench was timed at the typical corner with `/usr/bin/time` around `signoff sim signoff/receiver.toml BENCH --corner tt`, one after another, while other single-thread jobs shared the eight cores (`make cpu` repeats this for the plain benches). The figures are user plus system seconds of the whole command, so they include signoff's own start-up of about a second. Rows marked 6da650b were timed on that commit and have not been timed again since. The others were timed on the designs that commits 3746188 (core), 734aac7 (wake) and d153cce (comparator, detector_mismatch, model) left, and the wake, model, agreement and detector_mismatch runs also write their own CPU time at the end of each ngspice log (`run cpu seconds`). Every core bench, the whole-receiver benches, the model, detector_mismatch and the agreement bench simulate the extracted core.
+Each bench was timed at the typical corner with `/usr/bin/time` around `signoff sim signoff/receiver.toml BENCH --corner tt`, one after another, while other single-thread jobs shared the eight cores (`make cpu` repeats this for the plain benches). The figures are user plus system seconds of the whole command, so they include signoff's own start-up of about a second. Rows marked 6da650b were timed on that commit and have not been timed again since. cm_steady's figure is the mean of its 46 runs' own `run cpu seconds` in a whole `signoff run -j 8` on the design of commit 77f0a34. The others were timed on the designs that commits 3746188 (core), 734aac7 (wake) and d153cce (comparator, detector_mismatch, model) left, and the wake, model, agreement and detector_mismatch runs also write their own CPU time at the end of each ngspice log (`run cpu seconds`). Every core bench, the whole-receiver benches, the model, detector_mismatch and the agreement bench simulate the extracted core.
 
 | Bench | CPU at tt (s) | Runs in a full sign-off | CPU in a full sign-off (s) |
 |---|---|---|---|
@@ -17,13 +17,14 @@ Each bench was timed at the typical corner with `/usr/bin/time` around `signoff 
 | tia_loop | 4 (6da650b) | 3 | 12 |
 | noise | 3 (6da650b) | 3 | 9 |
 | cm_mismatch, a sample | 33 | 30 samples at tt | about 990 |
+| cm_steady, a sample (two 240 ns transients of the schematic core) | 14 | 30 samples at fast, 8 at tt and 8 at slow | about 660 |
 | startup | 6 (6da650b) | 3, and 3 more for the bias_startup fault | 36 |
 | threshold | 8 (6da650b) | 3 | 24 |
 | model, a run | 17 to 18 | 3 nominal, 30 samples at 3 corners (the false_wake row reads the same samples), and 3 more for the threshold_order fault | about 1700 |
 | agreement (two transistor runs and a model run) | 200 (6da650b) | 1 | 200 |
 | flow (ORFS, both Liberty corners) | 65 (6da650b) | 1 | 65 |
 | sequencer (Verilator build and Icarus) | 45 (6da650b) | 1, and 1 more for the one_detection_wake fault | 90 |
-| Total | | | about 11900 (198 CPU-minutes) |
+| Total | | | about 12560 (209 CPU-minutes) |
 
 The five wake transients simulate 13.1 us in all: the two-cycle run 5.26 us, the runs that start at power-up 2.07 us each, the late 0.5 uA run 2.73 us, and the late 2 uA run about 0.94 us, because it ends once `wake` is up. The sleeping operating point and the precharge cost about 8% on one run (early_2u at tt, 150.4 s against 139.3 s with the awake operating point). The model runs its law and comparator decks in two threads, so a model sample holds two ngspice processes.
 
