@@ -22,8 +22,8 @@ xbrst cmrst rstsrc vddd 0 sg13g2_buf_1
 xfeed vdda 0 pd ib_ota ib_cm bias_feed
 
 * START STATE
-* The SC path refreshes cmc_sc, which carries about 7 pF of sink gates, through 2 Cs at 50 MHz, so
-* it takes tens of microseconds to settle from reset. Each run starts instead from an operating
+* The SC path refreshes cmc_sc, which carries about 5 pF of sink gates, through 2 Cs at 50 MHz, so
+* it needs more than ten microseconds to settle from reset. Each run starts instead from an operating
 * point in which the hold capacitors carry vref - vbn plus offset, imposed on cmc_sc through 1 mS
 * that is cut at the first time step. From there the clocked core runs on its own and cmc_sc
 * drifts towards the SC path's steady state, at a rate set by the charge that the path leaves on

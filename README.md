@@ -16,7 +16,7 @@ The signal path is a resistive-feedback TIA on a fully differential PMOS-input f
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 5cacc4f (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core, the whole receiver, the model and detector_mismatch simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each such bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads, and cm_steady simulates the core's schematic, as the specification's mismatch row names it (`make steady` runs it on the extraction, the TIA core note). Every whole-receiver bench starts from a sleeping operating point. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml, which ends in SIGNOFF PASS. The receiver ends in SIGNOFF OPEN: every locked row is met, and two project rows are not, both listed in signoff/pending. The comparator's own 3 sigma offset of 8 mV moves the detection threshold by more than 10% at tt and fast, and the threshold's 3 sigma band over 10 samples reaches below 0.5 uA p-p at slow.
+Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 727d4bc (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core, the whole receiver, the model and detector_mismatch simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each such bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads, and cm_steady simulates the core's schematic, as the specification's mismatch row names it (`make steady` runs it on the extraction, the TIA core note). Every whole-receiver bench starts from a sleeping operating point. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml, which ends in SIGNOFF PASS. The receiver ends in SIGNOFF OPEN: every locked row is met, and two project rows are not, both listed in signoff/pending. The comparator's own 3 sigma offset of 8 mV moves the detection threshold by more than 10% at tt and fast, and the threshold's 3 sigma band over 10 samples reaches below 0.5 uA p-p at slow.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ The plot is the early 2 uA run of the wake bench at tt in CI on commit 6da650b, 
 
 - The sinks of the folded cascode are split 75/10 uA between the switched-capacitor and continuous-time paths, not 70/30. With 70/30 the CT path (200 uS into 10 kohm) crossed near 170 MHz, beyond the folding-node and `cmc_ct` poles.
 - The OTA and the CT cell take flat (PTAT plus CTAT) references, the SC sinks are L 4 um, and the common-mode sense legs are 4.4 Mohm. With PTAT references the OTA's NMOS cascode left saturation at fast, 85 C with 1 uA of mean photocurrent, and the gain fell to 50.5 dB (the TIA core note).
-- The switched-capacitor path samples on 15 fF, not 500 fF, because a 500 fF capacitor refreshed at 50 MHz loads each output with 40 kohm. 15 fF holds the path's own steady-state error to about 2 mV at fast, where 5 fF left 5.4 mV and put the 3 sigma band under mismatch above the 15 mV row (the TIA core note, Switched-capacitor path steady state).
+- The switched-capacitor path samples on 15 fF, not 500 fF, because a 500 fF capacitor refreshed at 50 MHz loads each output with 40 kohm. 15 fF holds the path's own steady-state error to about 2 mV at fast, where 5 fF left 5.2 mV and put the 3 sigma band under mismatch above the 15 mV row (the TIA core note, Switched-capacitor path steady state).
 - `vbn` comes from a cascoded replica of the SC-side sink inside the OTA, and the sequencer has a new output `cmrst` that keeps the hold capacitors reset for 6 cycles after `pd` falls, while the bias comes up.
 - The threshold is 27 mV at the nominal code, not the ideal 32 mV, because the soft maximum of the detector pair and the preamp's compression make a tone's envelope smaller than (2/pi) of its amplitude.
 - Every sequencer output also follows the level of `rst_n`, so the outputs are known while reset is asserted even before the first clock.

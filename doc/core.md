@@ -85,13 +85,13 @@ The share is nominally 2.5 uA a sink, a quarter of the first cut's nominal 10 uA
 
 ## Switched-capacitor path steady state
 
-The SC path alone sets the DC output common mode, and it reaches its own steady state slowly, because two Cs at 50 MHz must recharge the SC sink gates on cmc_sc. With 5 fF a transient from the ideal balance at fast came within 0.1 mV of its end only after 30 us. In that steady state each clock period must return the charge that the period takes from cmc_sc, and the path can return it only through Cs. The output common mode therefore settles above the ideal balance of cm_loop (vref plus cmc_sc - vbn) by that charge over 2 Cs, or by I / (2 f Cs) for a steady current I. Three sources add up:
+The SC path alone sets the DC output common mode, and it reaches its own steady state slowly, because two Cs at 50 MHz must recharge the SC sink gates on cmc_sc. In that steady state each clock period must return the charge that the period takes from cmc_sc, and the path can return it only through Cs. The output common mode therefore settles above the ideal balance of cm_loop (vref plus cmc_sc - vbn) by that charge over 2 Cs, or by I / (2 f Cs) for a steady current I. Three sources add up:
 
-- the gate current of the SC sinks (xm23 and xm33, 340 um2 each at L 4 um), 1.4 nA at fast, 85 C, which alone was worth 3.2 mV with 5 fF;
+- the gate current of the SC sinks (xm23 and xm33, 340 um2 each at L 4 um), 1.4 nA at fast, 85 C, which alone is worth about 1 mV with 15 fF;
 - the plate parasitics of x3_bp and x3_bn, which phi1 charges to vbn and phi2 to cmc_sc, so they move charge in proportion to cmc_sc - vbn;
 - the switches' channel charge and clock feedthrough at the phase edges. The PMOS halves of the cmc-side switches barely conduct near 0.3 V, so they cancel little of it.
 
-With 5 fF the SC path's own error was 5.2 mV at fast, and over 30 samples the steady state reached 16.5 mV at 3 sigma, past the 15 mV row. Two changes inside the 5 fF path moved the error by less than 0.4 mV (the Design failures note), so Cs is now 15 fF. The price is the differential load: each Cs loads its output like 1/(f Cs), 1.3 Mohm at 50 MHz, and the extracted OTA gain at fast falls from 53.4 to 52.2 dB.
+Cs is 15 fF, which holds the SC path's own error to 1.8 mV at fast (table below) and keeps the 3 sigma band inside the 15 mV row. The price is the differential load: each Cs loads its output like 1/(f Cs), 1.3 Mohm at 50 MHz, and the extracted OTA gain at fast falls from 53.4 to 52.2 dB.
 
 cm_steady (section Testbenches) on the schematic, `signoff sim signoff/receiver.toml cm_steady --corner tt,slow,fast --samples 0` on the design of commit 77f0a34:
 
@@ -219,7 +219,7 @@ The extraction moves cm_settle by up to 8.5 mV (at slow), because the wiring on 
 - The DC output common mode is now set by the SC path and the vbn replica alone, so the spread of the split between the PMOS sources and the SC sinks appears there, divided by the SC sinks' transconductance (cm_error_op_mv of cm_loop). The CT path still holds the common mode within the first microseconds, which is where cm_settle and cm_mismatch look.
 - For about a microsecond after reset the CT sinks carry most of the folding current, because the SC sink gates start tens of mV below vbn (Start-up and reset). A faster precharge of cmc_sc would cut the window error further. A 2 pF kick from pdb onto vbn left the outputs about 0.3 V low at 400 ns on the schematic, so it was not kept.
 - From a short sleep after an awake operating point the outputs start about 0.3 V low after reset, because the CT sense node starts high and the CT sinks pull the outputs past the reset switches. No bench starts that way now, since every whole-receiver bench starts asleep with the outputs held at vref. A switch holding the sense node at vref during reset would remove the case, but it was not tried.
-- The SC refresh of cmc_sc has a time constant of microseconds, because the SC sink gates at L 4 um hold several picofarads (section Switched-capacitor path steady state). cm_settle and cm_mismatch pass because within the awake window the CT path holds the common mode.
+- The SC refresh of cmc_sc has a time constant of microseconds, because the SC sink gates at L 4 um hold about 5 pF (section Switched-capacitor path steady state). cm_settle and cm_mismatch pass because within the awake window the CT path holds the common mode.
 - The TIA's closed-loop bandwidth at slow is 20.3 MHz on the extraction, at the plan's 20 MHz.
 
 ## Failures

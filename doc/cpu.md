@@ -1,6 +1,6 @@
 # CPU time
 
-Each bench was timed at the typical corner with `/usr/bin/time` around `signoff sim signoff/receiver.toml BENCH --corner tt`, one after another, while other single-thread jobs shared the eight cores (`make cpu` repeats this for the plain benches). The figures are user plus system seconds of the whole command, so they include signoff's own start-up of about a second. Rows marked 6da650b were timed on that commit and have not been timed again since. cm_steady's figure is the mean of its 46 runs' own `run cpu seconds` in a whole `signoff run -j 8` on the design of commit 77f0a34. The others were timed on the designs that commits 3746188 (core), 734aac7 (wake) and d153cce (comparator, detector_mismatch, model) left, and the wake, model, agreement and detector_mismatch runs also write their own CPU time at the end of each ngspice log (`run cpu seconds`). Every core bench, the whole-receiver benches, the model, detector_mismatch and the agreement bench simulate the extracted core.
+Each bench was timed at the typical corner with `/usr/bin/time` around `signoff sim signoff/receiver.toml BENCH --corner tt`, one after another, while other single-thread jobs shared the eight cores (`make cpu` repeats this for the plain benches). The figures are user plus system seconds of the whole command, so they include signoff's own start-up of about a second. Rows marked 6da650b were timed on that commit and have not been timed again since. cm_steady's figure is the mean of its 46 runs' own `run cpu seconds` in `bash .ci/run` on commit 727d4bc. The others were timed on the designs that commits 3746188 (core), 734aac7 (wake) and d153cce (comparator, detector_mismatch, model) left, and the wake, model, agreement and detector_mismatch runs also write their own CPU time at the end of each ngspice log (`run cpu seconds`). Every core bench, the whole-receiver benches, the model, detector_mismatch and the agreement bench simulate the extracted core.
 
 | Bench | CPU at tt (s) | Runs in a full sign-off | CPU in a full sign-off (s) |
 |---|---|---|---|
@@ -17,22 +17,24 @@ Each bench was timed at the typical corner with `/usr/bin/time` around `signoff 
 | tia_loop | 4 (6da650b) | 3 | 12 |
 | noise | 3 (6da650b) | 3 | 9 |
 | cm_mismatch, a sample | 33 | 30 samples at tt | about 990 |
-| cm_steady, a sample (two 240 ns transients of the schematic core) | 14 | 30 samples at fast, 8 at tt and 8 at slow | about 660 |
+| cm_steady, a sample (two 240 ns transients of the schematic core) | 16 | 30 samples at fast, 8 at tt and 8 at slow | about 720 |
 | startup | 6 (6da650b) | 3, and 3 more for the bias_startup fault | 36 |
 | threshold | 8 (6da650b) | 3 | 24 |
 | model, a run | 17 to 18 | 3 nominal, 30 samples at 3 corners (the false_wake row reads the same samples), and 3 more for the threshold_order fault | about 1700 |
 | agreement (two transistor runs and a model run) | 200 (6da650b) | 1 | 200 |
 | flow (ORFS, both Liberty corners) | 65 (6da650b) | 1 | 65 |
 | sequencer (Verilator build and Icarus) | 45 (6da650b) | 1, and 1 more for the one_detection_wake fault | 90 |
-| Total | | | about 12560 (209 CPU-minutes) |
+| Total | | | about 12620 (210 CPU-minutes) |
 
 The five wake transients simulate 13.1 us in all: the two-cycle run 5.26 us, the runs that start at power-up 2.07 us each, the late 0.5 uA run 2.73 us, and the late 2 uA run about 0.94 us, because it ends once `wake` is up. The sleeping operating point and the precharge cost about 8% on one run (early_2u at tt, 150.4 s against 139.3 s with the awake operating point). The model runs its law and comparator decks in two threads, so a model sample holds two ngspice processes.
 
 ## Whole runs
 
+`bash .ci/run` on a clean clone of commit 727d4bc with an empty HOME took 37 min 18 s on 8 cores and 17485 CPU-s, 291 CPU-minutes of user and system time (`/usr/bin/time -v` around it), of which `make test` took 2231 s, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the receiver. Nothing else ran on the machine. The ngspice runs that log their own CPU time added up to 4038 s for wake, 3690 s for detector_mismatch, 2265 s for the model, 312 s for the agreement bench and 721 s for cm_steady. Against the run on commit f12211e below, in which three benches stopped early, wake took 3% more, detector_mismatch 18%, the model 25% and the agreement bench 6%. We did not find out why. At 291 CPU-minutes a 2-core machine would need about 150 minutes, past CI's 120-minute limit, and the 30-minute aim on 8 cores is missed as well. Neither figure was run on 2 cores.
+
 `bash .ci/run` on a clean clone of commit 5cacc4f with an empty HOME took 26 min 29 s on 8 cores, of which `make test` took 1586 s, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the receiver. Two short runs of detector_mismatch and the model at tt shared the machine for about 2 minutes of it. Its CPU time was not recorded. The run before it, on commit f12211e, took 34 min 8 s and 246 CPU-minutes of user and system time (`/usr/bin/time` around `.ci/run`), with three benches that stopped early. The ngspice runs that log their own CPU time added up there to 3933 s for wake, 3118 s for detector_mismatch, 1807 s for the model and 294 s for the agreement bench. These are higher than the table above, because eight jobs and the model's second threads shared the cores and their caches.
 
-The 30-minute aim on 8 cores is met, with little margin. On 2 cores we estimate about 125 minutes (about 246 CPU-minutes shared by two cores, plus the serial table build and the Verilator build), past the 90 minutes that the last estimate allowed. That estimate was not run. The largest shares are the wake bench, detector_mismatch and the model.
+On those runs the 30-minute aim on 8 cores was met, with little margin, and on 2 cores we estimated about 125 minutes (about 246 CPU-minutes shared by two cores, plus the serial table build and the Verilator build). That estimate was not run. The largest shares are the wake bench, detector_mismatch and the model.
 
 ## Outside CI
 

@@ -44,7 +44,7 @@ The row's own run at slow, with the landed tails and comparator:
 
 Threshold in uA p-p. Command: `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 10 -j 2` on commit d153cce (796 CPU-seconds, 80 s a sample). The former bench gave 0.58 to 1.54 uA p-p over the same 10 samples with the former tails and comparator and a fixed 100 kohm.
 
-With the redrawn core and the rectifier's precharge the row is missed. CI on commit 8358177 gave 0.4998 to 1.424 (tt), 0.422 to 1.351 (slow) and 0.596 to 1.658 uA p-p (fast). The 10 samples at slow were run again with the precharge switched off (its enable gate tied off in a scratch copy, `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 10 -j 4`), and each sample's threshold rose by 0.03 to 0.08 uA p-p, to a band of 0.508 to 1.369. The precharge leaves V_T a few percent low when settle falls, and the string relaxes to its own level through the 100 kohm ties over the bench's 4 us ramp. The precharge taps follow the PTAT `ib`, not I_thr (the rectifier note). The spread itself, a sigma of 0.14 to 0.16 uA p-p at slow, is what the tails and the comparator left, and the 10-sample band at slow of commit d153cce came from other draws. signoff/pending lists the row at tt and slow.
+With the redrawn core and the rectifier's precharge the row is missed. CI on commit 8358177 gave 0.4998 to 1.424 (tt), 0.422 to 1.351 (slow) and 0.596 to 1.658 uA p-p (fast). The 10 samples at slow were run again with the precharge switched off (its enable gate tied off in a scratch copy, `signoff sim signoff/receiver.toml detector_mismatch --corner slow --samples 10 -j 4`), and each sample's threshold rose by 0.03 to 0.08 uA p-p, to a band of 0.508 to 1.369. The precharge leaves V_T a few percent low when settle falls, and the string relaxes to its own level through the 100 kohm ties over the bench's 4 us ramp. The precharge taps follow the PTAT `ib`, not I_thr (the rectifier note). The spread itself, a sigma of 0.14 to 0.16 uA p-p at slow, is what the tails and the comparator left, and the 10-sample band at slow of commit d153cce came from other draws. With the core's sampling capacitors at 15 fF, `signoff run signoff/receiver.toml -j 8` on the design of commit 77f0a34 gave 0.509 to 1.414 (tt), 0.432 to 1.353 (slow) and 0.595 to 1.657 uA p-p (fast). The core's abs(Z_T) and, through its new extraction, its mismatch draws changed, so the tt band now lies inside the row. signoff/pending lists the row at slow.
 
 ## Threshold from the model
 
