@@ -26,11 +26,7 @@ def core_files(config=CONFIG):
 
 def deck(header, netlist, body, core):
     """The body behind the corner header, the core's files (none for an extracted core in netlist) and the cells."""
-    lines = body.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise ValueError("the cm_steady body must start with its title line")
-    includes = [f".include {path}" for path in [header, *core, netlist]]
-    return "\n".join([lines[0], *includes, *lines[1:], ""])
+    return blocks.behind_title("cm_steady", body, [f".include {path}" for path in [header, *core, netlist]])
 
 
 def read_runs(text):

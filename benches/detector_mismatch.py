@@ -29,13 +29,11 @@ print zt_10meg
 
 def detector_deck(header, netlist, body, transimpedance):
     """The body's deck behind the corner header and cells, with the tone referred through transimpedance (ohm)."""
-    lines = body.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise ValueError("the detector body must start with its title line")
+    deck = blocks.behind_title("detector", body, [f".include {header}", f".include {netlist}",
+                                                   f".param zt={transimpedance:.6g}"])
     if not re.search(r"(?m)^x\S+ .*\btia_source\b.*\brt=\{zt\}", body):
         raise ValueError("the detector body has no tia_source with rt={zt}")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param zt={transimpedance:.6g}",
-                      *lines[1:], ""])
+    return deck
 
 
 def read_transimpedance(text):

@@ -202,6 +202,14 @@ def ramp_input(time, ramp):
 
 
 # RUNS
+def behind_title(name, body, lines):
+    """A deck body with lines put behind its title line, which the body must start with."""
+    body_lines = body.splitlines()
+    if not body_lines or not body_lines[0].startswith("*"):
+        raise ValueError(f"the {name} body must start with its title line")
+    return "\n".join([body_lines[0], *lines, *body_lines[1:], ""])
+
+
 def command_paths(bench):
     """Header, netlist and run folder that signoff hands a command bench; exits when it did not start the bench."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
