@@ -56,7 +56,7 @@ Each entry gives the symptom, its cause and the fix.
 - **gm-cell load at the CT sinks' density.** After reset the drive had to stand 0.3 V above its balanced level, and cm_settle read 12.2 mV at slow. The load is now gm/ID 8 at L 2 um, which gives 5.5 mV.
 - **5 uA a CT sink.** The extracted common-mode margin at slow was 57.7 deg. A share of 2.5 uA a sink gives 66.6 deg.
 - **Replica line too close to the sink rows.** Joining the CT replica's line to its trunk left 0.15 um to the sink rows' tracks (M3.b, V3.b). The line now climbs above the CT block first.
-- **Output common mode above its row once the SC path settles.** With 5 fF sampling capacitors the SC path settled 5.2 mV above its ideal balance at fast on the schematic (9.3 mV in all), and 30 mismatch samples of cm_steady reached 16.5 mV at 3 sigma against the 15 mV row. No bench had run the SC path to its own steady state: cm_mismatch and cm_settle read the common mode within a microsecond of reset, while the CT path still holds it, and cm_loop imposes the ideal balance. Each period leaves charge on cmc_sc, which the path returns through the two sampling capacitors at an error of that charge over 2 Cs. At fast most of it is the gate current of the SC sinks (1.4 nA, 3.2 mV), and the rest comes from the switches and from the plate parasitics of x3_bp and x3_bn, which phi1 charges to vbn and phi2 to cmc_sc. Two changes inside the 5 fF path moved the error by less than 0.4 mV: dropping the PMOS halves of the cmc-side switches, and retiming the output-side switches a buffer delay after the cmc side, so that the cmc side opens first. Sampling capacitors of 15 fF bring it to 1.8 mV and the 3 sigma band at fast to 10.9 mV, for 1.2 dB less OTA gain at fast (the TIA core note, Switched-capacitor path steady state). The larger capacitors hung their dummies' Metal5 pads onto the vdda strap under the SC block, which shorted vdda to vssa in lvs. The switch bank now rises with the height of Cs.
+- **Output common mode above its row once the SC path settles.** With 5 fF sampling capacitors the SC path settled 5.2 mV above its ideal balance at fast on the schematic (9.3 mV in all), and 30 mismatch samples of cm_steady reached 16.5 mV at 3 sigma against the 15 mV row (`signoff sim signoff/receiver.toml cm_steady --corner fast --samples 30` with the bench on the 5 fF design of commit 6a7a6d3). No bench had run the SC path to its own steady state: cm_mismatch and cm_settle read the common mode within a microsecond of reset, while the CT path still holds it, and cm_loop imposes the ideal balance. Each period leaves charge on cmc_sc, which the path returns through the two sampling capacitors at an error of that charge over 2 Cs. At fast most of it is the gate current of the SC sinks (1.4 nA, 3.2 mV), and the rest comes from the switches and from the plate parasitics of x3_bp and x3_bn, which phi1 charges to vbn and phi2 to cmc_sc. Two changes inside the 5 fF path moved the error by less than 0.4 mV: dropping the PMOS halves of the cmc-side switches, and retiming the output-side switches a buffer delay after the cmc side, so that the cmc side opens first. Both were measured at fast, nominal, in scratch copies of the schematic and an earlier form of cm_steady with 380 ns drift windows, which are not committed. Sampling capacitors of 15 fF bring it to 1.8 mV and the 3 sigma band at fast to 10.9 mV (the same command on commit 77f0a34), for 1.2 dB less OTA gain at fast (the TIA core note, Switched-capacitor path steady state). The larger capacitors hung their dummies' Metal5 pads onto the vdda strap under the SC block, which shorted vdda to vssa in lvs. The switch bank now rises with the height of Cs.
 
 ## Testbenches
 
