@@ -94,7 +94,7 @@ pytest:
 
 # signoff's table calls the receiver's core rows schematic although their runs simulate the extracted
 # core (pending row tool-extraction-label), so the recipe checks each core bench's netlist itself.
-CORE_BENCHES := cm_settle cm_loop cm_mismatch ota_gain tia_loop noise wake powerdown model agreement detector_mismatch
+CORE_BENCHES := cm_settle cm_powerup cm_loop cm_mismatch ota_gain tia_loop noise wake powerdown model agreement detector_mismatch
 
 signoff: rebuild sequencer extract
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
@@ -105,7 +105,7 @@ signoff: rebuild sequencer extract
 	done; done; echo "make signoff: every run of $(CORE_BENCHES) simulated the extracted core"
 
 # CPU TIME OF EACH BENCH AT TYPICAL
-BENCHES ?= wake powerdown cm_settle cm_loop ota_gain tia_loop noise startup threshold detector rectifier_cm mean_step
+BENCHES ?= wake powerdown cm_settle cm_powerup cm_loop ota_gain tia_loop noise startup threshold detector rectifier_cm mean_step
 cpu: rebuild sequencer
 	@for bench in $(BENCHES); do \
 	    /usr/bin/time -f "$$bench %U %S" -o build/cpu_$$bench.txt signoff sim signoff/receiver.toml $$bench --corner tt >/dev/null || exit 1; \
