@@ -162,3 +162,8 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - high
      - Sampling capacitors of 15 fF, not 5 fF. Project rows cm_steady_mismatch.
      - ``cm_steady --corner fast --samples 30``: 0.1 to 10.9 mV.
+   * - S2
+     - A first ``pd`` release 74 ns after a cold power-up left the output common mode 148 mV off at slow.
+     - high
+     - First release at least 6 us after power-up; row cm_powerup.
+     - ``cm_powerup``: -2.2, 12.0, -4.6 mV.

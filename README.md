@@ -35,6 +35,7 @@ Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .
 | Model false wakes with no light, 8 mismatch samples a corner (model.false_wakes_ppm) | at most 1 per million strobes, stretch | 0 | 0 | 0 |
 | Common-mode loop margin under mismatch, 3 sigma band of 30 samples, extracted core (cm_loop.pm_deg) | at least 55 deg (project row) | - | 60.4 to 72.6 | 73.3 to 82.1 |
 | Output common-mode error under mismatch, 3 sigma band of 24 samples at slow and 8 at fast, extracted core (cm_settle.cm_error_mv) | -20 to 20 mV (project row) | - | -3.587 to 13.35 | -17.49 to 5.23 |
+| Output common-mode error 300 ns after the first release, 6 us after a cold power-up, extracted core (cm_powerup.cm_error_mv) | -20 to 20 mV (project row) | -2.181 | 11.96 | -4.636 |
 | Dark env - env_ref at the first counted strobe after a long sleep, against 1.5 us later (wake.settle_dark_mv) | at most 5 mV (project row) | 0.904 | 2.327 | 2.330 |
 | env - env_ref at the first counted strobe, 2 uA p-p from a long sleep (wake.margin_2u_mv) | at least 8 mV (project row) | 23.7 | 75.8 | 17.3 |
 | Dark cycle, sleep, 2 uA p-p cycle that wakes, duty rise that clears wake (wake.cycles_ok) | 1 (project row) | 1 | 1 | 1 |
@@ -69,6 +70,7 @@ The plot is the early 2 uA run of the wake bench at tt in CI on commit 6da650b, 
 - Every sequencer output also follows the level of `rst_n`, so the outputs are known while reset is asserted even before the first clock.
 - The CT sinks carry a designed 2.5 uA each. The CT drive reaches their gates through a 2 pF coupling pair, and their DC level comes from diode copies of the sinks, so the SC path alone sets the DC common mode and mismatch no longer moves the CT share (the TIA core note, Continuous-time path share).
 - `pd`, `cmrst` and `settle` reach the analog blocks through kit NAND cells that also assert them while `duty` is low, so the receiver sleeps from its operating point and from the instant that `duty` falls.
+- After power-up the first release of `pd` must come at least 6 us after `vdda` and `vref` reach their levels, because the CT sense node charges through its 4.4 Mohm legs from 0 V (the receiver note's port table, and the TIA core note, Power-up).
 - The rectifier precharges its mean node, `vb`, each end of the threshold string and both filters from a gated second `vb` leg while `settle` is high and `pd` is low, so both chains start from their settled levels after a long sleep (the rectifier note).
 - The rectifier's tail units are L 4 um in four fingers and the comparator's input pair is 1.5 um2 a side behind a narrow tail, to cut the offsets that set the detection threshold (the Mismatch note and the comparator note).
 

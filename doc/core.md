@@ -2,7 +2,7 @@
 
 The core is a resistive-feedback TIA on a fully differential folded-cascode OTA with a PMOS input pair and hybrid common-mode feedback. Rf is 100 kohm of rppd on each side (inp to outn, inn to outp) with Cf = 66 fF of cap_cmim across it. The NMOS sinks of the folded cascode are split 75/10 uA. The switched-capacitor path (cmfb_sc) drives the larger sinks through cmc_sc and holds the output common mode to the 0.45 V reference. The continuous-time path (cmfb_ct) senses the outputs through two 4.4 Mohm rhigh legs with a 200 uS gm cell, whose output (drive) carries the 10 kohm damping resistor in series with 2 pF to vssa and reaches the smaller sinks' gates (cmc_ct) through a pair of 1 pF capacitors. A replica of the smaller sinks sets their DC level through 4.4 Mohm, so they carry a designed 2.5 uA each (section Continuous-time path share). The technique follows "Overview of fully differential op-amp circuit design", sections 2.1 (PMOS-input folded cascode) and 2.2 (dual-mode switched-capacitor and continuous-time CMFB), carried to 1.2 V. That section starts from a 70/30 weighting. We moved to a smaller CT share for the reason given under the common-mode loop.
 
-The OTA and the CT cell take their references from the bias block's flat outputs (ib_ota and ib_cm, PTAT plus CTAT, 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast). The core is drawn (section Layout), and every receiver bench that uses it simulates the extraction, except cm_steady, which judges the schematic. With these currents the extracted core meets every row at tt, slow and fast: cm_settle, cm_loop, ota_gain, tia_loop, noise, and cm_mismatch at tt. The margins that we aimed for before drawing (OTA gain at least 53 dB, common-mode margin at least 60 deg, TIA margin at least 55 deg, output common-mode error within 15 mV) hold, except the OTA gain at fast, which is 52.2 dB since the sampling capacitors grew to 15 fF (section Switched-capacitor path steady state).
+The OTA and the CT cell take their references from the bias block's flat outputs (ib_ota and ib_cm, PTAT plus CTAT, 5.05 uA at tt, 4.45 uA at slow and 5.99 uA at fast). The core is drawn (section Layout), and every receiver bench that uses it simulates the extraction, except cm_steady, which judges the schematic. With these currents the extracted core meets every row at tt, slow and fast: cm_settle, cm_powerup (a first release 6 us after power-up), cm_loop, ota_gain, tia_loop, noise, and cm_mismatch at tt. The margins that we aimed for before drawing (OTA gain at least 53 dB, common-mode margin at least 60 deg, TIA margin at least 55 deg, output common-mode error within 15 mV) hold, except the OTA gain at fast, which is 52.2 dB since the sampling capacitors grew to 15 fF (section Switched-capacitor path steady state).
 
 ## Blocks and ports
 
@@ -111,6 +111,33 @@ Over mismatch, 3 sigma bands of cm_error_mv (rows cm_steady_mismatch_fast and cm
 
 At fast the SC path's own share is 1.69 mV on average (sigma 0.52) on the schematic and 2.62 mV (sigma 0.72) on the extraction, where the plate nodes carry about 3.5 fF of wiring each. The rest of the spread is the ideal balance, which the vbn replica's match to the SC sinks sets (cm_loop's cm_error_op_mv). The extracted samples at tt and slow spread wider in that balance than the schematic's (sigma 1.95 against 0.54 mV at tt).
 
+## Power-up
+
+After a long time unpowered every node of the core sits at 0 V. While `pd` and `cmrst` are high the reset switches hold the outputs at vref, but the CT sense node reaches their mean only through the two 4.4 Mohm legs, whose own capacitance adds to the shunt capacitors': the error decays with a time constant of about 2 us at slow. At release the CT path holds the sense node, not the outputs, at vref, so the outputs stand above vref by what the sense node still lacks. After a sleep the sense node already sits at the output mean. The first release of `pd` after power-up must therefore come at least 6 us after vdda and vref reach their levels (the receiver note's port table), and the project row cm_powerup judges that case at every corner.
+
+cm_powerup (section Testbenches) on the extraction, `signoff sim signoff/receiver.toml cm_powerup --corner tt,slow,fast --at tdelay=74n,1u,2u,3u,4u,4.5u,5u,6u` on commit 593b94c, output common-mode error in mV:
+
+| Wait from the end of the ramp to the release | tt | slow | fast |
+|---|---|---|---|
+| 74 ns | 130.4 | 147.9 | 100.1 |
+| 1 us | 58.6 | 95.1 | 24.8 |
+| 2 us | 23.8 | 57.3 | 2.7 |
+| 3 us | 8.7 | 35.7 | -2.8 |
+| 4 us | 2.1 | 23.3 | -4.2 |
+| 4.5 us | 0.3 | 19.2 | -4.4 |
+| 5 us | -0.8 | 16.1 | -4.5 |
+| 6 us | -2.2 | 12.0 | -4.6 |
+
+Over 24 mismatch samples at slow (`signoff sim signoff/receiver.toml cm_powerup --corner slow --samples 24 --at tdelay=4.5u,6u,7u`, and the same with `--at tdelay=5u,5.5u`, on commit 593b94c) the sigma is 2.7 to 2.8 mV at every wait, as after a sleep (cm_settle_mismatch_slow), and the 3 sigma band is:
+
+| Wait | 4.5 us | 5 us | 5.5 us | 6 us | 7 us |
+|---|---|---|---|---|---|
+| 3 sigma band (mV) | 10.80 to 27.51 | 7.75 to 24.28 | 5.41 to 21.82 | 3.62 to 19.95 | 1.18 to 17.42 |
+
+So 6 us is the shortest of these waits that holds at 3 sigma at slow, with 0.05 mV to spare, and 4.5 us the shortest that holds nominally. The row cm_powerup is nominal; no row judges the power-up case under mismatch (signoff/pending, cm-powerup-mismatch). On the schematic the row reads -7.83, 2.85 and -8.08 mV at tt, slow and fast (`signoff sim signoff/receiver.toml cm_powerup --corner tt,slow,fast --schematic`, commit 593b94c).
+
+A start with vref present while vdda and vddd are still at 0 V is milder: the reset switches' leakage then holds the outputs and the sense node at about 0.31 V at slow before the ramp (on the schematic). The same deck without `uic` on its tran line, which starts from that operating point, gave 26.8, 22.3, 16.6 and 8.9 mV at slow after waits of 74 ns, 334 ns, 1034 ns and 3034 ns, and 9.9, 7.2 and 2.4 mV at tt after the first three (commit 593b94c). The 6 us wait covers both starts.
+
 ## Common-mode loop
 
 ### Measurement
@@ -166,6 +193,7 @@ Every core row at every corner, on the schematic beside the extracted core. Each
 | Figure | Limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|---|
 | cm_settle.cm_error_mv (worse of lit and dark) | -20 to 20 | -9.69 | -4.63 | -3.27 | 5.24 | -9.12 | -5.85 |
+| cm_powerup.cm_error_mv (commit 593b94c, section Power-up) | -20 to 20 | -7.83 | -2.18 | 2.85 | 11.96 | -8.08 | -4.64 |
 | cm_loop.pm_deg | at least 55 | 74.5 | 72.0 | 69.3 | 66.6 | 81.2 | 77.8 |
 | ota_gain.dc_gain_db | at least 50 | 54.33 | 53.87 | 56.62 | 56.35 | 52.55 | 52.17 |
 | ota_gain.dc_gain_voltage_driven_db | information | 40.90 | 40.79 | 42.33 | 42.23 | 40.01 | 39.91 |
@@ -196,6 +224,7 @@ The extraction moves cm_settle by up to 8.5 mV (at slow), because the wiring on 
 - ota_gain: the loop is opened at the OTA inputs of tia_core_open and a differential voltage of +2 mV and then -2 mV is placed in series with the gates at 1 uA mean photocurrent, clocks running. Minus the ratio of the returned differential voltage at inp/inn to that at the gates is the DC loop gain with Rf ending on the photodiode's current source, averaged over ten clock periods. The difference of the two runs removes common-mode drift. The tail's Vds comes from node voltages (0 and 2 uA from one run with the mean current stepped at 250 ns, 1 uA from the +2 mV run). Its Vdsat is a device figure, which the extraction does not carry, so `--schematic --at probe=1` prints it.
 - tia_loop and cm_loop: Middlebrook double injection (T = (Tv Ti - 1)/(Tv + Ti + 2)) at the OTA inputs for the differential loop and at the OTA outputs, common mode, for the CM loop, on tia_core_open. The clock sources start low, so the AC analyses see the SC path in hold, with cmc_sc held as described under Measurement. pm_no_sc_deg comes from a second copy whose cmc_sc is tied to its own held level by a choke and grounded for AC by 1 mF. A source at the first copy's level would leave the second copy without any DC common-mode feedback, because its CT path is AC-coupled, and under mismatch its outputs would run to a rail. cm_loop prints nothing, and the sample fails, when either copy's loop gain never crosses 0 dB. bw_mhz is the -3 dB point of the differential transimpedance.
 - cm_mismatch: starts from the reset state, releases cmrst at 20 ns, and averages the output common mode over 800 to 1000 ns with clocks running.
+- cm_powerup: every node starts at 0 V (`uic`), and vdda, vddd and the load's bias ramp from 0 V in 20 ns, while vref comes up through its 2 kohm with 2 pF. pd is high from the ramp and falls tdelay after its end (6 us in the row), cmrst 120 ns after pd, both through kit buffers, and the bias block is released by the same pd. The figure is the dark output common mode minus 0.45 V 300 ns after the release; the wait leaves a positive error, and dark lies above lit in cm_settle at every corner. The bench clocks start 80 ns before the release: running from the ramp they moved the figure by at most 0.04 mV at a 5 us wait, at five times the CPU time.
 - cm_steady: the output common mode with the SC path at its own steady state, dark, clocks running. Each of two runs starts from an operating point in which the hold capacitors carry vref - vbn plus 0 or 10 mV, imposed on cmc_sc through 1 mS that is cut at the first time step, and runs the clocked core for 240 ns. The drift of cmc_sc from 40 to 60 ns to 220 to 240 ns (each level averaged over one clock period) is linear in the start error, and its zero is the steady state, cm_error_mv. A drift slope that is not positive fails the run. The bench adds the core's schematic files itself, so signoff's run judges the schematic; `make steady` runs it on the extraction (`--core extracted`). At fast with 5 fF it gave 9.35 mV, and a 40 us transient from the ideal balance read 9.28 mV over 30 to 31 us and 9.35 mV over 39 to 40 us.
 - noise: .noise of tia_core with the SC path in hold, input-referred to a current source on inp, integrated over 1 to 20 MHz. ngspice has no periodic noise analysis, so this is an estimate.
 - op_core (`make op`, outside CI): the operating point above.

@@ -12,6 +12,7 @@ Each bench was timed at the typical corner with `/usr/bin/time` around `signoff 
 | mean_step | 42 (6da650b) | 3 | 126 |
 | rectifier_cm | 24 (6da650b) | 3 | 72 |
 | cm_settle | 35 | 3, and 24 samples at slow and 8 at fast | about 1230 |
+| cm_powerup (a 6.3 us transient from a cold start, 593b94c) | 53 | 3 | 164 (53, 111 at slow and fast together) |
 | cm_loop | 2.9 | 3, and 30 samples at slow and at fast | about 180 |
 | ota_gain | 152 | 3 | 456 |
 | tia_loop | 4 (6da650b) | 3 | 12 |
@@ -24,7 +25,7 @@ Each bench was timed at the typical corner with `/usr/bin/time` around `signoff 
 | agreement (two transistor runs and a model run) | 200 (6da650b) | 1 | 200 |
 | flow (ORFS, both Liberty corners) | 65 (6da650b) | 1 | 65 |
 | sequencer (Verilator build and Icarus) | 45 (6da650b) | 1, and 1 more for the one_detection_wake fault | 90 |
-| Total | | | about 12620 (210 CPU-minutes) |
+| Total | | | about 12780 (213 CPU-minutes) |
 
 The five wake transients simulate 13.1 us in all: the two-cycle run 5.26 us, the runs that start at power-up 2.07 us each, the late 0.5 uA run 2.73 us, and the late 2 uA run about 0.94 us, because it ends once `wake` is up. The sleeping operating point and the precharge cost about 8% on one run (early_2u at tt, 150.4 s against 139.3 s with the awake operating point). The model runs its law and comparator decks in two threads, so a model sample holds two ngspice processes.
 

@@ -57,6 +57,7 @@ Each entry gives the symptom, its cause and the fix.
 - **5 uA a CT sink.** The extracted common-mode margin at slow was 57.7 deg. A share of 2.5 uA a sink gives 66.6 deg.
 - **Replica line too close to the sink rows.** Joining the CT replica's line to its trunk left 0.15 um to the sink rows' tracks (M3.b, V3.b). The line now climbs above the CT block first.
 - **Output common mode above its row once the SC path settles.** With 5 fF sampling capacitors the SC path settled 5.2 mV above its ideal balance at fast on the schematic (9.3 mV in all), and 30 mismatch samples of cm_steady reached 16.5 mV at 3 sigma against the 15 mV row (`signoff sim signoff/receiver.toml cm_steady --corner fast --samples 30` with the bench on the 5 fF design of commit 6a7a6d3). No bench had run the SC path to its own steady state: cm_mismatch and cm_settle read the common mode within a microsecond of reset, while the CT path still holds it, and cm_loop imposes the ideal balance. Each period leaves charge on cmc_sc, which the path returns through the two sampling capacitors at an error of that charge over 2 Cs. At fast most of it is the gate current of the SC sinks (1.4 nA, 3.2 mV), and the rest comes from the switches and from the plate parasitics of x3_bp and x3_bn, which phi1 charges to vbn and phi2 to cmc_sc. Two changes inside the 5 fF path moved the error by less than 0.4 mV: dropping the PMOS halves of the cmc-side switches, and retiming the output-side switches a buffer delay after the cmc side, so that the cmc side opens first. Both were measured at fast, nominal, in scratch copies of the schematic and an earlier form of cm_steady with 380 ns drift windows, which are not committed. Sampling capacitors of 15 fF bring it to 1.8 mV and the 3 sigma band at fast to 10.9 mV (the same command on commit 77f0a34), for 1.2 dB less OTA gain at fast (the TIA core note, Switched-capacitor path steady state). The larger capacitors hung their dummies' Metal5 pads onto the vdda strap under the SC block, which shorted vdda to vssa in lvs. The switch bank now rises with the height of Cs.
+- **Output common mode far off after the first release from a cold power-up.** Every core and receiver bench started from a settled sleep, so none released `pd` soon after the supplies came up. With every node at 0 V, a 20 ns supply ramp and `pd` released 74 ns after it, the new bench cm_powerup read 130.4, 147.9 and 100.1 mV at tt, slow and fast against the 20 mV row (`signoff sim signoff/receiver.toml cm_powerup --corner tt,slow,fast --at tdelay=74n` on commit 593b94c). The reset switches hold the outputs at vref through power-down, but the CT sense node reaches their mean only through the two 4.4 Mohm legs, about 2 us at slow, and at release the CT path holds the sense node, not the outputs, at vref. The whole-receiver case that first showed the fault started from the operating point with vref present (through 1 kohm with 1 pF) and the supplies at 0 V, and read 23.7 mV at slow; the same start in an earlier form of cm_powerup whose clocks ran from the ramp (not committed) gave 23.6 mV. No circuit changed. The receiver note's port table asks for a first release at least 6 us after vdda and vref reach their levels, the shortest tested wait at which 24 mismatch samples at slow stay within 20 mV at 3 sigma (19.95 mV; nominally 4.5 us holds, at 19.2 mV), and the row cm_powerup runs at 6 us (the TIA core note, Power-up).
 
 ## Testbenches
 
