@@ -9,7 +9,7 @@ netlist/receiver.spice connects the blocks and runs the sequencer RTL inside the
 | `vdda`, `vssa` | supply | analog supply, the one whose current is measured |
 | `vddd` | supply | sequencer interface cells |
 | `inp`, `inn` | in | photodiode cathode and its dark dummy |
-| `vref` | in | 0.45 V common-mode reference from the bench |
+| `vref` | in | 0.45 V common-mode reference from the bench, driven through at most 2 kohm, with 2 pF at the pin, as in every bench. The reset switches tie the TIA to vref while `cmrst` is high. |
 | `phi1 phi1b phi2 phi2b` | in | 50 MHz non-overlapping bench clocks for cmfb_sc |
 | `clk` | in | 50 MHz sequencer clock, gated into the strobe |
 | `rst_n`, `duty` | in | sequencer reset and power request; `pd` falls on the third rising `clk` edge after `duty` rises with `rst_n` high. After power-up the first release of `pd` must come at least 6 us after `vdda` and `vref` reach their levels. An earlier first release leaves the output common mode more than 20 mV off at slow 300 ns after it: from 5.5 us down at 3 sigma of mismatch, and from 4 us down nominally (TIA core note, Power-up) |
