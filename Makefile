@@ -173,7 +173,7 @@ mismatch-plots:
 
 # DATASHEET, OUTSIDE CI
 # Reads the receiver's last make signoff under build/signoff and adds schematic runs of the core benches.
-DATASHEET_SCHEMATIC = signoff sim signoff/receiver.toml cm_settle cm_loop ota_gain tia_loop noise --corner tt,slow,fast --schematic -j $(JOBS) --out build/datasheet/schematic
+DATASHEET_SCHEMATIC = signoff sim signoff/receiver.toml cm_settle cm_loop ota_gain tia_loop noise --corner tt,slow,fast --schematic --samples 0 -j $(JOBS) --out build/datasheet/schematic
 DATASHEET_MISMATCH = signoff sim signoff/receiver.toml cm_mismatch --corner tt --samples 30 --schematic -j $(JOBS) --out build/datasheet/schematic_mismatch
 
 datasheet:

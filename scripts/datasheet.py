@@ -43,7 +43,7 @@ The technique is the folded-cascode amplifier with dual-mode (switched-capacitor
 - The class-AB output stage (section 4.2) is dropped. The TIA drives only the rectifier's 0.5 pF coupling capacitors, and a class-A folded output settles within the 300 ns budget inside the current row.
 - The MOS zero-nulling resistor (section 3.1) is dropped. There is no second stage to compensate, the TIA loop is set by Cf across Rf, and the common-mode loop by the CT path's 10 kohm kit resistor in series with 2 pF, both of which follow their corners.
 - The hybrid loop is kept. At wake its continuous-time path restores the output common mode within the settling time, while its switched-capacitor path holds it to the 0.45 V bench reference to a few millivolts.
-- The sinks are split 75 and 10 uA (close to 90/10) between the SC and CT paths instead of 70/30, which put the CT crossover near 170 MHz. The SC path samples on 5 fF with 25 fF hold capacitors, because a 500 fF capacitor refreshed at 50 MHz loads each output with 40 kohm.
+- The sinks are split 75 and 10 uA (close to 90/10) between the SC and CT paths instead of 70/30, which put the CT crossover near 170 MHz. The SC path samples on 15 fF with 25 fF hold capacitors, because a 500 fF capacitor refreshed at 50 MHz loads each output with 40 kohm.
 - The output common mode is low, 0.45 V, which keeps the PMOS input pair and its tail saturated at 1.08 V and -40 C.
 """
 

@@ -16,7 +16,7 @@ The signal path is a resistive-feedback TIA on a fully differential PMOS-input f
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 727d4bc (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core, the whole receiver, the model and detector_mismatch simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each such bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads, and cm_steady simulates the core's schematic, as the specification's mismatch row names it (`make steady` runs it on the extraction, the TIA core note). Every whole-receiver bench starts from a sleeping operating point. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml, which ends in SIGNOFF PASS. The receiver ends in SIGNOFF OPEN: every locked row is met, and two project rows are not, both listed in signoff/pending. The comparator's own 3 sigma offset of 8 mV moves the detection threshold by more than 10% at tt and fast, and the threshold's 3 sigma band over 10 samples reaches below 0.5 uA p-p at slow.
+Every figure below was printed by `signoff run signoff/receiver.toml` in `bash .ci/run` on a clean clone of commit 64cba9e (bench named in the first column), on the kit's models at the corner given (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). The TIA core (OTA, both CMFB paths, Rf, Cf and the input reset) is drawn, and the rows of the core, the whole receiver, the model and detector_mismatch simulate its extracted layout, with capacitance, through build/extracted/tia_core_open_reduced.spice (`make extract`). signoff's table calls these rows schematic, which is wrong for the core (pending row tool-extraction-label), so `make signoff` checks each such bench's netlist itself. The bias, rectifier, threshold string and comparator are schematics with junction areas and estimated wire loads, and cm_steady simulates the core's schematic, as the specification's mismatch row names it (`make steady` runs it on the extraction, the TIA core note). Every whole-receiver bench starts from a sleeping operating point. The drawn core passes signoff's drc, lvs and its cm_loop row alone in signoff/core.toml, which ends in SIGNOFF PASS. The receiver ends in SIGNOFF OPEN: every locked row is met, and two project rows are not, both listed in signoff/pending. The comparator's own 3 sigma offset of 8 mV moves the detection threshold by more than 10% at tt and fast, and the threshold's 3 sigma band over 10 samples reaches below 0.5 uA p-p at slow.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|

@@ -31,6 +31,8 @@ The five wake transients simulate 13.1 us in all: the two-cycle run 5.26 us, the
 
 ## Whole runs
 
+`bash .ci/run` on a clean clone of commit 64cba9e with an empty HOME took 40 min 50 s on 8 cores and 19075 CPU-s, 318 CPU-minutes of user and system time (`/usr/bin/time -v` around it), of which `make test` took 2445 s, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the receiver. Nothing else ran on the machine. It added the cm_powerup row (about 164 CPU-s), and every other figure in spec/values.csv equals the run on 727d4bc. The ngspice runs that log their own CPU time added up to 4192 s for wake, 3775 s for detector_mismatch, 2708 s for the model, 346 s for the agreement bench and 782 s for cm_steady, 4 to 20% more than on 727d4bc for the same runs; we did not find out why. At 318 CPU-minutes a 2-core machine would need about 165 minutes, and neither that nor the 30-minute aim on 8 cores is met.
+
 `bash .ci/run` on a clean clone of commit 727d4bc with an empty HOME took 37 min 18 s on 8 cores and 17485 CPU-s, 291 CPU-minutes of user and system time (`/usr/bin/time -v` around it), of which `make test` took 2231 s, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the receiver. Nothing else ran on the machine. The ngspice runs that log their own CPU time added up to 4038 s for wake, 3690 s for detector_mismatch, 2265 s for the model, 312 s for the agreement bench and 721 s for cm_steady. Against the run on commit f12211e below, in which three benches stopped early, wake took 3% more, detector_mismatch 18%, the model 25% and the agreement bench 6%. We did not find out why. At 291 CPU-minutes a 2-core machine would need about 150 minutes, past CI's 120-minute limit, and the 30-minute aim on 8 cores is missed as well. Neither figure was run on 2 cores.
 
 `bash .ci/run` on a clean clone of commit 5cacc4f with an empty HOME took 26 min 29 s on 8 cores, of which `make test` took 1586 s, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the receiver. Two short runs of detector_mismatch and the model at tt shared the machine for about 2 minutes of it. Its CPU time was not recorded. The run before it, on commit f12211e, took 34 min 8 s and 246 CPU-minutes of user and system time (`/usr/bin/time` around `.ci/run`), with three benches that stopped early. The ngspice runs that log their own CPU time added up there to 3933 s for wake, 3118 s for detector_mismatch, 1807 s for the model and 294 s for the agreement bench. These are higher than the table above, because eight jobs and the model's second threads shared the cores and their caches.
