@@ -44,7 +44,6 @@ let t_stop = t_meas + 10n
 tran 0.5n $&t_stop 0 0.5n uic
 let cm = (v(outp) + v(outn)) / 2 - 0.45
 meas tran err find cm at=$&t_meas
-wrdata cm_powerup.txt cm
 if length(err) > 0
   let err_mv = err * 1000
   let delay_ns = delay * 1e9
